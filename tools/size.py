@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""make size: sizes the three-stage multiplier from the device tables and writes its netlists.
+
+Reads build/tables/ (make tables) and writes, each saying in its first line that this script
+made it:
+  spice/sh_mult.spice       the split-storage-capacitor multiplier (Chouhan and Halonen, 2015)
+  spice/sh_mult_conv.spice  the conventional twin: same devices, same Cp, the same total Cs per
+                            stage, from one stage node to VSS
+  docs/sizing.md            the record of the choices: Cp (split-node droop against start-up
+                            charge, review finding R7) and the widths (sized at ss_cold, R9)
+
+It refuses sizes that break the specification: unequal pump capacitors, a width step over 25%,
+a storage capacitor far from Cp/30, a pump capacitor outside 5 to 15 pF.
+"""
+
+import csv
+import math
+import sys
+from pathlib import Path
+
+# The operating point that sizes the devices: the specification's PCE row at its limit.
+F_RF = 433e6            # Hz
+V_RES_PCE = 1.33        # V: 18% of -6 dBm (251 uW) into 39 kohm is 45 uW, 1.33 V
+R_LOAD_PCE = 39e3       # ohm
+I_LOAD = V_RES_PCE / R_LOAD_PCE   # A: the DC current that flows through every stage in series
+PEAK_FACTOR = 4.0       # each device conducts about a quarter of the cycle: peak about 4 x DC
+V_DRIVE_SS = 1.0        # V: differential peak (2 Vp) that the match must give at ss_cold;
+                        #    the PMOS threshold there is about 0.9 V (R9), so less leaves it off
+V_COND = 0.05           # V: conduction drop allowed at the peak current, 5% of the drive
+STEP = 1.20             # width ratio from stage to stage (the paper's guideline: at most 1.25)
+W_MIN_N = 4.0           # um: an NMOS narrower than this gains nothing (its junctions dominate)
+L_DEV = 0.15            # um: minimum length, least gate charge per unit of conductance
+CS_RATIO = 30.0         # Cp / Cs (the paper's guideline)
+C_MIM = 2.0e-15         # F/um2 of cap_mim_m3_1 (area term; the kit's value at nominal)
+CP_CHOICES = [5e-12, 7.5e-12, 10e-12, 12.5e-12, 15e-12]
+C_RES = 20e-12          # F: the reservoir in sh_top
+V_PG = 1.22             # V: the highest power-good threshold the wake row may need to reach
+I_WAKE_NET = 50e-6      # A: net charging current into the multiplier's output at -6 dBm, less the 39 kohm
+                        #    load, averaged over the wake ramp (estimate; the wake bench measures it)
+T_CHARGE = 1.2e-6       # s: the wake budget's share for charging (architecture, Budgets)
+C_WIRE = 10e-15         # F: estimated wire load on each pump and split node before drawing
+WELL_MARGIN = 1.5       # um: p-well and n-well enclosure around a device's diffusion, each side
+STAGES = 3
+
+
+def fail(message):
+    sys.exit(f"size: {message}")
+
+
+def table(folder, device, corner):
+    path = folder / f"{device}_{corner}.csv"
+    if not path.is_file():
+        fail(f"no table {path}: run make tables first")
+    with open(path) as handle:
+        return [{key: float(value) for key, value in row.items()} for row in csv.DictReader(handle)]
+
+
+def at(rows, key, vgs):
+    """Linear interpolation in a table column at a gate voltage."""
+    for a, b in zip(rows, rows[1:]):
+        if a["vgs"] <= vgs <= b["vgs"]:
+            t = (vgs - a["vgs"]) / (b["vgs"] - a["vgs"])
+            return a[key] + t * (b[key] - a[key])
+    fail(f"vgs {vgs} outside the table")
+
+
+def round_up(value, grain=0.5):
+    return math.ceil(value / grain - 1e-9) * grain
+
+
+def mim_side(c):
+    """Side of a square cap_mim_m3_1 of capacitance c, on a 0.01 um grid."""
+    return round(math.sqrt(c / C_MIM), 2)
+
+
+def check(widths_n, widths_p, cp, cs):
+    if len(set(cp)) != 1:
+        fail(f"pump capacitors differ: {cp}")
+    if not 5e-12 <= cp[0] <= 15e-12:
+        fail(f"Cp = {cp[0] * 1e12:g} pF is outside 5 to 15 pF")
+    for name, widths in (("NMOS", widths_n), ("PMOS", widths_p)):
+        for a, b in zip(widths, widths[1:]):
+            if b < a or b > 1.25 * a + 1e-9:
+                fail(f"{name} width steps from {a} to {b} um: the specification allows a rise of at most 25% a stage")
+    for value in cs:
+        if not 0.8 <= value * CS_RATIO / cp[0] <= 1.25:
+            fail(f"Cs = {value * 1e15:.0f} fF is far from Cp/30 = {cp[0] / CS_RATIO * 1e15:.0f} fF")
+
+
+def choose_cp():
+    """The largest Cp whose start-up charge fits the wake budget: droop falls as Cp grows."""
+    budget = I_WAKE_NET * T_CHARGE - C_RES * V_PG
+    rows = []
+    for cp in CP_CHOICES:
+        c_node = cp / CS_RATIO / 2 + C_WIRE
+        droop = I_LOAD / (2 * F_RF * c_node)
+        # Each of the 2N pump capacitors charges to the DC level of its pump node, about the
+        # middle of its stage: (k - 1/2) Vres / N for stage k.
+        charge = sum(2 * cp * (k - 0.5) * V_PG / STAGES for k in range(1, STAGES + 1))
+        rows.append((cp, droop, charge, charge <= budget))
+    fitting = [row for row in rows if row[3]]
+    if not fitting:
+        fail("no pump capacitor from 5 to 15 pF fits the wake budget")
+    return max(fitting, key=lambda row: row[0]), rows, budget
+
+
+def diode_area(w):
+    """Estimated area and perimeter (um2, um) of one device's isolated well, before drawing."""
+    x = w + 2 * WELL_MARGIN
+    y = L_DEV + 2 * 0.29 + 2 * WELL_MARGIN
+    return x * y, 2 * (x + y)
+
+
+def mos(name, d, g, s, b, model, w, why):
+    ad = round(0.29 * w, 4)
+    pd = round(2 * (w + 0.29), 4)
+    return f"X{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w:g} l={L_DEV:g} nf=1 ad={ad:g} as={ad:g} pd={pd:g} ps={pd:g}   $ {why}"
+
+
+def netlist(split, wn, wp, cp, cs):
+    side_p = mim_side(cp)
+    lines = []
+    name = "sh_mult" if split else "sh_mult_conv"
+    kind = "split-storage-capacitor" if split else "conventional (twin of equal capacitor area)"
+    lines += [
+        f"* Generated by tools/size.py (make size): do not edit; change the script and rerun it.",
+        f"* {name}: three-stage cross-coupled differential-drive rectifier, {kind}.",
+        f"* Ports: RFP RFN (RF lines, no DC path inside but junctions), VRES (output), VSS.",
+        f"* Sized at ss_cold for a {V_DRIVE_SS:g} V differential peak drive; the record of every choice is docs/sizing.md.",
+        f"* Deep n-well of the NMOS tied to VRES; every NMOS body to its source, each NMOS of stages 2",
+        f"* and 3 in its own isolated p-well (R8); every PMOS body to its source, each in its own n-well.",
+        f"* Estimated wire loads (C_WIRE each) on Xk, Yk, Pk, Qk, and the well junctions as kit diodes",
+        f"* at estimated area, until the core is drawn.",
+        f".subckt {name} RFP RFN VRES VSS",
+    ]
+    for k in range(1, STAGES + 1):
+        n, p = wn[k - 1], wp[k - 1]
+        x, y = f"X{k}", f"Y{k}"
+        a, b = ("VSS", "VSS") if k == 1 else ((f"P{k-1}", f"Q{k-1}") if split else (f"V{k-1}", f"V{k-1}"))
+        pk, qk = ("VRES", "VRES") if k == STAGES else ((f"P{k}", f"Q{k}") if split else (f"V{k}", f"V{k}"))
+        lines.append(f"* stage {k}: from {a}/{b} to {pk}/{qk}")
+        lines.append(f"XCp{k}a RFP {x} sky130_fd_pr__cap_mim_m3_1 w={side_p:g} l={side_p:g}   $ Cp = {cp*1e12:g} pF, equal in all stages (docs/sizing.md)")
+        lines.append(f"XCp{k}b RFN {y} sky130_fd_pr__cap_mim_m3_1 w={side_p:g} l={side_p:g}   $ Cp, the complementary line")
+        why_n = f"Ron at ss_cold for {V_COND*1e3:.0f} mV at {PEAK_FACTOR:g}x the load current" + ("" if k == 1 else f", x{STEP:g} on stage {k-1}")
+        why_p = f"PMOS: same rule; about {wp[0]/wn[0]:.0f}x the NMOS, its threshold near 0.9 V at ss_cold" + ("" if k == 1 else f", x{STEP:g}")
+        lines.append(mos(f"Mn1{k}", x, y, a, a, "nfet_01v8_lvt", n, why_n))
+        lines.append(mos(f"Mn2{k}", y, x, b, b, "nfet_01v8_lvt", n, "the pair's other half, same size"))
+        lines.append(mos(f"Mp1{k}", x, y, pk, pk, "pfet_01v8", p, why_p))
+        lines.append(mos(f"Mp2{k}", y, x, qk, qk, "pfet_01v8", p, "the pair's other half, same size"))
+        area_n, perim_n = diode_area(n)
+        area_p, perim_p = diode_area(p)
+        wells_n = [a] if (k == 1 or a == b) else [a, b]
+        for i, well in enumerate(wells_n):
+            share = 2 if len(wells_n) == 1 else 1
+            lines.append(f"XDpw{k}{'ab'[i]} {well} VRES sky130_fd_pr__model__parasitic__diode_pw2dn area={area_n*share:.4g} perim={perim_n*share:.4g}   $ p-well to deep n-well, estimated area ({share} NMOS)")
+        wells_p = [pk] if pk == qk else [pk, qk]
+        for i, well in enumerate(wells_p):
+            share = 2 if len(wells_p) == 1 else 1
+            lines.append(f"XDnw{k}{'ab'[i]} VSS {well} sky130_fd_pr__model__parasitic__diode_ps2dn area={area_p*share:.4g} perim={perim_p*share:.4g}   $ n-well to substrate (the kit's nearest model), estimated area ({share} PMOS)")
+        for node in (x, y):
+            lines.append(f"Cw{node} {node} VSS {C_WIRE*1e15:g}f   $ estimated wire load until drawn")
+        if k < STAGES:
+            side_s = mim_side(cs / 2) if split else mim_side(cs)
+            if split:
+                lines.append(f"XCs{k}p P{k} RFN sky130_fd_pr__cap_mim_m3_1 w={side_s:g} l={side_s:g}   $ Cs/2 = Cp/60 = {cs/2*1e15:.0f} fF, to the line that lifts P{k} while stage {k+1} draws")
+                lines.append(f"XCs{k}q Q{k} RFP sky130_fd_pr__cap_mim_m3_1 w={side_s:g} l={side_s:g}   $ Cs/2 to the complementary line")
+                lines.append(f"CwP{k} P{k} VSS {C_WIRE*1e15:g}f   $ estimated wire load until drawn")
+                lines.append(f"CwQ{k} Q{k} VSS {C_WIRE*1e15:g}f   $ estimated wire load until drawn")
+            else:
+                lines.append(f"XCs{k} V{k} VSS sky130_fd_pr__cap_mim_m3_1 w={side_s:g} l={side_s:g}   $ Cs = Cp/30 = {cs*1e15:.0f} fF: the twin's whole storage per stage, to VSS")
+                lines.append(f"CwV{k} V{k} VSS {2*C_WIRE*1e15:g}f   $ estimated wire load until drawn (two nodes' worth)")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/tables")
+    nfet = table(folder, "nfet_01v8_lvt", "ss_cold")
+    pfet = table(folder, "pfet_01v8", "ss_cold")
+    i_peak = PEAK_FACTOR * I_LOAD
+    r_target = V_COND / i_peak
+    ron_n = at(nfet, "ron", V_DRIVE_SS)
+    ron_p = at(pfet, "ron", V_DRIVE_SS)
+    wn1 = max(W_MIN_N, round_up(ron_n / r_target))
+    wp1 = round_up(ron_p / r_target)
+    wn = [wn1]
+    wp = [wp1]
+    for _ in range(STAGES - 1):
+        wn.append(round(wn[-1] * STEP * 2) / 2)
+        wp.append(round(wp[-1] * STEP * 2) / 2)
+    (cp, droop, charge, _), rows, budget = choose_cp()
+    cs = cp / CS_RATIO
+    check(wn, wp, [cp] * STAGES, [cs] * (STAGES - 1))
+    Path("spice/sh_mult.spice").write_text(netlist(True, wn, wp, cp, cs))
+    Path("spice/sh_mult_conv.spice").write_text(netlist(False, wn, wp, cp, cs))
+    record = [
+        "<!-- Generated by tools/size.py (make size): do not edit; change the script and rerun it. -->",
+        "# Multiplier sizing record",
+        "",
+        "Made by `make size` from the tables of `make tables` (ss_cold, 0 C, sized there first: review",
+        "finding R9).",
+        "",
+        "## Widths",
+        "",
+        f"- Design point: {V_RES_PCE} V into {R_LOAD_PCE/1e3:g} kohm, {I_LOAD*1e6:.1f} uA through every stage in series;",
+        f"  peak device current about {PEAK_FACTOR:g} x that, {i_peak*1e6:.0f} uA.",
+        f"- Drive at ss_cold: {V_DRIVE_SS} V differential peak (gate to source of the conducting pair);",
+        f"  table on-resistance there: nfet_01v8_lvt {ron_n:.0f} ohm um, pfet_01v8 {ron_p:.0f} ohm um.",
+        f"- Target on-resistance {r_target:.0f} ohm ({V_COND*1e3:.0f} mV at the peak current).",
+        f"- NMOS widths {', '.join(f'{w:g}' for w in wn)} um; PMOS widths {', '.join(f'{w:g}' for w in wp)} um;",
+        f"  each stage x{STEP:g} on the one before (at most 1.25 allowed); length {L_DEV} um.",
+        "",
+        "## Pump capacitor (review finding R7)",
+        "",
+        f"Wake budget for the pump capacitors: {I_WAKE_NET*1e6:g} uA net for {T_CHARGE*1e6:g} us, less the reservoir's",
+        f"{C_RES*1e12:g} pF x {V_PG} V: {budget*1e12:.1f} pC.",
+        "",
+        "| Cp (pF) | split-node droop (V) | start-up charge (pC) | fits |",
+        "|---|---|---|---|",
+    ]
+    record += [f"| {c*1e12:g} | {d:.3f} | {q*1e12:.1f} | {'yes' if ok else 'no'} |" for c, d, q, ok in rows]
+    record += [
+        "",
+        f"Droop of a split node: I_load / (2 f C_node), C_node = Cp/60 + {C_WIRE*1e15:g} fF wire. Start-up charge: the",
+        "2N pump capacitors charged to their stage's middle level. Chosen: the largest Cp that fits,",
+        f"Cp = {cp*1e12:g} pF (droop {droop:.3f} V), Cs = Cp/30 = {cs*1e15:.0f} fF, split as two halves of {cs/2*1e15:.0f} fF.",
+        f"Capacitor area: 6 Cp + storage = {(6*cp + 2*cs)/C_MIM/1e3:.1f} thousand um2 of cap_mim_m3_1.",
+        "",
+    ]
+    Path("docs/sizing.md").write_text("\n".join(record))
+    print(f"size: Cp {cp*1e12:g} pF, Cs {cs*1e15:.0f} fF, NMOS {wn} um, PMOS {wp} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""make tables: device tables of the rectifier's transistors, from ngspice sweeps.
+
+For nfet_01v8_lvt and pfet_01v8 at the multiplier's length (0.15 um), at each corner of the
+specification (tt 27 C, ss 0 C, ff 70 C), one ngspice run sweeps the gate and writes:
+
+  build/tables/DEVICE_CORNER.csv   vgs, id_lin (A/um at |vds| = 50 mV), ron (ohm*um at 50 mV),
+                                   id_sat (A/um at |vds| = 0.6 V), gm_id (1/V at 0.6 V),
+                                   cgg (F/um), cdd (F/um), both at |vds| = 50 mV
+  build/tables/thresholds.csv      the model's threshold (V) of each device at each corner,
+                                   at |vds| = 50 mV, |vgs| = 0.6 V, body at source
+
+Magnitudes are given for the PMOS (|vgs|, |id|), so both devices read alike.
+A device 10 um wide is simulated and every figure is divided by 10, so that narrow-width
+effects do not enter tables meant for wide rectifier devices.
+"""
+
+import csv
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+CORNERS = {"tt": 27.0, "ss": 0.0, "ff": 70.0}
+CORNER_NAMES = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
+DEVICES = {"nfet_01v8_lvt": "n", "pfet_01v8": "p"}
+LENGTH = 0.15   # um: the multiplier's devices, minimum length for the least gate charge
+WIDTH = 10.0    # um: wide enough that the table is per unit width of a wide device
+VLIN = 0.05     # V: drain-source voltage for on-resistance and threshold
+VSAT = 0.6      # V: drain-source voltage for gm/ID
+
+
+def fail(message):
+    sys.exit(f"tables: {message}")
+
+
+def deck(device, kind, process, temp, model_lib, vds):
+    sign = 1 if kind == "n" else -1
+    name = f"sky130_fd_pr__{device}"
+    inst = f"m.xm1.m{name}"
+    ad = 0.29 * WIDTH
+    pd = 2 * (WIDTH + 0.29)
+    return f"""* tables: {device} at {process}, {temp} C, |vds| = {vds}
+.lib {model_lib} {process}
+.temp {temp}
+.option numdgt=8
+XM1 d g 0 0 {name} w={WIDTH} l={LENGTH} nf=1 ad={ad} as={ad} pd={pd} ps={pd}
+vd d 0 {sign * vds}
+vg g 0 0
+.control
+save v(g) i(vd) @{inst}[gm] @{inst}[cgg] @{inst}[cdd] @{inst}[vth]
+dc vg 0 {sign * 1.8} {sign * 0.02}
+let vgs = abs(v(g))
+let id = abs(i(vd)) / {WIDTH}
+let gm = abs(@{inst}[gm]) / {WIDTH}
+let cgg = abs(@{inst}[cgg]) / {WIDTH}
+let cdd = abs(@{inst}[cdd]) / {WIDTH}
+let vth = abs(@{inst}[vth])
+wrdata out.txt vgs id gm cgg cdd vth
+.endc
+.end
+"""
+
+
+def sweep(device, kind, process, temp, model_lib, vds, folder):
+    path = folder / f"{device}_{process}_{vds}.sp"
+    path.write_text(deck(device, kind, process, temp, model_lib, vds))
+    out = folder / "out.txt"
+    out.unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    if done.returncode != 0 or not out.exists() or "rror" in done.stdout:
+        fail(f"ngspice failed on {path.name}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    rows = []
+    for line in out.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 12:
+            fail(f"unparsed line in the sweep of {device} at {process}: {line!r}")
+        rows.append([float(words[i]) for i in (1, 3, 5, 7, 9, 11)])
+    if len(rows) < 80:
+        fail(f"the sweep of {device} at {process} has {len(rows)} points, not 91")
+    return rows
+
+
+def main():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        fail("PDK_ROOT is not set: it must name the folder that holds sky130A")
+    model_lib = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not model_lib.is_file():
+        fail(f"no SKY130 model library at {model_lib}")
+    if not shutil.which("ngspice"):
+        fail("ngspice is not on PATH")
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/tables")
+    out.mkdir(parents=True, exist_ok=True)
+    thresholds = []
+    with tempfile.TemporaryDirectory(prefix="tables") as scratch:
+        folder = Path(scratch)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        for device, kind in DEVICES.items():
+            for process, temp in CORNERS.items():
+                lin = sweep(device, kind, process, temp, model_lib, VLIN, folder)
+                sat = sweep(device, kind, process, temp, model_lib, VSAT, folder)
+                name = f"{device}_{CORNER_NAMES[process]}.csv"
+                with open(out / name, "w", newline="") as handle:
+                    table = csv.writer(handle)
+                    table.writerow(["vgs", "id_lin", "ron", "id_sat", "gm_id", "cgg", "cdd"])
+                    for a, b in zip(lin, sat):
+                        ron = VLIN / a[1] if a[1] > 0 else float("inf")
+                        gm_id = b[2] / b[1] if b[1] > 0 else 0.0
+                        table.writerow([f"{a[0]:.3f}", f"{a[1]:.6g}", f"{ron:.6g}", f"{b[1]:.6g}", f"{gm_id:.5g}",
+                                        f"{a[3]:.6g}", f"{a[4]:.6g}"])
+                vth = min(lin, key=lambda row: abs(row[0] - 0.6))[5]
+                thresholds.append([device, CORNER_NAMES[process], f"{temp:g}", f"{vth:.4f}"])
+    with open(out / "thresholds.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["device", "corner", "temp_c", "vth_v"])
+        table.writerows(thresholds)
+    for row in thresholds:
+        print(f"vth {row[0]:14s} {row[1]:8s} {row[3]} V")
+    print(f"tables written to {out}/")
+
+
+if __name__ == "__main__":
+    main()
