@@ -27,8 +27,9 @@ Vpm mid pri 0
 Hps isense VSS Vpm 1
 Bpw pw VSS V = v(pri)*v(isense)
 Bamp amp_v VSS V = a0 + v(da)
-* AGC integrator: 1 nF, current kagc*(pin_w - p); 1 Gohm keeps its operating point at 0.
-Bagc VSS da I = kagc*(pin_w - v(pw))
+* AGC integrator: 1 nF, current kagc*(pin_w - p), off at the operating point (time = 0) so that
+* it starts from 0; 1 Gohm gives the node a DC path.
+Bagc VSS da I = time > 0 ? kagc*(pin_w - v(pw)) : 0
 Cagc da VSS 1n
 Ragc da VSS 1g
 * Ideal 1:1 balun, centre tap at VSS.

@@ -1,0 +1,112 @@
+* limiter_loop: phase margin of the sh_limiter loop (Tian's loop-gain probe), multiplier as a Norton source
+*
+* The loop runs from the shunt gate GS through the shunt to VRES, and back through the divider,
+* the OTA and CFF to the OTA output G: all of it inside sh_limiter, whose only loop port is VRES.
+* So the loop is broken inside the cell at its probe point (VLG in series from G to GS, ILG into
+* G; both 0 unless lgv/lgi are set). Two identical copies run in one AC analysis: copy 1 with the
+* voltage injection (lgv = 1), copy 2 with the current injection (lgi = 1). Then
+*   Tv = -v(G)/v(GS) (copy 1),  Ti = (1 - i(VLG))/i(VLG) (copy 2),
+*   T  = (Tv*Ti - 1)/(Tv + Ti + 2),
+* the return ratio (T > 0 at DC for negative feedback); PM = 180 + phase(T) where |T| falls
+* through 1. A case whose |T| stays below 1 at every frequency has no crossover: the Nyquist
+* plot of T cannot reach -1, so the case is stable by the small-gain theorem; it is reported as
+* PM = 180.
+* The multiplier is a Norton source: DC current I_clamp into VRES (the current the limiter sinks)
+* and a source resistance R_norton. R_norton is AC-coupled through 1 F, so that the shunt carries
+* I_clamp at DC while the loop sees R_norton at every frequency above 1 uHz.
+* Sweep: I_clamp = 1 uA, 10 uA, 100 uA, 1 mA, 2 mA; R_norton = 2 kohm, 10 Mohm. Prints each
+* case, the worst pm_deg, and VRES at 2 mA and 1 uA (10 Mohm).
+
+* ---- Include -------------------------------------------------------------------------------
+.include "spice/sh_limiter.spice"
+
+* ---- Options -------------------------------------------------------------------------------
+.option gmin=1e-15 reltol=1e-4 abstol=1e-15
+
+* ---- Parameters ----------------------------------------------------------------------------
+.param cres=20p iref=10n
+
+* ---- Sources -------------------------------------------------------------------------------
+VVREF vref 0 dc 0.4
+* NB: ideal 10 nA into a diode-connected nfet_01v8 w=1 l=8 (one per copy)
+IB1 0 nb1 dc {iref}
+XNB1 nb1 nb1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+IB2 0 nb2 dc {iref}
+XNB2 nb2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Norton sources (copy 1 and copy 2) and the reservoir
+IN1 0 vres1 dc 1u
+RN1 vres1 rb1 10meg
+CB1 rb1 0 1
+CRES1 vres1 0 {cres}
+IN2 0 vres2 dc 1u
+RN2 vres2 rb2 10meg
+CB2 rb2 0 1
+CRES2 vres2 0 {cres}
+
+* ---- DUT -----------------------------------------------------------------------------------
+X1 vres1 vref nb1 0 sh_limiter lgv=1 lgi=0
+X2 vres2 vref nb2 0 sh_limiter lgv=0 lgi=1
+
+* ---- Control -------------------------------------------------------------------------------
+.control
+set num_threads=1
+set pmw = 1000
+set vc2m = 0
+set vc1u = 0
+foreach rn 2e3 10e6
+  foreach ic 1e-6 1e-5 1e-4 1e-3 2e-3
+    alter in1 dc = $ic
+    alter in2 dc = $ic
+    alter rn1 = $rn
+    alter rn2 = $rn
+    op
+    let vres_op = v(vres1)
+    set vop = "$&vres_op"
+    if $rn = 10e6
+      if $ic = 2e-3
+        set vc2m = "$&vres_op"
+      end
+      if $ic = 1e-6
+        set vc1u = "$&vres_op"
+      end
+    end
+    ac dec 20 1 1e10
+    let tv = -v(x1.g)/v(x1.gs)
+    let ilp = i(v.x2.vlg)
+    let ti = (1 - ilp)/ilp
+    let tl = (tv*ti - 1)/(tv + ti + 2)
+    let tm = abs(tl)
+    let tp = cph(tl)*180/pi
+    let np = length(tm)
+    let pmc = 1000
+    let k = 1
+    while k < np
+      if tm[k-1] >= 1
+        if tm[k] < 1
+          let fr = (ln(tm[k-1]))/(ln(tm[k-1]) - ln(tm[k]))
+          let phc = tp[k-1] + fr*(tp[k] - tp[k-1])
+          let pmk = 180 + phc
+          if pmk < pmc
+            let pmc = pmk
+          end
+        end
+      end
+      let k = k + 1
+    end
+    if pmc = 1000
+      let pmc = 180
+    end
+    let tdc = tm[0]
+    echo "case rn=$rn ic=$ic vres=$vop t0=$&tdc pm=$&pmc"
+    let pw = $pmw
+    if pmc < pw
+      set pmw = "$&pmc"
+    end
+  end
+end
+echo "pm_deg = $pmw"
+echo "vclamp_2ma_v = $vc2m"
+echo "vclamp_1ua_v = $vc1u"
+.endc
+
+.end

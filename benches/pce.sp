@@ -1,0 +1,21 @@
+* pce: PCE at -6 dBm into 39 kohm at the reservoir (rows pce, pce_typ_stretch)
+* Figure pce_pct: DC power into the load over the power delivered into the match.
+
+* Include
+.include "benches/frontend.inc"
+.include "benches/match.inc"
+.include "spice/sh_top.spice"
+.include "spice/sh_mult.spice"
+.include "spice/sh_limiter.spice"
+.include "spice/sh_refpg.spice"
+.include "spice/sh_switch.spice"
+
+* Parameters
+.param f=433e6 pin_dbm=-6 rload=39k vpre=1.75
+.param pin_w={1e-3*pwr(10, pin_dbm/10)}
+.param tstop=3u tmax=25p
+.param t100={tstop-100/f} t200={tstop-200/f} t10={tstop-10/f}
+
+* Sources, DUT, Control and Measures: the load benches' shared body.
+.include "benches/load.inc"
+.end

@@ -1,0 +1,43 @@
+* ramp: VRES ramped up and down with RF off (review R5; PD left undriven, review R6)
+* VRES from an ideal source: 0 V to 1.5 V at the rate `rate` (V/s), held 20 us, back to 0 V at
+* the same rate, held 20 us. The rows run it at 1 V/ms and 10 V/us. PD is not driven: the
+* switch's leaker must hold it low. Figures: vrise_v, VRES where PG first rises (PG through
+* VRES/2); pg_high_vmin_v, the lowest VRES (above 0.2 V) at which PG is high at any time;
+* rdy_hold_ratio, RDY/VRES during the hold at 1.5 V; pd_hold_v, PD during that hold.
+
+* Include
+.include "spice/sh_top.spice"
+.include "spice/sh_mult.spice"
+.include "spice/sh_limiter.spice"
+.include "spice/sh_refpg.spice"
+.include "spice/sh_switch.spice"
+
+* Parameters
+.param rate=1e3 vtop=1.5 thold=20u
+.param tramp={vtop/rate}
+.param t1={tramp} t2={tramp+thold} t3={2*tramp+thold} tstop={2*tramp+2*thold}
+
+* Sources
+Vres VRES 0 pwl(0 0 {t1} {vtop} {t2} {vtop} {t3} 0 {tstop} 0)
+Vrfp RFP 0 0
+Vrfn RFN 0 0
+
+* DUT
+Xdut RFP RFN VRES VOUT PG RDY PD 0 sh_top
+Cvout VOUT 0 10p
+Rvout VOUT 0 1meg
+* VRES wherever PG is high (PG above VRES/2, VRES above 0.2 V), else 5 V.
+Bpghi pghi 0 V = (v(PG) > 0.5*v(VRES) && v(VRES) > 0.2) ? v(VRES) : 5
+Bpgr pgr 0 V = v(PG) - 0.5*v(VRES)
+
+* Control
+.save v(VRES) v(PG) v(RDY) v(PD) v(pghi) v(pgr)
+.tran {tstop/20000} {tstop} 0 {tstop/4000}
+
+* Measures
+.meas tran trise when v(pgr)=0 rise=1
+.meas tran vrise_v find v(VRES) at=trise
+.meas tran pg_high_vmin_v min v(pghi) from=0 to={tstop}
+.meas tran rdy_hold_ratio find par('v(RDY)/v(VRES)') at={t2}
+.meas tran pd_hold_v find v(PD) at={t2}
+.end

@@ -1,0 +1,171 @@
+sh_switch bench: soft-start closing, opening, ramp with PG = 0, quiescent current
+* Each case is its own instance with its own ideal VRES source, all in one transient:
+*  X1  VRES 1.1 V, VOUT 10 pF || 1 Mohm, PG rises at 2 us, PD rises at 30 us (opening by PD)
+*      and falls at 34 us (closing again from a partly discharged VOUT)
+*  X2  VRES 1.4 V, same load, PG rises at 2 us, PG falls at 30 us (opening by PG)
+*  X3  VRES ramps 0 -> 1.2 V in 0.12 us with PG = 0, PD = 0: VOUT must stay below 100 mV
+*  X4  VRES 1.5 V, VOUT unloaded (10 pF only), PG rises at 1 us: closed quiescent current
+*  X5  VRES 1.5 V, VOUT unloaded, PG = 1, PD = 1: open quiescent current (the iq row's state)
+*  X6  VRES 1.5 V, VOUT unloaded, PG = 0, PD = 0: open quiescent current before power-good
+*  X7  VRES 1.0 V, VOUT 10 pF || 20 kohm (50 uA), PG = 1: drop across the closed switch
+*  X8  VRES 1.5 V, PG = 0, PD driven by a slow ramp 0 -> 1.5 V: peak keeper-leaker current
+*  X9  VRES ramps 0 -> 1.1 V in 0.11 us, PD left undriven (keeper only), PG rises at 3 us:
+*      PD must stay low and the switch must close
+
+* ---- Include ----
+.include "spice/sh_switch.spice"
+
+* ---- Options ----
+.options method=gear reltol=1e-4 abstol=1e-13
+
+* ---- Parameters ----
+.param vr1=1.1 vr2=1.4 vq=1.5 vr7=1.0
+.param tpg=2u tpd=30u tpdf=34u tr=10n
+
+* ---- Sources ----
+VRES1 vres1 0 {vr1}
+VPG1 pg1 0 PWL(0 0 {tpg} 0 {tpg+tr} {vr1})
+VPD1 pd1 0 PWL(0 0 {tpd} 0 {tpd+tr} {vr1} {tpdf} {vr1} {tpdf+tr} 0)
+VRES2 vres2 0 {vr2}
+VPG2 pg2 0 PWL(0 0 {tpg} 0 {tpg+tr} {vr2} {tpd} {vr2} {tpd+tr} 0)
+VPD2 pd2 0 0
+VRES3 vres3 0 PWL(0 0 0.12u 1.2)
+VPG3 pg3 0 0
+VPD3 pd3 0 0
+VRES4 vres4 0 {vq}
+VPG4 pg4 0 PWL(0 0 1u 0 {1u+tr} {vq})
+VPD4 pd4 0 0
+VRES5 vres5 0 {vq}
+VPG5 pg5 0 {vq}
+VPD5 pd5 0 {vq}
+VRES6 vres6 0 {vq}
+VPG6 pg6 0 0
+VPD6 pd6 0 0
+VRES7 vres7 0 {vr7}
+VPG7 pg7 0 PWL(0 0 1u 0 {1u+tr} {vr7})
+VPD7 pd7 0 0
+VRES8 vres8 0 {vq}
+VPG8 pg8 0 0
+VPD8 pd8 0 PWL(0 0 5u 0 35u {vq})
+VRES9 vres9 0 PWL(0 0 0.11u {vr1})
+VPG9 pg9 0 PWL(0 0 3u 0 {3u+tr} {vr1})
+
+* ---- DUT and loads ----
+X1 vres1 vout1 pg1 pd1 0 sh_switch
+VC1 vout1 c1 0
+C1 c1 0 10p
+R1 vout1 0 1Meg
+* VRES1 current in uA, and its 100 ns average (RC low-pass): what the 20 pF reservoir feels;
+* it leaves out ns pulses of a few tens of fC (logic edges, junction charge).
+BI1 ir1 0 V=-i(VRES1)*1e6
+RI1 ir1 irf1 100k
+CI1 irf1 0 1p
+X2 vres2 vout2 pg2 pd2 0 sh_switch
+C2 vout2 0 10p
+R2 vout2 0 1Meg
+BI2 ir2 0 V=-i(VRES2)*1e6
+RI2 ir2 irf2 100k
+CI2 irf2 0 1p
+X3 vres3 vout3 pg3 pd3 0 sh_switch
+C3 vout3 0 10p
+R3 vout3 0 1Meg
+X4 vres4 vout4 pg4 pd4 0 sh_switch
+C4 vout4 0 10p
+X5 vres5 vout5 pg5 pd5 0 sh_switch
+C5 vout5 0 10p
+X6 vres6 vout6 pg6 pd6 0 sh_switch
+C6 vout6 0 10p
+X7 vres7 vout7 pg7 pd7 0 sh_switch
+C7 vout7 0 10p
+R7 vout7 0 20k
+X8 vres8 vout8 pg8 pd8 0 sh_switch
+C8 vout8 0 10p
+R8 vout8 0 1Meg
+X9 vres9 vout9 pg9 pd9 0 sh_switch
+C9 vout9 0 10p
+R9 vout9 0 1Meg
+
+* ---- Control ----
+.control
+set num_threads=1
+save pg1 pd1 pg2 pd9 vout9 irf1 irf2 vout1 vout2 vout3 vout7 vres3 x1.g x2.g i(VRES1) i(VRES2) i(VC1) i(VRES4) i(VRES5) i(VPD5) i(VRES6) i(VPD8)
+tran 1n 50u 0 10n
+
+* ---- Measures ----
+* Closing at 1.1 V: PG (50%) to VOUT within 50 mV of VRES.
+meas tran tpg50 when v(pg1)=0.55 rise=1
+meas tran tcl1 when v(vout1)=1.05 rise=1
+let t_close_us = (tcl1 - tpg50)*1e6
+* Peak current from VRES during closing, from 0.3 us after PG (the logic edge) until PD:
+* 100 ns average, and raw.
+meas tran ir1max max v(irf1) from=2.3u to=29u
+let i_inrush_max_ua = ir1max
+meas tran imin1 min i(VRES1) from=2.06u to=29u
+let i_inrush_raw_ua = -imin1*1e6
+* Peak current into the 10 pF alone.
+meas tran icmax1 max i(VC1) from=2.06u to=29u
+let i_cap_max_ua = icmax1*1e6
+* Opening by PD at 1.1 V: PD (50%) to the gate within 100 mV of VRES.
+meas tran tpd50 when v(pd1)=0.55 rise=1
+meas tran top1 when v(x1.g)=1.0 rise=1 from=29.9u
+let t_open_ns = (top1 - tpd50)*1e9
+* Closing again at 1.1 V after PD falls (the done latch was reset by the opening).
+meas tran tpdf50 when v(pd1)=0.55 fall=1
+meas tran tcl1b when v(vout1)=1.05 rise=1 from=34.1u
+let t_reclose_us = (tcl1b - tpdf50)*1e6
+meas tran ir1bmax max v(irf1) from=34.3u to=50u
+let i_reclose_max_ua = ir1bmax
+* Closing at 1.4 V, opening by PG falling.
+meas tran tcl2 when v(vout2)=1.35 rise=1
+let t_close_14_us = (tcl2 - tpg50)*1e6
+meas tran ir2max max v(irf2) from=2.3u to=29u
+let i_inrush_max_14_ua = ir2max
+meas tran imin2 min i(VRES2) from=2.06u to=29u
+let i_inrush_raw_14_ua = -imin2*1e6
+meas tran tpgf2 when v(pg2)=0.7 fall=1
+meas tran top2 when v(x2.g)=1.3 rise=1 from=29.9u
+let t_open_pg_14_ns = (top2 - tpgf2)*1e9
+* Ramp with PG = 0.
+meas tran vo3 max v(vout3) from=0 to=2u
+let vout_ramp_max_mv = vo3*1e3
+* Quiescent currents at 1.5 V, after settling.
+meas tran iq4 avg i(VRES4) from=36u to=42u
+let iq_closed_na = -iq4*1e9
+meas tran iq5 avg i(VRES5) from=36u to=42u
+meas tran iq5pd avg i(VPD5) from=36u to=42u
+let iq_open_na = (-iq5 - iq5pd)*1e9
+meas tran iq6 avg i(VRES6) from=36u to=42u
+let iq_open_pg0_na = -iq6*1e9
+* Drop across the closed switch at 50 uA, 1.0 V.
+meas tran vo7 avg v(vout7) from=36u to=42u
+let vdrop_50ua_mv = (1.0 - vo7)*1e3
+* Keeper-leaker: peak current drawn from the PD driver over a slow ramp.
+meas tran ilk8 min i(VPD8) from=5u to=35u
+let i_leak_max_na = -ilk8*1e9
+* Undriven PD through a VRES ramp and a closing.
+meas tran vpd9 max v(pd9) from=0 to=30u
+let vpd_float_max_mv = vpd9*1e3
+meas tran tcl9 when v(vout9)=1.05 rise=1
+let t_close_pd_float_us = tcl9*1e6 - 3.005
+
+echo "t_close_us = $&t_close_us"
+echo "i_inrush_max_ua = $&i_inrush_max_ua"
+echo "i_inrush_raw_ua = $&i_inrush_raw_ua"
+echo "i_cap_max_ua = $&i_cap_max_ua"
+echo "t_open_ns = $&t_open_ns"
+echo "t_reclose_us = $&t_reclose_us"
+echo "i_reclose_max_ua = $&i_reclose_max_ua"
+echo "t_close_14_us = $&t_close_14_us"
+echo "i_inrush_max_14_ua = $&i_inrush_max_14_ua"
+echo "i_inrush_raw_14_ua = $&i_inrush_raw_14_ua"
+echo "t_open_pg_14_ns = $&t_open_pg_14_ns"
+echo "vout_ramp_max_mv = $&vout_ramp_max_mv"
+echo "iq_closed_na = $&iq_closed_na"
+echo "iq_open_na = $&iq_open_na"
+echo "iq_open_pg0_na = $&iq_open_pg0_na"
+echo "vdrop_50ua_mv = $&vdrop_50ua_mv"
+echo "i_leak_max_na = $&i_leak_max_na"
+echo "vpd_float_max_mv = $&vpd_float_max_mv"
+echo "t_close_pd_float_us = $&t_close_pd_float_us"
+.endc
+.end

@@ -1,0 +1,42 @@
+* wake: RF on at -6 dBm from every node at 0 V, 39 kohm at the reservoir (rows wake, wake_switch_open)
+* RF turns on at time 0 with the power delivered into the match held at -6 dBm (frontend.inc);
+* VOUT carries the tag's decoupling, 10 pF (the largest the macro is specified for) and 1 Mohm.
+* PD is held at 0 by the tag's logic (reset by RDY). Figures: t_pg_us, RF on to PG rising (PG
+* through 0.5 V); vout_pre_pg_mv, the highest VOUT while PG is low; and the VRES at PG.
+
+* Include
+.include "benches/frontend.inc"
+.include "benches/match.inc"
+.include "spice/sh_top.spice"
+.include "spice/sh_mult.spice"
+.include "spice/sh_limiter.spice"
+.include "spice/sh_refpg.spice"
+.include "spice/sh_switch.spice"
+
+* Parameters
+.param f=433e6 pin_dbm=-6 rload=39k
+.param pin_w={1e-3*pwr(10, pin_dbm/10)}
+.param tstop=3u tmax=25p
+
+* Sources
+Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}
+Vpd PD 0 0
+
+* DUT
+Xdut RFP RFN VRES VOUT PG RDY PD 0 sh_top
+Rload VRES 0 {rload}
+Cvout VOUT 0 10p
+Rvout VOUT 0 1meg
+* VOUT while PG is low, for the switch-open figure.
+Bvpre vpre 0 V = v(PG) < 0.5 ? v(VOUT) : 0
+
+* Control
+.save v(VRES) v(PG) v(RDY) v(VOUT) v(vpre)
+.tran 0.1n {tstop} 0 {tmax} uic
+
+* Measures
+.meas tran tpg when v(PG)=0.5 rise=1
+.meas tran t_pg_us param='tpg*1e6'
+.meas tran vres_at_pg_v find v(VRES) at=tpg
+.meas tran vout_pre_pg_mv max par('v(vpre)*1000') from=0 to={tstop}
+.end

@@ -1,0 +1,83 @@
+* sh_limiter: shunt limiter of seriesharvester. Clamps the reservoir VRES near 1.75 V.
+* A subthreshold five-transistor OTA (PMOS pair, tail mirrored from NB) compares VRES*k_lim,
+* k_lim = 3/13 from a stack of 13 equal diode-connected PMOS (with a capacitive divider of the
+* same ratio across it), with VREF = 0.40 V and sets the gate of a wide nfet_01v8 shunt.
+* Fast paths, all drawing nothing in steady state:
+*  - CT, VRES to the OTA tail: a rising VRES pushes C*dV/dt into the pair, which steers it by
+*    the level of VRES*k_lim against VREF: below the clamp it holds the gate low, above it it
+*    charges the gate in tens of ns (level-triggered by the comparison). Above the NMOS mirror
+*    pole the output half of that current also feeds VRES forward to G, so the reservoir pole
+*    dominates at high frequency and the loop crosses unity with 60 degrees or more;
+*  - MLK, a gate pull-down that holds the shunt off while VRES ramps up below the range where
+*    the OTA works (start-up), driven by CQ from VRES; it is off in steady state.
+* Loop-gain probe point: VLG (0 V) and ILG (0 A) in the wire from the OTA output G to the shunt
+* gate GS; their AC magnitudes (lgv, lgi) are 0 unless a bench sets them (Tian's method).
+* Pins: VRES (reservoir, the only supply), VREF (0.40 V), NB (gate of the 10 nA nfet_01v8 w=1 l=8
+* bias diode), VSS.
+.subckt sh_limiter VRES VREF NB VSS params: lgv=0 lgi=0
+
+* ---- Divider: 13 equal pfet_01v8_lvt diodes, each body to its own source (own n-well) ----------
+* Equal two-terminal elements in series divide VRES equally whatever their I-V law, so the tap
+* n3 = 3/13 VRES (k_lim = 0.2308, clamp 0.40/0.2308 = 1.733 V). Each device drops 0.135 V at the
+* clamp, in weak inversion: W/L = 8 gives about 3 nA at 1.75 V and 2 nA at 1.5 V.
+XD1  n1  VSS VSS n1  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD2  n2  n1  n1  n2  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD3  TAP n2  n2  TAP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD4  n4  TAP TAP n4  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD5  n5  n4  n4  n5  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD6  n6  n5  n5  n6  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD7  n7  n6  n6  n7  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD8  n8  n7  n7  n8  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD9  n9  n8  n8  n9  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD10 n10 n9  n9  n10 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD11 n11 n10 n10 n11 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD12 n12 n11 n11 n12 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD13 VRES n12 n12 VRES sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Capacitive divider in the same ratio: the tap follows VRES at any speed (the MOS stack alone
+* has a time constant of microseconds). CDB plus the pair gate and well loads is 10/3 of CDT.
+XCDT VRES TAP sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+XCDB TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
+
+* ---- OTA bias: NB mirrored (1:1, 10 nA) into a PMOS diode, then into the tail ------------------
+XMNB PB  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB PB  PB  VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPT TAIL PB VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Tail boost: C*dVRES/dt into the pair (1 pF: 10 uA at 10 V/us).
+XCT VRES TAIL sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+
+* ---- OTA: PMOS pair (n-well at VRES: body effect lifts the tail, widening the output range) ----
+* Divider tap on the diode side, VREF on the output side: VRES up -> G up (negative feedback).
+XMP1 DL  TAP  TAIL VRES sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 G   VREF TAIL VRES sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN1 DL  DL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2 G   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- Feed-forward capacitor VRES -> G (0.3 pF) ----------------------------------------------
+* Not fitted: the tail boost path (CT through the pair, above the NMOS mirror pole) already feeds
+* VRES forward to G, and a direct CFF lifted G with VRES during the start-up ramp.
+*XCFF VRES G sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+
+* ---- Start-up hold: shunt gate held low while VRES ramps with the OTA not yet working ----------
+* Below about 1 V the OTA has no headroom and the shunt's Cgd lifts G with VRES. CQ couples the
+* ramp into Q (100 nA at 1 V/us); the diode MQD turns that current into a gate voltage that MLK
+* mirrors (W/L ratio 32) as a pull-down on G. MQ (an NB mirror, 10 nA) returns Q to 0 once the
+* ramp ends, so MLK is off and draws nothing in steady state. MLK stays far below the tail boost
+* at 0 dBm rise rates, so it does not delay the clamp.
+XCQ VRES Q sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XMQD Q  Q  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQ  Q  NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MQU: a pfet_01v8_lvt held off (VSG = 0), about 20 pA into Q. With NB absent it lifts Q within
+* milliseconds, so a gate left charged by a start-up that stalled below the reference's start
+* cannot hold the shunt on; with NB present MQ (10 nA) keeps Q at 0.
+XMQU Q VRES VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLK G  Q  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- Loop-gain probe point (inactive: 0 V, 0 A) ----------------------------------------------
+VLG G GS dc 0 ac {lgv}
+ILG VSS G dc 0 ac {lgi}
+
+* ---- Shunt: nfet_01v8 W = 48 um (8 fingers of 6 um), L = 0.15 --------------------------------
+* About 2.3 mA at VGS = 0.9 V, VDS = 1.8 V (tt); off-state leakage about 0.1 nA (tt, 27 C).
+XMS VRES GS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+.ends sh_limiter
