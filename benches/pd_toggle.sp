@@ -2,7 +2,8 @@
 * VRES from an ideal source, RF off: up to 1.4 V in 10 us (PG rises on the way), PD high from
 * 40 to 60 us; VRES down to 1.1 V from 80 to 90 us (above the falling threshold: PG stays high),
 * PD high from 120 to 140 us; end at 170 us. VOUT carries 10 pF and 1 Mohm. Figures:
-* pg_during_pd_max, the highest PG/VRES while PD is high (PD forces PG low); pg_early_max, the
+* pg_during_pd_max, the highest PG/VRES while PD is high, from 0.5 us after it rose (PD forces PG
+* low); pg_early_max, the
 * highest PG/VRES in the first 0.5 us after each release (PG held low until the comparator has
 * settled); pg_back_min, the lowest PG/VRES in the last 10 us before each next event (PG back
 * high); rdy_min_ratio, the lowest RDY/VRES from 20 us on (PD cannot move RDY); vout_pd_max_ratio,
@@ -29,14 +30,15 @@ Xdut RFP RFN VRES VOUT PG RDY PD 0 sh_top
 Cvout VOUT 0 10p
 Rvout VOUT 0 1meg
 Bpgr pgr 0 V = v(PG)/max(v(VRES), 0.1)
-Bpdpg pdpg 0 V = v(PD) > 0.5 ? v(PG)/max(v(VRES), 0.1) : 0
 
 * Control
-.save v(VRES) v(PG) v(RDY) v(PD) v(VOUT) v(pgr) v(pdpg)
+.save v(VRES) v(PG) v(RDY) v(PD) v(VOUT) v(pgr)
 .tran 2n {tstop} 0 20n
 
 * Measures
-.meas tran pg_during_pd_max max v(pdpg) from=20u to={tstop}
+.meas tran pg_pd_1 max v(pgr) from=40.5u to=60u
+.meas tran pg_pd_2 max v(pgr) from=120.5u to=140u
+.meas tran pg_during_pd_max param='max(pg_pd_1, pg_pd_2)'
 .meas tran pg_early_1 max v(pgr) from=60.01u to=60.51u
 .meas tran pg_early_2 max v(pgr) from=140.01u to=140.51u
 .meas tran pg_early_max param='max(pg_early_1, pg_early_2)'

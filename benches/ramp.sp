@@ -36,7 +36,7 @@ Bpgr pgr 0 V = v(PG) - 0.5*v(VRES)
 
 * Measures
 .meas tran trise when v(pgr)=0 rise=1
-.meas tran vrise_v find v(VRES) at=trise
+.meas tran vrise_v find v(VRES) when v(pgr)=0 rise=1
 .meas tran pg_high_vmin_v min v(pghi) from=0 to={tstop}
 .meas tran rdy_hold_ratio find par('v(RDY)/v(VRES)') at={t2}
 .meas tran pd_hold_v find v(PD) at={t2}

@@ -12,7 +12,7 @@
 .include "spice/sh_mult_conv.spice"
 
 * Parameters
-.param f=433e6 pin_dbm=-10 rload=100k vpre=1.8
+.param f=433e6 pin_dbm=-10 rload=100k vpre=2.15
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param tstop=3u tmax=25p
 .param t100={tstop-100/f} t200={tstop-200/f}

@@ -37,6 +37,6 @@ Bvpre vpre 0 V = v(PG) < 0.5 ? v(VOUT) : 0
 * Measures
 .meas tran tpg when v(PG)=0.5 rise=1
 .meas tran t_pg_us param='tpg*1e6'
-.meas tran vres_at_pg_v find v(VRES) at=tpg
+.meas tran vres_at_pg_v find v(VRES) when v(PG)=0.5 rise=1
 .meas tran vout_pre_pg_mv max par('v(vpre)*1000') from=0 to={tstop}
 .end

@@ -104,6 +104,26 @@ def choose_cp():
     return max(fitting, key=lambda row: row[0]), rows, budget
 
 
+# Well junctions, per um2 of area and um of perimeter. The kit's parasitic diode models
+# (sky130_fd_pr__model__parasitic__diode_pw2dn, _ps2dn; level 3) stop ngspice's transient with
+# "timestep too small" as soon as a well is forward biased, which the split nodes do in the first
+# RF cycles from 0 V (docs/failures.md). These level-1 models carry the kit's junction capacitance
+# at tt, 27 C (C-V of the kit models from 0 to 1.5 V, fitted: within 1%) and its saturation current
+# densities. They carry no series resistance: with one, the internal node stops the transient the
+# same way (docs/failures.md), so the wells' spreading resistance is left out of the estimate. The
+# sidewall is a second diode scaled by the perimeter: ngspice's sidewall capacitance (cjp, php)
+# stops the transient the same way once the junction is forward biased.
+# The p-well to deep n-well diode is pw2dn's; the n-well to substrate one is ps2dn's, the kit's
+# nearest model for that junction.
+WELL_MODELS = [
+    "* Well junction models (see tools/size.py): bottom diodes by area (um2), sidewall diodes by perimeter (um).",
+    ".model sh_pw2dn d (level=1 is=1.47e-17 n=1.08 cjo=0.382e-15 m=0.344 vj=0.6)",
+    ".model sh_pw2dn_sw d (level=1 is=7.4e-18 n=1.08 cjo=0.374e-15 m=0.25 vj=0.6)",
+    ".model sh_nw2sub d (level=1 is=6.1e-17 n=1.08 cjo=0.0774e-15 m=0.487 vj=0.53)",
+    ".model sh_nw2sub_sw d (level=1 is=8.1e-16 n=1.08 cjo=0.817e-15 m=0.2 vj=0.53)",
+]
+
+
 def diode_area(w):
     """Estimated area and perimeter (um2, um) of one device's isolated well, before drawing."""
     x = w + 2 * WELL_MARGIN
@@ -129,10 +149,11 @@ def netlist(split, wn, wp, cp, cs):
         f"* Sized at ss_cold for a {V_DRIVE_SS:g} V differential peak drive; the record of every choice is docs/sizing.md.",
         f"* Deep n-well of the NMOS tied to VRES; every NMOS body to its source, each NMOS of stages 2",
         f"* and 3 in its own isolated p-well (R8); every PMOS body to its source, each in its own n-well.",
-        f"* Estimated wire loads (C_WIRE each) on Xk, Yk, Pk, Qk, and the well junctions as kit diodes",
-        f"* at estimated area, until the core is drawn.",
+        f"* Estimated wire loads (C_WIRE each) on Xk, Yk, Pk, Qk, and the well junctions as diodes at",
+        f"* estimated area, until the core is drawn.",
         f".subckt {name} RFP RFN VRES VSS",
     ]
+    lines += WELL_MODELS
     for k in range(1, STAGES + 1):
         n, p = wn[k - 1], wp[k - 1]
         x, y = f"X{k}", f"Y{k}"
@@ -152,11 +173,13 @@ def netlist(split, wn, wp, cp, cs):
         wells_n = [a] if (k == 1 or a == b) else [a, b]
         for i, well in enumerate(wells_n):
             share = 2 if len(wells_n) == 1 else 1
-            lines.append(f"XDpw{k}{'ab'[i]} {well} VRES sky130_fd_pr__model__parasitic__diode_pw2dn area={area_n*share:.4g} perim={perim_n*share:.4g}   $ p-well to deep n-well, estimated area ({share} NMOS)")
+            lines.append(f"DDpw{k}{'ab'[i]} {well} VRES sh_pw2dn area={area_n*share:.4g}   $ p-well to deep n-well, estimated area ({share} NMOS)")
+            lines.append(f"DDpw{k}{'ab'[i]}s {well} VRES sh_pw2dn_sw area={perim_n*share:.4g}   $ its sidewall, estimated perimeter")
         wells_p = [pk] if pk == qk else [pk, qk]
         for i, well in enumerate(wells_p):
             share = 2 if len(wells_p) == 1 else 1
-            lines.append(f"XDnw{k}{'ab'[i]} VSS {well} sky130_fd_pr__model__parasitic__diode_ps2dn area={area_p*share:.4g} perim={perim_p*share:.4g}   $ n-well to substrate (the kit's nearest model), estimated area ({share} PMOS)")
+            lines.append(f"DDnw{k}{'ab'[i]} VSS {well} sh_nw2sub area={area_p*share:.4g}   $ n-well to substrate, estimated area ({share} PMOS)")
+            lines.append(f"DDnw{k}{'ab'[i]}s VSS {well} sh_nw2sub_sw area={perim_p*share:.4g}   $ its sidewall, estimated perimeter")
         for node in (x, y):
             lines.append(f"Cw{node} {node} VSS {C_WIRE*1e15:g}f   $ estimated wire load until drawn")
         if k < STAGES:

@@ -1,0 +1,38 @@
+# seriesharvester: make targets of the specification (Files, make targets) and the project's own.
+# Every target runs from the project's root. PDK_ROOT must name the kit (sky130A under it).
+
+PYTHON ?= python3
+CONFIG := signoff/seriesharvester.toml
+
+.PHONY: tables size match signoff test unit gds extract model sweep-power
+
+# ngspice sweeps of nfet_01v8_lvt and pfet_01v8 into gm/ID, on-resistance, capacitance and
+# threshold tables under build/tables/ (not committed).
+tables:
+	$(PYTHON) tools/tables.py
+
+# spice/sh_mult.spice, spice/sh_mult_conv.spice and docs/sizing.md, from the tables.
+size: tables
+	$(PYTHON) tools/size.py
+
+# The benches' L-match (benches/match.inc), tuned once at tt, -6 dBm, 39 kohm for each multiplier.
+match:
+	$(PYTHON) tools/tune_match.py
+
+# The project's sign-off: every row at every corner. Only its last line SIGNOFF PASS is signed off.
+signoff:
+	signoff run $(CONFIG)
+
+# Unit tests of the tools and netlists (no simulation).
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+# The tests: unit tests, then the whole sign-off, then the list of what is not met or built yet.
+test: unit
+	signoff run $(CONFIG); status=$$?; \
+	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
+	exit $$status
+
+# Parts of the specification not built yet: each fails plainly, and is listed in signoff/pending.
+gds extract model sweep-power:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
