@@ -2,7 +2,8 @@
 * VRES from an ideal source: 0 V to 1.5 V at the rate `rate` (V/s), held 20 us, back to 0 V at
 * the same rate, held 20 us. The rows run it at 1 V/ms and 10 V/us. PD is not driven: the
 * switch's leaker must hold it low. Figures: vrise_v, VRES where PG first rises (PG through
-* VRES/2); pg_high_vmin_v, the lowest VRES (above 0.2 V) at which PG is high at any time;
+* VRES/2); pg_high_vmin_v, the lowest VRES (above 0.6 V: below it no device of the tag's logic
+* conducts, and RDY holds that logic in reset) at which PG is high at any time;
 * rdy_hold_ratio, RDY/VRES during the hold at 1.5 V; pd_hold_v, PD during that hold.
 
 * Include
@@ -26,8 +27,8 @@ Vrfn RFN 0 0
 Xdut RFP RFN VRES VOUT PG RDY PD 0 sh_top
 Cvout VOUT 0 10p
 Rvout VOUT 0 1meg
-* VRES wherever PG is high (PG above VRES/2, VRES above 0.2 V), else 5 V.
-Bpghi pghi 0 V = (v(PG) > 0.5*v(VRES) && v(VRES) > 0.2) ? v(VRES) : 5
+* VRES wherever PG is high (PG above VRES/2, VRES above 0.6 V), else 5 V.
+Bpghi pghi 0 V = (v(PG) > 0.5*v(VRES) && v(VRES) > 0.6) ? v(VRES) : 5
 Bpgr pgr 0 V = v(PG) - 0.5*v(VRES)
 
 * Control

@@ -1,7 +1,9 @@
 * wake_on: wake-up run on past power-good until the switch has closed (review R2, a second review's case 1)
 * As the wake bench (RF on at -6 dBm from 0 V, 39 kohm at VRES, VOUT with 10 pF, the largest
 * VOUT capacitance the macro is specified for, and 1 Mohm), run long enough for the switch to
-* close fully and 5 us beyond (tstop = 2 us to PG + 5 us to close + 5 us). Figures: t_close_us,
+* close fully and 5 us beyond (tstop = 10 us: PG within 2 us, the switch closed within 3 us of it,
+* then 5 us). The step limit is 50 ps (46 points a cycle, against 25 ps in the load benches): this
+* bench judges PG and the sag of VRES, not the conversion efficiency. Figures: t_close_us,
 * PG rising to VOUT within 50 mV of VRES; pg_falls (1 if PG fell at any time after it first rose);
 * vres_min_after_pg_v, the lowest VRES after PG; vout_gap_end_mv, VRES - VOUT at the end.
 
@@ -17,7 +19,7 @@
 * Parameters
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param tstop=12u tmax=25p
+.param tstop=10u tmax=50p
 
 * Sources
 Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}

@@ -200,11 +200,19 @@ XMDL1 DV VSS DL1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=
 XMDL2 DL1 VSS DL2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDL3 DL2 VSS DL3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDL4 DL3 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Bias-good detector: unit PMOS copy up against a ~0.4 x NMOS copy down (w=0.42 l=8); BG starts
-* at 0 (CBG) and rises only while the core carries current.
-XMBGP BG PB VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBGN BG NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCBG BG VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* Bias-good detector: a unit NMOS copy of NB (w=1 l=8) pulls BGN down against a ~0.4 x PMOS copy
+* (w=0.42 l=8) pulling up; CBG from VRES starts BGN high (bias not good). BGN falls only once the
+* NMOS side, NB itself, carries more than 0.4 of the PMOS side's current: the start-up kick, which
+* pulls PB low and turns every PMOS copy on before NB has risen, now reads as "not good". (The
+* first cut had the ratio the other way round, PMOS unit up against NMOS 0.4 x down: the kick
+* read as good, RDY rose at VRES 0.87 V with NB at 0.1 V, and PG rose at 0.98 V with VREF at
+* 0.30 V in the wake-up run, then fell again: the wake_on bench.)
+XMBGP BGN PB VRES VRES sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBGN BGN NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCBG VRES BGN sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* BG = NOT BGN.
+XMBGIP BG BGN VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBGIN BG BGN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * DVB = NOT DV, BGB = NOT BG, RDYB = NAND... RDY = NOR(DVB, BGB) through two inverters.
 XMI5P DVB DV VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI5N DVB DV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

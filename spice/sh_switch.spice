@@ -71,13 +71,13 @@ XMPU2 G PDB VRES VRES sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=1 ad=1.16 as=1.16 pd=
 XMNE1 G PG S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNE2 S1 PDB TS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Soft-start sink: a copy of MN1 at half width, I_PD ~ I_REF/2 ~ 50 nA.
-XMNO TS N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNO TS N1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Pre-discharge: a mirror of I_REF (x4.5, ~450 nA) switched by YB: G (~0.9 pF with CM, CU and
 * the gate of MPP) falls ~0.5 V/us, ~1.5 us to the plateau at tt, ~2 us at ss.
 * Being a copy of I_REF, like the sink MNO and the detector current, its slope, and so its
 * overshoot past the detector's trip, scale with the detector's speed over VRES and corners.
 XMNF TS YB TF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNF2 TF N1 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 nf=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMNF2 TF N1 VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=2 nf=6 ad=15.66 as=15.66 pd=108.58 ps=108.58
 * Hold-down once done: a weak long NMOS (0.5/20, ~0.3 uA), so G slides to VSS over ~2 us and
 * VOUT's last few mV follow with no current spike; G then rests at VSS with no current.
 XMNH TS D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -40,6 +40,11 @@ I_WAKE_NET = 50e-6      # A: net charging current into the multiplier's output a
 T_CHARGE = 1.2e-6       # s: the wake budget's share for charging (architecture, Budgets)
 C_WIRE = 10e-15         # F: estimated wire load on each pump and split node before drawing
 WELL_MARGIN = 1.5       # um: p-well and n-well enclosure around a device's diffusion, each side
+FINGER_MAX = 5.0        # um: widest finger; a device is folded into an even number of fingers so
+                        # that its well is near square (a single 121 um finger would put 0.2 pF of
+                        # n-well sidewall on a split node, more than its storage half)
+S_INNER = 0.5           # um: a shared (inner) source or drain strip, contacted, along the length
+S_OUTER = 0.29          # um: an end strip
 STAGES = 3
 
 
@@ -124,17 +129,31 @@ WELL_MODELS = [
 ]
 
 
+def fingers(w):
+    """Even number of fingers of at most FINGER_MAX each (2 at least: sources at both ends)."""
+    nf = max(2, math.ceil(w / FINGER_MAX))
+    return nf + (nf % 2)
+
+
 def diode_area(w):
-    """Estimated area and perimeter (um2, um) of one device's isolated well, before drawing."""
-    x = w + 2 * WELL_MARGIN
-    y = L_DEV + 2 * 0.29 + 2 * WELL_MARGIN
+    """Estimated area and perimeter (um2, um) of one device's isolated well, before drawing:
+    the folded device's diffusion (nf fingers side by side) plus the well margin each side."""
+    nf = fingers(w)
+    x = nf * (L_DEV + S_INNER) - S_INNER + 2 * S_OUTER + 2 * WELL_MARGIN
+    y = w / nf + 2 * WELL_MARGIN
     return x * y, 2 * (x + y)
 
 
 def mos(name, d, g, s, b, model, w, why):
-    ad = round(0.29 * w, 4)
-    pd = round(2 * (w + 0.29), 4)
-    return f"X{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w:g} l={L_DEV:g} nf=1 ad={ad:g} as={ad:g} pd={pd:g} ps={pd:g}   $ {why}"
+    """A folded device: nf even, drains on the nf/2 inner strips, sources on the rest and both ends."""
+    nf = fingers(w)
+    wf = w / nf
+    ad = nf / 2 * S_INNER * wf
+    as_ = ((nf / 2 - 1) * S_INNER + 2 * S_OUTER) * wf
+    pd = nf / 2 * 2 * (S_INNER + wf)      # whole strip perimeters, gate edges included
+    ps = (nf / 2 - 1) * 2 * (S_INNER + wf) + 2 * 2 * (S_OUTER + wf)
+    return (f"X{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w:g} l={L_DEV:g} nf={nf} ad={ad:.4g} as={as_:.4g}"
+            f" pd={pd:.4g} ps={ps:.4g}   $ {why}")
 
 
 def netlist(split, wn, wp, cp, cs):
