@@ -1,8 +1,11 @@
 * load.inc: the body shared by the load benches pce, sens and clamp (their decks set the parameters
 * f, pin_dbm, pin_w, rload, vpre, tstop, tmax, t100, t200, t10 and include this file after them).
 * The RF source holds the power delivered into the L-match at pin_w (frontend.inc). VRES starts
-* from a preset: the operating point is solved with VRES held at vpre, so the limiter and the
-* multiplier's DC levels start settled. Figures over the final 100 RF cycles: VRES (mean and
+* from a preset: the operating point is solved with VRES held at vpre, so the multiplier's DC
+* levels start settled. The decks preset 1.5 V, below the lowest clamp onset allowed (1.55 V),
+* so that the shunt starts off at every corner: a preset above the clamp level forces the shunt
+* gate high in the operating point, and at ss_cold (clamp near 1.57 V) its release from 1.75 V
+* collapsed VRES and left the shunt on (docs/failures.md). Figures over the final 100 RF cycles: VRES (mean and
 * highest), PCE, the delivered power and its error, the drift of VRES (mean of the last 100
 * cycles against the 100 before), and the split-node droop (review R7): the peak-to-peak voltage
 * across each storage half over the last 10 cycles.

@@ -11,7 +11,7 @@
 .include "spice/sh_switch.spice"
 
 * Parameters
-.param f=433e6 pin_dbm=-6 rload=39k vpre=1.75
+.param f=433e6 pin_dbm=-6 rload=39k vpre=1.5
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param tstop=2u tmax=25p
 .param t100={tstop-100/f} t200={tstop-200/f} t10={tstop-10/f}

@@ -72,6 +72,28 @@ XMQ  Q  NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 
 XMQU Q VRES VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLK G  Q  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* ---- Reference-valid hold: shunt gate held low until VREF is up ---------------------------
+* With VREF below about 0.3 V (the reference not yet started, or settling) the OTA reads every
+* VRES as over the clamp, and with the reference's output decoupled VREF lags NB by a few
+* hundred ns at wake-up: the first cut's hold, driven by the rise of VRES and released by NB,
+* let the OTA turn the shunt on at VRES = 0.8 V in the -6 dBm wake-up run and VRES stalled at
+* 0.63 V. EN = "VREF not valid": CEN (20 fF) lifts EN with VRES as it rises from 0 V; MEN, an lvt
+* NMOS gated by VREF (w=4 l=1), empties EN once VREF is up (tens of nA at 0.40 V, pA at 0 V);
+* MEP, a pfet_01v8 held off (gate at VRES), only leaks EN upward, so EN carries no static current
+* with VREF up. (A PMOS pull-up gated by VREF, tried first, outran MEN above VRES = 1.7 V and
+* held the shunt off: the loop bench clamped nowhere.)
+XCEN VRES EN sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XMEP EN VRES VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEN EN VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MHOLD: w=2 l=0.15, tens of uA with EN at VRES: it outruns the OTA and the tail boost.
+XMHOLD G EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- Fall release: shunt gate discharged when VRES falls fast ---------------------------------
+* A fast fall of VRES (RF off while shunting, or a preset above the clamp released) pulls Q below
+* VSS through CQ; MFD (gate at VSS, source on Q) then conducts and empties G. Without it, at
+* ss_cold a release from 1.75 V (clamp there about 1.57 V) left G at 0.8 V with the OTA unpowered,
+* the shunt held VRES at 0.13 to 0.4 V and the macro never recovered (pce bench). MFD is off while
+* Q rests at 0 or rises.
+XMFD G VSS Q VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- Loop-gain probe point (inactive: 0 V, 0 A) ----------------------------------------------
 VLG G GS dc 0 ac {lgv}
 ILG VSS G dc 0 ac {lgi}

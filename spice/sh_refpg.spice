@@ -83,6 +83,12 @@ XMV8 V7 NB V8 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1
 XMV9 V8 NB V9 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMV10 V9 NB VREF VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSV VREF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VREF decoupling, 0.5 pF (16 x 16 um of cap_mim_m3_1): the follower's drain stack couples VRES
+* into VREF; without it VREF moved 0.6 x a fast step of VRES (0.40 to 0.53 V on a 0 dBm rise from
+* 1.5 V; down to -0.06 V when a preset above the clamp was released at ss_cold), so the limiter
+* and the comparator compared against a moving reference. With 0.5 pF the share is about a tenth.
+* It settles through the follower (about 0.7 Mohm boosted) in under 0.5 us.
+XCVREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ==== 3. Divider: 12 units of nfet_01v8_lvt, body on own source ===========================
 * A unit: 4 instances (separate mismatch draws) of w=7 l=0.5 m=4, W/L = 224 in all, 56 um2 of gate.
