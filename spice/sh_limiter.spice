@@ -85,6 +85,18 @@ XMLK G  Q  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XCEN VRES EN sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XMEP EN VRES VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEN EN VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Level release of the hold, bias-free: while EN is high (VREF not valid), a stack of two
+* diode-connected pfet_01v8_lvt and one nfet_01v8 from VRES conducts once VRES passes about
+* 1.4 V (tt; about 1.65 V at ss_cold, 1.2 V at ff_hot), and MREL then empties EN: the shunt
+* may clamp even before the reference is up. Without it, RF on at 0 dBm from 0 V took VRES to
+* 3.4 V at tt (3.9 V at ss_cold), the hold keeping the shunt off until VREF was valid. Once EN
+* is low the switch MRS opens the stack, R2 rises and MREL stays on while VRES stays up; with
+* VREF valid the stack carries no current.
+XMR1 R1 R1 VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 R2 R2 R1 R1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN R2 R2 RS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS RS EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREL EN R2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MHOLD: w=2 l=0.15, tens of uA with EN at VRES: it outruns the OTA and the tail boost.
 XMHOLD G EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- Fall release: shunt gate discharged when VRES falls fast ---------------------------------
