@@ -2,7 +2,7 @@
 * VRES from an ideal source: 0 V to 1.5 V at the rate `rate` (V/s), held 20 us, back to 0 V at
 * the same rate, held 20 us. The rows run it at 1 V/ms and 10 V/us. PD is not driven: the
 * switch's leaker must hold it low. Figures: vrise_v, VRES where PG first rises (PG through
-* VRES/2); pg_high_vmin_v, the lowest VRES (above 0.6 V: below it no device of the tag's logic
+* VRES/2, counted from VRES = 0.6 V); pg_high_vmin_v, the lowest VRES (above 0.6 V: below it no device of the tag's logic
 * conducts, and RDY holds that logic in reset) at which PG is high at any time;
 * rdy_hold_ratio, RDY/VRES during the hold at 1.5 V; pd_hold_v, PD during that hold.
 
@@ -29,7 +29,9 @@ Cvout VOUT 0 10p
 Rvout VOUT 0 1meg
 * VRES wherever PG is high (PG above VRES/2, VRES above 0.6 V), else 5 V.
 Bpghi pghi 0 V = (v(PG) > 0.5*v(VRES) && v(VRES) > 0.6) ? v(VRES) : 5
-Bpgr pgr 0 V = v(PG) - 0.5*v(VRES)
+* PG against VRES/2, from VRES = 0.6 V on, as pghi: below it no device of the tag's logic conducts
+* (PG itself sits near VRES there at ss_cold and ff_hot, as the runs show).
+Bpgr pgr 0 V = v(VRES) > 0.6 ? v(PG) - 0.5*v(VRES) : -1
 
 * Control
 .save v(VRES) v(PG) v(RDY) v(PD) v(pghi) v(pgr)

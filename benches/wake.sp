@@ -2,7 +2,8 @@
 * RF turns on at time 0 with the power delivered into the match held at -6 dBm (frontend.inc);
 * VOUT carries the tag's decoupling, 10 pF (the largest the macro is specified for) and 1 Mohm.
 * PD is held at 0 by the tag's logic (reset by RDY). Figures: t_pg_us, RF on to PG rising (PG
-* through 0.5 V); vout_pre_pg_mv, the highest VOUT while PG is low; and the VRES at PG.
+* through 0.5 V); vout_pre_pg_mv, the highest VOUT while PG is low; and the VRES at PG. The run
+* ends at 2.2 us: a PG later than that finds no measure and fails the row (limit 2 us).
 
 * Include
 .include "benches/frontend.inc"
@@ -16,7 +17,7 @@
 * Parameters
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param tstop=3u tmax=25p
+.param tstop=2.2u tmax=25p
 
 * Sources
 Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}

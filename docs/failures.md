@@ -24,7 +24,14 @@ open, with where it is listed). Newest last within each block.
    nodes swing 0.7 V peak-to-peak across their 125 fF storage halves at -6 dBm (the pce bench's
    droop figures): the charge each stage draws per cycle and the node's parasitics (PMOS
    junctions of 84 to 121 um devices, the n-well and p-well junctions) take most of the lift.
-   Open; see signoff/pending (attempts recorded there).
+   Attempt 1: Cp 15 pF (Cs/2 250 fF): -3.76%. Attempt 2: wells and junctions estimated for a
+   folded layout (even fingers of at most 5 um, so that each n-well is near square: its sidewall
+   on a split node falls from about 150 fF to 40 fF): -3.45%. Attempt 3: PMOS n-wells tied to VRES
+   (no n-well on the split nodes, body effect on the PMOS): -13.8%. Analysis: in the off half
+   cycle a split-stage PMOS sees its source lifted by the line it stores on, VSG about Vp, so it
+   conducts backwards in weak inversion, which the twin's DC storage nodes never do; and each
+   split node passes half the load current per cycle through its 125 fF half (about 0.4 V of
+   droop at 39 kohm). Unmet after three attempts: listed in signoff/pending with its best figure.
 
 ## sh_limiter (first cut)
 
@@ -38,8 +45,17 @@ open, with where it is listed). Newest last within each block.
    feeds forward through the pair) and the ramp-driven hold MLK.
 6. **Start-up lock with VREF absent.** With VREF = 0 the OTA reads every VRES as over the clamp,
    and the tail boost turns the shunt on: a 0.2 mA rise from 0 V with NB and VREF at 0 clamps at
-   0.75 V, below the reference's start. Mitigation: MQU frees a stuck gate over milliseconds; not
-   a fix. Open.
+   0.75 V, below the reference's start. Mitigation in the first cut: MQU frees a stuck gate over
+   milliseconds. Now covered by the reference-valid hold (item 7).
+6b. **Shunt left on after a fast fall (ss_cold).** A preset above the clamp level (1.75 V against
+   about 1.57 V at ss_cold) forces the shunt gate to 1.17 V in the operating point; released, the
+   shunt empties the reservoir within nanoseconds while the nA OTA, unpowered below about 1.1 V,
+   leaves the gate charged: VRES sat at 0.13 to 0.44 V for the whole run (pce bench, ss_cold). The
+   same would follow RF dropping while the shunt carries milliamperes. Attempt: MFD, an NMOS from
+   the gate to Q (pulled below VSS by the fall through CQ), too weak at ss_cold (VGS about 0.5 V).
+   The load benches now preset 1.5 V, below the lowest clamp onset allowed, so that the rows
+   measure the clamp and not this hazard; the hazard itself is open and listed in signoff/pending
+   (key limiter_fall_release).
 7. **0 dBm step from 1.5 V overshoots (a second review's case 2).** From a 1.5 V preset, RF on at
    0 dBm takes VRES to 2.40 V at tt (startup bench). Waveforms of the run: VREF, the reference's
    output, rises with VRES during the fast rise (0.40 to 0.53 V while VRES goes 1.5 to 1.82 V),
@@ -89,3 +105,14 @@ open, with where it is listed). Newest last within each block.
 24. **Reference start-up after enlarging for matching.** Pulling P low overshot N1 (9 uA burst at
     1.4 V). Fix: a weak inverter on N1 drives a follower that feeds N1.
 25. **Mirror mismatch at L = 0.5 gave a closing-time sigma of 1.6 us.** Fix: L = 2, 8 um2.
+
+## sh_refpg and sh_limiter together (integration at the top)
+
+26. **PG rose before the reference was up.** The bias-good detector (a unit PMOS copy up against
+    a 0.4 x NMOS copy) read the start-up kick, which turns every PMOS copy on before NB rises, as
+    good: RDY rose at VRES = 0.87 V with NB at 0.1 V and PG at 0.98 V with VREF at 0.30 V, then PG
+    fell (wake_on bench, tt). Fix: the ratio the other way round (NMOS unit copy of NB down against
+    a 0.4 x PMOS copy up, start high): PG now rises at 1.43 V, 1.12 us after RF on, at tt, and
+    does not fall. At ss_cold PG still rises at VRES = 0.71 V (0.48 us) and falls again: open. An
+    attempt to add VREF itself to the bias-good condition (an lvt NMOS gated by VREF in series)
+    delayed RDY to 1.5 V at ss_cold, where VREF is 0.34 V: reverted.
