@@ -1,7 +1,10 @@
 # Design failures
 
 Each failure met while building the macro, with its cause and its fix (or that it is still
-open, with where it is listed). Newest last within each block.
+open, with where it is listed). Newest last within each block. The figures are from runs of one
+bench at one corner (`signoff sim signoff/seriesharvester.toml BENCH --corner C`) on the
+schematics as they stood at the commit that added the note, and, for the blocks' first cuts, from
+the block benches of their first-cut runs; the figures that stand now are the README's table.
 
 ## Bench front end and multiplier
 
