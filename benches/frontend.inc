@@ -15,7 +15,7 @@
 *     tools/tune_match.py (make match) and kept in match.inc, with the run that tuned them.
 * Nodes for the benches: xrf.pw (instantaneous delivered power, in V = W) and xrf.amp_v (the
 * source amplitude, V).
-* p_on: 1 once RF is on (a bench may turn RF on later with p_on = 0 and a PWL on ron).
+* RF is on from time 0.
 
 .subckt sh_rf RFP RFN VSS params: pin_w=251e-6 lser=60n csh=0.6p f=433e6 tau=30n
 .param a0 = {sqrt(8*50*pin_w)}

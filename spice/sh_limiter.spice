@@ -10,6 +10,9 @@
 *    dominates at high frequency and the loop crosses unity with 60 degrees or more;
 *  - MLK, a gate pull-down that holds the shunt off while VRES ramps up below the range where
 *    the OTA works (start-up), driven by CQ from VRES; it is off in steady state.
+*  - MHOLD, the reference-valid hold: the shunt gate is held low while VREF is not up (EN), and
+*    a bias-free stack releases that hold once VRES passes about 1.4 V, so that the shunt can
+*    clamp a 0 dBm start before the reference is up.
 * Loop-gain probe point: VLG (0 V) and ILG (0 A) in the wire from the OTA output G to the shunt
 * gate GS; their AC magnitudes (lgv, lgi) are 0 unless a bench sets them (Tian's method).
 * Pins: VRES (reservoir, the only supply), VREF (0.40 V), NB (gate of the 10 nA nfet_01v8 w=1 l=8
@@ -78,7 +81,8 @@ XMLK G  Q  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 * hundred ns at wake-up: the first cut's hold, driven by the rise of VRES and released by NB,
 * let the OTA turn the shunt on at VRES = 0.8 V in the -6 dBm wake-up run and VRES stalled at
 * 0.63 V. EN = "VREF not valid": CEN (20 fF) lifts EN with VRES as it rises from 0 V; MEN, an lvt
-* NMOS gated by VREF (w=4 l=1), empties EN once VREF is up (tens of nA at 0.40 V, pA at 0 V);
+* NMOS gated by VREF (w=4 l=1), empties EN once VREF is up (estimated: tens of nA at 0.40 V, pA
+* at 0 V);
 * MEP, a pfet_01v8 held off (gate at VRES), only leaks EN upward, so EN carries no static current
 * with VREF up. (A PMOS pull-up gated by VREF, tried first, outran MEN above VRES = 1.7 V and
 * held the shunt off: the loop bench clamped nowhere.)
@@ -87,7 +91,8 @@ XMEP EN VRES VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.12
 XMEN EN VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Level release of the hold, bias-free: while EN is high (VREF not valid), a stack of two
 * diode-connected pfet_01v8_lvt and one nfet_01v8 from VRES conducts once VRES passes about
-* 1.4 V (tt; about 1.65 V at ss_cold, 1.2 V at ff_hot), and MREL then empties EN: the shunt
+* 1.4 V (tt; about 1.65 V at ss_cold, 1.2 V at ff_hot: estimates from the threshold table, not
+* measured on the cell), and MREL then empties EN: the shunt
 * may clamp even before the reference is up. Without it, RF on at 0 dBm from 0 V took VRES to
 * 3.4 V at tt (3.9 V at ss_cold), the hold keeping the shunt off until VREF was valid. Once EN
 * is low the switch MRS opens the stack, R2 rises and MREL stays on while VRES stays up; with
@@ -97,15 +102,8 @@ XMR2 R2 R2 R1 R1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XMRN R2 R2 RS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRS RS EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMREL EN R2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MHOLD: w=2 l=0.15, tens of uA with EN at VRES: it outruns the OTA and the tail boost.
+* MHOLD: w=2 l=0.15, tens of uA with EN at VRES (estimated): it outruns the OTA and the tail boost.
 XMHOLD G EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- Fall release: shunt gate discharged when VRES falls fast ---------------------------------
-* A fast fall of VRES (RF off while shunting, or a preset above the clamp released) pulls Q below
-* VSS through CQ; MFD (gate at VSS, source on Q) then conducts and empties G. Without it, at
-* ss_cold a release from 1.75 V (clamp there about 1.57 V) left G at 0.8 V with the OTA unpowered,
-* the shunt held VRES at 0.13 to 0.4 V and the macro never recovered (pce bench). MFD is off while
-* Q rests at 0 or rises.
-XMFD G VSS Q VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- Loop-gain probe point (inactive: 0 V, 0 A) ----------------------------------------------
 VLG G GS dc 0 ac {lgv}
 ILG VSS G dc 0 ac {lgi}

@@ -87,7 +87,8 @@ XMSV VREF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.5
 * into VREF; without it VREF moved 0.6 x a fast step of VRES (0.40 to 0.53 V on a 0 dBm rise from
 * 1.5 V; down to -0.06 V when a preset above the clamp was released at ss_cold), so the limiter
 * and the comparator compared against a moving reference. With 0.5 pF the share is about a tenth.
-* It settles through the follower (about 0.7 Mohm boosted) in under 0.5 us.
+* It settles through the follower (about 0.7 Mohm boosted, estimated: about 0.35 us); its settling
+* was not measured alone: with it the wake bench meets its row at every corner.
 XCVREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ==== 3. Divider: 12 units of nfet_01v8_lvt, body on own source ===========================

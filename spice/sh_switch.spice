@@ -6,9 +6,10 @@
 *  - closing (PG = 1, PD = 0), three phases:
 *    1. pre-discharge: MNF pulls G down quickly until the replica MPY (same type and length as
 *       MPP) just conducts, i.e. G sits a little above the level where MPP carries the inrush;
-*    2. soft start: the current sink MNO (I_PD ~ 50 nA) works against the Miller capacitor CM
-*       from G to VOUT, so VOUT rises at I_PD/CM ~ 0.14 V/us (tt) and the inrush into 10 pF is
-*       about 1.4 uA (1.0 to 1.9 uA over corners at VRES = 1.1 V);
+*    2. soft start: the current sink MNO (I_PD ~ 0.36 uA) works against the Miller capacitor CM
+*       from G to VOUT, so VOUT rises at about 1 V/us and the inrush into 10 pF is 8.6 to 12 uA
+*       over corners at VRES = 1.1 V (switch bench, i_cap_max_ua), below the multiplier's spare
+*       current at -6 dBm (several tens of uA near 1 V); closed 1.6 to 3.3 us after PG;
 *    3. done: once G falls well below the plateau, MPX (source VOUT, gate G) sets the latch D;
 *       D turns on the hold-down MNH (G to VSS, no static current) and removes all bias.
 *  The bias (a MOS-only beta multiplier, ~90 nA) runs only during phases 1 and 2: with the
@@ -25,8 +26,8 @@
 XMPP VOUT G VRES VRES sky130_fd_pr__pfet_01v8 w=160 l=0.2 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * Miller capacitor, top plate on G, bottom plate on VOUT (its bottom-plate parasitic then lands
-* on the tag decoupling). 12 x 12 um = 0.30 pF (+ ~50 fF Cgd of MPP): with I_PD ~ 50 nA,
-* dVOUT/dt ~ 0.14 V/us, ~1.4 uA into the tag's 10 pF, 8 us to ramp 1.1 V. Kept small because
+* on the tag decoupling). 12 x 12 um = 0.30 pF (+ ~50 fF Cgd of MPP): with I_PD ~ 0.36 uA,
+* dVOUT/dt ~ 1 V/us, ~10 uA into the tag's 10 pF, about 1 us to ramp 1.1 V. Kept small because
 * G follows VRES when VRES ramps with PG = 0, and CM then kicks VOUT by VRES*CM/(CM + C_VOUT):
 * 36 mV at 1.2 V into 10 pF.
 XCM G VOUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -70,10 +71,13 @@ XMPU2 G PDB VRES VRES sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=1 ad=1.16 as=1.16 pd=
 * ---- Gate pull-down stack: enabled by PG and PDB, cut at once by either -------------------
 XMNE1 G PG S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNE2 S1 PDB TS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Soft-start sink: a copy of MN1 at half width, I_PD ~ I_REF/2 ~ 50 nA.
+* Soft-start sink: four times MN1 (w=16 against 4), I_PD ~ 4 I_REF ~ 0.36 uA. At half of MN1
+* (50 nA) the switch took 9.5 us to close at tt: the wake_on run (5 us past the closing) would
+* have needed about 15 us of RF, some 25 minutes of simulation a corner.
 XMNO TS N1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Pre-discharge: a mirror of I_REF (x4.5, ~450 nA) switched by YB: G (~0.9 pF with CM, CU and
-* the gate of MPP) falls ~0.5 V/us, ~1.5 us to the plateau at tt, ~2 us at ss.
+* Pre-discharge: a mirror of I_REF (x13.5, ~1.2 uA) switched by YB: G (~0.9 pF with CM, CU and
+* the gate of MPP) falls ~1.3 V/us, about 0.5 us to the plateau at tt (estimated; raised with
+* MNO from x4.5).
 * Being a copy of I_REF, like the sink MNO and the detector current, its slope, and so its
 * overshoot past the detector's trip, scale with the detector's speed over VRES and corners.
 XMNF TS YB TF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

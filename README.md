@@ -38,8 +38,8 @@ What is not met or not built yet is listed in `signoff/pending`, which `make tes
 | RFP, RFN | in | differential RF from the off-macro L-match; no DC path inside but junctions; the balun holds them at 0 V DC |
 | VRES | out | harvested supply, 1.0 to 1.5 V working, clamped below 1.95 V; 20 pF inside |
 | VOUT | out | VRES switched to the tag once PG = 1 and PD = 0; tested with 10 pF and 1 Mohm, the largest VOUT capacitance it is specified for |
-| PG | out | power good: rises at 1.10 V nominal, falls about 140 mV lower |
-| RDY | out | VRES above about 0.8 V and the reference started; the reset of the tag's always-on logic; PD cannot force it |
+| PG | out | power good: designed to rise at 1.10 V; at tt without mismatch it rises at 1.075 V and falls at 0.937 V (`signoff sim signoff/seriesharvester.toml pg --corner tt --samples 0`, commit of this README) |
+| RDY | out | VRES above about 0.8 V (0.765 V in the same run) and the reference started; the reset of the tag's always-on logic; PD cannot force it |
 | PD | in | power down: opens the switch and drops the comparator to its leakage floor; undriven, a keeper pulls it low |
 | VSS | ground | |
 

@@ -55,7 +55,8 @@ the block benches of their first-cut runs; the figures that stand now are the RE
    shunt empties the reservoir within nanoseconds while the nA OTA, unpowered below about 1.1 V,
    leaves the gate charged: VRES sat at 0.13 to 0.44 V for the whole run (pce bench, ss_cold). The
    same would follow RF dropping while the shunt carries milliamperes. Attempt: MFD, an NMOS from
-   the gate to Q (pulled below VSS by the fall through CQ), too weak at ss_cold (VGS about 0.5 V).
+   the gate to Q (pulled below VSS by the fall through CQ): the gate still sat at 0.75 V at
+   ss_cold (VGS of MFD about 0.5 V), so MFD was removed rather than kept as a fix that is none.
    The load benches now preset 1.5 V, below the lowest clamp onset allowed, so that the rows
    measure the clamp and not this hazard; the hazard itself is open and listed in signoff/pending
    (key limiter_fall_release).
