@@ -48,44 +48,44 @@ What is not met or not built yet is listed in `signoff/pending`, which `make tes
 The specification's rows and the project's own, worst over the three corners (tt 27 C, ss_cold,
 ff_hot), on the schematics: the core is not drawn yet. Copied from
 build/signoff/seriesharvester/spec/table.md of `bash .ci/run` (which runs `make test`) on a clean
-clone of commit 0cee5d0, 2026-12-24; verdict SIGNOFF OPEN (every row missed is in
+clone of commit 81289dc, 2026-12-24; verdict SIGNOFF OPEN (every row missed is in
 signoff/pending). Run times of each bench: docs/runtimes.md, from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PCE at -6 dBm, 39 kohm at the reservoir | at least 18 | 25.623 | % | ss_cold | 25.623 | 37.685 | met on the schematic |
-| Output at -10 dBm, 100 kohm | at least 0.9 | 1.5824 | V | ss_cold | 1.5824 | 1.9143 | met on the schematic |
+| PCE at -6 dBm, 39 kohm at the reservoir | at least 18 | 25.631 | % | ss_cold | 25.631 | 37.696 | met on the schematic |
+| Output at -10 dBm, 100 kohm | at least 0.9 | 1.5817 | V | ss_cold | 1.5817 | 1.9143 | met on the schematic |
 | Output at -10 dBm, 100 kohm, over the conventional twin of equal capacitor area (both schematic) | at least 10 | -8.9629 | % | ss_cold | -8.9629 | -1.2782 | missed on the schematic |
-| Output at 0 dBm with no load | at most 1.95 | 1.9538 | V | ff_hot | 1.6062 | 1.9538 | missed on the schematic |
-| Limiter loop phase margin, worst over its clamp currents and source resistances (the loop is stable) | at least 45 | 58.64 | deg | ss_cold | 58.64 | 59.792 | met on the schematic |
+| Output at 0 dBm with no load | at most 1.95 | 1.9539 | V | ff_hot | 1.6061 | 1.9539 | missed on the schematic |
+| Limiter loop phase margin, worst over its clamp currents and source resistances (the loop is stable) | at least 45 | 59.205 | deg | ss_cold | 59.205 | 60.319 | met on the schematic |
 | Power-good rising threshold, untrimmed, mean +- 3 sigma of mismatch at each corner | at least 0.98, at most 1.22 | 0.95976 | V | ss_cold, 3sigma of 30 samples | 0.95976 | 1.2235 | missed on the schematic |
 | Power-good hysteresis, mean +- 3 sigma of mismatch at each corner | at least 100, at most 250 | 15.669 | mV | ss_cold, 3sigma of 30 samples | 15.669 | 268.93 | missed on the schematic |
 | Current from the reservoir held at 1.5 V, RF off, PD asserted: multiplier leakage, limiter, reference and comparator | at most 400 | 161.85 | nA | tt | 161.85 | 161.85 | met on the schematic |
-| RF on at -6 dBm (39 kohm at the reservoir) to power-good | at most 2 | 1.1172 | us | tt | 0.48481 | 1.1172 | met on the schematic |
-| Switched output before power-good rises: the switch stays open until then | at most 100 | 55.837 | mV | ss_cold | 40.407 | 55.837 | met on the schematic |
+| RF on at -6 dBm (39 kohm at the reservoir) to power-good | at most 2 | 1.1174 | us | tt | 0.48481 | 1.1174 | met on the schematic |
+| Switched output before power-good rises: the switch stays open until then | at most 100 | 55.848 | mV | ss_cold | 40.405 | 55.848 | met on the schematic |
 | Model against the transistors: output at -10 dBm, 100 kohm | at most 8 |  | % |  |  |  | not measured |
 | Power-good at -14 dBm with a 1 Mohm load, on the model: output less the highest rising threshold | at least 0 |  | mV |  |  |  | not measured (stretch) |
-| PCE of 25% at -6 dBm, 39 kohm, typical | at least 25 | 31.707 | % | tt | 31.707 | 31.707 | met on the schematic (stretch) |
-| PCE bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.19134 | % | ff_hot | 0.027696 | 0.19134 | met on the schematic |
-| PCE bench: power delivered into the match within 0.1 dB of -6 dBm | at least -0.1, at most 0.1 | 0.0001752 | dB | ff_hot | 0.0001695 | 0.0001752 | met on the schematic |
-| -10 dBm bench: VRES settled to 0.2% over the last 200 RF cycles | at most 0.2 | 0.6123 | % | ff_hot | 0.11463 | 0.6123 | missed on the schematic |
-| -10 dBm bench: delivered power within 0.1 dB | at least -0.1, at most 0.1 | 0.0005867 | dB | ss_cold | 3.2354e-06 | 0.0005867 | met on the schematic |
+| PCE of 25% at -6 dBm, 39 kohm, typical | at least 25 | 31.705 | % | tt | 31.705 | 31.705 | met on the schematic (stretch) |
+| PCE bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.16303 | % | ff_hot | 0.030376 | 0.16303 | met on the schematic |
+| PCE bench: power delivered into the match within 0.1 dB of -6 dBm | at least -0.1, at most 0.1 | 0.00017145 | dB | ss_cold | 0.00016694 | 0.00017145 | met on the schematic |
+| -10 dBm bench: VRES settled to 0.2% over the last 200 RF cycles | at most 0.2 | 0.6119 | % | ff_hot | 0.091368 | 0.6119 | missed on the schematic |
+| -10 dBm bench: delivered power within 0.1 dB | at least -0.1, at most 0.1 | 0.00057943 | dB | ss_cold | 3.8665e-06 | 0.00057943 | met on the schematic |
 | Twin bench: both outputs settled to 0.2% | at most 0.2 | 0.22062 | % | ss_cold | 0.035887 | 0.22062 | missed on the schematic |
 | Twin bench: both delivered powers within 0.1 dB of -10 dBm (the larger error) | at most 0.1 | 0.00057569 | dB | ss_cold | 0.00040558 | 0.00057569 | met on the schematic |
-| Clamp bench: VRES settled to 0.2% (the run covers the limiter's settling) | at most 0.2 | 0.061307 | % | ff_hot | 0.032992 | 0.061307 | met on the schematic |
-| Clamp bench: delivered power within 0.1 dB of 0 dBm | at least -0.1, at most 0.1 | 0.00059873 | dB | ff_hot | 0.00031762 | 0.00059873 | met on the schematic |
-| RF on at 0 dBm, no load, from VRES preset at 0, 1.0, 1.5 and 1.54 V: highest VRES | at most 1.95 | 2.0426 | V | ff_hot vpre=1.0 | 1.6608 | 2.0426 | missed on the schematic |
-| The same runs: largest voltage across any multiplier device or well | at most 1.95 | 2.1334 | V | ff_hot vpre=1.5 | 1.6952 | 2.1334 | missed on the schematic |
-| PG rising to VOUT within 50 mV of VRES (10 pF and 1 Mohm on VOUT) | at most 5 | 1.9324 | us | ss_cold | 0.63109 | 1.9324 | met on the schematic |
-| The run goes on at least 5 us after the switch has closed | at least 5 | 7.5827 | us | ss_cold | 7.5827 | 8.3586 | met on the schematic |
+| Clamp bench: VRES settled to 0.2% (the run covers the limiter's settling) | at most 0.2 | 0.0625 | % | ff_hot | 0.032939 | 0.0625 | met on the schematic |
+| Clamp bench: delivered power within 0.1 dB of 0 dBm | at least -0.1, at most 0.1 | 0.00060136 | dB | ff_hot | 0.00031777 | 0.00060136 | met on the schematic |
+| RF on at 0 dBm, no load, from VRES preset at 0, 1.0, 1.5 and 1.54 V: highest VRES | at most 1.95 | 2.0432 | V | ff_hot vpre=1.0 | 1.6602 | 2.0432 | missed on the schematic |
+| The same runs: largest voltage across any multiplier device or well | at most 1.95 | 2.1336 | V | ff_hot vpre=1.5 | 1.6951 | 2.1336 | missed on the schematic |
+| PG rising to VOUT within 50 mV of VRES (10 pF and 1 Mohm on VOUT) | at most 5 | 1.9336 | us | ss_cold | 0.63112 | 1.9336 | met on the schematic |
+| The run goes on at least 5 us after the switch has closed | at least 5 | 7.5816 | us | ss_cold | 7.5816 | 8.3506 | met on the schematic |
 | PG never falls after it first rose (1 if it did) | at most 0 | 1 |  | ss_cold | 0 | 1 | missed on the schematic |
-| Lowest VRES after PG, while the switch closes: within the 1.0 to 1.5 V working range | at least 1 | 0.71839 | V | ss_cold | 0.71839 | 1.4361 | missed on the schematic |
+| Lowest VRES after PG, while the switch closes: within the 1.0 to 1.5 V working range | at least 1 | 0.71839 | V | ss_cold | 0.71839 | 1.4358 | missed on the schematic |
 | VRES ramped at 1 V/ms and 10 V/us: PG rises no lower than the lowest rising threshold allowed | at least 0.98 | 0.59579 | V | tt rate=10000000.0 | 0.59579 | 1.5 | missed on the schematic |
 | PG never high below 0.73 V, the lowest falling threshold the specification allows (0.98 V less 250 mV) | at least 0.73 | 0.60692 | V | tt rate=10000000.0 | 0.60692 | 0.91822 | missed on the schematic |
 | RDY high (over 0.9 VRES) at 1.5 V | at least 0.9 | 0.99998 |  | ff_hot rate=10000000.0 | 0.99998 | 1 | met on the schematic |
 | Undriven PD held low by the leaker | at most 0.2 | 0.44526 | V | tt rate=10000000.0 | 0.27586 | 0.44526 | missed on the schematic |
-| PG/VRES while PD is high | at least -0.1, at most 0.1 | 0.00053244 |  | ss_cold | 0.00027009 | 0.00053244 | met on the schematic |
-| PG/VRES in the first 0.5 us after PD falls: held low while the comparator settles | at least -0.1, at most 0.1 | 0.00021647 |  | ss_cold | 4.0275e-06 | 0.00021647 | met on the schematic |
+| PG/VRES while PD is high | at least -0.1, at most 0.1 | 0.00053244 |  | ss_cold | 0.00026836 | 0.00053244 | met on the schematic |
+| PG/VRES in the first 0.5 us after PD falls: held low while the comparator settles | at least -0.1, at most 0.1 | 0.00021649 |  | ss_cold | 4.0276e-06 | 0.00021649 | met on the schematic |
 | PG/VRES back high before each next event (1.4 V and 1.1 V, both above the falling threshold) | at least 0.9 | 1.2746e-05 |  | ff_hot | 1.2746e-05 | 0.99969 | missed on the schematic |
 | RDY/VRES through both PD pulses | at least 0.9 | 0.99999 |  | ff_hot | 0.99999 | 1 | met on the schematic |
 | VOUT/VRES at the end of each 20 us PD pulse (10 pF and 1 Mohm: the switch opened) | at least -0.1, at most 0.5 | 0.14821 |  | ff_hot | 0.14821 | 0.15148 | met on the schematic |

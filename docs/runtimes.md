@@ -2,20 +2,20 @@
 # Bench run times
 
 Longest ngspice run of each bench at each corner (seconds of wall time, one ngspice thread,
-runs sharing the machine's cores), from `make test` at commit 0cee5d0.
+runs sharing the machine's cores), from `make test` at commit 81289dc.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| clamp | 141 | 147 | 141 | 3 |
+| clamp | 135 | 137 | 128 | 3 |
 | iq | 3 | not run | not run | 1 |
 | limiter_loop | not printed | not printed | not printed | 3 |
-| pce | 138 | 136 | 135 | 3 |
-| pd_toggle | 13 | 12 | 13 | 3 |
+| pce | 136 | 128 | 134 | 3 |
+| pd_toggle | 13 | 13 | 12 | 3 |
 | pg | not printed | not printed | not printed | 90 |
-| ramp | 8 | 7 | 7 | 6 |
-| sens | 205 | 199 | 204 | 3 |
-| startup | 113 | 112 | 114 | 12 |
+| ramp | 6 | 6 | 7 | 6 |
+| sens | 195 | 191 | 195 | 3 |
+| startup | 108 | 108 | 98 | 12 |
 | switch | not printed | not printed | not printed | 3 |
-| twin | 20 | 21 | 19 | 3 |
-| wake | 149 | 151 | 156 | 3 |
-| wake_on | 329 | 325 | 335 | 3 |
+| twin | 18 | 18 | 18 | 3 |
+| wake | 143 | 140 | 142 | 3 |
+| wake_on | 313 | 315 | 316 | 3 |
