@@ -3,6 +3,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/seriesharvester.toml
+CORE := signoff/sh_mult.toml
 
 .PHONY: tables size match signoff test unit gds extract model sweep-power
 
@@ -19,20 +20,31 @@ size: tables
 match:
 	$(PYTHON) tools/tune_match.py
 
-# The project's sign-off: every row at every corner. Only its last line SIGNOFF PASS is signed off.
-signoff:
-	signoff run $(CONFIG)
+# The multiplier core drawn with gdstk from spice/sh_mult.spice: build/gds/sh_mult.gds, its well
+# record build/gds/sh_mult.wells.json, and the schematic copy for the twin bench.
+gds:
+	$(PYTHON) layout/sh_mult.py
+
+# The drawn core extracted by Magic (capacitance only): build/extracted/sh_mult.spice.
+extract: gds
+	signoff extract $(CORE) sh_mult
+
+# The project's sign-off: the drawn core alone, then every row at every corner. Only a last line
+# SIGNOFF PASS is signed off.
+signoff: gds
+	signoff run $(CORE); core=$$?; signoff run $(CONFIG); top=$$?; \
+	[ $$core -eq 0 ] && [ $$top -eq 0 ]
 
 # Unit tests of the tools and netlists (no simulation).
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # The tests: unit tests, then the whole sign-off, then the list of what is not met or built yet.
-test: unit
-	signoff run $(CONFIG); status=$$?; \
+test: gds unit
+	signoff run $(CORE); core=$$?; signoff run $(CONFIG); top=$$?; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
-	exit $$status
+	[ $$core -eq 0 ] && [ $$top -eq 0 ]
 
 # Parts of the specification not built yet: each fails plainly, and is listed in signoff/pending.
-gds extract model sweep-power:
+model sweep-power:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
