@@ -135,13 +135,36 @@ def read_netlist(path):
 
 
 # TRANSISTOR
+def draw_tap(canvas, tx0, y0, y1, implant, top, implant_span):
+    """A body tap column from y0 to y1 with its metal1 up to top; returns its centre."""
+    tx1 = tx0 + TAP_WIDTH
+    tcx = (tx0 + tx1) / 2
+    canvas.rect(TAP, tx0, y0, tx1, y1)
+    canvas.rect(implant, implant_span[0], y0 - IMPLANT_ENCLOSURE, implant_span[1],
+                y1 + IMPLANT_ENCLOSURE)
+    canvas.contact_column(LICON, tcx, y0 + 0.12, y1 - 0.12, CONTACT, CONTACT_PITCH)
+    canvas.rect(LI, tcx - 0.085, y0, tcx + 0.085, y1)
+    canvas.contact_column(MCON, tcx, y0 + 0.12, y1 - 0.12, CONTACT, MCON_PITCH)
+    canvas.rect(MET1, tcx - 0.115, y0, tcx + 0.115, top)
+    return tcx
+
+
+def drawn_fingers(device):
+    """Fingers as drawn: a wide device is folded to half as many fingers of twice the width, to
+    keep the core within its 250 um square. LVS merges the fingers, so only the total width counts."""
+    nf = int(device.get("nf", 1))
+    while nf > 24 and nf % 2 == 0:
+        nf //= 2
+    return nf
+
+
 def draw_mos(canvas, device, x0, y0, nmos):
     """One multi-finger transistor with its body tap, lower left of the diffusion at (x0, y0).
 
     Returns the x of its gate, source and drain risers, the top of the drawing and the extent
     of its diffusion and tap (for the well).
     """
-    nf = int(device.get("nf", 1))
+    nf = drawn_fingers(device)
     length = device["l"]
     finger = snap(device["w"] / nf)
     diff_len = 2 * END_SD + nf * length + (nf - 1) * GATE_SD
@@ -149,8 +172,10 @@ def draw_mos(canvas, device, x0, y0, nmos):
     y1 = y0 + finger
     canvas.rect(DIFF, x0, y0, x1, y1)
     implant, tap_implant = (NSDM, PSDM) if nmos else (PSDM, NSDM)
-    canvas.rect(implant, x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE,
-                x1 + TAP_GAP / 2, y1 + IMPLANT_ENCLOSURE)
+    left_tap = has_left_tap(device)
+    left = x0 - TAP_GAP - TAP_WIDTH if left_tap else x0
+    canvas.rect(implant, x0 - (TAP_GAP / 2 if left_tap else IMPLANT_ENCLOSURE),
+                y0 - IMPLANT_ENCLOSURE, x1 + TAP_GAP / 2, y1 + IMPLANT_ENCLOSURE)
 
     # gates and their contact strip
     strip_y0 = y1 + GATE_STRIP_GAP
@@ -158,7 +183,7 @@ def draw_mos(canvas, device, x0, y0, nmos):
     for index in range(nf):
         gx = x0 + END_SD + index * (length + GATE_SD)
         canvas.rect(POLY, gx, y0 - 0.13, gx + length, strip_y1)
-    gate_x0 = x0 - 0.9
+    gate_x0 = left - 0.9
     canvas.rect(POLY, gate_x0, strip_y0, x1 - END_SD, strip_y1)
     canvas.rect(NPC, gate_x0 - 0.1, strip_y0 - 0.1, x1 - END_SD + 0.1, strip_y1 + 0.1)
     ymid = (strip_y0 + strip_y1) / 2
@@ -187,20 +212,19 @@ def draw_mos(canvas, device, x0, y0, nmos):
         else:
             canvas.rect(MET1, cx - 0.115, drain_bottom, cx + 0.115, y1 - 0.0)
 
-    # body tap, tied to the source
+    # body taps, tied to the source
     tx0 = x1 + TAP_GAP
     tx1 = tx0 + TAP_WIDTH
-    tcx = (tx0 + tx1) / 2
-    canvas.rect(TAP, tx0, y0, tx1, y1)
-    canvas.rect(tap_implant, x1 + TAP_GAP / 2, y0 - IMPLANT_ENCLOSURE, tx1 + IMPLANT_ENCLOSURE,
-                y1 + IMPLANT_ENCLOSURE)
-    canvas.contact_column(LICON, tcx, y0 + 0.12, y1 - 0.12, CONTACT, CONTACT_PITCH)
-    canvas.rect(LI, tcx - 0.085, y0, tcx + 0.085, y1)
-    canvas.contact_column(MCON, tcx, y0 + 0.12, y1 - 0.12, CONTACT, MCON_PITCH)
-    canvas.rect(MET1, tcx - 0.115, y0, tcx + 0.115, source_top + 0.3)
+    tcx = draw_tap(canvas, tx0, y0, y1, tap_implant, source_top + 0.3,
+                   (x1 + TAP_GAP / 2, tx1 + IMPLANT_ENCLOSURE))
+    bus_x0 = columns[0] - 0.115
+    if left_tap:
+        lcx = draw_tap(canvas, left, y0, y1, tap_implant, source_top + 0.3,
+                       (left - IMPLANT_ENCLOSURE, x0 - TAP_GAP / 2))
+        bus_x0 = lcx - 0.115
 
     # source bus on top, drain bus below, drain riser beside the tap
-    canvas.rect(MET1, columns[0] - 0.115, source_top, tcx + 0.115, source_top + 0.3)
+    canvas.rect(MET1, bus_x0, source_top, tcx + 0.115, source_top + 0.3)
     drain_cols = columns[1::2]
     drain_riser = tx1 + 0.5
     canvas.rect(MET1, drain_cols[0] - 0.115, drain_bottom, drain_riser + 0.16, drain_bottom + 0.3)
@@ -212,13 +236,28 @@ def draw_mos(canvas, device, x0, y0, nmos):
         "gate": gate_riser, "source": source_riser, "drain": drain_riser,
         "top": source_top + 0.3, "source_y": source_top, "gate_y": ymid,
         "drain_y": drain_bottom, "x0": gate_x0 - 0.2, "x1": drain_riser + 0.2,
-        "dx0": x0, "dx1": tx1, "dy0": y0, "dy1": y1,
+        "dx0": left, "dx1": tx1, "dy0": y0, "dy1": y1,
     }
 
 
+def diffusion_length(device):
+    nf = drawn_fingers(device)
+    return 2 * END_SD + nf * device["l"] + (nf - 1) * GATE_SD
+
+
+def has_left_tap(device):
+    """A second body tap on the gate side where the diffusion is long (p-diff within 15 um of a
+    tap, LU.3)."""
+    return diffusion_length(device) > 10.0
+
+
+def left_extent(device):
+    """From the diffusion's left edge to the leftmost drawn shape (gate pad, left tap)."""
+    return 1.1 + (TAP_GAP + TAP_WIDTH if has_left_tap(device) else 0.0)
+
+
 def device_width(device):
-    nf = int(device.get("nf", 1))
-    return 2 * END_SD + nf * device["l"] + (nf - 1) * GATE_SD + TAP_GAP + TAP_WIDTH
+    return diffusion_length(device) + TAP_GAP + TAP_WIDTH
 
 
 # NET NAMES OF THE TWO HALVES
@@ -256,8 +295,8 @@ DNW_OUTSIDE = 0.45        # and outside it (0.4 needed)
 DNW_TO_NWELL = 4.6        # deep n-well to an unrelated n-well (4.5 needed)
 NWELL_GAP = 1.4           # n-well to n-well (1.27 needed)
 PLATE_GAP = 2.0           # between the two RF bottom plates (1.2 needed)
-PLATE_MARGIN = 1.0        # metal3 plate around its MIM top plates (0.14 needed)
-CAP_GAP = 2.0             # MIM to MIM on one plate (0.84 needed)
+PLATE_MARGIN = 0.6        # metal3 plate around its MIM top plates (0.14 needed)
+CAP_GAP = 1.5             # MIM to MIM on one plate (0.84 needed)
 LINE_WIDTH = 1.0          # metal4 lines from the MIM top plates
 LINE_PITCH = 2.0
 
@@ -289,13 +328,13 @@ def draw(netlist_path, gds_path, record_path):
         hole = [hole_x1]
         for name in ("XMn12", "XMn13"):
             start = hole_x1 + ISLAND_GAP
-            x = start + HOLE_MARGIN + 1.1
+            x = start + HOLE_MARGIN + left_extent(devices[name])
             pin = draw_mos(canvas, devices[name], x, y0, nmos=True)
             pins.append((side, name, pin, net))
             hole_x1 = pin["dx1"] + HOLE_MARGIN
             hole.append((start, hole_x1))
         holes.append(hole)
-    tallest_n = max(devices[n]["w"] / devices[n].get("nf", 1) for n in ("XMn11", "XMn12", "XMn13"))
+    tallest_n = max(devices[n]["w"] / drawn_fingers(devices[n]) for n in ("XMn11", "XMn12", "XMn13"))
     hole_y0 = y0 - 0.55 - HOLE_MARGIN
     hole_y1 = y0 + tallest_n + 1.4
     canvas.mirror = 1
@@ -343,7 +382,7 @@ def draw(netlist_path, gds_path, record_path):
         x = dnw_x1 + DNW_OUTSIDE + DNW_TO_NWELL
         for name in ("XMp11", "XMp12", "XMp13"):
             device = devices[name]
-            pin = draw_mos(canvas, device, x + WELL_ENCLOSURE + 1.1, y0, nmos=False)
+            pin = draw_mos(canvas, device, x + WELL_ENCLOSURE + left_extent(device), y0, nmos=False)
             pins.append((side, name, pin, net))
             wx0 = pin["dx0"] - WELL_ENCLOSURE
             wx1 = pin["dx1"] + WELL_ENCLOSURE
@@ -390,7 +429,7 @@ def draw(netlist_path, gds_path, record_path):
 
     # CAPACITORS: one metal3 bottom plate per RF line, MIM top plates on metal4
     caps = {name: d for name, d in devices.items() if "cap_mim" in d["model"]}
-    cap_base = track_y[order[-1]] + 4.0
+    cap_base = track_y[order[-1]] + 3.0
     line_points = {}
     plate_x0 = PLATE_GAP / 2
     for side in (1, -1):
