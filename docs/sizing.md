@@ -8,7 +8,7 @@ finding R9).
 
 - Design point: 1.33 V into 39 kohm, 34.1 uA through every stage in series;
   peak device current about 4 x that, 136 uA.
-- Drive at ss_cold: 1.0 V differential peak (gate to source of the conducting pair);
+- Gate drive at ss_cold: 1 V for the NMOS, 1 V for the PMOS;
   table on-resistance there: nfet_01v8_lvt 1887 ohm um, pfet_01v8 30756 ohm um.
 - Target on-resistance 367 ohm (50 mV at the peak current).
 - NMOS widths 5.5, 6.5, 8 um; PMOS widths 84, 101, 121 um;
@@ -29,5 +29,5 @@ Wake budget for the pump capacitors: 50 uA net for 1.2 us, less the reservoir's
 
 Droop of a split node: I_load / (2 f C_node), C_node = Cp/60 + 10 fF wire. Start-up charge: the
 2N pump capacitors charged to their stage's middle level. Chosen: the largest Cp that fits,
-Cp = 7.5 pF (droop 0.292 V), Cs = Cp/30 = 250 fF, split as two halves of 125 fF.
+Cp = 7.5 pF (droop 0.292 V at Cp/30). Storage of stages 1 and 2: 250, 250 fF (1, 1 of Cp/30), each split into two halves.
 Capacitor area: 6 Cp + storage = 22.7 thousand um2 of cap_mim_m3_1.
