@@ -53,6 +53,8 @@ save v(xsplit.p1) v(xsplit.q1) v(xsplit.p2) v(xsplit.q2) v(xconv.v1) v(xconv.v2)
 save v(xsplit.x1) v(xsplit.y1) v(xsplit.x2) v(xsplit.y2) v(xsplit.x3) v(xsplit.y3)
 save v(xconv.x1) v(xconv.y1) v(xconv.x2) v(xconv.y2) v(xconv.x3) v(xconv.y3)
 let period = 1/433e6
+* pin_dbm as in the parameters
+let pin_dbm = -10
 let tstop = 2u
 let tmax = 25p
 let ta = tstop - 780*period
@@ -125,8 +127,8 @@ if drift_c > drift_s
   let drift_pct = drift_c
 end
 let gain_pct = (vsplit_v / vconv_v - 1) * 100
-let err_s = abs(10 * log10(pin_split / 1e-3) + 10)
-let err_c = abs(10 * log10(pin_conv / 1e-3) + 10)
+let err_s = abs(10 * log10(pin_split / 1e-3) - pin_dbm)
+let err_c = abs(10 * log10(pin_conv / 1e-3) - pin_dbm)
 let pin_err_db = err_s
 if err_c > err_s
   let pin_err_db = err_c

@@ -48,26 +48,44 @@ class TablesNeedKit(unittest.TestCase):
 
 
 def devices(path):
-    """(name, nodes, model) of each instance line (X...) of a netlist."""
+    """(name, nodes, model, parameters) of each instance line (X...) of a netlist."""
     rows = []
     for line in Path(path).read_text().splitlines():
         words = line.split("$")[0].split()
         if not words or not words[0].startswith("X"):
             continue
         at = next(i for i, w in enumerate(words) if w.startswith("sky130_fd_pr__"))
-        rows.append((words[0], words[1:at], words[at]))
+        values = dict(w.split("=", 1) for w in words[at + 1:] if "=" in w)
+        rows.append((words[0], words[1:at], words[at], values))
     return rows
+
+
+class EqualArea(unittest.TestCase):
+    def mim_area(self, path):
+        return sum(float(v["w"]) * float(v["l"]) for n, nodes, model, v in devices(path) if "cap_mim" in model)
+
+    def test_twin_has_the_split_capacitor_area(self):
+        split = self.mim_area(ROOT / "spice/sh_mult.spice")
+        twin = self.mim_area(ROOT / "spice/sh_mult_conv.spice")
+        self.assertAlmostEqual(twin / split, 1.0, delta=0.005)
+
+    def test_core_capacitors_fit(self):
+        self.assertLess(self.mim_area(ROOT / "spice/sh_mult.spice"), 40000)
 
 
 class WellDiodes(unittest.TestCase):
     """A second review's case 3: every p-well and n-well of both multipliers carries its junction
-    diodes (bottom and sidewall) exactly once, at its estimated area."""
+    diodes (bottom and sidewall) exactly once, and each diode's area or perimeter is the sum of
+    size.diode_area over the devices that share its well."""
 
     def wells(self, path):
-        mos = [(n, nodes, model) for n, nodes, model in devices(path) if model.startswith("sky130_fd_pr__")
-               and ("nfet" in model or "pfet" in model)]
-        pwells = {nodes[3] for n, nodes, model in mos if "nfet" in model}
-        nwells = {nodes[3] for n, nodes, model in mos if "pfet" in model}
+        mos = [(n, nodes, model, values) for n, nodes, model, values in devices(path) if "fet" in model]
+        expected = {}
+        for n, nodes, model, values in mos:
+            area, perimeter = size.diode_area(float(values["w"]))
+            kinds = ("sh_pw2dn", "sh_pw2dn_sw") if "nfet" in model else ("sh_nw2sub", "sh_nw2sub_sw")
+            for kind, value in zip(kinds, (area, perimeter)):
+                expected[(kind, nodes[3])] = expected.get((kind, nodes[3]), 0.0) + value
         found = {}
         for line in Path(path).read_text().splitlines():
             m = re.match(r"^(D\S+) (\S+) (\S+) (sh_\w+) area=([0-9.e+-]+)", line)
@@ -75,27 +93,40 @@ class WellDiodes(unittest.TestCase):
                 name, a, c, model, area = m.groups()
                 well = a if model.startswith("sh_pw2dn") else c
                 found.setdefault((model, well), []).append(float(area))
-        return pwells, nwells, found
+        return expected, found
 
     def each_once(self, path):
-        pwells, nwells, found = self.wells(path)
-        for well in pwells:
-            for model in ("sh_pw2dn", "sh_pw2dn_sw"):
-                self.assertEqual(len(found.get((model, well), [])), 1, f"{path}: {model} on p-well {well}")
-        for well in nwells:
-            for model in ("sh_nw2sub", "sh_nw2sub_sw"):
-                self.assertEqual(len(found.get((model, well), [])), 1, f"{path}: {model} on n-well {well}")
-        wells = {(m, w) for (m, w) in found}
-        self.assertEqual(len(wells), 2 * (len(pwells) + len(nwells)), f"{path}: a diode on no well")
+        expected, found = self.wells(path)
+        for key, value in expected.items():
+            self.assertEqual(len(found.get(key, [])), 1, f"{path}: {key[0]} on well {key[1]}")
+            self.assertAlmostEqual(found[key][0] / value, 1.0, delta=0.002, msg=f"{path}: {key[0]} on well {key[1]}")
+        self.assertEqual(set(found), set(expected), f"{path}: a diode on no well")
 
     def test_split_multiplier(self):
         self.each_once(ROOT / "spice/sh_mult.spice")
-        pwells, _, _ = self.wells(ROOT / "spice/sh_mult.spice")
+        expected, _ = self.wells(ROOT / "spice/sh_mult.spice")
         # Stages 2 and 3: each NMOS in its own p-well (review R8): P1, Q1, P2, Q2, plus VSS for stage 1.
-        self.assertEqual(pwells, {"VSS", "P1", "Q1", "P2", "Q2"})
+        self.assertEqual({well for kind, well in expected if kind == "sh_pw2dn"}, {"VSS", "P1", "Q1", "P2", "Q2"})
+
+    def test_schematic_copy(self):
+        self.each_once(ROOT / "spice/sh_mult_sch.spice")
+        body = [l for l in (ROOT / "spice/sh_mult.spice").read_text().splitlines() if not l.startswith("*")]
+        copy = [l for l in (ROOT / "spice/sh_mult_sch.spice").read_text().splitlines() if not l.startswith("*")]
+        self.assertEqual([l.replace("sh_mult_sch", "sh_mult") for l in copy], body)
 
     def test_twin(self):
         self.each_once(ROOT / "spice/sh_mult_conv.spice")
+
+    def test_area_off_by_two_is_caught(self):
+        import tempfile
+        text = (ROOT / "spice/sh_mult.spice").read_text()
+        line = next(l for l in text.splitlines() if l.startswith("DDnw2a "))
+        area = float(re.search(r"area=([0-9.e+-]+)", line).group(1))
+        with tempfile.TemporaryDirectory() as folder:
+            copy = Path(folder) / "sh_mult.spice"
+            copy.write_text(text.replace(line, line.replace(f"area={area:.4g}", f"area={2 * area:.4g}")))
+            with self.assertRaises(AssertionError):
+                self.each_once(copy)
 
     def test_planted_missing_diode_is_caught(self):
         import tempfile

@@ -25,10 +25,13 @@ V_RES_PCE = 1.33        # V: 18% of -6 dBm (251 uW) into 39 kohm is 45 uW, 1.33 
 R_LOAD_PCE = 39e3       # ohm
 I_LOAD = V_RES_PCE / R_LOAD_PCE   # A: the DC current that flows through every stage in series
 PEAK_FACTOR = 4.0       # each device conducts about a quarter of the cycle: peak about 4 x DC
-V_DRIVE_N = 1.0         # V: gate drive that sizes the NMOS at ss_cold
-V_DRIVE_P = 1.0         # V: gate drive that sizes the PMOS at ss_cold; its threshold there is
-                        #    about 0.9 V (R9), so the linear-region rule fails much below 1 V
-STORAGE = [1.0, 1.0]    # storage of stages 1 and 2, as fractions of Cp/30
+V_DRIVE_N = 0.78        # V: gate drive that sizes the NMOS at ss_cold, the differential peak
+                        #    that -10 dBm gives (0.78 to 0.82 V), not the 1 V first assumed
+V_DRIVE_P = 0.9         # V: gate drive that sizes the PMOS, its threshold at ss_cold. The rule
+                        #    at the real drive asks for 1.3 mm; wider than this, the n-wells on
+                        #    the split nodes cost more than the drop saves (0.88 V: -5.8% at ss_cold)
+STORAGE = [0.8, 0.8]    # storage of stages 1 and 2 as fractions of Cp/30, at the low end: a
+                        #    larger half moves its node further against the conducting device
 V_COND = 0.05           # V: conduction drop allowed at the peak current, 5% of the drive
 STEP = 1.20             # width ratio from stage to stage (the paper's guideline: at most 1.25)
 W_MIN_N = 4.0           # um: an NMOS narrower than this gains nothing (its junctions dominate)
@@ -94,7 +97,7 @@ def check(widths_n, widths_p, cp, cs):
             if b < a or b > 1.25 * a + 1e-9:
                 fail(f"{name} width steps from {a} to {b} um: the specification allows a rise of at most 25% a stage")
     for value in cs:
-        if not 0.8 <= value * CS_RATIO / cp[0] <= 1.25:
+        if not 0.8 - 1e-9 <= value * CS_RATIO / cp[0] <= 1.25 + 1e-9:
             fail(f"Cs = {value * 1e15:.0f} fF is far from Cp/30 = {cp[0] / CS_RATIO * 1e15:.0f} fF")
 
 
@@ -188,8 +191,8 @@ def netlist(split, wn, wp, cp, cs, name, drives):
         lines.append(f"* stage {k}: from {a}/{b} to {pk}/{qk}")
         lines.append(f"XCp{k}a RFP {x} sky130_fd_pr__cap_mim_m3_1 w={side_p:g} l={side_p:g}   $ Cp = {cp*1e12:g} pF, equal in all stages (docs/sizing.md)")
         lines.append(f"XCp{k}b RFN {y} sky130_fd_pr__cap_mim_m3_1 w={side_p:g} l={side_p:g}   $ Cp, the complementary line")
-        why_n = f"Ron at ss_cold for {V_COND*1e3:.0f} mV at {PEAK_FACTOR:g}x the load current" + ("" if k == 1 else f", x{STEP:g} on stage {k-1}")
-        why_p = f"PMOS: same rule; about {wp[0]/wn[0]:.0f}x the NMOS, its threshold near 0.9 V at ss_cold" + ("" if k == 1 else f", x{STEP:g}")
+        why_n = f"Ron at {drives[0]:g} V drive, ss_cold, for {V_COND*1e3:.0f} mV at {PEAK_FACTOR:g}x the load current" + ("" if k == 1 else f", x{STEP:g} on stage {k-1}")
+        why_p = f"the same rule at {drives[1]:g} V, the PMOS threshold at ss_cold" + ("" if k == 1 else f", x{STEP:g}")
         lines.append(mos(f"Mn1{k}", x, y, a, a, "nfet_01v8_lvt", n, why_n))
         lines.append(mos(f"Mn2{k}", y, x, b, b, "nfet_01v8_lvt", n, "the pair's other half, same size"))
         lines.append(mos(f"Mp1{k}", x, y, pk, pk, "pfet_01v8", p, why_p))
@@ -229,6 +232,7 @@ def main():
     parser.add_argument("--drive-p", type=float, default=V_DRIVE_P, help="PMOS sizing drive at ss_cold (V)")
     parser.add_argument("--storage", default=",".join(f"{x:g}" for x in STORAGE),
                         help="storage of stages 1 and 2 as fractions of Cp/30")
+    parser.add_argument("--cp", type=float, help="pump capacitor (pF) in place of the largest that fits the wake estimate")
     options = parser.parse_args()
     storage = [float(x) for x in options.storage.split(",")]
     if len(storage) != STAGES - 1:
@@ -248,6 +252,8 @@ def main():
         wn.append(round(wn[-1] * STEP * 2) / 2)
         wp.append(round(wp[-1] * STEP * 2) / 2)
     (cp, droop, charge, _), rows, budget = choose_cp()
+    if options.cp:
+        cp, droop, charge, _ = next(row for row in rows if abs(row[0] - options.cp * 1e-12) < 1e-15)
     cs = [cp / CS_RATIO * x for x in storage]
     check(wn, wp, [cp] * STAGES, cs)
     Path("spice/sh_mult.spice").write_text(netlist(True, wn, wp, cp, cs, "sh_mult", (options.drive_n, options.drive_p)))
@@ -267,6 +273,10 @@ def main():
         f"- Gate drive at ss_cold: {options.drive_n:g} V for the NMOS, {options.drive_p:g} V for the PMOS;",
         f"  table on-resistance there: nfet_01v8_lvt {ron_n:.0f} ohm um, pfet_01v8 {ron_p:.0f} ohm um.",
         f"- Target on-resistance {r_target:.0f} ohm ({V_COND*1e3:.0f} mV at the peak current).",
+        f"- The drive that -10 dBm gives is 0.78 to 0.82 V differential peak (twin bench). The NMOS is",
+        f"  sized there. The PMOS rule at that drive asks for {at(pfet, 'ron', options.drive_n) / r_target / 1e3:.1f} mm, whose n-wells would bury",
+        f"  the split nodes, so the PMOS is sized at its threshold; the attempts that set both drives",
+        f"  and the storage are in the multiplier's failure notes.",
         f"- NMOS widths {', '.join(f'{w:g}' for w in wn)} um; PMOS widths {', '.join(f'{w:g}' for w in wp)} um;",
         f"  each stage x{STEP:g} on the one before (at most 1.25 allowed); length {L_DEV} um.",
         "",

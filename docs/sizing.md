@@ -8,10 +8,14 @@ finding R9).
 
 - Design point: 1.33 V into 39 kohm, 34.1 uA through every stage in series;
   peak device current about 4 x that, 136 uA.
-- Gate drive at ss_cold: 1 V for the NMOS, 1 V for the PMOS;
-  table on-resistance there: nfet_01v8_lvt 1887 ohm um, pfet_01v8 30756 ohm um.
+- Gate drive at ss_cold: 0.78 V for the NMOS, 0.9 V for the PMOS;
+  table on-resistance there: nfet_01v8_lvt 6743 ohm um, pfet_01v8 99390 ohm um.
 - Target on-resistance 367 ohm (50 mV at the peak current).
-- NMOS widths 5.5, 6.5, 8 um; PMOS widths 84, 101, 121 um;
+- The drive that -10 dBm gives is 0.78 to 0.82 V differential peak (twin bench). The NMOS is
+  sized there. The PMOS rule at that drive asks for 1.8 mm, whose n-wells would bury
+  the split nodes, so the PMOS is sized at its threshold; the attempts that set both drives
+  and the storage are in the multiplier's failure notes.
+- NMOS widths 18.5, 22, 26.5 um; PMOS widths 271.5, 326, 391 um;
   each stage x1.2 on the one before (at most 1.25 allowed); length 0.15 um.
 
 ## Pump capacitor (review finding R7)
@@ -29,5 +33,5 @@ Wake budget for the pump capacitors: 50 uA net for 1.2 us, less the reservoir's
 
 Droop of a split node: I_load / (2 f C_node), C_node = Cp/60 + 10 fF wire. Start-up charge: the
 2N pump capacitors charged to their stage's middle level. Chosen: the largest Cp that fits,
-Cp = 7.5 pF (droop 0.292 V at Cp/30). Storage of stages 1 and 2: 250, 250 fF (1, 1 of Cp/30), each split into two halves.
+Cp = 7.5 pF (droop 0.292 V at Cp/30). Storage of stages 1 and 2: 200, 200 fF (0.8, 0.8 of Cp/30), each split into two halves.
 Capacitor area: 6 Cp + storage = 22.7 thousand um2 of cap_mim_m3_1.
