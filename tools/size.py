@@ -4,13 +4,16 @@
 Reads build/tables/ (make tables) and writes, each saying in its first line that this script
 made it:
   spice/sh_mult.spice       the split-storage-capacitor multiplier (Chouhan and Halonen, 2015)
+  spice/sh_mult_sch.spice   the same split multiplier as sh_mult_sch, for the twin bench, which
+                            must stay on schematics once sh_mult is drawn
   spice/sh_mult_conv.spice  the conventional twin: same devices, same Cp, the same total Cs per
                             stage, from one stage node to VSS
   docs/sizing.md            the record of the choices: Cp (split-node droop against start-up
                             charge, review finding R7) and the widths (sized at ss_cold, R9)
 
 It refuses sizes that break the specification: unequal pump capacitors, a width step over 25%,
-a storage capacitor far from Cp/30, a pump capacitor outside 5 to 15 pF.
+a storage capacitor far from Cp/30, a pump capacitor outside 5 to 15 pF. The options --drive-n,
+--drive-p, --storage and --cp reproduce the sizing attempts of the multiplier's failure notes.
 """
 
 import argparse
@@ -292,7 +295,8 @@ def main():
     record += [
         "",
         f"Droop of a split node: I_load / (2 f C_node), C_node = Cp/60 + {C_WIRE*1e15:g} fF wire. Start-up charge: the",
-        "2N pump capacitors charged to their stage's middle level. Chosen: the largest Cp that fits,",
+        "2N pump capacitors charged to their stage's middle level. "
+        + ("Chosen by --cp, in place of the largest Cp that fits," if options.cp else "Chosen: the largest Cp that fits,"),
         f"Cp = {cp*1e12:g} pF (droop {droop:.3f} V at Cp/30). Storage of stages 1 and 2:"
         f" {', '.join(f'{c*1e15:.0f}' for c in cs)} fF ({', '.join(f'{x:g}' for x in storage)} of Cp/30), each split into two halves.",
         f"Capacitor area: 6 Cp + storage = {(6*cp + sum(cs))/C_MIM/1e3:.1f} thousand um2 of cap_mim_m3_1.",
