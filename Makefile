@@ -5,23 +5,31 @@ PYTHON ?= python3
 CONFIG := signoff/seriesharvester.toml
 CORE := signoff/sh_mult.toml
 
-.PHONY: tables size match signoff test unit gds extract model sweep-power
+.PHONY: tables size match rebuilt signoff test unit gds extract model sweep-power
 
 # ngspice sweeps of nfet_01v8_lvt and pfet_01v8 into gm/ID, on-resistance, capacitance and
 # threshold tables under build/tables/ (not committed).
 tables:
 	$(PYTHON) tools/tables.py
 
-# spice/sh_mult.spice, spice/sh_mult_conv.spice and docs/sizing.md, from the tables.
+# spice/sh_mult.spice, spice/sh_mult_conv.spice and docs/sizing.md, from the tables; then the twin
+# bench's schematic copy spice/sh_mult_sch.spice, with the wells that layout/sh_mult.py draws.
 size: tables
 	$(PYTHON) tools/size.py
+	$(PYTHON) layout/sh_mult.py --copy spice
 
 # The benches' L-match (benches/match.inc), tuned once at tt, -6 dBm, 39 kohm for each multiplier.
 match:
 	$(PYTHON) tools/tune_match.py
 
-# The multiplier core drawn with gdstk from spice/sh_mult.spice: build/gds/sh_mult.gds, its well
-# record build/gds/sh_mult.wells.json, and the schematic copy for the twin bench.
+# The committed generated views made again under build/rebuilt/, for signoff's rebuilt check.
+rebuilt: tables gds
+	$(PYTHON) tools/size.py --out build/rebuilt
+	$(PYTHON) layout/sh_mult.py --copy build/rebuilt/spice
+	$(PYTHON) tools/tune_match.py build/rebuilt/benches/match.inc
+
+# The multiplier core drawn with gdstk from spice/sh_mult.spice: build/gds/sh_mult.gds and its
+# well record build/gds/sh_mult.wells.json.
 gds:
 	$(PYTHON) layout/sh_mult.py
 
@@ -40,7 +48,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # The tests: unit tests, then the whole sign-off, then the list of what is not met or built yet.
-test: gds unit
+test: gds rebuilt unit
 	signoff run $(CORE); core=$$?; signoff run $(CONFIG); top=$$?; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
 	[ $$core -eq 0 ] && [ $$top -eq 0 ]

@@ -1,9 +1,11 @@
 """Unit tests of the sizing tools and the generated multiplier netlists (no simulation)."""
 
+import json
 import os
 import re
 import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -74,11 +76,95 @@ class EqualArea(unittest.TestCase):
 
 
 class WellDiodes(unittest.TestCase):
-    """A second review's case 3: every p-well and n-well of both multipliers carries its junction
-    diodes (bottom and sidewall) exactly once, and each diode's area or perimeter is the sum of
-    size.diode_area over the devices that share its well."""
+    """A second review's case 3. The drawn core's schematic (sh_mult) holds devices only, so that
+    the extraction brings each well's junction once; the schematic copy for the twin bench
+    (sh_mult_sch) carries each drawn well's junction once, at the area and perimeter that the
+    layout drew; the conventional twin, never drawn, carries estimated ones."""
 
-    def wells(self, path):
+    RECORD = ROOT / "build/gds/sh_mult.wells.json"
+
+    def diodes(self, path):
+        found = []
+        for line in Path(path).read_text().splitlines():
+            m = re.match(r"^(D\S+) (\S+) (\S+) (sh_\w+) area=([0-9.e+-]+)", line)
+            if m:
+                name, anode, cathode, model, area = m.groups()
+                found.append((anode, cathode, model, float(area)))
+        return found
+
+    def expected_drawn(self):
+        if not self.RECORD.exists():
+            self.fail(f"{self.RECORD} is missing: run make gds first")
+        record = json.loads(self.RECORD.read_text())
+        ring = [w for w in record["wells"] if w["kind"] == "nwell_ring"]
+        self.assertEqual(len(ring), 1, "the deep n-well has one n-well ring")
+        expected = []
+        for well in record["wells"]:
+            net, area, perimeter = well["net"], well["area_um2"], well["perimeter_um"]
+            if well["kind"] == "pwell":
+                pair, model = (net, "VRES"), "sh_pw2dn"
+            elif well["kind"] == "nwell":
+                pair, model = ("VSS", net), "sh_nw2sub"
+            elif well["kind"] == "dnwell":
+                pair, model, perimeter = ("VSS", "VRES"), "sh_nw2sub", ring[0]["perimeter_um"]
+            else:
+                continue
+            expected += [(*pair, model, area), (*pair, model + "_sw", perimeter)]
+        return record, expected
+
+    def drawn_once(self, path):
+        _, expected = self.expected_drawn()
+        found = self.diodes(path)
+        self.assertEqual(len(found), len(expected), f"{path}: diode count")
+        for anode, cathode, model, value in expected:
+            hits = [d for d in found if d[:3] == (anode, cathode, model) and abs(d[3] / value - 1) < 0.001]
+            self.assertTrue(hits, f"{path}: no {model} {anode}-{cathode} at {value}")
+            found.remove(hits[0])
+
+    def test_drawn_core_holds_devices_only(self):
+        text = (ROOT / "spice/sh_mult.spice").read_text()
+        for line in text.splitlines():
+            self.assertFalse(re.match(r"^[DCR]\S* ", line), f"sh_mult.spice: {line}")
+            self.assertFalse(line.lower().startswith(".model"), f"sh_mult.spice: {line}")
+
+    def test_schematic_copy_has_the_drawn_devices(self):
+        body = [l for l in (ROOT / "spice/sh_mult.spice").read_text().splitlines() if l.startswith("X")]
+        copy = [l for l in (ROOT / "spice/sh_mult_sch.spice").read_text().splitlines() if l.startswith("X")]
+        self.assertEqual(copy, body)
+
+    def test_schematic_copy_wells_at_drawn_area(self):
+        self.drawn_once(ROOT / "spice/sh_mult_sch.spice")
+
+    def test_drawn_islands(self):
+        # Stages 2 and 3: each NMOS in its own p-well (review R8), plus one for stage 1 at VSS.
+        record, _ = self.expected_drawn()
+        islands = sorted(w["net"] for w in record["wells"] if w["kind"] == "pwell")
+        self.assertEqual(islands, ["P1", "P2", "Q1", "Q2", "VSS"])
+
+    def test_area_off_by_two_is_caught(self):
+        text = (ROOT / "spice/sh_mult_sch.spice").read_text()
+        line = next(l for l in text.splitlines() if re.match(r"^D\S+ VSS P2 sh_nw2sub area=", l))
+        area = re.search(r"area=([0-9.e+-]+)", line).group(1)
+        with tempfile.TemporaryDirectory() as folder:
+            copy = Path(folder) / "sh_mult_sch.spice"
+            copy.write_text(text.replace(line, line.replace(f"area={area}", f"area={2 * float(area):g}")))
+            with self.assertRaises(AssertionError):
+                self.drawn_once(copy)
+
+    def test_planted_missing_diode_is_caught(self):
+        planted = (ROOT / "tests/cases/drop_pwell_diode.txt").read_text().splitlines()
+        marker = next(l.split(": ", 1)[1] for l in planted if l.startswith("delete-line-containing: "))
+        lines = (ROOT / "spice/sh_mult_sch.spice").read_text().splitlines()
+        kept = [l for l in lines if marker not in l]
+        self.assertEqual(len(kept), len(lines) - 1, "the planted case no longer applies")
+        with tempfile.TemporaryDirectory() as folder:
+            copy = Path(folder) / "sh_mult_sch.spice"
+            copy.write_text("\n".join(kept) + "\n")
+            with self.assertRaises(AssertionError):
+                self.drawn_once(copy)
+
+    def test_twin_estimates_once(self):
+        path = ROOT / "spice/sh_mult_conv.spice"
         mos = [(n, nodes, model, values) for n, nodes, model, values in devices(path) if "fet" in model]
         expected = {}
         for n, nodes, model, values in mos:
@@ -87,59 +173,13 @@ class WellDiodes(unittest.TestCase):
             for kind, value in zip(kinds, (area, perimeter)):
                 expected[(kind, nodes[3])] = expected.get((kind, nodes[3]), 0.0) + value
         found = {}
-        for line in Path(path).read_text().splitlines():
-            m = re.match(r"^(D\S+) (\S+) (\S+) (sh_\w+) area=([0-9.e+-]+)", line)
-            if m:
-                name, a, c, model, area = m.groups()
-                well = a if model.startswith("sh_pw2dn") else c
-                found.setdefault((model, well), []).append(float(area))
-        return expected, found
-
-    def each_once(self, path):
-        expected, found = self.wells(path)
+        for anode, cathode, model, area in self.diodes(path):
+            well = anode if model.startswith("sh_pw2dn") else cathode
+            found.setdefault((model, well), []).append(area)
+        self.assertEqual(set(found), set(expected))
         for key, value in expected.items():
-            self.assertEqual(len(found.get(key, [])), 1, f"{path}: {key[0]} on well {key[1]}")
-            self.assertAlmostEqual(found[key][0] / value, 1.0, delta=0.002, msg=f"{path}: {key[0]} on well {key[1]}")
-        self.assertEqual(set(found), set(expected), f"{path}: a diode on no well")
-
-    def test_split_multiplier(self):
-        self.each_once(ROOT / "spice/sh_mult.spice")
-        expected, _ = self.wells(ROOT / "spice/sh_mult.spice")
-        # Stages 2 and 3: each NMOS in its own p-well (review R8): P1, Q1, P2, Q2, plus VSS for stage 1.
-        self.assertEqual({well for kind, well in expected if kind == "sh_pw2dn"}, {"VSS", "P1", "Q1", "P2", "Q2"})
-
-    def test_schematic_copy(self):
-        self.each_once(ROOT / "spice/sh_mult_sch.spice")
-        body = [l for l in (ROOT / "spice/sh_mult.spice").read_text().splitlines() if not l.startswith("*")]
-        copy = [l for l in (ROOT / "spice/sh_mult_sch.spice").read_text().splitlines() if not l.startswith("*")]
-        self.assertEqual([l.replace("sh_mult_sch", "sh_mult") for l in copy], body)
-
-    def test_twin(self):
-        self.each_once(ROOT / "spice/sh_mult_conv.spice")
-
-    def test_area_off_by_two_is_caught(self):
-        import tempfile
-        text = (ROOT / "spice/sh_mult.spice").read_text()
-        line = next(l for l in text.splitlines() if l.startswith("DDnw2a "))
-        area = float(re.search(r"area=([0-9.e+-]+)", line).group(1))
-        with tempfile.TemporaryDirectory() as folder:
-            copy = Path(folder) / "sh_mult.spice"
-            copy.write_text(text.replace(line, line.replace(f"area={area:.4g}", f"area={2 * area:.4g}")))
-            with self.assertRaises(AssertionError):
-                self.each_once(copy)
-
-    def test_planted_missing_diode_is_caught(self):
-        import tempfile
-        planted = (ROOT / "tests/planted/drop_pwell_diode.txt").read_text().splitlines()
-        prefix = next(l.split(": ", 1)[1] for l in planted if l.startswith("delete-line-starting: "))
-        lines = (ROOT / "spice/sh_mult.spice").read_text().splitlines()
-        kept = [l for l in lines if not l.startswith(prefix)]
-        self.assertEqual(len(kept), len(lines) - 1, "the planted patch no longer applies")
-        with tempfile.TemporaryDirectory() as folder:
-            copy = Path(folder) / "sh_mult.spice"
-            copy.write_text("\n".join(kept) + "\n")
-            with self.assertRaises(AssertionError):
-                self.each_once(copy)
+            self.assertEqual(len(found[key]), 1, f"{key[0]} on well {key[1]}")
+            self.assertAlmostEqual(found[key][0] / value, 1.0, delta=0.002)
 
 
 if __name__ == "__main__":
