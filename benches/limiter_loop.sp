@@ -14,25 +14,32 @@
 * The multiplier is a Norton source: DC current I_clamp into VRES (the current the limiter sinks)
 * and a source resistance R_norton. R_norton is AC-coupled through 1 F, so that the shunt carries
 * I_clamp at DC while the loop sees R_norton at every frequency above 1 uHz.
-* Sweep: I_clamp = 1 uA, 10 uA, 100 uA, 1 mA, 2 mA; R_norton = 2 kohm, 10 Mohm. Prints each
-* case, the worst pm_deg, and VRES at 2 mA and 1 uA (10 Mohm).
+* VREF and NB come from an instance of sh_refpg in each copy, biased from that copy's VRES as in
+* sh_top (PD low), so the loop runs at the clamp level and OTA bias of each corner.
+* The Norton current is I_clamp plus what the reference draws (Vm1, Vm2), found in four passes from a first guess of 1 uA,
+* so that the shunt and the limiter's bias carry I_clamp.
+* Sweep: I_clamp = 1, 10, 50, 100, 200 and 500 uA (the multiplier gives at most about 170 uA at
+* 0 dBm, ff_hot, with VRES held at 1.6 V, and about 10 kohm of source resistance); R_norton =
+* 2 kohm, 10 kohm, 10 Mohm. Prints each case, the worst pm_deg, and VRES at 200 uA and 1 uA
+* (10 Mohm).
 
 * ---- Include -------------------------------------------------------------------------------
 .include "spice/sh_limiter.spice"
+.include "spice/sh_refpg.spice"
 
 * ---- Options -------------------------------------------------------------------------------
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15
 
 * ---- Parameters ----------------------------------------------------------------------------
-.param cres=20p iref=10n
+.param cres=20p
 
 * ---- Sources -------------------------------------------------------------------------------
-VVREF vref 0 dc 0.4
-* NB: ideal 10 nA into a diode-connected nfet_01v8 w=1 l=8 (one per copy)
-IB1 0 nb1 dc {iref}
-XNB1 nb1 nb1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-IB2 0 nb2 dc {iref}
-XNB2 nb2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Reference of each copy, PD low
+Vpd pd 0 0
+Vm1 vres1 vrr1 0
+Xref1 vrr1 pd vref1 nb1 pg1 rdy1 0 sh_refpg
+Vm2 vres2 vrr2 0
+Xref2 vrr2 pd vref2 nb2 pg2 rdy2 0 sh_refpg
 * Norton sources (copy 1 and copy 2) and the reservoir
 IN1 0 vres1 dc 1u
 RN1 vres1 rb1 10meg
@@ -44,27 +51,39 @@ CB2 rb2 0 1
 CRES2 vres2 0 {cres}
 
 * ---- DUT -----------------------------------------------------------------------------------
-X1 vres1 vref nb1 0 sh_limiter lgv=1 lgi=0
-X2 vres2 vref nb2 0 sh_limiter lgv=0 lgi=1
+* Operating points are started near the clamp: from VRES = 0 the reference can settle unstarted.
+.nodeset v(vres1)=1.7 v(vres2)=1.7
+X1 vres1 vref1 nb1 0 sh_limiter lgv=1 lgi=0
+X2 vres2 vref2 nb2 0 sh_limiter lgv=0 lgi=1
 
 * ---- Control -------------------------------------------------------------------------------
 .control
 set num_threads=1
 set pmw = 1000
-set vc2m = 0
+set vc200u = 0
 set vc1u = 0
-foreach rn 2e3 10e6
-  foreach ic 1e-6 1e-5 1e-4 1e-3 2e-3
-    alter in1 dc = $ic
-    alter in2 dc = $ic
+foreach rn 2e3 1e4 10e6
+  foreach ic 1e-6 1e-5 5e-5 1e-4 2e-4 5e-4
     alter rn1 = $rn
     alter rn2 = $rn
-    op
+    let isrc = $ic + 1e-6
+    let pass = 0
+    while pass < 4
+      alter in1 dc = isrc
+      alter in2 dc = isrc
+      op
+      let isrc = $ic + i(vm1)
+      let pass = pass + 1
+    end
     let vres_op = v(vres1)
+    let vrf = v(vref1)
+    set vrfs = "$&vrf"
+    let irf = i(vm1)
+    set irfs = "$&irf"
     set vop = "$&vres_op"
     if $rn = 10e6
-      if $ic = 2e-3
-        set vc2m = "$&vres_op"
+      if $ic = 2e-4
+        set vc200u = "$&vres_op"
       end
       if $ic = 1e-6
         set vc1u = "$&vres_op"
@@ -97,7 +116,7 @@ foreach rn 2e3 10e6
       let pmc = 180
     end
     let tdc = tm[0]
-    echo "case rn=$rn ic=$ic vres=$vop t0=$&tdc pm=$&pmc"
+    echo "case rn=$rn ic=$ic vres=$vop vref=$vrfs iref=$irfs t0=$&tdc pm=$&pmc"
     let pw = $pmw
     if pmc < pw
       set pmw = "$&pmc"
@@ -105,7 +124,7 @@ foreach rn 2e3 10e6
   end
 end
 echo "pm_deg = $pmw"
-echo "vclamp_2ma_v = $vc2m"
+echo "vclamp_200ua_v = $vc200u"
 echo "vclamp_1ua_v = $vc1u"
 .endc
 

@@ -39,7 +39,7 @@ XD13 VRES n12 n12 VRES sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.1
 * Capacitive divider in the same ratio: the tap follows VRES at any speed (the MOS stack alone
 * has a time constant of microseconds). CDB plus the pair gate and well loads is 10/3 of CDT.
 XCDT VRES TAP sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XCDB TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
+XCDB TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16.15 l=16.15
 
 * ---- OTA bias: NB mirrored (1:1, 10 nA) into a PMOS diode, then into the tail ------------------
 XMNB PB  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,20 +60,12 @@ XMN2 G   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=
 * VRES forward to G, and a direct CFF lifted G with VRES during the start-up ramp.
 *XCFF VRES G sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 
-* ---- Start-up hold: shunt gate held low while VRES ramps with the OTA not yet working ----------
-* Below about 1 V the OTA has no headroom and the shunt's Cgd lifts G with VRES. CQ couples the
-* ramp into Q (100 nA at 1 V/us); the diode MQD turns that current into a gate voltage that MLK
-* mirrors (W/L ratio 32) as a pull-down on G. MQ (an NB mirror, 10 nA) returns Q to 0 once the
-* ramp ends, so MLK is off and draws nothing in steady state. MLK stays far below the tail boost
-* at 0 dBm rise rates, so it does not delay the clamp.
-XCQ VRES Q sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMQD Q  Q  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMQ  Q  NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MQU: a pfet_01v8_lvt held off (VSG = 0), about 20 pA into Q. With NB absent it lifts Q within
-* milliseconds, so a gate left charged by a start-up that stalled below the reference's start
-* cannot hold the shunt on; with NB present MQ (10 nA) keeps Q at 0.
-XMQU Q VRES VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLK G  Q  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- Release after a fall, bias-free ---------------------------------------------------------
+* A fall of VRES drags TAIL down through CT, the pair turns off and G would float wherever it
+* was, so a shunt left on holds VRES near 0.1 to 0.4 V with the OTA unbiased. The diode MTD then
+* empties G into TAIL, using the charge that CT draws on the fall. In operation TAIL sits above G
+* and MTD is off (VGS = 0).
+XMTD G G TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- Reference-valid hold: shunt gate held low until VREF is up ---------------------------
 * With VREF below about 0.3 V (the reference not yet started, or settling) the OTA reads every
@@ -110,6 +102,6 @@ ILG VSS G dc 0 ac {lgi}
 
 * ---- Shunt: nfet_01v8 W = 48 um (8 fingers of 6 um), L = 0.15 --------------------------------
 * About 2.3 mA at VGS = 0.9 V, VDS = 1.8 V (tt); off-state leakage about 0.1 nA (tt, 27 C).
-XMS VRES GS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMS VRES GS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 .ends sh_limiter
