@@ -11,6 +11,10 @@ sh_switch bench: soft-start closing, opening, ramp with PG = 0, quiescent curren
 *  X8  VRES 1.5 V, PG = 0, PD driven by a slow ramp 0 -> 1.5 V: peak keeper-leaker current
 *  X9  VRES ramps 0 -> 1.1 V in 0.11 us, PD left undriven (keeper only), PG rises at 3 us:
 *      PD must stay low and the switch must close
+*  X10 an RF interruption after power-good: closed at 1.1 V as X9, then VRES falls at 0.8 V/us
+*      to 0.4 V from 20 us, PG falls as VRES passes 0.63 V, and VRES rises back at 0.8 V/us from
+*      25 us with PG low. The gate must stay at or above VSS, the switch must open at that low
+*      VRES, and VOUT must not be pumped up when VRES returns.
 
 * ---- Include ----
 .include "spice/sh_switch.spice"
@@ -49,6 +53,9 @@ VPG8 pg8 0 0
 VPD8 pd8 0 PWL(0 0 5u 0 35u {vq})
 VRES9 vres9 0 PWL(0 0 0.11u {vr1})
 VPG9 pg9 0 PWL(0 0 3u 0 {3u+tr} {vr1})
+VRES10 vres10 0 PWL(0 0 0.11u {vr1} 20u {vr1} 20.875u 0.4 25u 0.4 25.875u {vr1})
+VPG10 pg10 0 PWL(0 0 3u 0 {3u+tr} {vr1} 20u {vr1} 20.5875u 0.63 {20.5875u+tr} 0)
+VPD10 pd10 0 0
 
 * ---- DUT and loads ----
 X1 vres1 vout1 pg1 pd1 0 sh_switch
@@ -84,11 +91,15 @@ R8 vout8 0 1Meg
 X9 vres9 vout9 pg9 pd9 0 sh_switch
 C9 vout9 0 10p
 R9 vout9 0 1Meg
+X10 vres10 vout10 pg10 pd10 0 sh_switch
+C10 vout10 0 10p
+R10 vout10 0 1Meg
+Bgd10 gd10 0 V=v(x10.g)-v(vres10)
 
 * ---- Control ----
 .control
 set num_threads=1
-save pg1 pd1 pg2 pd9 vout9 irf1 irf2 vout1 vout2 vout3 vout7 vres3 x1.g x2.g i(VRES1) i(VRES2) i(VC1) i(VRES4) i(VRES5) i(VPD5) i(VRES6) i(VPD8)
+save pg1 pd1 pg2 pd9 vout9 pg10 vout10 x10.g gd10 irf1 irf2 vout1 vout2 vout3 vout7 vres3 x1.g x2.g i(VRES1) i(VRES2) i(VC1) i(VRES4) i(VRES5) i(VPD5) i(VRES6) i(VPD8)
 tran 1n 50u 0 10n
 
 * ---- Measures ----
@@ -148,6 +159,16 @@ let vpd_float_max_mv = vpd9*1e3
 meas tran tcl9 when v(vout9)=1.05 rise=1
 let t_close_pd_float_us = tcl9*1e6 - 3.005
 
+* RF interruption: lowest gate voltage, opening at low VRES, VOUT lift after VRES returns.
+meas tran g10min min v(x10.g) from=19u to=50u
+let gate_min_fall_mv = g10min*1e3
+meas tran tpg10 when v(pg10)=0.315 fall=1
+meas tran top10 when v(gd10)=-0.1 rise=1 from=20.59u
+let t_open_low_ns = (top10 - tpg10)*1e9
+meas tran vo10a find v(vout10) at=25u
+meas tran vo10b max v(vout10) from=25u to=50u
+let vout_pump_mv = (vo10b - vo10a)*1e3
+
 echo "t_close_us = $&t_close_us"
 echo "i_inrush_max_ua = $&i_inrush_max_ua"
 echo "i_inrush_raw_ua = $&i_inrush_raw_ua"
@@ -167,5 +188,8 @@ echo "vdrop_50ua_mv = $&vdrop_50ua_mv"
 echo "i_leak_max_na = $&i_leak_max_na"
 echo "vpd_float_max_mv = $&vpd_float_max_mv"
 echo "t_close_pd_float_us = $&t_close_pd_float_us"
+echo "gate_min_fall_mv = $&gate_min_fall_mv"
+echo "t_open_low_ns = $&t_open_low_ns"
+echo "vout_pump_mv = $&vout_pump_mv"
 .endc
 .end

@@ -1,22 +1,4 @@
-* sh_limiter: shunt limiter of seriesharvester. Clamps the reservoir VRES near 1.75 V.
-* A subthreshold five-transistor OTA (PMOS pair, tail mirrored from NB) compares VRES*k_lim,
-* k_lim = 3/13 from a stack of 13 equal diode-connected PMOS (with a capacitive divider of the
-* same ratio across it), with VREF = 0.40 V and sets the gate of a wide nfet_01v8 shunt.
-* Fast paths, all drawing nothing in steady state:
-*  - CT, VRES to the OTA tail: a rising VRES pushes C*dV/dt into the pair, which steers it by
-*    the level of VRES*k_lim against VREF: below the clamp it holds the gate low, above it it
-*    charges the gate in tens of ns (level-triggered by the comparison). Above the NMOS mirror
-*    pole the output half of that current also feeds VRES forward to G, so the reservoir pole
-*    dominates at high frequency and the loop crosses unity with 60 degrees or more;
-*  - MLK, a gate pull-down that holds the shunt off while VRES ramps up below the range where
-*    the OTA works (start-up), driven by CQ from VRES; it is off in steady state.
-*  - MHOLD, the reference-valid hold: the shunt gate is held low while VREF is not up (EN), and
-*    a bias-free stack releases that hold once VRES passes about 1.4 V, so that the shunt can
-*    clamp a 0 dBm start before the reference is up.
-* Loop-gain probe point: VLG (0 V) and ILG (0 A) in the wire from the OTA output G to the shunt
-* gate GS; their AC magnitudes (lgv, lgi) are 0 unless a bench sets them (Tian's method).
-* Pins: VRES (reservoir, the only supply), VREF (0.40 V), NB (gate of the 10 nA nfet_01v8 w=1 l=8
-* bias diode), VSS.
+* sh_limiter: shunt limiter of seriesharvester, clamping VRES near 1.75 V (13/3 VREF).
 .subckt sh_limiter VRES VREF NB VSS params: lgv=0 lgi=0
 
 * ---- Divider: 13 equal pfet_01v8_lvt diodes, each body to its own source (own n-well) ----------
@@ -36,8 +18,9 @@ XD10 n10 n9  n9  n10 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 
 XD11 n11 n10 n10 n11 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD12 n12 n11 n11 n12 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD13 VRES n12 n12 VRES sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Capacitive divider in the same ratio: the tap follows VRES at any speed (the MOS stack alone
-* has a time constant of microseconds). CDB plus the pair gate and well loads is 10/3 of CDT.
+* Capacitive divider in the same ratio, so the tap follows fast steps (the stack alone takes
+* microseconds). CDB is trimmed with the pair's gate and the stack's wells on TAP: an AC run
+* (1 to 100 MHz) reads 0.2308 at tt, 0.2296 at ff_hot and 0.2321 at ss_cold against 3/13.
 XCDT VRES TAP sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 XCDB TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16.15 l=16.15
 
@@ -45,7 +28,8 @@ XCDB TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16.15 l=16.15
 XMNB PB  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB PB  PB  VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPT TAIL PB VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Tail boost: C*dVRES/dt into the pair (1 pF: 10 uA at 10 V/us).
+* Tail boost: a rising VRES pushes C*dV/dt into the pair (3 pF, 30 uA at 10 V/us), which steers
+* it by the level of the tap against VREF: the fast path that catches a 0 dBm rise.
 XCT VRES TAIL sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * ---- OTA: PMOS pair (n-well at VRES: body effect lifts the tail, widening the output range) ----
@@ -100,8 +84,9 @@ XMHOLD G EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 VLG G GS dc 0 ac {lgv}
 ILG VSS G dc 0 ac {lgi}
 
-* ---- Shunt: nfet_01v8 W = 48 um (8 fingers of 6 um), L = 0.15 --------------------------------
-* About 2.3 mA at VGS = 0.9 V, VDS = 1.8 V (tt); off-state leakage about 0.1 nA (tt, 27 C).
+* ---- Shunt -----------------------------------------------------------------------------------
+* W = 16 um: the multiplier gives at most about 170 uA at 0 dBm (ff_hot), and a third of the
+* first cut's gate charge lets the tail boost turn it on before a 0 dBm rise overshoots.
 XMS VRES GS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 .ends sh_limiter

@@ -31,9 +31,12 @@ XMPP VOUT G VRES VRES sky130_fd_pr__pfet_01v8 w=160 l=0.2 nf=16 ad=46.4 as=46.4 
 * G follows VRES when VRES ramps with PG = 0, and CM then kicks VOUT by VRES*CM/(CM + C_VOUT):
 * 36 mV at 1.2 V into 10 pF.
 XCM G VOUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* Hold-up capacitor from VRES to G, about CM plus Cgd: while VRES ramps from 0 V with PG = 0
-* (below the pull-ups' threshold) it keeps G near VRES/2 or above, so MPP stays off.
-XCU VRES G sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* Hold-up capacitor CU, VRES to U, coupled onto G through MCU while PG = 0: as VRES ramps from
+* 0 V with PG = 0 (below the pull-ups' threshold) it keeps G near VRES/2 or above, so MPP stays
+* off. With PG = 1 MCU is off and U floats, so a fast fall of VRES cannot drag G below VSS and
+* hold the pass device on (an RF interruption after power-good).
+XCU VRES U sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XMCU G PG U VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- PD input: inverter and keeper-leaker -------------------------------------------------
 * Minimum inverter; its NMOS has a longer gate (L = 1) so that the gate capacitance of PD to
@@ -67,6 +70,9 @@ XMNC3 YC2 DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218
 * still outruns the pass device while VRES ramps with PG = 0.
 XMPU1 G PG VRES VRES sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPU2 G PDB VRES VRES sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Low-VRES pull-up: an lvt device still opens the switch when PG falls near 0.6 V, where the
+* pfet_01v8 pull-ups are in weak inversion. L = 1 keeps its leakage into the held-down gate low.
+XMPU3 G PG VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- Gate pull-down stack: enabled by PG and PDB, cut at once by either -------------------
 XMNE1 G PG S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -85,6 +91,9 @@ XMNF2 TF N1 VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=2 nf=6 ad=15.66 as=15.66 pd=1
 * Hold-down once done: a weak long NMOS (0.5/20, ~0.3 uA), so G slides to VSS over ~2 us and
 * VOUT's last few mV follow with no current spike; G then rests at VSS with no current.
 XMNH TS D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* MNS holds G at VSS once done: the gate of MPP and CM drag G down on a fast fall of VRES and
+* VOUT, which MNH alone let reach -0.2 V (switch bench, RF interruption case, tt).
+XMNS G D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- Pre-discharge detector ------------------------------------------------------------------
 * MPY: replica of MPP (same type, length and 10 um fingers) at 1/8 of its width, fed from VRI
