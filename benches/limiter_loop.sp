@@ -15,7 +15,7 @@
 * and a source resistance R_norton. R_norton is AC-coupled through 1 F, so that the shunt carries
 * I_clamp at DC while the loop sees R_norton at every frequency above 1 uHz.
 * VREF and NB come from an instance of sh_refpg in each copy, biased from that copy's VRES as in
-* sh_top (PD low), so the loop runs at the clamp level and OTA bias of each corner.
+* sh_top, so the loop runs at the clamp level and OTA bias of each corner.
 * The Norton current is I_clamp plus what the reference draws (Vm1, Vm2), found in four passes from a first guess of 1 uA,
 * so that the shunt and the limiter's bias carry I_clamp.
 * Sweep: I_clamp = 1, 10, 50, 100, 200 and 500 uA (the multiplier gives at most about 170 uA at
@@ -34,12 +34,12 @@
 .param cres=20p
 
 * ---- Sources -------------------------------------------------------------------------------
-* Reference of each copy, PD low
-Vpd pd 0 0
+* Reference of each copy, PD asserted (tied to its VRES). At the clamp PG is high and BOOST is
+* off either way, and with the comparator at its floor the operating point has one solution.
 Vm1 vres1 vrr1 0
-Xref1 vrr1 pd vref1 nb1 pg1 rdy1 0 sh_refpg
+Xref1 vrr1 vrr1 vref1 nb1 pg1 rdy1 0 sh_refpg
 Vm2 vres2 vrr2 0
-Xref2 vrr2 pd vref2 nb2 pg2 rdy2 0 sh_refpg
+Xref2 vrr2 vrr2 vref2 nb2 pg2 rdy2 0 sh_refpg
 * Norton sources (copy 1 and copy 2) and the reservoir
 IN1 0 vres1 dc 1u
 RN1 vres1 rb1 10meg
@@ -52,7 +52,7 @@ CRES2 vres2 0 {cres}
 
 * ---- DUT -----------------------------------------------------------------------------------
 * Operating points are started near the clamp: from VRES = 0 the reference can settle unstarted.
-.nodeset v(vres1)=1.7 v(vres2)=1.7
+.nodeset v(vres1)=1.7 v(vres2)=1.7 v(vref1)=0.4 v(vref2)=0.4 v(nb1)=0.55 v(nb2)=0.55 v(x1.g)=0.5 v(x2.g)=0.5
 X1 vres1 vref1 nb1 0 sh_limiter lgv=1 lgi=0
 X2 vres2 vref2 nb2 0 sh_limiter lgv=0 lgi=1
 

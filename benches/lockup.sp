@@ -3,7 +3,8 @@
 * so the shunt gate starts charged. Released at time 0 the shunt empties the reservoir within
 * nanoseconds while the OTA loses its bias; VRES must come back into the working range.
 * Figures: vres_min_v, the lowest VRES; vres_end_v, the mean VRES over the final 100 RF cycles;
-* gs_end_v, the shunt gate at the end; t_recover_us, VRES back through 1.0 V.
+* gs_end_v, the shunt gate over those cycles; PG, VOUT and VRES at 1 and 2 us to follow the
+* recovery.
 
 * Include
 .include "benches/frontend.inc"
@@ -31,13 +32,15 @@ Cvout VOUT 0 10p
 .ic v(VRES)={vpre}
 
 * Control
-.save v(VRES) v(xdut.xlim.gs)
+.save v(VRES) v(xdut.xlim.gs) v(PG) v(VOUT)
 .tran 0.1n {tstop} 0 {tmax}
 
 * Measures
 .meas tran vres_min_v min v(VRES) from=0 to={tstop}
 .meas tran vres_end_v avg v(VRES) from={t100} to={tstop}
-.meas tran gs_end_v find v(xdut.xlim.gs) at={tstop}
-.meas tran t_rec when v(VRES)=1.0 rise=1
-.meas tran t_recover_us param='t_rec*1e6'
+.meas tran gs_end_v avg v(xdut.xlim.gs) from={t100} to={tstop}
+.meas tran pg_end_v avg v(PG) from={t100} to={tstop}
+.meas tran vout_end_v avg v(VOUT) from={t100} to={tstop}
+.meas tran vres_1us_v find v(VRES) at=1u
+.meas tran vres_2us_v find v(VRES) at=2u
 .end

@@ -96,16 +96,21 @@ C10 vout10 0 10p
 R10 vout10 0 1Meg
 Bgd10 gd10 0 V=v(x10.g)-v(vres10)
 
+* Thresholds that follow vr1 (closing within 50 mV, PD and PG at half, opening within 100 mV)
+Bth1 th1 0 V={vr1-0.05}
+Bth2 th2 0 V={vr1/2}
+Bth3 th3 0 V={vr1-0.1}
+
 * ---- Control ----
 .control
 set num_threads=1
-save pg1 pd1 pg2 pd9 vout9 pg10 vout10 x10.g gd10 irf1 irf2 vout1 vout2 vout3 vout7 vres3 x1.g x2.g i(VRES1) i(VRES2) i(VC1) i(VRES4) i(VRES5) i(VPD5) i(VRES6) i(VPD8)
+save th1 th2 th3 pg1 pd1 pg2 pd9 vout9 pg10 vout10 x10.g gd10 irf1 irf2 vout1 vout2 vout3 vout7 vres3 x1.g x2.g i(VRES1) i(VRES2) i(VC1) i(VRES4) i(VRES5) i(VPD5) i(VRES6) i(VPD8)
 tran 1n 50u 0 10n
 
 * ---- Measures ----
 * Closing at 1.1 V: PG (50%) to VOUT within 50 mV of VRES.
-meas tran tpg50 when v(pg1)=0.55 rise=1
-meas tran tcl1 when v(vout1)=1.05 rise=1
+meas tran tpg50 when v(pg1)=v(th2) rise=1
+meas tran tcl1 when v(vout1)=v(th1) rise=1
 let t_close_us = (tcl1 - tpg50)*1e6
 * Peak current from VRES during closing, from 0.3 us after PG (the logic edge) until PD:
 * 100 ns average, and raw.
@@ -117,12 +122,12 @@ let i_inrush_raw_ua = -imin1*1e6
 meas tran icmax1 max i(VC1) from=2.06u to=29u
 let i_cap_max_ua = icmax1*1e6
 * Opening by PD at 1.1 V: PD (50%) to the gate within 100 mV of VRES.
-meas tran tpd50 when v(pd1)=0.55 rise=1
-meas tran top1 when v(x1.g)=1.0 rise=1 from=29.9u
+meas tran tpd50 when v(pd1)=v(th2) rise=1
+meas tran top1 when v(x1.g)=v(th3) rise=1 from=29.9u
 let t_open_ns = (top1 - tpd50)*1e9
 * Closing again at 1.1 V after PD falls (the done latch was reset by the opening).
-meas tran tpdf50 when v(pd1)=0.55 fall=1
-meas tran tcl1b when v(vout1)=1.05 rise=1 from=34.1u
+meas tran tpdf50 when v(pd1)=v(th2) fall=1
+meas tran tcl1b when v(vout1)=v(th1) rise=1 from=34.1u
 let t_reclose_us = (tcl1b - tpdf50)*1e6
 meas tran ir1bmax max v(irf1) from=34.3u to=50u
 let i_reclose_max_ua = ir1bmax
@@ -156,7 +161,7 @@ let i_leak_max_na = -ilk8*1e9
 * Undriven PD through a VRES ramp and a closing.
 meas tran vpd9 max v(pd9) from=0 to=30u
 let vpd_float_max_mv = vpd9*1e3
-meas tran tcl9 when v(vout9)=1.05 rise=1
+meas tran tcl9 when v(vout9)=v(th1) rise=1
 let t_close_pd_float_us = tcl9*1e6 - 3.005
 
 * RF interruption: lowest gate voltage, opening at low VRES, VOUT lift after VRES returns.
