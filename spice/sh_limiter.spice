@@ -49,7 +49,7 @@ XMN2 G   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=
 * was, so a shunt left on holds VRES near 0.1 to 0.4 V with the OTA unbiased. The diode MTD then
 * empties G into TAIL, using the charge that CT draws on the fall. In operation TAIL sits above G
 * and MTD is off (VGS = 0).
-XMTD G G TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD G G TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- Reference-valid hold: shunt gate held low until VREF is up ---------------------------
 * With VREF below about 0.3 V (the reference not yet started, or settling) the OTA reads every
