@@ -1,8 +1,8 @@
 * limiter_loop: phase margin of the sh_limiter loop (Tian's loop-gain probe), multiplier as a Norton source
 *
 * The loop runs from the shunt gate GS through the shunt to VRES, and back through the divider,
-* the OTA and CFF to the OTA output G: all of it inside sh_limiter, whose only loop port is VRES.
-* So the loop is broken inside the cell at its probe point (VLG in series from G to GS, ILG into
+* the OTA and its tail boost to the OTA output G, all of it inside sh_limiter, whose only loop
+* port is VRES. So the loop is broken inside the cell at its probe point (VLG in series from G to GS, ILG into
 * G; both 0 unless lgv/lgi are set). Two identical copies run in one AC analysis: copy 1 with the
 * voltage injection (lgv = 1), copy 2 with the current injection (lgi = 1). Then
 *   Tv = -v(G)/v(GS) (copy 1),  Ti = (1 - i(VLG))/i(VLG) (copy 2),
@@ -16,8 +16,8 @@
 * I_clamp at DC while the loop sees R_norton at every frequency above 1 uHz.
 * VREF and NB come from an instance of sh_refpg in each copy, biased from that copy's VRES as in
 * sh_top, so the loop runs at the clamp level and OTA bias of each corner.
-* The Norton current is I_clamp plus what the reference draws (Vm1, Vm2), found in four passes from a first guess of 1 uA,
-* so that the shunt and the limiter's bias carry I_clamp.
+* The Norton current is I_clamp plus what the reference draws (Vm1, Vm2), found in four passes
+* from a first guess of 1 uA, so that the shunt and the limiter's bias carry I_clamp.
 * Sweep: I_clamp = 1, 10, 50, 100, 200 and 500 uA (the multiplier gives at most about 170 uA at
 * 0 dBm, ff_hot, with VRES held at 1.6 V, and about 10 kohm of source resistance); R_norton =
 * 2 kohm, 10 kohm, 10 Mohm. Prints each case, the worst pm_deg, and VRES at 200 uA and 1 uA

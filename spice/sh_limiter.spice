@@ -39,11 +39,6 @@ XMP2 G   VREF TAIL VRES sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 
 XMN1 DL  DL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 G   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- Feed-forward capacitor VRES -> G (0.3 pF) ----------------------------------------------
-* Not fitted: the tail boost path (CT through the pair, above the NMOS mirror pole) already feeds
-* VRES forward to G, and a direct CFF lifted G with VRES during the start-up ramp.
-*XCFF VRES G sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-
 * ---- Release after a fall, bias-free ---------------------------------------------------------
 * A fall of VRES drags TAIL down through CT, the pair turns off and G would float wherever it
 * was, so a shunt left on holds VRES near 0.1 to 0.4 V with the OTA unbiased. The diode MTD then
@@ -67,8 +62,8 @@ XMEP EN VRES VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.12
 XMEN EN VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Level release of the hold, bias-free: while EN is high (VREF not valid), a stack of two
 * diode-connected pfet_01v8_lvt and one nfet_01v8 from VRES conducts once VRES passes about
-* 1.4 V (tt; about 1.65 V at ss_cold, 1.2 V at ff_hot: estimates from the threshold table, not
-* measured on the cell), and MREL then empties EN: the shunt
+* 1.4 V (tt; about 1.65 V at ss_cold, 1.2 V at ff_hot, from the threshold table; on a 0 dBm
+* rise from 0 V at ss_cold EN was seen to fall from VRES = 1.81 V), and MREL then empties EN: the shunt
 * may clamp even before the reference is up. Without it, RF on at 0 dBm from 0 V took VRES to
 * 3.4 V at tt (3.9 V at ss_cold), the hold keeping the shunt off until VREF was valid. Once EN
 * is low the switch MRS opens the stack, R2 rises and MREL stays on while VRES stays up; with
