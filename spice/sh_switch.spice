@@ -92,8 +92,9 @@ XMNF2 TF N1 VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=2 nf=6 ad=15.66 as=15.66 pd=1
 * VOUT's last few mV follow with no current spike; G then rests at VSS with no current.
 XMNH TS D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * MNS holds G at VSS once done: the gate of MPP and CM drag G down on a fast fall of VRES and
-* VOUT, which MNH alone let reach -0.2 V (switch bench, RF interruption case, tt).
-XMNS G D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VOUT, which MNH alone let reach -0.2 V (switch bench, RF interruption case, tt). Its current
+* spike at done is a few ns long: the 100 ns average drawn from VRES did not change.
+XMNS G D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Pre-discharge detector ------------------------------------------------------------------
 * MPY: replica of MPP (same type, length and 10 um fingers) at 1/8 of its width, fed from VRI

@@ -44,10 +44,13 @@ against a Norton current source, or the limiter with an AC source on VRES).
 6. **Switch gate below VSS on a fall (D15).** Switch bench, tt, VRES falling at 0.8 V/us from
    1.1 V with the switch closed: the gate reached -197 mV with the hold-up capacitor switched off
    (MCU), because the pass device's own gate capacitance and CM follow VRES and VOUT down and the
-   0.5/20 hold-down cannot hold it. Fix: MNS (w=1 l=1, gated by D) holds the gate once done:
-   -12.9 / -15.1 / -15.3 mV at tt / ss_cold / ff_hot. Cutting MNS by PG as well let the gate fall
+   0.5/20 hold-down cannot hold it. Fix: MNS, gated by D, holds the gate once done. At w=1 l=1
+   it gave -12.9 / -15.1 / -15.3 mV at tt / ss_cold / ff_hot and -21.0 mV at ss with 70 C (a
+   crossing), so it was widened to w=2: -6.1 / -6.9 / -8.3 mV, and -10.4 mV at ss, 70 C. Its
+   raw current peak at done rises (17.7 against 13.1 uA at tt, 1.1 V), while the 100 ns average
+   that the reservoir feels is unchanged (11.4 uA). Cutting MNS by PG as well let the gate fall
    to -87 mV at ss_cold once PG fell, so it was not kept. VOUT is no longer pumped when VRES
-   returns with PG low (0.9 / 10.7 / 0 mV).
+   returns with PG low (2.2 / 10.2 / 0 mV).
 7. **Opening at a low VRES.** An lvt pull-up (w=0.42 l=0.35) opened the switch 234 ns after PG
    fell at VRES = 0.63 V (tt) but leaked 210 nA into the held gate at ff_hot (switch_iq_closed).
    At L = 1 (w=1) it leaks 3.2 nA, and the opening at 0.63 V takes 4.7 us at tt and 5.0 us at
