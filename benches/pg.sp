@@ -1,4 +1,4 @@
-* pg: power-good thresholds of sh_refpg on a slow VRES ramp (up 0 -> 1.5 V, down to 0.85 V)
+* pg: power-good thresholds of sh_refpg on a slow VRES ramp (up 0 -> 1.5 V, down to 0.7 V)
 * Starts from all nodes at 0 V (uic), as the macro does. Prints vrise_v, vfall_v, hyst_mv, vref_v (VRES = 1.2 V, rising), iq_active_na (1.5 V, PD = 0,
 * PG = 1) and iq_pd_na (1.5 V, PD = 1) from a transient after settling.
 
@@ -9,12 +9,12 @@
 .options method=gear reltol=1e-4
 
 * ---- Parameters ------------------------------------------------------------------------------
-* Near the thresholds VRES moves 0.1 V in 133 us (rising) and 200 us (falling): static figures.
-.param trise0=10u vlo=0.85 tslow=400u vhi=1.25 vtop=1.5
+* Near the thresholds VRES moves 0.1 V in 133 us (rising) and 114 us (falling): static figures.
+* The fall runs down to 0.7 V, below the lowest falling threshold allowed (0.73 V).
 
 * ---- Sources ---------------------------------------------------------------------------------
 * The ideal source VRES stands for the reservoir; its current is the block's supply current.
-VRES vres 0 PWL(0 0 10u 0.85 410u 1.25 420u 1.5 650u 1.5 660u 1.05 1060u 0.85 1070u 0)
+VRES vres 0 PWL(0 0 10u 0.85 410u 1.25 420u 1.5 650u 1.5 660u 1.05 1060u 0.7 1070u 0)
 * PD: 0, then asserted 520-600 us at 1.5 V (PG must fall and come back after the settle delay).
 VPD pd 0 PWL(0 0 520u 0 520.1u 1.5 600u 1.5 600.1u 0)
 

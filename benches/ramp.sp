@@ -1,10 +1,10 @@
 * ramp: VRES ramped up and down with RF off (review R5; PD left undriven, review R6)
 * VRES from an ideal source: 0 V to 1.5 V at the rate `rate` (V/s), held 20 us, back to 0 V at
 * the same rate, held 20 us. The rows run it at 1 V/ms and 10 V/us. PD is not driven: the
-* switch's leaker must hold it low. Figures: vrise_v, VRES where PG first rises (PG through
-* VRES/2, counted from VRES = 0.6 V); pg_high_vmin_v, the lowest VRES (above 0.6 V: below it no device of the tag's logic
-* conducts, and RDY holds that logic in reset) at which PG is high at any time;
-* rdy_hold_ratio, RDY/VRES during the hold at 1.5 V; pd_hold_v, PD during that hold.
+* switch's leaker must hold it low. PG is read against VRES/2, its logic line, from VRES = 0.
+* Figures: vrise_v, VRES where PG first rises; pg_high_vmin_v, the lowest VRES at which PG is
+* high at any time, up or down; rdy_hold_ratio, RDY/VRES during the hold at 1.5 V; pd_hold_v,
+* PD during that hold.
 
 * Include
 .include "spice/sh_top.spice"
@@ -27,11 +27,10 @@ Vrfn RFN 0 0
 Xdut RFP RFN VRES VOUT PG RDY PD 0 sh_top
 Cvout VOUT 0 10p
 Rvout VOUT 0 1meg
-* VRES wherever PG is high (PG above VRES/2, VRES above 0.6 V), else 5 V.
-Bpghi pghi 0 V = (v(PG) > 0.5*v(VRES) && v(VRES) > 0.6) ? v(VRES) : 5
-* PG against VRES/2, from VRES = 0.6 V on, as pghi: below it no device of the tag's logic conducts
-* (PG itself sits near VRES there at ss_cold and ff_hot, as the runs show).
-Bpgr pgr 0 V = v(VRES) > 0.6 ? v(PG) - 0.5*v(VRES) : -1
+* VRES wherever PG is high (above VRES/2), else 5 V. The 1 mV floor only keeps 0 V against 0 V
+* from reading as high at the first and last points.
+Bpghi pghi 0 V = (v(PG) > 0.5*v(VRES) && v(VRES) > 1m) ? v(VRES) : 5
+Bpgr pgr 0 V = v(VRES) > 1m ? v(PG) - 0.5*v(VRES) : -1
 
 * Control
 .save v(VRES) v(PG) v(RDY) v(PD) v(pghi) v(pgr)

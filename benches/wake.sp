@@ -1,9 +1,10 @@
 * wake: RF on at -6 dBm from every node at 0 V, 39 kohm at the reservoir (rows wake, wake_switch_open)
 * RF turns on at time 0 with the power delivered into the match held at -6 dBm (frontend.inc);
 * VOUT carries the tag's decoupling, 10 pF (the largest the macro is specified for) and 1 Mohm.
-* PD is held at 0 by the tag's logic (reset by RDY). Figures: t_pg_us, RF on to PG rising (PG
-* through 0.5 V); vout_pre_pg_mv, the highest VOUT while PG is low; and the VRES at PG. The run
-* ends at 2.2 us: a PG later than that finds no measure and fails the row (limit 2 us).
+* PD is held at 0 by the tag's logic (reset by RDY). PG is read against VRES/2, its logic line,
+* from VRES = 0. Figures: t_pg_us, RF on to PG rising; vout_pre_pg_mv, the highest VOUT while PG
+* is low; vres_at_pg_v, VRES where PG first rises. The run ends at 2.2 us: a PG later than that
+* finds no measure and fails the row (limit 2 us).
 
 * Include
 .include "benches/frontend.inc"
@@ -28,16 +29,17 @@ Xdut RFP RFN VRES VOUT PG RDY PD 0 sh_top
 Rload VRES 0 {rload}
 Cvout VOUT 0 10p
 Rvout VOUT 0 1meg
-* VOUT while PG is low, for the switch-open figure.
-Bvpre vpre 0 V = v(PG) < 0.5 ? v(VOUT) : 0
+* PG against its logic line, and VOUT while PG is low.
+Bpgr pgr 0 V = v(VRES) > 1m ? v(PG) - 0.5*v(VRES) : -1
+Bvpre vpre 0 V = v(pgr) < 0 ? v(VOUT) : 0
 
 * Control
-.save v(VRES) v(PG) v(RDY) v(VOUT) v(vpre)
+.save v(VRES) v(PG) v(RDY) v(VOUT) v(vpre) v(pgr)
 .tran 0.1n {tstop} 0 {tmax} uic
 
 * Measures
-.meas tran tpg when v(PG)=0.5 rise=1
+.meas tran tpg when v(pgr)=0 rise=1
 .meas tran t_pg_us param='tpg*1e6'
-.meas tran vres_at_pg_v find v(VRES) when v(PG)=0.5 rise=1
+.meas tran vres_at_pg_v find v(VRES) when v(pgr)=0 rise=1
 .meas tran vout_pre_pg_mv max par('v(vpre)*1000') from=0 to={tstop}
 .end

@@ -2,8 +2,9 @@
 * As the wake bench (RF on at -6 dBm from 0 V, 39 kohm at VRES, VOUT with 10 pF, the largest
 * VOUT capacitance the macro is specified for, and 1 Mohm), run long enough for the switch to
 * close fully and 5 us beyond (tstop = 10 us: PG within 2 us, the switch closed within 3 us of it,
-* then 5 us). The step limit is 50 ps (46 points a cycle, against 25 ps in the load benches): this
-* bench judges PG and the sag of VRES, not the conversion efficiency. Figures: t_close_us,
+* then 5 us). The step limit is 100 ps (23 points a cycle, against 25 ps in the load benches): this
+* bench judges PG and the sag of VRES, not the conversion efficiency. PG is read against VRES/2,
+* its logic line, from VRES = 0. Figures: t_close_us,
 * PG rising to VOUT within 50 mV of VRES; pg_falls (1 if PG fell at any time after it first rose);
 * vres_min_after_pg_v, the lowest VRES after PG; vout_gap_end_mv, VRES - VOUT at the end.
 
@@ -19,7 +20,7 @@
 * Parameters
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param tstop=10u tmax=50p
+.param tstop=10u tmax=100p
 
 * Sources
 Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}
@@ -32,19 +33,20 @@ Cvout VOUT 0 10p
 Rvout VOUT 0 1meg
 * Bench logic (ideal): seen ramps once PG has risen and never falls back; closed is 1 while PG
 * is high and VOUT is within 50 mV of VRES; fallen is 1 while PG is low after it had risen.
-Bseen 0 seen I = v(PG) > 0.5 ? 1e-6 : 0
+Bpgr pgr 0 V = v(VRES) > 1m ? v(PG) - 0.5*v(VRES) : -1
+Bseen 0 seen I = v(pgr) > 0 ? 1e-6 : 0
 Cseen seen 0 1p
 Rseen seen 0 1e15
-Bclosed closed 0 V = (v(PG) > 0.5 && v(VRES) - v(VOUT) < 0.05) ? 1 : 0
-Bfallen fallen 0 V = (v(seen) > 0.01 && v(PG) < 0.5*v(VRES)) ? 1 : 0
+Bclosed closed 0 V = (v(pgr) > 0 && v(VRES) - v(VOUT) < 0.05) ? 1 : 0
+Bfallen fallen 0 V = (v(seen) > 0.01 && v(pgr) < 0) ? 1 : 0
 Bvafter vafter 0 V = v(seen) > 0.01 ? v(VRES) : 5
 
 * Control
-.save v(VRES) v(PG) v(VOUT) v(closed) v(fallen) v(vafter)
+.save v(VRES) v(PG) v(VOUT) v(closed) v(fallen) v(vafter) v(pgr)
 .tran 0.1n {tstop} 0 {tmax} uic
 
 * Measures
-.meas tran tpg when v(PG)=0.5 rise=1
+.meas tran tpg when v(pgr)=0 rise=1
 .meas tran tclosed when v(closed)=0.5 rise=1
 .meas tran t_close_us param='(tclosed-tpg)*1e6'
 .meas tran tail_us param='(tstop-tclosed)*1e6'
