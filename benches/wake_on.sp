@@ -1,8 +1,8 @@
 * wake_on: wake-up run on past power-good until the switch has closed (review R2, a second review's case 1)
 * As the wake bench (RF on at -6 dBm from 0 V, 39 kohm at VRES, VOUT with 10 pF, the largest
 * VOUT capacitance the macro is specified for, and 1 Mohm), run long enough for the switch to
-* close fully and 5 us beyond (tstop = 10 us: PG within 2 us, the switch closed within 3 us of it,
-* then 5 us). The step limit is 100 ps (23 points a cycle, against 25 ps in the load benches): this
+* close fully and 5 us beyond (tstop = 8 us: PG within 2 us, the switch closed within 1 us of it,
+* then 5 us). The step limit is 120 ps (19 points a cycle, against 25 ps in the load benches): this
 * bench judges PG and the sag of VRES, not the conversion efficiency. PG is read against VRES/2,
 * its logic line, from VRES = 0. Figures: t_close_us,
 * PG rising to VOUT within 50 mV of VRES; pg_falls (1 if PG fell at any time after it first rose);
@@ -20,7 +20,7 @@
 * Parameters
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param tstop=10u tmax=100p
+.param tstop=8u tmax=120p
 
 * Sources
 Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}

@@ -67,7 +67,7 @@ XD3 N3 N3 S2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps
 XL3 VRES N3 VREF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMSVA VREF NB SV VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSVB SV NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCVREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCVREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ==== DIVIDER ====
 * Seventeen equal units of nfet_01v8_lvt diodes, each body on its own source (isolated p-well in
@@ -317,7 +317,14 @@ XMDLX DL8 RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 * VREF level: an lvt NMOS on VREF against half a unit PMOS copy; VKN falls once VREF passes its
 * VGS at that current (about 0.3 V at ss_cold, lower at the other corners).
 XMVKP VKP PB VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMVKQ VKN PB VKP VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVKQ VKQ PB VKP VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Natives at VGS = 0 in series cap the pull-up near 20 nA: while the start-up kick holds PB low
+* the copy alone carried microamperes, VKN read VREF as low, and RDY fell at VRES = 1.49 V, a
+* second reset of the tag (wake bench, ss_cold).
+XMVKC1 VKQ VKC1 VKC1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVKC2 VKC1 VKC2 VKC2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVKC3 VKC2 VKC3 VKC3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVKC4 VKC3 VKN VKN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMVKN VKN VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * VKN starts high: with no bias the PMOS copy is off, and a floating VKN read as VREF good and
 * let RDY pulse at VRES = 0.83 V before the core had started (rf_drop bench, tt).

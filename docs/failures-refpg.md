@@ -21,7 +21,9 @@ mismatch (`--samples 0`), or from plain ngspice decks built from those runs with
    only the comparator is boosted while the settle timer runs.
 3. **VREF kicked by the comparator's tail.** When PD was released the tail node fell and rose by
    27 mV and VREF followed it through the input device's gate capacitance (0.39 to 0.42 V with
-   0.1 pF on VREF; pd_toggle bench, tt). Fix: 0.5 pF on VREF again.
+   0.1 pF on VREF; pd_toggle bench, tt). With 0.5 pF, though, VREF came down from its start-up
+   overshoot (item 18) so slowly that PG rose 2.11 us after RF at ff_hot (wake bench). Kept:
+   0.2 pF.
 4. **VREF's mismatch.** 30 samples at tt give a VREF sigma of 10.5 mV (first cut 7.2 mV). Most of
    it follows the core current, whose sigma is about 60% (NB sigma 23 mV): the stack moves about
    10 mV for each doubling of its current. Open: it takes most of the rising threshold's budget.
@@ -69,9 +71,36 @@ mismatch (`--samples 0`), or from plain ngspice decks built from those runs with
     0.39 V, because the gates that drive PG were already starved (ramp bench, tt: PG high at
     0.08 V). Fix: MFP empties PG into the fall detector's negative node F.
 
+13. **A floating VREF check.** Before the core starts the PMOS copy that pulls VKN up is off, so
+    VKN floated low, read as VREF good, and RDY rose at VRES = 0.83 V and fell again 60 ns later
+    (rf_drop bench, tt, RDY edges at 0.449, 0.508 and 0.888 us). Fix: VKN held high while DV is low.
+14. **RDY falls inside the working range.** The VRES detector trips at 0.75 to 0.85 V, just under
+    the falling threshold (0.95 V), so any dip that takes PG down would also reset the tag. Fix:
+    once RDY is up the detector's natives are cut, and RDY falls only when VREF collapses or the
+    logic stops (about 0.5 V). This also saves their 9 nA.
+15. **PG held through an RF interruption.** With the fall detector's return device as strong as
+    one long NMOS, F reached only -0.14 V on a 1.2 V/us fall, the 20 nA comparator could not
+    follow either, and PG stayed high down to 0.86 V (rf_drop bench, tt). Fix: six return devices
+    in series (0.7 us with CF), so falls faster than about 0.6 V/us trip it: PG now falls at
+    VRES = 1.07 V there.
+16. **Stale comparator after a fall reset.** After RST the comparator kept its decision from
+    before the fall and set STATE again at VRES = 0.87 V when RST was released (rf_drop bench,
+    tt). Fix: O1 is shorted to D1C while RSTS is high, so it decides from balance.
+17. **Starved input pair at ss_cold.** With a w=7 input pair the tail node sat at 0.01 V at
+    ss_cold while VREF settled (0.35 V); leakage then lowered O1 and PG rose at VRES = 0.86 V
+    (pg bench, ss_cold). Fix: w=20 (tail node about 0.05 V there).
+
+18. **VREF overshoots at start-up.** On a 1 V/us rise the start-up kick holds PB low for the
+    whole ramp, the core runs at several times I_U (NB 0.72 to 0.80 V against 0.52 V), and VREF
+    peaks at 0.61 to 0.64 V before it settles about 1 us later (sh_refpg alone, ideal ramp). PG
+    waits for it, so the wake time carries it. Attempts: a weaker kick device (w=0.42 l=4) started
+    the core later and VREF peaked at 0.79 V; a four times stronger kick discharge peaked at
+    0.72 V. Both reverted; open.
+19. **Bin limits under mismatch.** An nfet_01v8_lvt follower of w=7 l=8 in two fingers (3.5 um a
+    finger) stopped a mismatch sample at ss_cold with "Pclm not positive" (sample 23). The kept
+    size, 4 um a finger, ran every sample.
+
 ## Open
 
 - **VREF mismatch** (item 4): pg_rise at ss_cold and pg_hyst at ss_cold miss with 30 samples;
   see the report table.
-- **RDY pulses at start-up at ss_cold**: in one wake run at ss_cold RDY rose at 0.65 us, fell at
-  0.71 us and rose again at 1.16 us. The cause was not isolated before the run was stopped.
