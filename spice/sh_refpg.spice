@@ -326,10 +326,10 @@ XMVKC2 VKC1 VKC2 VKC2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.121
 XMVKC3 VKC2 VKC3 VKC3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMVKC4 VKC3 VKN VKN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMVKN VKN VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-* VKN starts high (an lvt precharge, on from VRES = 0.5 V; L = 0.5, as at L = 0.35 it leaked 220 nA at
-* ff_hot and at L = 1 it was too weak): with no bias the PMOS copy is off, a
-* floating VKN read as VREF good and
-* let RDY pulse at VRES = 0.83 V before the core had started (rf_drop bench, tt).
+* VKN starts high: with no bias the PMOS copy is off, and a floating VKN read as VREF good and
+* let RDY pulse at VRES = 0.83 V before the core had started (rf_drop bench, tt). The lvt
+* precharge is on from VRES = 0.5 V; L = 0.5, because at L = 0.35 it leaked 220 nA at ff_hot and
+* at L = 1 it was too weak to precharge.
 XMVKS VKN DV VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * RDYI = NOR(DVB, VKN).
 XMI5P DVB DV VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -73,11 +73,16 @@ mismatch (`--samples 0`), or from plain ngspice decks built from those runs with
 
 13. **A floating VREF check.** Before the core starts the PMOS copy that pulls VKN up is off, so
     VKN floated low, read as VREF good, and RDY rose at VRES = 0.83 V and fell again 60 ns later
-    (rf_drop bench, tt, RDY edges at 0.449, 0.508 and 0.888 us). Fix: VKN held high while DV is low.
+    (rf_drop bench, tt, RDY edges at 0.449, 0.508 and 0.888 us). Fix: VKN precharged high by an
+    lvt PMOS while DV is low. At L = 0.35 it leaked 220 nA at ff_hot (pg bench, PD asserted); at
+    L = 1 and 4 RDY pulsed again; L = 0.5 costs 30 nA at ff_hot.
 14. **RDY falls inside the working range.** The VRES detector trips at 0.75 to 0.85 V, just under
     the falling threshold (0.95 V), so any dip that takes PG down would also reset the tag. Fix:
     once RDY is up the detector's natives are cut, and RDY falls only when VREF collapses or the
     logic stops (about 0.5 V). This also saves their 9 nA.
+14b. **VREF check overdriven by the start-up kick.** While the kick held PB low, the PMOS copy
+    that pulls VKN up carried microamperes, VKN read VREF as low, and RDY fell at VRES = 1.49 V,
+    2.07 us after RF on (wake bench, ss_cold). Fix: natives at VGS = 0 in series cap it.
 15. **PG held through an RF interruption.** With the fall detector's return device as strong as
     one long NMOS, F reached only -0.14 V on a 1.2 V/us fall, the 20 nA comparator could not
     follow either, and PG stayed high down to 0.86 V (rf_drop bench, tt). Fix: six return devices
@@ -102,5 +107,7 @@ mismatch (`--samples 0`), or from plain ngspice decks built from those runs with
 
 ## Open
 
-- **VREF mismatch** (item 4): pg_rise at ss_cold and pg_hyst at ss_cold miss with 30 samples;
-  see the report table.
+- VREF's mismatch (item 4) and its start-up overshoot (item 18).
+- The block draws 112 nA at tt with PD asserted (pg bench, 1.5 V), over the 85 nA planned for
+  the reference, ready detector, comparator floor and divider: the core carries 18 nA a branch
+  at 1.5 V (53 nA in its three branches) and the VREF stack 44 nA.
