@@ -107,6 +107,12 @@ mismatch (`--samples 0`), or from plain ngspice decks built from those runs with
 
 ## Open
 
+- **Early PG in mismatch samples at ss_cold.** At the last commit three of 30 samples at ss_cold
+  set PG at VRES = 0.855 V, just after RDY (pg bench, 30 samples, ss_cold), so pg_rise and
+  pg_hyst miss there; tt and ff_hot meet both. Before the last three changes (0.2 pF on VREF,
+  the capped VREF-check pull-up, the latched VRES detector) every sample at ss_cold met both
+  rows. Sample 23 rerun alone in a plain deck with every node saved gave PG at 1.15 V and VREF
+  0.40 V against 0.855 V and 0.375 V in the sign-off run; the cause is not isolated.
 - VREF's mismatch (item 4) and its start-up overshoot (item 18).
 - The block draws 112 nA at tt with PD asserted (pg bench, 1.5 V), over the 85 nA planned for
   the reference, ready detector, comparator floor and divider: the core carries 18 nA a branch
