@@ -22,19 +22,130 @@ the block benches of their first-cut runs; the figures that stand now are the RE
    diodes, bottom by area and sidewall by perimeter, carrying the kit's junction capacitance at
    tt (C-V fitted from 0 to 1.5 V) and its saturation current densities, no series resistance.
    Cost: the estimate has no corner dependence of the well capacitance and no well resistance.
-3. **Split multiplier below its conventional twin.** At tt, -10 dBm, 100 kohm the split
-   multiplier gives 2.11 V against the twin's 2.18 V (gain -3.3%, row twin_gain). The split
-   nodes swing 0.7 V peak-to-peak across their 125 fF storage halves at -6 dBm (the pce bench's
-   droop figures): the charge each stage draws per cycle and the node's parasitics (PMOS
-   junctions of 84 to 121 um devices, the n-well and p-well junctions) take most of the lift.
-   Attempt 1: Cp 15 pF (Cs/2 250 fF): -3.76%. Attempt 2: wells and junctions estimated for a
-   folded layout (even fingers of at most 5 um, so that each n-well is near square: its sidewall
-   on a split node falls from about 150 fF to 40 fF): -3.45%. Attempt 3: PMOS n-wells tied to VRES
-   (no n-well on the split nodes, body effect on the PMOS): -13.8%. Analysis: in the off half
-   cycle a split-stage PMOS sees its source lifted by the line it stores on, VSG about Vp, so it
-   conducts backwards in weak inversion, which the twin's DC storage nodes never do; and each
-   split node passes half the load current per cycle through its 125 fF half (about 0.4 V of
-   droop at 39 kohm). Unmet after three attempts: listed in signoff/pending with its best figure.
+3. **Split multiplier below its conventional twin.** The first cut (NMOS 5.5 to 8 um, PMOS 84
+   to 121 um, Cs = Cp/30) gives -3.49% at tt, -11.50% at ss_cold and -1.87% at ff_hot on the
+   settled twin bench (item 3b). Reverse conduction is not the cause: the split's PMOS carry back
+   0.5 to 0.8 fC a cycle at tt against 3.7 to 6.9 fC in the twin (design review, Review of the
+   first cut, D1). The split loses on the forward drop, as the budget shows (split less twin,
+   first cut):
+
+   | corner | lift (V) | swing (V) | drops (V) | output (V) | gain |
+   |---|---|---|---|---|---|
+   | tt | +0.731 | -0.277 | -0.532 | -0.078 | -3.49% |
+   | ss_cold | +0.815 | -0.286 | -0.778 | -0.250 | -11.50% |
+
+   Ideally each split node lifts by the full peak-to-peak swing of its line, 1.55 V in all for
+   the two split nodes at 0.78 V differential peak; they give about half of it. Each split node moves against the pump node of the
+   device that feeds or drains it, so the devices lose gate drive exactly while they conduct.
+   The split also has a lower input resistance, so at equal delivered power its lines swing
+   less (0.82 against 0.92 V differential peak at ss_cold), and its pump nodes follow. At
+   ss_cold the PMOS sit near their 0.91 V threshold and take most of the loss: 0.91 V of drop in
+   the split against 0.30 V in the twin, and 17.6 uW dissipated in the split's PMOS against
+   6.6 uW. The row compares outputs at equal power into 100 kohm, so +10% in volts is +21% in
+   power.
+
+   Three attempts aimed at the drop, and four more around the best, each with both matches
+   retuned by `make match` and the twin keeping the same devices (Cp 7.5 pF throughout but
+   attempt 6):
+
+   | attempt | `python3 tools/size.py` options | NMOS (um) | PMOS (um) | Cs (fF) | gain tt | gain ss_cold | gain ff_hot |
+   |---|---|---|---|---|---|---|---|
+   | first cut | `--drive-n 1 --drive-p 1 --storage 1,1` | 5.5 to 8 | 84 to 121 | 250, 250 | -3.49% | -11.50% | -1.87% |
+   | 1, sized from the real drive | `--drive-n 0.8 --drive-p 0.94 --storage 1,1` | 15 to 21.5 | 159.5 to 230 | 250, 250 | +1.38% | -8.29% | +1.80% |
+   | 2, NMOS and PMOS wider | `--drive-n 0.78 --drive-p 0.92 --storage 1,1` | 18.5 to 26.5 | 206 to 296.5 | 250, 250 | +2.80% | -7.47% | +2.27% |
+   | 3, storage falling by stage | `--drive-n 0.78 --drive-p 0.92 --storage 0.9,0.8` | 18.5 to 26.5 | 206 to 296.5 | 225, 200 | +3.07% | -6.30% | +2.20% |
+   | 4, kept | `--drive-n 0.78 --drive-p 0.9 --storage 0.8,0.8` | 18.5 to 26.5 | 271.5 to 391 | 200, 200 | +3.86% | -3.77% | +2.35% |
+   | 5, PMOS wider still | `--drive-n 0.78 --drive-p 0.88 --storage 0.8,0.8` | 18.5 to 26.5 | 364.5 to 525 | 200, 200 | +4.01% | -5.84% | +2.80% |
+   | 6, Cp 10 pF | attempt 4 with `--cp 10` | 18.5 to 26.5 | 271.5 to 391 | 267, 267 | +3.80% | -5.25% | +2.21% |
+   | 7, near-square wells | attempt 4 with PMOS fingers of 13.6 to 16.3 um in place of 5 um (a change of `fingers`, not kept) | 18.5 to 26.5 | 271.5 to 391 | 200, 200 | +3.21% | -4.64% | +1.84% |
+
+   Budgets of the attempts (split less twin, lift / swing / drops in V):
+
+   | attempt | tt | ss_cold |
+   |---|---|---|
+   | 1 | +0.544 / -0.206 / -0.308 | +0.610 / -0.234 / -0.557 |
+   | 2 | +0.495 / -0.188 / -0.246 | +0.557 / -0.225 / -0.496 |
+   | 3 | +0.456 / -0.172 / -0.217 | +0.513 / -0.203 / -0.449 |
+   | 4 | +0.409 / -0.156 / -0.170 | +0.451 / -0.147 / -0.385 |
+   | 5 | +0.383 / -0.155 / -0.143 | +0.416 / -0.170 / -0.372 |
+   | 6 | +0.463 / -0.179 / -0.202 | +0.513 / -0.175 / -0.452 |
+   | 7 | +0.434 / -0.166 / -0.198 | +0.477 / -0.167 / -0.409 |
+
+   Wider devices cut the drop, and smaller storage halves cut the gate drive lost while the
+   device conducts, but both also cut the lift: the n-wells of the PMOS sit on the split nodes,
+   and a smaller half moves its node less. The split's own output rose with each of attempts 1
+   to 4 (ss_cold 1.923, 2.009, 2.033, 2.058, 2.086 V). Part of the gain at tt comes from the
+   twin, whose output falls from 2.230 to 2.157 V as its devices widen (3.3 of the 7.4 points);
+   at ss_cold the twin stays within 30 mV of its first-cut output. Attempt 5 loads the pump
+   nodes with more gate and the split nodes with more well than its drop saves (split 2.029 V
+   at ss_cold), and attempt 6 moves the split nodes further, as larger storage did in the
+   review's what-if runs (design review, Review of the first cut, D1: Cs x10 gave -14.4%).
+   Attempt 7 folds the PMOS into about 20 fingers so that each n-well is near square: the well
+   on a split node falls from about 102 to 74 fF and the lift rises by 26 mV at ss_cold, but the
+   drop grows by more (split 2.050 V against 2.086 V), so the 5 um fingers stay. The specification's sizing rules bound the rest: storage no lower than 0.8 of
+   Cp/30 and equal pump capacitors.
+
+   Unmet after these attempts: best -3.77% at ss_cold, +3.86% at tt, +2.35% at ff_hot (attempt
+   4, kept). At ss_cold the split still loses 0.385 V more in its devices than the twin, nearly
+   all in the PMOS, whose gate drive at the conduction peak sits at its threshold. The row stays
+   open with that figure.
+
+3b. **Twin bench not settled at ss_cold.** From a 2.15 V preset the split output was still
+   falling after 3 us (time constant about 2.8 us), and the inner nodes started far from their
+   levels, so the first cut's -9% at ss_cold was near -11.5% once settled. Fix (benches/twin.sp):
+   every stage node is preset, and two runs of 2 us set the presets of the next, each
+   extrapolating both outputs from three windows of 260 cycles (Aitken) and scaling the inner
+   nodes with them. The measured run then drifts by 0.013% at tt and 0.02 to 0.03% at ss_cold
+   (row twin_settled, at most 0.2%). The run takes about 40 s at one corner.
+
+3c. **sens run time and settling.** A run of 3 us at a 25 ps step limit took 189 s at tt, and
+   VRES was still rising to the clamp at ff_hot (0.61% over the last 200 cycles). At 2.4 us it
+   took 163 s and settled at tt only: at ss_cold VRES overshoots the clamp from the 1.55 V
+   preset (1.663 V peak) and was still falling (0.30%), at ff_hot it was still approaching the
+   clamp (0.63%, and 0.25% at 4 us, after a 1.937 V peak). Both are the limiter's slow approach
+   to its clamp level. The step limit was the run's cost: at 50 ps the pce bench at tt gives
+   31.809% against 31.811% at 25 ps, in 71 s against 132 s. Fix: sens runs 4.6 us at a 50 ps
+   limit (161 s at ff_hot, settled to 0.069%), and pce keeps its 2 us at a 50 ps limit.
+
+### Volt budget of the twin bench
+
+We read both multipliers over the last 100 RF cycles of the twin bench. Each stage of each half
+(Mn1k, Xk, Mp1k and Mn2k, Yk, Mp2k) adds its output's mean over its input's mean, and that sum
+splits exactly into four terms. Each term is a mean weighted by the forward part of one device's
+drain current.
+
+| term | definition, stage k |
+|---|---|
+| swing | pump node Xk while the PMOS conducts, less Xk while the NMOS conducts |
+| NMOS drop | input node less Xk, while the NMOS conducts |
+| PMOS drop | Xk less output node, while the PMOS conducts |
+| lift | input node while the NMOS conducts less its mean, plus the output node's mean less its value while the PMOS conducts |
+
+VRES is the sum of swing less drops plus lift over the three stages. In the twin the lift is
+only ripple (a few mV). At ff_hot the devices carry two to three times the load charge a cycle
+in both directions, so the weighted drops there are near zero or negative and do not read as
+forward drops. The tt and ss_cold budgets are the ones to read.
+
+### Crossings of the twin bench
+
+The twin bench, the block's shortest (about 40 s), was run once at the crossings that the
+specification's ranges allow, from a copy of the configuration with four more corners (not in
+the repository): ss at 70 C with resistors and capacitors high, ff at 0 C with them low, ss at
+0 C with them low, and ff at 70 C with them high. It settles at each of them, and none is worse
+than ss_cold.
+
+| corner | split (V) | twin (V) | gain | drift |
+|---|---|---|---|---|
+| ss, 70 C, rc high | 2.185 | 2.109 | +3.59% | 0.010% |
+| ff, 0 C, rc low | 2.217 | 2.159 | +2.67% | 0.019% |
+| ss, 0 C, rc low | 2.107 | 2.166 | -2.72% | 0.025% |
+| ff, 70 C, rc high | 1.989 | 1.940 | +2.51% | 0.007% |
+| tt (committed) | 2.241 | 2.157 | +3.86% | 0.014% |
+| ss_cold (committed) | 2.086 | 2.168 | -3.77% | 0.027% |
+| ff_hot (committed) | 1.983 | 1.938 | +2.35% | 0.007% |
+
+The gain follows the PMOS threshold, not the passives: ss at 0 C loses with either passive
+corner, and ss at 70 C gains.
 
 ## sh_limiter (first cut)
 
@@ -49,7 +160,7 @@ the block benches of their first-cut runs; the figures that stand now are the RE
 6. **Start-up lock with VREF absent.** With VREF = 0 the OTA reads every VRES as over the clamp,
    and the tail boost turns the shunt on: a 0.2 mA rise from 0 V with NB and VREF at 0 clamps at
    0.75 V, below the reference's start. Mitigation in the first cut: MQU frees a stuck gate over
-   milliseconds. Now covered by the reference-valid hold (item 7).
+   milliseconds. Now covered by the reference-valid hold (MHOLD; its level release is described with item 7).
 6b. **Shunt left on after a fast fall (ss_cold).** A preset above the clamp level (1.75 V against
    about 1.57 V at ss_cold) forces the shunt gate to 1.17 V in the operating point; released, the
    shunt empties the reservoir within nanoseconds while the nA OTA, unpowered below about 1.1 V,
@@ -120,3 +231,218 @@ the block benches of their first-cut runs; the figures that stand now are the RE
     does not fall. At ss_cold PG still rises at VRES = 0.71 V (0.48 us) and falls again: open. An
     attempt to add VREF itself to the bias-good condition (an lvt NMOS gated by VREF in series)
     delayed RDY to 1.5 V at ss_cold, where VREF is 0.34 V: reverted.
+
+## sh_limiter and sh_switch (second round)
+
+Figures are from `signoff sim signoff/seriesharvester.toml BENCH --corner C` on the schematics of
+this branch, with the sh_refpg of the first cut (VREF 0.363 / 0.403 / 0.444 V at ss_cold / tt /
+ff_hot). Runs marked "scratch" used decks kept outside the repository (the limiter and sh_refpg
+against a Norton current source, or the limiter with an AC source on VRES).
+
+L1. **Start-up hold fought the tail boost (D9).** Scratch run, ff_hot, 330 uA into 20 pF from
+   VRES = 1.0 V: Q, the ramp-driven gate of MLK, sat at 0.34 to 0.59 V while VRES rose, and the
+   shunt gate reached only 0.27 V at VRES = 1.85 V (peak 2.06 V). Fix: MLK and its ramp drive
+   (CQ, MQD, MQ, MQU) removed. The start-up hold is now the level-released EN hold alone, and
+   above about 0.9 V the OTA with its tail boost holds the gate low while the tap is below VREF.
+   Same run after the fix: peak 1.91 V with the clamp settling at 1.88 V (VREF 0.431 V).
+L2. **Fast tap read low (D9).** Scratch AC run, tap over VRES from 1 to 100 MHz: 0.2255 at tt,
+   0.2242 at ff_hot, 0.2267 at ss_cold against 3/13 = 0.2308 at DC. CDB 16.4 um to 16.15 um
+   square: 0.2308 / 0.2296 / 0.2321. The remaining spread is the MIM's corner against the fixed
+   well and gate loads. The same run shows VREF moving 3.2 to 3.8% of a fast VRES step (the
+   reference's follower through its 0.5 pF decoupling), which the pair reads as 15% of the tap's
+   step. That share belongs to sh_refpg.
+L3. **Pair steering too slow for a 0 dBm rise.** Scratch run, tt, from 1.5 V: with the 48 um
+   shunt the gate took 20 ns after the crossing to reach 0.5 V and VRES overshot the settled
+   clamp by 130 mV. The boost current splits by the tap's small overdrive (3/13 of VRES) and the
+   48 um gate needed about 150 fF of charge. Fix: shunt 16 um (the multiplier gives at most
+   about 170 uA at 0 dBm, ff_hot, VRES held at 1.6 V, scratch run). Overshoot 71 mV. A wider pair
+   (10 um) gained 9 mV and moved the fast ratio by 2%, so it was not kept. A larger mirror
+   (w=2 l=1) made it worse.
+L4. **Shunt left on after a fast fall (D8, item 6b).** Scratch run, ss_cold, VRES
+   released from 1.75 V into a 25 uA source and 100 kohm: TAIL is dragged to -0.27 V through CT,
+   the pair and the NB mirror carry nothing, and the gate sat at 0.53 to 0.56 V with VRES at
+   1.03 V after 3 us. An lvt PMOS that drained the gate while G > VRES emptied it to 0.48 V only,
+   and its reset by VRES left it at 0.53 V. Fix: MTD, a diode from G into TAIL, so the charge
+   that CT draws on the fall is taken from the gate. An lvt NMOS gated by VREF in that place
+   leaked the tail into G below the clamp at ff_hot (VRES stuck at 1.17 V with 1 uA in the loop
+   bench), so the diode form (VGS = 0 in operation) was kept. In the lock-up bench (RF at
+   -10 dBm, 100 kohm, ss_cold) VRES bottoms at 0.73 V and comes back only slowly (0.81 V at
+   1 us, 0.87 V at 2 us, 0.92 V at 3 us, 1.03 V at 6 us) with the gate at 0.65 V: the tail
+   recovers at its 10 nA into the 3 pF boost capacitor, so the OTA stays off for microseconds.
+   Open (row lockup_recover at 3 us).
+L5. **Loop bench operating point.** With sh_refpg in the loop bench and a 1 uA clamp current,
+   the operating point settled with the reference unstarted or the comparator drawing 2 to 4 uA
+   (VRES 0.16 to 1.17 V, no loop). Fix: the reference's PD tied high (BOOST off, as at the clamp
+   with PG high), the Norton current raised by what the reference draws, found in four passes,
+   and node sets near the clamp.
+L6. **Switch gate below VSS on a fall (D15).** Switch bench, tt, VRES falling at 0.8 V/us from
+   1.1 V with the switch closed: the gate reached -197 mV with the hold-up capacitor switched off
+   (MCU), because the pass device's own gate capacitance and CM follow VRES and VOUT down and the
+   0.5/20 hold-down cannot hold it. Fix: MNS, gated by D, holds the gate once done. At w=1 l=1
+   it gave -12.9 / -15.1 / -15.3 mV at tt / ss_cold / ff_hot and -21.0 mV at ss with 70 C (a
+   crossing), so it was widened to w=2: -6.1 / -6.9 / -8.3 mV, and -10.4 mV at ss, 70 C. Its
+   raw current peak at done rises (17.7 against 13.1 uA at tt, 1.1 V), while the 100 ns average
+   that the reservoir feels is unchanged (11.4 uA). Cutting MNS by PG as well let the gate fall
+   to -87 mV at ss_cold once PG fell, so it was not kept. VOUT is no longer pumped when VRES
+   returns with PG low (2.2 / 10.2 / 0 mV).
+L7. **Opening at a low VRES.** An lvt pull-up (w=0.42 l=0.35) opened the switch 234 ns after PG
+   fell at VRES = 0.63 V (tt) but leaked 210 nA into the held gate at ff_hot (switch_iq_closed).
+   At L = 1 (w=1) it leaks 3.2 nA, and the opening at 0.63 V takes 4.7 us at tt and 5.0 us at
+   ss_cold (112 ns at ff_hot), with the pass device itself in weak inversion there. Open, printed
+   as t_open_low_ns without a row.
+L8. **Undriven PD (ramp.pd_hold_v).** A lvt NMOS at VGS = 0 in place of the two diodes left PD at
+   0.60 to 0.68 V (ramp bench, tt and ss_cold), and beside them 0.34 to 0.43 V: PD is lifted by
+   more than that device's leakage, and once PD nears the inverter's trip point the keeper's
+   switch turns itself off. Six native NMOS at VGS = 0 held 15 nA at tt, over the 5 nA budget.
+   The first cut's keeper is kept. Open.
+
+## sh_refpg (second round)
+
+Each failure met while rebuilding the reference, the comparator and the ready detector, with the
+run that showed it and the fix, or that it is open. Unless a note says otherwise the figures come
+from `signoff sim signoff/seriesharvester.toml BENCH --corner C` on the schematics, without
+mismatch (`--samples 0`), or from plain ngspice decks built from those runs with more nodes saved.
+
+### Reference
+
+G1. **A threshold-difference stack runs out of headroom.** Three pairs of an nfet_01v8 diode and
+   an nfet_01v8_lvt follower (bodies at VSS) give VREF = 0.397 / 0.395 / 0.400 V at tt / ss_cold /
+   ff_hot with VRES = 1.2 V, but the top node sat at 0.83 V (0.86 V at ss_cold), so VREF sagged
+   below VRES = 0.95 V and the falling threshold read 0.85 V instead of 0.88 V (pg bench, tt).
+   Fix: the last follower is four times wider (its gate 50 mV lower) and the first two half as
+   wide, which keeps the sum; the falling tap was moved up to 0.95 V (item G6).
+G2. **Boosting the core moves VREF.** With the first cut's core boost (five times the current until
+   RDY) VREF read 0.426 / 0.419 / 0.434 V boosted against 0.397 / 0.395 / 0.400 V (VRES = 1.2 V),
+   and when the boost ended at RDY VREF undershot to 0.339 V for several microseconds at ss_cold,
+   so one sample of 30 set PG at VRES = 0.86 V (pg bench, ss_cold, sample 27). The wake bench
+   gave the same PG time at tt with and without the boost (1.40 us). Fix: the boost is removed;
+   only the comparator is boosted while the settle timer runs.
+G3. **VREF kicked by the comparator's tail.** When PD was released the tail node fell and rose by
+   27 mV and VREF followed it through the input device's gate capacitance (0.39 to 0.42 V with
+   0.1 pF on VREF; pd_toggle bench, tt). With 0.5 pF, though, VREF came down from its start-up
+   overshoot (item G18) so slowly that PG rose 2.11 us after RF at ff_hot (wake bench). Kept:
+   0.2 pF.
+G4. **VREF's mismatch.** 30 samples at tt give a VREF sigma of 10.5 mV (first cut 7.2 mV). Most of
+   it follows the core current, whose sigma is about 60% (NB sigma 23 mV): the stack moves about
+   10 mV for each doubling of its current. Open: it takes most of the rising threshold's budget.
+
+### Divider
+
+G5. **Well junctions outweigh the speed-up capacitors.** The isolated p-wells of the lvt units load
+   every node with about 95 fF to the deep n-well at VRES; with 0.5 pF across each unit the rising
+   tap read 0.70 VRES instead of 4/11 at VRES = 0.85 V (pg bench, tt, 1 V/ms ramp). The units'
+   time constant is hundreds of microseconds (1 nA a unit at tt, 0.1 nA at ss_cold), so the
+   capacitors, not the units, set the ratio of any ramp. Attempt 1: units of pfet_01v8_lvt in
+   their own n-wells: 2 pA a unit at ss_cold, far too slow, and the tap lagged by 6%. Attempt 2:
+   MIM capacitors from each node to VSS sized to balance the wells: the fast-ramp ratio then read
+   -3.7% / +6.8% / +16% at ss_cold / tt / ff_hot, because the MIM corners (+-11.5%) move and the
+   junctions do not. Fix: shorter units (L = 0.15, a third of the well area), 2 pF across each
+   unit, and a dummy p-well junction at VSS on each node, sized from the wells' charge at
+   VRES = 1.0 V (tools/refpg_divider.py): the ratio of a 1 V/us ramp is within 0.5% of 5/17 and
+   6/17 at all three corners.
+G6. **Hysteresis too wide.** With 14 units (taps 5/14 and 6/14) the hysteresis was 222 / 224 /
+   207 mV at tt / ss_cold / ff_hot without mismatch, about 40 mV above the taps' own 182 mV: VREF
+   is 6 mV lower at 0.9 V than at 1.1 V, and the falling decision came late. Fix: 17 units, taps
+   6/17 (1.10 V) and 7/17 (0.95 V): 191 / 190 / 184 mV.
+
+### Comparator and logic
+
+G7. **Second stage slows the first.** A full copy of a load side as the second stage put 1 pF on
+   O1; with 1.4 nA of imbalance the first stage took tens of microseconds to swing, and the falling
+   threshold read 50 mV low. Fix: a quarter copy against a quarter of the sink.
+G8. **Latch cleared by PD.** With EN = NOT DLB, PD forced O2 low, and the AND of EN and O3 reached
+   the latch's reset before EN fell: STATE was cleared and PG did not come back after a PD pulse at
+   1.1 V (pd_toggle bench, tt, pg_back 0.00). Fix: EN = NOR(DLB, PD), and PD no longer touches O2.
+G9. **Unsettled comparator read at the start.** The settle timer, charged by a copy of the boosted
+   core current, ended 0.1 us after RDY while O2 was still high from start-up, and the latch set
+   STATE at VRES = 0.81 V (pg bench, tt, sample 16). Fix: O2 held low until RDY, the timer charged
+   by half a unit copy (about 2 us at I_U).
+G10. **Starved comparator at ff_hot.** Below about 0.85 V the core is starved at ff_hot (NB 0.31 V
+    against 0.48 V) while RDY is already up (0.74 V); the sink then carried pA, the off PMOS of
+    the second stage lifted O2 and PG rose at 0.78 V (ramp bench, 1 V/ms, ff_hot). Fix: natives at
+    VGS = 0 leak O2 low (a few nA, about 1 mV of input offset): PG now rises at 1.128 V there.
+G11. **Logic undriven below 0.5 V.** Between VRES = 0.3 and 0.5 V every gate of the block sat near
+    0.6 VRES and PG reached 0.29 V at VRES = 0.43 V (pg bench, tt, sample 1); on a rise from 0 V
+    at 1 V/us PG followed VRES through the drain junctions and read above VRES/2 from VRES = 1 mV
+    (wake bench, tt). Fix: natives at VGS = 0 on PG and RDY and 50 fF from each to VSS.
+G12. **PG held up on a fast fall.** With 50 fF on PG, a 10 V/us fall left PG at 0.21 V with VRES at
+    0.39 V, because the gates that drive PG were already starved (ramp bench, tt: PG high at
+    0.08 V). Fix: MFP empties PG into the fall detector's negative node F.
+
+G13. **A floating VREF check.** Before the core starts the PMOS copy that pulls VKN up is off, so
+    VKN floated low, read as VREF good, and RDY rose at VRES = 0.83 V and fell again 60 ns later
+    (rf_drop bench, tt, RDY edges at 0.449, 0.508 and 0.888 us). Fix: VKN precharged high by an
+    lvt PMOS while DV is low. At L = 0.35 it leaked 220 nA at ff_hot (pg bench, PD asserted); at
+    L = 1 and 4 RDY pulsed again; L = 0.5 costs 30 nA at ff_hot.
+G14. **RDY falls inside the working range.** The VRES detector trips at 0.75 to 0.85 V, just under
+    the falling threshold (0.95 V), so any dip that takes PG down would also reset the tag. Fix:
+    once RDY is up the detector's natives are cut, and RDY falls only when VREF collapses or the
+    logic stops (about 0.5 V). This also saves their 9 nA.
+G14b. **VREF check overdriven by the start-up kick.** While the kick held PB low, the PMOS copy
+    that pulls VKN up carried microamperes, VKN read VREF as low, and RDY fell at VRES = 1.49 V,
+    2.07 us after RF on (wake bench, ss_cold). Fix: natives at VGS = 0 in series cap it.
+G15. **PG held through an RF interruption.** With the fall detector's return device as strong as
+    one long NMOS, F reached only -0.14 V on a 1.2 V/us fall, the 20 nA comparator could not
+    follow either, and PG stayed high down to 0.86 V (rf_drop bench, tt). Fix: six return devices
+    in series (0.7 us with CF), so falls faster than about 0.6 V/us trip it: PG now falls at
+    VRES = 1.07 V there.
+G16. **Stale comparator after a fall reset.** After RST the comparator kept its decision from
+    before the fall and set STATE again at VRES = 0.87 V when RST was released (rf_drop bench,
+    tt). Fix: O1 is shorted to D1C while RSTS is high, so it decides from balance.
+G17. **Starved input pair at ss_cold.** With a w=7 input pair the tail node sat at 0.01 V at
+    ss_cold while VREF settled (0.35 V); leakage then lowered O1 and PG rose at VRES = 0.86 V
+    (pg bench, ss_cold). Fix: w=20 (tail node about 0.05 V there).
+
+G18. **VREF overshoots at start-up.** On a 1 V/us rise the start-up kick holds PB low for the
+    whole ramp, the core runs at several times I_U (NB 0.72 to 0.80 V against 0.52 V), and VREF
+    peaks at 0.61 to 0.64 V before it settles about 1 us later (sh_refpg alone, ideal ramp). PG
+    waits for it, so the wake time carries it. Attempts: a weaker kick device (w=0.42 l=4) started
+    the core later and VREF peaked at 0.79 V; a four times stronger kick discharge peaked at
+    0.72 V. Both reverted; open.
+G19. **Bin limits under mismatch.** An nfet_01v8_lvt follower of w=7 l=8 in two fingers (3.5 um a
+    finger) stopped a mismatch sample at ss_cold with "Pclm not positive" (sample 23). The kept
+    size, 4 um a finger, ran every sample.
+
+### Open
+
+- **Early PG in mismatch samples at ss_cold.** At the last commit three of 30 samples at ss_cold
+  set PG at VRES = 0.855 V, just after RDY (pg bench, 30 samples, ss_cold), so pg_rise and
+  pg_hyst miss there; tt and ff_hot meet both. Before the last three changes (0.2 pF on VREF,
+  the capped VREF-check pull-up, the latched VRES detector) every sample at ss_cold met both
+  rows. Sample 23 rerun alone in a plain deck with every node saved gave PG at 1.15 V and VREF
+  0.40 V against 0.855 V and 0.375 V in the sign-off run; the cause is not isolated.
+- VREF's mismatch (item G4) and its start-up overshoot (item G18).
+- The block draws 112 nA at tt with PD asserted (pg bench, 1.5 V), over the 85 nA planned for
+  the reference, ready detector, comparator floor and divider: the core carries 18 nA a branch
+  at 1.5 V (53 nA in its three branches) and the VREF stack 44 nA.
+
+## Multiplier core layout
+
+Figures from `signoff run signoff/sh_mult.toml --only drc,lvs` (and `signoff extract`) on the
+GDS that `make gds` drew at the time.
+
+K1. **Contacts narrower than 0.17 um.** Contacts were centred on arbitrary coordinates and each
+   edge was snapped to the 5 nm grid on its own, so some came out 0.165 um wide or 0.165 um
+   apart (KLayout licon.2, licon.3, ct.1, ct.2; Magic mcon.1, licon.1). Fix: the first centre of
+   a row is snapped and the rest follow at an exact pitch.
+K2. **Metal3 pads under the minimum area.** The 0.4 um squares of the via stacks at the tracks
+   were 0.16 um2 against 0.24 um2 (m3.6). Fix: 0.5 um squares.
+K3. **VRES shorted to X3 and Y3.** The deep n-well ring's tap riser sat 0.2 um from the drain
+   riser of the stage-3 NMOS (LVS: 10 nets in the layout against 14). Fix: the ring tap runs the
+   width of the ring and is contacted beyond the last drain riser.
+K4. **Q1 shorted to Q2.** The two storage halves of one plate sat side by side and the metal4 stub
+   of the inner one ran over the outer one's top plate. Fix: every MIM of a plate is stacked, the
+   storage halves lowest and at the outer edge, each with its own line.
+K5. **Core 254 um wide.** With the PMOS of the kept sizing (271.5 to 391 um in 56 to 80 fingers of
+   about 4.9 um) the device row set the width. Fix: devices of more than 24 fingers are drawn with
+   half as many fingers of twice the width (LVS merges the fingers; only the total width counts):
+   146.9 x 243.9 um.
+K6. **P-diffusion over 15 um from its tap (LU.3).** The folded stage-3 PMOS is 17.6 um long with
+   its tap at one end. Fix: a second body tap on the gate side of every device whose diffusion is
+   longer than 10 um.
+K7. **Junction diodes refused in an extracted netlist.** An extraction with the wells' level-1
+   diodes added was refused by signoff's pex check ("no kit device, resistor or capacitor"), and
+   the kit's own parasitic diodes stop the transient (item 2). Kept: Magic's extraction, which
+   carries each well junction once as area capacitance (120 aF/um2: p-well to deep n-well, deep
+   n-well and n-well to substrate). It has no junction current and no voltage dependence; the
+   twin's schematic copy carries the same wells as diodes at drawn area and perimeter.
