@@ -74,22 +74,22 @@ class Canvas:
         gl = LABEL[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=gl[0], texttype=gl[1]))
 
+    def centres(self, low, high, size, pitch):
+        """Centres of contacts of one size spread evenly over [low, high], on an exact pitch."""
+        count = max(1, int((high - low - size) / pitch) + 1)
+        start = snap((low + high) / 2 - (count - 1) * pitch / 2)
+        return [round(start + index * pitch, 3) for index in range(count)]
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
     def contact_row(self, layer, x0, x1, y, size, pitch):
-        """Contacts of one size centred along [x0, x1] at height y (their centre)."""
-        count = max(1, int((x1 - x0 - size) / pitch) + 1)
-        start = (x0 + x1) / 2 - (count - 1) * pitch / 2
-        y = snap(y)
-        for index in range(count):
-            xc = round(snap(start) + index * pitch, 3)
-            self.rect(layer, xc - size / 2, y - size / 2, xc + size / 2, y + size / 2)
+        for xc in self.centres(x0, x1, size, pitch):
+            self.square(layer, xc, snap(y), size)
 
     def contact_column(self, layer, x, y0, y1, size, pitch):
-        count = max(1, int((y1 - y0 - size) / pitch) + 1)
-        start = (y0 + y1) / 2 - (count - 1) * pitch / 2
-        x = snap(x)
-        for index in range(count):
-            yc = round(snap(start) + index * pitch, 3)
-            self.rect(layer, x - size / 2, yc - size / 2, x + size / 2, yc + size / 2)
+        for yc in self.centres(y0, y1, size, pitch):
+            self.square(layer, snap(x), yc, size)
 
     def via1(self, x, y):
         x, y = snap(x), snap(y)

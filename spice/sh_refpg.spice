@@ -315,7 +315,8 @@ XMDL7 DL6 VSS DL7 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as
 XMDL8 DL7 VSS DL8 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDLX DL8 RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VREF level: an lvt NMOS on VREF against half a unit PMOS copy; VKN falls once VREF passes its
-* VGS at that current (about 0.3 V at ss_cold, lower at the other corners).
+* VGS at that current (about 0.34 V at ss_cold, lower at the other corners). At w=10 it passed a
+* VREF still sagging under the rising tap at VRES = 0.85 V in four mismatch samples at ss_cold.
 XMVKP VKP PB VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMVKQ VKQ PB VKP VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Natives at VGS = 0 in series cap the pull-up near 20 nA: while the start-up kick holds PB low
@@ -325,7 +326,7 @@ XMVKC1 VKQ VKC1 VKC1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218
 XMVKC2 VKC1 VKC2 VKC2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMVKC3 VKC2 VKC3 VKC3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMVKC4 VKC3 VKN VKN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMVKN VKN VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMVKN VKN VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * VKN starts high: with no bias the PMOS copy is off, and a floating VKN read as VREF good and
 * let RDY pulse at VRES = 0.83 V before the core had started (rf_drop bench, tt). The lvt
 * precharge is on from VRES = 0.5 V; L = 0.5, because at L = 0.35 it leaked 220 nA at ff_hot and

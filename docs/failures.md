@@ -403,15 +403,29 @@ G19. **Bin limits under mismatch.** An nfet_01v8_lvt follower of w=7 l=8 in two 
     finger) stopped a mismatch sample at ss_cold with "Pclm not positive" (sample 23). The kept
     size, 4 um a finger, ran every sample.
 
+G20. **Early PG under mismatch at ss_cold.** Four of 30 samples at ss_cold (12, 23, 25, 27) set PG
+    at VRES = 0.855 V, just after RDY, at the end of the pg bench's 10 us ramp to 0.85 V (whole
+    `signoff run`): VREF there still sags (the stack's top node needs VRES above about 0.95 V)
+    and falls under the rising tap, 6/17 VRES, while the VREF check already passes. Fix: the
+    check's lvt NMOS narrowed from w=10 to w=3 (its trip about 40 mV higher): samples 12, 25 and
+    27 then rise at 1.06 to 1.07 V, tt and ff_hot still meet both rows, and sample 23 still rises
+    at 0.855 V (`signoff sim ... pg --corner ss_cold --samples 30`). With 0.1 pF on VREF in place
+    of 0.2 pF all four failed again. Open for sample 23.
+G21. **VREF overshoot on a fast start.** On a 0 dBm start from 0 V VREF reaches 0.75 V at tt
+    (startup bench with VREF saved), so the limiter's target, 13/3 VREF, is far above the clamp
+    and VRES peaks at 2.34 V (2.64 V at ss_cold); the wake bench waits for the same overshoot
+    to decay (2.08 us at ff_hot). sh_refpg alone on a 0 to 1.8 V ramp in 0.2 us (plain ngspice,
+    tt): the kick pulls PB to 0.04 V, NB reaches 1.0 V and GD 1.7 V, and VREF peaks at 0.96 V
+    and settles in about 1.1 us. Attempts, none kept: a weaker kick device (w=0.42, l=2 to 8),
+    0.94 to 0.96 V; a stronger kick discharge MZ (w=4, l=0.5 or 1), 0.92 to 0.93 V; 0.14 to
+    0.6 pF from PB to VRES, 0.94 to 0.96 V and slower settling; one to four natives in series
+    with the kick device, either the same peak (one) or no start within 3 us (two or more).
+    Open.
+
 ### Open
 
-- **Early PG in mismatch samples at ss_cold.** At the last commit three of 30 samples at ss_cold
-  set PG at VRES = 0.855 V, just after RDY (pg bench, 30 samples, ss_cold), so pg_rise and
-  pg_hyst miss there; tt and ff_hot meet both. Before the last three changes (0.2 pF on VREF,
-  the capped VREF-check pull-up, the latched VRES detector) every sample at ss_cold met both
-  rows. Sample 23 rerun alone in a plain deck with every node saved gave PG at 1.15 V and VREF
-  0.40 V against 0.855 V and 0.375 V in the sign-off run; the cause is not isolated.
-- VREF's mismatch (item G4) and its start-up overshoot (item G18).
+- Early PG in one mismatch sample at ss_cold (item G20).
+- VREF's mismatch (item G4) and its start-up overshoot (items G18 and G21).
 - The block draws 112 nA at tt with PD asserted (pg bench, 1.5 V), over the 85 nA planned for
   the reference, ready detector, comparator floor and divider: the core carries 18 nA a branch
   at 1.5 V (53 nA in its three branches) and the VREF stack 44 nA.
@@ -446,3 +460,10 @@ K7. **Junction diodes refused in an extracted netlist.** An extraction with the 
    carries each well junction once as area capacitance (120 aF/um2: p-well to deep n-well, deep
    n-well and n-well to substrate). It has no junction current and no voltage dependence; the
    twin's schematic copy carries the same wells as diodes at drawn area and perimeter.
+K8. **RF benches slower on the extraction.** Magic writes the drawn fingers as 166 transistors
+   against the schematic's 12, and the core bench took 3 min 42 s at ss_cold against 21 s.
+   Attempt: merging each device's fingers into one instance with nf (w, ad, as, pd, ps summed).
+   It is not equivalent with the kit's models, whose threshold correction takes the instance's
+   whole w: at ss, 0 C one merged nfet_01v8_lvt of six fingers carried 13% more current than six
+   single fingers (plain ngspice operating point), and the core bench gave 1.547 V against
+   1.783 V. Dropped: the benches simulate Magic's netlist as it is, and CI takes longer.
