@@ -41,14 +41,14 @@ Plan review
      - critical
      - level-steered tail boost through CT, level-released start-up hold, 16 um shunt
      - startup bench from VRES = 0, 1.0, 1.5 and 1.54 V (startup_peak, startup_device)
-     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 (2.34 V at tt, 2.64 V at ss_cold): VREF overshoots on a fast start (docs/failures.md, G21); listed
+     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 (2.35 V at tt, 2.62 V at ss_cold): VREF overshoots on a fast start (docs/failures.md, G21); listed
    * - R4
      - Limiter loop too slow to compensate or to simulate
      - serious
      - the reservoir pole dominates; the clamp bench covers the settling (2 us, drift printed)
      - limiter_loop bench (Tian probe, 1 to 500 uA, 2 kohm to 10 Mohm, VREF and NB from
        sh_refpg); clamp_settled
-     - limiter_pm 48.6 to 51.8 deg, met; clamp 1.75 to 1.79 V, met
+     - limiter_pm 48.6 to 51.8 deg, met (signoff notes that the loop bench's operating point converged only by its transient fallback); clamp 1.75 to 1.79 V, met
    * - R5
      - PG undefined while the reference starts, collapses or re-biases
      - critical
@@ -88,7 +88,7 @@ Plan review
      - critical
      - comparator boosted while the settle timer runs; divider ratio set by speed-up capacitors
      - wake bench at every corner (wake, startup_wake_pg)
-     - met at tt (1.24 us) and ss_cold (1.58 us); 2.08 us at ff_hot, missed, because PG waits for VREF to come down from its start-up overshoot; listed
+     - met at tt (1.22 us) and ss_cold (1.55 us); 2.05 us at ff_hot, missed, because PG waits for VREF to come down from its start-up overshoot; listed
    * - R11
      - The power-good error stack has no margin
      - critical
@@ -107,7 +107,7 @@ Plan review
      - critical
      - startup bench from 1.5 V and 1.54 V as well
      - startup bench (startup_peak, startup_device)
-     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 (2.34 V at tt, 2.64 V at ss_cold): VREF overshoots on a fast start (docs/failures.md, G21); listed
+     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 (2.35 V at tt, 2.62 V at ss_cold): VREF overshoots on a fast start (docs/failures.md, G21); listed
    * - case 3
      - Well capacitance on the split nodes removed once the core is drawn
      - serious
@@ -188,13 +188,13 @@ Review of the first cut
      - ramp-driven hold MLK removed; CDB resized so the fast tap is 3/13 with its loads
      - startup bench (startup_peak, startup_device); AC run of the tap recorded in
        docs/failures.md (L2)
-     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 (2.34 V at tt, 2.64 V at ss_cold): VREF overshoots on a fast start (docs/failures.md, G21); listed
+     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 (2.35 V at tt, 2.62 V at ss_cold): VREF overshoots on a fast start (docs/failures.md, G21); listed
    * - D10
      - Loop margin judged at an ideal reference
      - serious
      - the loop bench biases the limiter from an sh_refpg instance at each corner
      - limiter_loop bench (limiter_pm)
-     - limiter_pm 48.6 to 51.8 deg, met; clamp 1.75 to 1.79 V, met
+     - limiter_pm 48.6 to 51.8 deg, met (signoff notes that the loop bench's operating point converged only by its transient fallback); clamp 1.75 to 1.79 V, met
    * - D11
      - A bench floor hides PG
      - serious

@@ -315,8 +315,9 @@ XMDL7 DL6 VSS DL7 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as
 XMDL8 DL7 VSS DL8 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDLX DL8 RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VREF level: an lvt NMOS on VREF against half a unit PMOS copy; VKN falls once VREF passes its
-* VGS at that current (about 0.34 V at ss_cold, lower at the other corners). At w=10 it passed a
-* VREF still sagging under the rising tap at VRES = 0.85 V in four mismatch samples at ss_cold.
+* VGS at that current (about 0.3 V at ss_cold with w=10, lower at the other corners). At w=10 it
+* passed a VREF still sagging under the rising tap at VRES = 0.85 V in four mismatch samples at
+* ss_cold; w=3 raises the level by about 40 mV (a subthreshold estimate, not measured).
 XMVKP VKP PB VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMVKQ VKQ PB VKP VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Natives at VGS = 0 in series cap the pull-up near 20 nA: while the start-up kick holds PB low

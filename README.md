@@ -6,15 +6,29 @@ VRES, with a power-good flag, PG, a ready signal, RDY, for the tag's always-on l
 switched supply, VOUT, for the rest of the tag.
 
 - Three-stage cross-coupled differential-drive rectifier with split storage capacitors
-  (sh_mult), charging a 20 pF reservoir (cap_mim_m3_1).
-- Shunt limiter: subthreshold five-transistor OTA against a MOS divider, wide NMOS shunt, and a
-  bias-free fast path that compares levels (sh_limiter), clamping near 1.75 V.
-- MOS-only reference (VREF 0.40 V, NB) with a hysteretic power-good comparator and a ready
-  detector (sh_refpg).
-- PMOS load switch with soft start, gate OR(PGB, PD) driven from VRES (sh_switch).
+  (sh_mult), charging a 20 pF reservoir (cap_mim_m3_1). Its core is drawn with gdstk and every
+  row below is judged on its Magic extraction, except the twin comparison.
+- Shunt limiter (sh_limiter): a subthreshold five-transistor OTA compares 3/13 of VRES with VREF
+  and drives a 16 um nfet_01v8 shunt. A capacitor from VRES into the OTA tail boosts it on a fast
+  rise, steered by the level of the tap against VREF, and the shunt gate is held low until a
+  bias-free stack sees VRES above about 1.4 V.
+- MOS-only reference (sh_refpg): three stacked threshold differences of nfet_01v8 against
+  nfet_01v8_lvt give VREF (0.386 to 0.391 V at VRES = 1.1 V, 0.399 to 0.404 V at the clamp),
+  shared with a hysteretic power-good comparator on two taps of one 17-unit divider, and a ready
+  detector.
+- PMOS load switch with soft start (sh_switch), gate OR(PGB, PD) driven from VRES.
 
-Status: first cut at transistor level, schematics only; the multiplier core is not drawn yet.
-What is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
+Status: second round. The core is drawn, DRC and LVS clean, and extracted; the Python model and
+the datasheet are not built yet. What is not met or not built is listed in `signoff/pending`,
+which `make test` prints.
+
+![Layout of the sh_mult core](docs/sh_mult_layout.png)
+
+The drawn core measures 146.9 x 243.9 um (35,828 um2 by signoff's figure sh_mult.area_um2): six
+7.5 pF pump capacitors and four 100 fF storage halves on two metal3 bottom plates, one per RF
+line, with the devices in a row below them. Each NMOS of stages 2 and 3 sits in its own p-well
+island in one deep n-well at VRES. Made by `make gds`; the picture by
+`$PYTHON_EXE layout/plot.py`.
 
 ## Block diagram
 
@@ -23,7 +37,7 @@ What is not met or not built yet is listed in `signoff/pending`, which `make tes
  ┌──────────────────────────┐   RFP  ┌──────────┐  VRES ──┬─────────────┬────────────┬───────────┐
  │50 Ω src─balun─L-match(Q30)├───────┤ sh_mult  ├─────────┤ C_RES 20 pF │ sh_limiter │ sh_switch ├── VOUT
  └──────────────────────────┘   RFN  │ 3 stages │         │ (cap_mim)   │ OTA+shunt  │ PMOS,     │
-                                     └──────────┘         │             │ +fast path │ soft start│
+                                     └──────────┘         │             │            │ soft start│
                                                           │  sh_refpg  VREF,NB ▲     └──▲──▲─────┘
                                                           └─► reference ───────┘  PG ───┘  │
                                                               comparator ─────────────► PG │
@@ -36,86 +50,137 @@ What is not met or not built yet is listed in `signoff/pending`, which `make tes
 | pin | direction | function |
 |---|---|---|
 | RFP, RFN | in | differential RF from the off-macro L-match; no DC path inside but junctions; the balun holds them at 0 V DC |
-| VRES | out | harvested supply, 1.0 to 1.5 V working, clamped below 1.95 V; 20 pF inside |
+| VRES | out | harvested supply, 1.0 to 1.5 V working; clamps at 1.75 to 1.79 V at 0 dBm in steady state; 20 pF inside |
 | VOUT | out | VRES switched to the tag once PG = 1 and PD = 0; tested with 10 pF and 1 Mohm, the largest VOUT capacitance it is specified for |
-| PG | out | power good: designed to rise at 1.10 V; at tt without mismatch it rises at 1.075 V and falls at 0.937 V (`signoff sim signoff/seriesharvester.toml pg --corner tt --samples 0`, commit of this README) |
-| RDY | out | VRES above about 0.8 V (0.765 V in the same run) and the reference started; the reset of the tag's always-on logic; PD cannot force it |
-| PD | in | power down: opens the switch and drops the comparator to its leakage floor; undriven, a keeper pulls it low |
+| PG | out | power good: rises at 1.114 / 1.099 / 1.130 V and falls at 0.933 / 0.929 / 0.943 V at tt / ss_cold / ff_hot without mismatch (pg bench, second-round netlist) |
+| RDY | out | rises once VRES passes about 0.8 V and VREF has passed its check level; then held until VREF collapses or VRES falls to about 0.5 V; the reset of the tag's always-on logic; PD cannot force it |
+| PD | in | power down: opens the switch and drops the comparator to its leakage floor, holding its decision; undriven, two diode-connected NMOS pull it to 0.29 to 0.46 V at VRES = 1.5 V, which reads as 0 (the project's 0.2 V row is missed) |
 | VSS | ground | |
 
 ## Table of results
 
 The specification's rows and the project's own, worst over the three corners (tt 27 C, ss_cold,
-ff_hot), on the schematics: the core is not drawn yet. Copied from
-build/signoff/seriesharvester/spec/table.md of `bash .ci/run` (which runs `make test`) on a clean
-clone of commit 81289dc, 2026-12-24; verdict SIGNOFF OPEN (every row missed is in
-signoff/pending). Run times of each bench: docs/runtimes.md, from the same run.
+ff_hot), from `bash .ci/run` (which runs `make test`) on a clean clone of commit c412e66, with the
+locked folder beside it: 37 minutes on 8 cores, exit 0. The macro's configuration ended in
+SIGNOFF OPEN (every row missed is in signoff/pending), the drawn core's in SIGNOFF PASS. In the
+macro's rows the multiplier is its Magic extraction and the other blocks are schematics, which
+signoff reports as "on the schematic"; the twin row compares two schematics. Run times of each
+bench: docs/runtimes.md, from the same run.
+
+The drawn core alone (signoff/sh_mult.toml; DRC clean, LVS match, both planted faults caught):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PCE at -6 dBm, 39 kohm at the reservoir | at least 18 | 25.631 | % | ss_cold | 25.631 | 37.696 | met on the schematic |
-| Output at -10 dBm, 100 kohm | at least 0.9 | 1.5817 | V | ss_cold | 1.5817 | 1.9143 | met on the schematic |
-| Output at -10 dBm, 100 kohm, over the conventional twin of equal capacitor area (both schematic) | at least 10 | -8.9629 | % | ss_cold | -8.9629 | -1.2782 | missed on the schematic |
-| Output at 0 dBm with no load | at most 1.95 | 1.9539 | V | ff_hot | 1.6061 | 1.9539 | missed on the schematic |
-| Limiter loop phase margin, worst over its clamp currents and source resistances (the loop is stable) | at least 45 | 59.205 | deg | ss_cold | 59.205 | 60.319 | met on the schematic |
-| Power-good rising threshold, untrimmed, mean +- 3 sigma of mismatch at each corner | at least 0.98, at most 1.22 | 0.95976 | V | ss_cold, 3sigma of 30 samples | 0.95976 | 1.2235 | missed on the schematic |
-| Power-good hysteresis, mean +- 3 sigma of mismatch at each corner | at least 100, at most 250 | 15.669 | mV | ss_cold, 3sigma of 30 samples | 15.669 | 268.93 | missed on the schematic |
-| Current from the reservoir held at 1.5 V, RF off, PD asserted: multiplier leakage, limiter, reference and comparator | at most 400 | 161.85 | nA | tt | 161.85 | 161.85 | met on the schematic |
-| RF on at -6 dBm (39 kohm at the reservoir) to power-good | at most 2 | 1.1174 | us | tt | 0.48481 | 1.1174 | met on the schematic |
-| Switched output before power-good rises: the switch stays open until then | at most 100 | 55.848 | mV | ss_cold | 40.405 | 55.848 | met on the schematic |
+| The multiplier core alone, extracted: output at -10 dBm delivered, 100 kohm and the 20 pF reservoir, no limiter | at least 0.9 | 1.7832 | V | ss_cold | 1.7832 | 2.0425 | met |
+| Core bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.14875 | % | ss_cold | 0.0096278 | 0.14875 | met |
+| Core bench: power delivered into the match within 0.1 dB of -10 dBm | at least -0.1, at most 0.1 | 0.00075326 | dB | ss_cold | 0.00051572 | 0.00075326 | met |
+
+The macro (signoff/seriesharvester.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PCE at -6 dBm, 39 kohm at the reservoir | at least 18 | 30.469 | % | ss_cold | 30.469 | 31.466 | met on the schematic |
+| Output at -10 dBm, 100 kohm | at least 0.9 | 1.6782 | V | ss_cold | 1.6782 | 1.7541 | met on the schematic |
+| Output at -10 dBm, 100 kohm, over the conventional twin of equal capacitor area (both schematic) | at least 10 | -4.5808 | % | ss_cold | -4.5808 | 3.6858 | missed on the schematic |
+| Output at 0 dBm with no load | at most 1.95 | 1.786 | V | ff_hot | 1.7529 | 1.786 | met on the schematic |
+| Limiter loop phase margin, worst over its clamp currents and source resistances (the loop is stable) | at least 45 | 48.736 | deg | ff_hot | 48.736 | 51.933 | met on the schematic |
+| Power-good rising threshold, untrimmed, mean +- 3 sigma of mismatch at each corner | at least 0.98, at most 1.22 | 0.93004 | V | ss_cold, 3sigma of 30 samples | 0.93004 | 1.2462 | missed on the schematic |
+| Power-good hysteresis, mean +- 3 sigma of mismatch at each corner | at least 100, at most 250 | 56.807 | mV | ss_cold, 3sigma of 30 samples | 56.807 | 281.49 | missed on the schematic |
+| Current from the reservoir held at 1.5 V, RF off, PD asserted: multiplier leakage, limiter, reference and comparator | at most 400 | 150.45 | nA | tt | 150.45 | 150.45 | met on the schematic |
+| RF on at -6 dBm (39 kohm at the reservoir) to power-good | at most 2 | 2.0458 | us | ff_hot | 1.2223 | 2.0458 | missed on the schematic |
+| Switched output before power-good rises: the switch stays open until then | at most 100 | 57.24 | mV | ss_cold | 49.549 | 57.24 | met on the schematic |
+| Start-up of the reference and comparator in the RF wake-up run: VRES where power-good first rises, no lower than the lowest rising threshold allowed | at least 0.98 | 1.5438 | V | ss_cold | 1.5438 | 1.688 | met on the schematic |
+| Start-up of the reference and comparator with VRES ramped at 1 V/ms and 10 V/us, RF off: power-good rises, and no lower than the lowest rising threshold allowed | at least 0.98 | 1.0994 | V | ss_cold rate=1000.0 | 1.0994 | 1.5 | met on the schematic |
+| Start-up of the switch's bias and soft start: power-good rising to VOUT within 50 mV of VRES, with 10 pF and 1 Mohm on VOUT | at most 5 | 0.57393 | us | ss_cold | 0.20531 | 0.57393 | met on the schematic |
 | Model against the transistors: output at -10 dBm, 100 kohm | at most 8 |  | % |  |  |  | not measured |
 | Power-good at -14 dBm with a 1 Mohm load, on the model: output less the highest rising threshold | at least 0 |  | mV |  |  |  | not measured (stretch) |
-| PCE of 25% at -6 dBm, 39 kohm, typical | at least 25 | 31.705 | % | tt | 31.705 | 31.705 | met on the schematic (stretch) |
-| PCE bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.16303 | % | ff_hot | 0.030376 | 0.16303 | met on the schematic |
-| PCE bench: power delivered into the match within 0.1 dB of -6 dBm | at least -0.1, at most 0.1 | 0.00017145 | dB | ss_cold | 0.00016694 | 0.00017145 | met on the schematic |
-| -10 dBm bench: VRES settled to 0.2% over the last 200 RF cycles | at most 0.2 | 0.6119 | % | ff_hot | 0.091368 | 0.6119 | missed on the schematic |
-| -10 dBm bench: delivered power within 0.1 dB | at least -0.1, at most 0.1 | 0.00057943 | dB | ss_cold | 3.8665e-06 | 0.00057943 | met on the schematic |
-| Twin bench: both outputs settled to 0.2% | at most 0.2 | 0.22062 | % | ss_cold | 0.035887 | 0.22062 | missed on the schematic |
-| Twin bench: both delivered powers within 0.1 dB of -10 dBm (the larger error) | at most 0.1 | 0.00057569 | dB | ss_cold | 0.00040558 | 0.00057569 | met on the schematic |
-| Clamp bench: VRES settled to 0.2% (the run covers the limiter's settling) | at most 0.2 | 0.0625 | % | ff_hot | 0.032939 | 0.0625 | met on the schematic |
-| Clamp bench: delivered power within 0.1 dB of 0 dBm | at least -0.1, at most 0.1 | 0.00060136 | dB | ff_hot | 0.00031777 | 0.00060136 | met on the schematic |
-| RF on at 0 dBm, no load, from VRES preset at 0, 1.0, 1.5 and 1.54 V: highest VRES | at most 1.95 | 2.0432 | V | ff_hot vpre=1.0 | 1.6602 | 2.0432 | missed on the schematic |
-| The same runs: largest voltage across any multiplier device or well | at most 1.95 | 2.1336 | V | ff_hot vpre=1.5 | 1.6951 | 2.1336 | missed on the schematic |
-| PG rising to VOUT within 50 mV of VRES (10 pF and 1 Mohm on VOUT) | at most 5 | 1.9336 | us | ss_cold | 0.63112 | 1.9336 | met on the schematic |
-| The run goes on at least 5 us after the switch has closed | at least 5 | 7.5816 | us | ss_cold | 7.5816 | 8.3506 | met on the schematic |
-| PG never falls after it first rose (1 if it did) | at most 0 | 1 |  | ss_cold | 0 | 1 | missed on the schematic |
-| Lowest VRES after PG, while the switch closes: within the 1.0 to 1.5 V working range | at least 1 | 0.71839 | V | ss_cold | 0.71839 | 1.4358 | missed on the schematic |
-| VRES ramped at 1 V/ms and 10 V/us: PG rises no lower than the lowest rising threshold allowed | at least 0.98 | 0.59579 | V | tt rate=10000000.0 | 0.59579 | 1.5 | missed on the schematic |
-| PG never high below 0.73 V, the lowest falling threshold the specification allows (0.98 V less 250 mV) | at least 0.73 | 0.60692 | V | tt rate=10000000.0 | 0.60692 | 0.91822 | missed on the schematic |
-| RDY high (over 0.9 VRES) at 1.5 V | at least 0.9 | 0.99998 |  | ff_hot rate=10000000.0 | 0.99998 | 1 | met on the schematic |
-| Undriven PD held low by the leaker | at most 0.2 | 0.44526 | V | tt rate=10000000.0 | 0.27586 | 0.44526 | missed on the schematic |
-| PG/VRES while PD is high | at least -0.1, at most 0.1 | 0.00053244 |  | ss_cold | 0.00026836 | 0.00053244 | met on the schematic |
-| PG/VRES in the first 0.5 us after PD falls: held low while the comparator settles | at least -0.1, at most 0.1 | 0.00021649 |  | ss_cold | 4.0276e-06 | 0.00021649 | met on the schematic |
-| PG/VRES back high before each next event (1.4 V and 1.1 V, both above the falling threshold) | at least 0.9 | 1.2746e-05 |  | ff_hot | 1.2746e-05 | 0.99969 | missed on the schematic |
-| RDY/VRES through both PD pulses | at least 0.9 | 0.99999 |  | ff_hot | 0.99999 | 1 | met on the schematic |
-| VOUT/VRES at the end of each 20 us PD pulse (10 pF and 1 Mohm: the switch opened) | at least -0.1, at most 0.5 | 0.14821 |  | ff_hot | 0.14821 | 0.15148 | met on the schematic |
-| Switch bench, VRES held at 1.1 V: PG rising to VOUT within 50 mV of VRES (10 pF, 1 Mohm) | at most 5 | 3.2522 | us | ss_cold | 1.5995 | 3.2522 | met on the schematic |
-| Switch bench: PD rising to the switch open | at most 100 | 47.01 | ns | ss_cold | 14.24 | 47.01 | met on the schematic |
-| Switch bench: the cell's current at 1.5 V, closed, VOUT unloaded (budget: switch driver and PD leaker 15 nA) | at least -1, at most 15 | 0.034627 | nA | tt | 0.034627 | 0.24454 | met on the schematic |
+| PCE of 25% at -6 dBm, 39 kohm, typical | at least 25 | 31.125 | % | tt | 31.125 | 31.125 | met on the schematic (stretch) |
+| PCE bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.17325 | % | ff_hot | 0.1188 | 0.17325 | met on the schematic |
+| PCE bench: power delivered into the match within 0.1 dB of -6 dBm | at least -0.1, at most 0.1 | 0.0013052 | dB | ff_hot | 0.0005972 | 0.0013052 | met on the schematic |
+| -10 dBm bench: VRES settled to 0.2% over the last 200 RF cycles | at most 0.2 | 0.31533 | % | ss_cold | 0.028305 | 0.31533 | missed on the schematic |
+| -10 dBm bench: delivered power within 0.1 dB | at least -0.1, at most 0.1 | -0.00097749 | dB | ff_hot | -0.00097749 | -0.00078674 | met on the schematic |
+| Twin bench: both outputs settled to 0.2% | at most 0.2 | 0.027462 | % | ss_cold | 0.0070507 | 0.027462 | met on the schematic |
+| Twin bench: both delivered powers within 0.1 dB of -10 dBm (the larger error) | at most 0.1 | 0.00043862 | dB | tt | 0.00034308 | 0.00043862 | met on the schematic |
+| Clamp bench: VRES settled to 0.2% (the run covers the limiter's settling) | at most 0.2 | 0.17057 | % | ff_hot | 0.007918 | 0.17057 | met on the schematic |
+| Clamp bench: delivered power within 0.1 dB of 0 dBm | at least -0.1, at most 0.1 | 0.0019592 | dB | ff_hot | 0.00042997 | 0.0019592 | met on the schematic |
+| RF on at 0 dBm, no load, from VRES preset at 0, 1.0, 1.5 and 1.54 V: highest VRES | at most 1.95 | 2.6174 | V | ss_cold vpre=0.0 | 1.8278 | 2.6174 | missed on the schematic |
+| The same runs: largest voltage across any multiplier device or well | at most 1.95 | 2.6174 | V | ss_cold vpre=0.0 | 1.8278 | 2.6174 | missed on the schematic |
+| The run goes on at least 5 us after the switch has closed | at least 5 | 5.7393 | us | ff_hot | 5.7393 | 6.4137 | met on the schematic |
+| PG never falls after it first rose (1 if it did) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Lowest VRES after PG, while the switch closes: within the 1.0 to 1.5 V working range | at least 1 | 1.4514 | V | ff_hot | 1.4514 | 1.4799 | met on the schematic |
+| PG never high below 0.73 V, the lowest falling threshold the specification allows (0.98 V less 250 mV) | at least 0.73 | 0.8871 | V | ss_cold rate=10000000.0 | 0.8871 | 1.5 | met on the schematic |
+| RDY high (over 0.9 VRES) at 1.5 V | at least 0.9 | 0.99995 |  | ff_hot rate=10000000.0 | 0.99995 | 1 | met on the schematic |
+| Undriven PD held low by the leaker | at most 0.2 | 0.46113 | V | tt rate=10000000.0 | 0.28543 | 0.46113 | missed on the schematic |
+| PG/VRES while PD is high | at least -0.1, at most 0.1 | 2.1296e-05 |  | ff_hot | 3.9214e-06 | 2.1296e-05 | met on the schematic |
+| PG/VRES in the first 0.5 us after PD falls: held low while the comparator settles | at least -0.1, at most 0.1 | 0.00010138 |  | ff_hot | 5.4269e-06 | 0.00010138 | met on the schematic |
+| PG/VRES back high before each next event (1.4 V and 1.1 V, both above the falling threshold) | at least 0.9 | 0.99973 |  | ff_hot | 0.99973 | 0.99999 | met on the schematic |
+| RDY/VRES through both PD pulses | at least 0.9 | 0.99987 |  | ff_hot | 0.99987 | 1 | met on the schematic |
+| VOUT/VRES at the end of each 20 us PD pulse (10 pF and 1 Mohm: the switch opened) | at least -0.1, at most 0.5 | 0.14898 |  | ff_hot | 0.14898 | 0.15172 | met on the schematic |
+| Switch bench, VRES held at 1.1 V: PG rising to VOUT within 50 mV of VRES (10 pF, 1 Mohm) | at most 5 | 2.9538 | us | ss_cold | 1.4651 | 2.9538 | met on the schematic |
+| Switch bench: PD rising to the switch open | at most 100 | 28.93 | ns | ss_cold | 10.13 | 28.93 | met on the schematic |
+| Switch bench: the cell's current at 1.5 V, closed, VOUT unloaded (budget: switch driver and PD leaker 15 nA) | at least -1, at most 15 | 0.069434 | nA | ss_cold | 0.069434 | 3.2207 | met on the schematic |
+| VRES released from 1.75 V at -10 dBm, 100 kohm: back in the working range (no shunt lock-up) | at least 1 | 1.6708 | V | ss_cold | 1.6708 | 1.7563 | met on the schematic |
+| Switch bench, RF interruption after power-good (VRES falling at 0.8 V/us): lowest gate voltage | at least -20 | -8.2565 | mV | ff_hot | -8.2565 | -6.1461 | met on the schematic |
+| Switch bench: VOUT lift while VRES returns with PG low | at most 100 | 10.232 | mV | ss_cold | 0 | 10.232 | met on the schematic |
+| VREF at VRES = 1.75 V, the limiter's clamp: 0.40 V within 3% | at least 0.388, at most 0.412 | 0.40433 | V | ff_hot | 0.3989 | 0.40433 | met on the schematic |
+| VREF at VRES = 1.1 V, the rising threshold: 0.39 V within 3% | at least 0.378, at most 0.402 | 0.38555 | V | ss_cold | 0.38555 | 0.39086 | met on the schematic |
+| RF interrupted after PG: VRES where PG falls, no lower than the lowest falling threshold allowed | at least 0.73 | 0.91088 | V | ss_cold | 0.91088 | 1.0958 | met on the schematic |
+| RF interrupted: RDY never falls once it has risen (1 if it did), so the tag is reset once | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| RF interrupted: the load switch's gate never below VSS (its pass device must open) | at least -0.05 | -0.019126 | V | tt | -0.019126 | -0.01794 | met on the schematic |
+| RF back after the interruption to PG high again | at most 2 | 0.25836 | us | ff_hot | 0.068325 | 0.25836 | met on the schematic |
+| RF interrupted and back: highest VRES | at most 1.95 | 1.8015 | V | ff_hot | 1.7157 | 1.8015 | met on the schematic |
+| RF back after the interruption: VRES where PG rises again, no lower than the lowest rising threshold allowed | at least 0.98 | 1.1943 | V | ss_cold | 1.1943 | 1.5504 | met on the schematic |
+
+Open, each listed in signoff/pending with its cause:
+
+- twin_gain: -4.58% at ss_cold (+3.69% tt, +1.72% ff_hot) against +10%, after seven recorded
+  attempts; the split's PMOS lose more forward drop than the twin's at ss_cold.
+- startup_peak and startup_device: from VRES = 0 at 0 dBm, VRES reaches 2.35 V (tt) to 2.62 V
+  (ss_cold), because VREF overshoots to about 0.75 V while the reference starts; from the
+  presets 1.0 V and up every corner is within 1.95 V.
+- wake: 2.05 us at ff_hot against 2 us, from the same VREF overshoot.
+- pg_rise and pg_hyst at ss_cold: one of 30 mismatch samples sets PG at 0.855 V.
+- sens_settled at ss_cold (0.32%), ramp_pd_leaker (an undriven PD at 0.29 to 0.46 V), the model,
+  the power sweeps and the datasheet, and the run time (37 minutes of CI).
+
+Currents from the reservoir held at 1.5 V, RF off (iq bench at each corner, commit c412e66; the
+row iq is judged at tt alone):
+
+| condition | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PD asserted (row iq) | 150 nA | 127 nA | 429 nA |
+| PD = 0, PG high, switch closed (the 1.5 uA of the bench's 1 Mohm on VOUT taken off) | 224 nA | 164 nA | 686 nA |
 
 ## Commands
 
-The project needs the sign-off tool `signoff` (on this machine's PATH), ngspice, Python 3 and the
-SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; today's
-runs end in `SIGNOFF OPEN`: every row that fails is listed in `signoff/pending`.
+The project needs the sign-off tool `signoff` (on this machine's PATH), ngspice, Magic, Netgen,
+KLayout, Python 3 with numpy and gdstk, and the SKY130 kit under `$PDK_ROOT`. Only a run whose
+last line is `SIGNOFF PASS` is signed off. The drawn core's own configuration ends in
+`SIGNOFF PASS`; the macro's ends in `SIGNOFF OPEN`, because every row that fails there is listed
+in `signoff/pending`.
 
-- `make signoff`: the main job, `signoff run signoff/seriesharvester.toml` (every row at every corner).
-- `make test`: the tests: unit tests of the tools and netlists, then the whole `signoff run`, then
-  `signoff/pending` printed. CI (`.ci/run`) installs what it uses and runs this.
-
-Also: `make tables` (device tables under build/tables/), `make size` (the two multiplier netlists
-and docs/sizing.md), `make match` (the benches' L-match, benches/match.inc). The targets `gds`,
-`extract`, `model` and `sweep-power` are not built yet and fail plainly.
+- `make test`: the tests. It draws the core, makes the generated views again under
+  build/rebuilt/, runs the unit tests, then `signoff run` on signoff/sh_mult.toml (DRC, LVS,
+  extraction, the core bench, the faults) and on signoff/seriesharvester.toml (every row at every
+  corner), then prints `signoff/pending`. CI (`.ci/run`) installs what it uses and runs this.
+- `make signoff`: the two `signoff run`s alone.
+- `make tables`, `make size` (sh_mult, sh_mult_conv, docs/sizing.md and the twin's schematic copy
+  sh_mult_sch with the drawn wells), `make match` (the benches' L-match, benches/match.inc),
+  `make gds` (build/gds/sh_mult.gds and its well record), `make extract`
+  (build/extracted/sh_mult.spice), `make rebuilt`. The targets `model` and `sweep-power` are not
+  built yet and fail plainly.
 
 ## Files
 
-- spice/: one block a file: sh_top (instances and the reservoir), sh_mult and sh_mult_conv
-  (generated by tools/size.py), sh_limiter, sh_refpg, sh_switch.
+- spice/: one block a file: sh_top (instances and the reservoir), sh_mult (devices only: the
+  drawn core's schematic), sh_mult_conv and sh_mult_sch (the twin comparison's schematics),
+  sh_limiter, sh_refpg, sh_switch.
+- layout/: sh_mult.py (the gdstk drawing), plot.py (the picture above).
 - benches/: one plain ngspice deck a bench; frontend.inc (50 ohm source with delivered-power
-  control, ideal balun, L-match with Q = 30), match.inc (generated by tools/tune_match.py),
-  load.inc (the body shared by the load benches).
-- tools/: tables.py, size.py, tune_match.py. tests/: unit tests and their planted cases.
-- signoff/: seriesharvester.toml (cells, benches, own rows), seriesharvester.limits.toml (the
-  locked limits, an equal copy), pending.
-- docs/: sizing.md (generated), failures.md (each design failure: cause and fix), review.md
-  (each review finding and case: its test or run and status).
+  control, ideal balun, L-match with Q = 30), match.inc (generated), load.inc (the body shared
+  by the load benches).
+- tools/: tables.py, size.py, tune_match.py, refpg_divider.py, runtimes.py. tests/: unit tests,
+  their cases (tests/cases/) and the planted faults (tests/faults/).
+- signoff/: seriesharvester.toml and sh_mult.toml with the locked limits they include, pending.
+- doc/design_review.rst: every review finding with its test or run and status.
+- docs/: sizing.md (generated), failures.md (each design failure: cause and fix), runtimes.md.

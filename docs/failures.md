@@ -230,7 +230,7 @@ corner, and ss at 70 C gains.
     a 0.4 x PMOS copy up, start high): PG now rises at 1.43 V, 1.12 us after RF on, at tt, and
     does not fall. At ss_cold PG still rises at VRES = 0.71 V (0.48 us) and falls again: open. An
     attempt to add VREF itself to the bias-good condition (an lvt NMOS gated by VREF in series)
-    delayed RDY to 1.5 V at ss_cold, where VREF is 0.34 V: reverted.
+    delayed RDY to 1.5 V at ss_cold, where VREF is 0.363 V: reverted.
 
 ## sh_limiter and sh_switch (second round)
 
@@ -407,7 +407,7 @@ G20. **Early PG under mismatch at ss_cold.** Four of 30 samples at ss_cold (12, 
     at VRES = 0.855 V, just after RDY, at the end of the pg bench's 10 us ramp to 0.85 V (whole
     `signoff run`): VREF there still sags (the stack's top node needs VRES above about 0.95 V)
     and falls under the rising tap, 6/17 VRES, while the VREF check already passes. Fix: the
-    check's lvt NMOS narrowed from w=10 to w=3 (its trip about 40 mV higher): samples 12, 25 and
+    check's lvt NMOS narrowed from w=10 to w=3 (its trip about 40 mV higher by a subthreshold estimate, not measured): samples 12, 25 and
     27 then rise at 1.06 to 1.07 V, tt and ff_hot still meet both rows, and sample 23 still rises
     at 0.855 V (`signoff sim ... pg --corner ss_cold --samples 30`). With 0.1 pF on VREF in place
     of 0.2 pF all four failed again. Open for sample 23.

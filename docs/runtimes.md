@@ -2,20 +2,23 @@
 # Bench run times
 
 Longest ngspice run of each bench at each corner (seconds of wall time, one ngspice thread,
-runs sharing the machine's cores), from `make test` at commit 81289dc.
+runs sharing the machine's cores), from `make test` at commit c412e66.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| clamp | 135 | 137 | 128 | 3 |
-| iq | 3 | not run | not run | 1 |
+| clamp | 394 | 369 | 412 | 3 |
+| iq | 8 | not run | not run | 1 |
 | limiter_loop | not printed | not printed | not printed | 3 |
-| pce | 136 | 128 | 134 | 3 |
-| pd_toggle | 13 | 13 | 12 | 3 |
+| lockup | 537 | 535 | 554 | 3 |
+| pce | 203 | 222 | 208 | 3 |
+| pd_toggle | 36 | 35 | 35 | 3 |
 | pg | not printed | not printed | not printed | 90 |
-| ramp | 6 | 6 | 7 | 6 |
-| sens | 195 | 191 | 195 | 3 |
-| startup | 108 | 108 | 98 | 12 |
+| ramp | 25 | 24 | 29 | 6 |
+| rf_drop | 357 | 346 | 361 | 3 |
+| sens | 433 | 434 | 428 | 3 |
+| startup | 350 | 333 | 345 | 12 |
 | switch | not printed | not printed | not printed | 3 |
-| twin | 18 | 18 | 18 | 3 |
-| wake | 143 | 140 | 142 | 3 |
-| wake_on | 313 | 315 | 316 | 3 |
+| twin | not printed | not printed | not printed | 3 |
+| vref | not printed | not printed | not printed | 3 |
+| wake | 469 | 450 | 458 | 3 |
+| wake_on | 384 | 401 | 406 | 3 |
