@@ -39,17 +39,19 @@ extract: gds
 
 # The project's sign-off: the drawn core alone, then every row at every corner. Only a last line
 # SIGNOFF PASS is signed off.
+SIGNOFF_RUNS = signoff run $(CORE); core=$$?; signoff run $(CONFIG); top=$$?
+
 signoff: gds
-	signoff run $(CORE); core=$$?; signoff run $(CONFIG); top=$$?; \
-	[ $$core -eq 0 ] && [ $$top -eq 0 ]
+	$(SIGNOFF_RUNS); [ $$core -eq 0 ] && [ $$top -eq 0 ]
 
 # Unit tests of the tools and netlists (no simulation).
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-# The tests: unit tests, then the whole sign-off, then the list of what is not met or built yet.
+# The tests: the drawing, the rebuilt views and the unit tests, then both sign-off runs, then the
+# list of what is not met or built yet.
 test: gds rebuilt unit
-	signoff run $(CORE); core=$$?; signoff run $(CONFIG); top=$$?; \
+	$(SIGNOFF_RUNS); \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
 	[ $$core -eq 0 ] && [ $$top -eq 0 ]
 
