@@ -17,7 +17,7 @@
 * Parameters
 .param f=433e6 pin_dbm=0 vpre=0
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param tstop=1.5u tmax=25p
+.param tstop=1.5u tmax=50p
 
 * Sources
 Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}
@@ -44,5 +44,5 @@ Bdev dev 0 V = max(max(v(dev1), v(dev2)), max(v(dev3), max(v(well), abs(v(VRES))
 * Measures
 .meas tran vpeak_v max v(VRES) from=0 to={tstop}
 .meas tran vdev_max_v max v(dev) from=0 to={tstop}
-.meas tran vres_end_v find v(VRES) at={tstop}
+.meas tran vres_end_v avg v(VRES) from={tstop-10n} to={tstop}
 .end

@@ -61,7 +61,7 @@ Plan review
      - serious
      - RDY exported as the tag's reset; PD cannot force it; undriven PD leaks low
      - pd_toggle bench (pd_rdy_unchanged); ramp bench (ramp_pd_leaker)
-     - pd_rdy_unchanged met; ramp_pd_leaker missed (an undriven PD sits at 0.29 to 0.46 V); listed
+     - pd_rdy_unchanged met; ramp_pd_leaker met since the keeper pulls PD to VSS through a long NMOS gated by VRES (docs/failures.md, L8)
    * - R7
      - Split storage too small at Cp = 5 pF (each split node droops about 0.25 V)
      - serious

@@ -43,12 +43,11 @@ XMCU G PG U VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=
 * VSS outweighs the PMOS gate coupling to VRES while VRES ramps: an undriven PD stays low.
 XMPI PDB PD VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNI PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Keeper-leaker: a switch (on while PD reads 0) in series with two diode-connected long NMOS.
-* The diodes limit the sink to under 1 nA up to the inverter trip point, and the switch removes
-* it while PD is driven high (no steady current from the PD driver).
+* Keeper-leaker: a switch (on while PD reads 0) in series with a long NMOS whose gate is at
+* VRES, so an undriven PD is pulled all the way to VSS. A driver taking PD high sinks a few uA
+* until PDB falls, then nothing: the switch opens.
 XMK1 K1 PDB PD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2 K1 K1 K2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK3 K2 K2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2 K1 VRES VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- Enable logic (minimum static CMOS: no static current) ---------------------------------
 * ENB = NAND(PG, PDB): low while the switch is commanded closed.

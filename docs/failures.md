@@ -294,7 +294,12 @@ L8. **Undriven PD (ramp.pd_hold_v).** A lvt NMOS at VGS = 0 in place of the two 
    0.60 to 0.68 V (ramp bench, tt and ss_cold), and beside them 0.34 to 0.43 V: PD is lifted by
    more than that device's leakage, and once PD nears the inverter's trip point the keeper's
    switch turns itself off. Six native NMOS at VGS = 0 held 15 nA at tt, over the 5 nA budget.
-   The first cut's keeper is kept. Open.
+   Cause: the two diodes stop conducting near two thresholds, so the charge that the 10 V/us
+   rise couples onto PD never drains. Fix: one long NMOS (w=0.42, l=8) with its gate at VRES in
+   place of the diodes, a resistor of a few hundred kohm behind the switch. PD then holds at
+   0 V (under 0.1 uV) at both rates and every corner, and the switch, pd_toggle and iq rows are
+   unchanged (`signoff sim signoff/seriesharvester.toml ramp|switch|pd_toggle --corner C`, iq at
+   tt 150.5 nA). A driver taking PD high now sinks a few uA until PDB falls, then nothing.
 
 ## sh_refpg (second round)
 
