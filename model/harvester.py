@@ -1,0 +1,429 @@
+"""Behavioural model of the seriesharvester macro at one corner, fitted from block simulations.
+
+Multiplier, after "A novel cascading scheme to improve the performance of voltage multiplier
+circuits" (S. S. Chouhan and K. Halonen), section 2 (conventional cascading, eq. 9) and section 3
+(split storage capacitors, eq. 20). Vp is the paper's peak amplitude on one RF line (the lines
+swing +-Vp in antiphase), so the benches' differential peak is Vd = V(RFP) - V(RFN) = 2 Vp.
+
+    split storage (section 3):     Vout = (4N + 2) Vp - N (Vdn + Vdp)
+    conventional twin (section 2): Vout = 2N Vp - N (Vdn + Vdp)
+
+The model keeps these forms, with the gain k = 4N + 2 (split) or 2N (twin) and N = 3, and lets
+the drops depend on the charge that each stage passes a cycle, q = I / f (f = 433 MHz):
+
+    Vout(Vp, I) = k lambda Vp - N D(q)
+    D(q) = Vdn + Vdp = D0 + m ln(1 + q / q0) + Rd f q      for q >= 0
+    D(q) = D0 + (m / q0 + Rd f) q                          for q < 0
+    Rd = Ra + Rb / Vd
+    Rout = -dVout/dI = N (m / (f q0 + I) + Rd)
+
+lambda is the fraction of the ideal lift that the split nodes really get, D0 the drop of a stage
+at zero charge, m and q0 its subthreshold (logarithmic) part and Rd its resistive part, with m,
+Ra and Rb not negative so that D rises with q. Rd falls as the swing rises, because the swing
+itself drives the gates of the cross-coupled devices. Only the sum Vdn + Vdp reaches the multiplier's ports,
+so the model holds the sum per stage. With lambda = 1 and D = 0 the paper's ideal equations come
+back exactly. Below zero charge (output held over its open-circuit level) D continues with its
+slope at zero, which no operating point of the harvester reaches.
+
+Input admittance at the fundamental, between RFP and RFN, from the power that the multiplier
+takes (a lossless multiplier has kappa = k and G0 = G1 = 0):
+
+    P_m = kappa Vp max(I, 0) + (G0 + G1 Vout) Vd^2 / 2
+    Y_in = G + jB,   G = 2 P_m / Vd^2,   B = B0 + B1 Vd + B2 Vout
+
+L-match of the benches (outside the macro): a 50 ohm source and an ideal 1:1 balun, a series
+inductor Lser in each line of resistance r = 2 pi f Lser / Q_L (Q_L = 30), and Csh across
+RFP-RFN. The benches regulate the source so that the power delivered into the match is P_in,
+whatever the match's mismatch, so only the inductors' loss enters:
+
+    P_in = Vd^2 (G / 2 + r |Y_in + j 2 pi f Csh|^2)
+
+which is solved for Vp at every output voltage.
+
+Reservoir VRES, with I_lim the current that the limiter, reference and comparator draw
+(interpolated in log from a DC sweep), R_load the load and C_res = 20 pF inside the macro:
+
+    steady state:  I(Vp, VRES) = VRES / R_load + I_lim(VRES)
+    charge:        (C + C_res) dV/dt = I(Vp, V) - V / R_load - I_lim(V),   V(0) = 0
+    PCE = VRES^2 / (R_load P_in)
+
+The charge is quasi-static: the pump nodes are taken as settled at every V, so the start-up
+charge of the pump capacitors is not in the charge time.
+
+Power good: the rising and falling thresholds have a mean and a sigma over mismatch samples, and
+the highest rising threshold held is mean + 3 sigma.
+"""
+
+import dataclasses
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+F = 433e6
+N_STAGES = 3
+Q_L = 30.0
+C_RES = 20e-12          # reservoir inside the macro
+
+
+def dbm_to_w(p_dbm):
+    return 1e-3 * 10 ** (p_dbm / 10)
+
+
+def ideal_output(vp, n_stages=N_STAGES, split=True):
+    gain = 4 * n_stages + 2 if split else 2 * n_stages
+    return gain * vp
+
+
+def solve_bracketed(function, low, high, tolerance=1e-12, iterations=200):
+    """Root of function between low and high, where it changes sign (Illinois false position)."""
+    f_low, f_high = function(low), function(high)
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    if (f_low > 0) == (f_high > 0):
+        raise ValueError(f"no sign change between {low:.6g} and {high:.6g}")
+    side = 0
+    for _ in range(iterations):
+        middle = (low * f_high - high * f_low) / (f_high - f_low)
+        f_middle = function(middle)
+        if f_middle == 0 or abs(high - low) <= tolerance * (abs(middle) + tolerance):
+            return middle
+        if (f_middle > 0) == (f_high > 0):
+            high, f_high = middle, f_middle
+            if side == -1:
+                f_low /= 2
+            side = -1
+        else:
+            low, f_low = middle, f_middle
+            if side == 1:
+                f_high /= 2
+            side = 1
+    return 0.5 * (low + high)
+
+
+class Parameters:
+    def to_dict(self):
+        return dataclasses.asdict(self)
+
+    @classmethod
+    def from_dict(cls, data):
+        names = {field.name for field in dataclasses.fields(cls)}
+        missing = names - set(data)
+        if missing:
+            raise ValueError(f"{cls.__name__}: missing {', '.join(sorted(missing))}")
+        return cls(**{name: data[name] for name in names})
+
+
+# MULTIPLIER
+
+@dataclass
+class MultiplierParams(Parameters):
+    n_stages: int
+    f: float
+    split: bool
+    lift: float                 # lambda
+    drop_zero: float            # D0, V
+    drop_log: float             # m, V
+    charge_knee: float          # q0, C
+    drop_resistance: float      # Ra, ohm
+    drop_resistance_vd: float   # Rb, ohm V
+    input_gain: float           # kappa
+    conductance: float          # G0, S
+    conductance_vout: float     # G1, S/V
+    susceptance: float          # B0, S
+    susceptance_vd: float       # B1, S/V
+    susceptance_vout: float     # B2, S/V
+    residual_vout: float = 0.0  # rms of the fit, V
+    residual_g: float = 0.0     # rms of the fit, relative
+    records: int = 0
+    reverse_records: int = 0    # held at or over the open-circuit output, left out
+    vd_low: float = 0.0         # range of the records, V
+    vd_high: float = 0.0
+
+    @classmethod
+    def ideal(cls, n_stages=N_STAGES, f=F, split=True, drop=0.0, susceptance=0.0):
+        gain = 4 * n_stages + 2 if split else 2 * n_stages
+        return cls(n_stages, f, split, 1.0, drop, 0.0, 1e-15, 0.0, 0.0, gain, 0.0, 0.0, susceptance, 0.0, 0.0)
+
+    @property
+    def gain(self):
+        return 4 * self.n_stages + 2 if self.split else 2 * self.n_stages
+
+    def resistance(self, vp):
+        return self.drop_resistance + self.drop_resistance_vd / (2 * vp)
+
+    def drop(self, q, vp):
+        """Vdn + Vdp of one stage at charge q a cycle and swing vp."""
+        resistive = self.resistance(vp) * self.f * q
+        if q >= 0:
+            return self.drop_zero + self.drop_log * math.log1p(q / self.charge_knee) + resistive
+        return self.drop_zero + self.drop_log * q / self.charge_knee + resistive
+
+    def open_circuit(self, vp):
+        return self.gain * self.lift * vp - self.n_stages * self.drop_zero
+
+    def vout(self, vp, iout):
+        return self.gain * self.lift * vp - self.n_stages * self.drop(iout / self.f, vp)
+
+    def rout(self, vp, iout=0.0):
+        knee = self.f * self.charge_knee
+        return self.n_stages * (self.drop_log / (knee + max(iout, 0.0)) + self.resistance(vp))
+
+    def iout(self, vp, vout):
+        """Current that the multiplier delivers at swing vp into an output held at vout."""
+        excess = self.open_circuit(vp) - vout
+        if excess <= 0:
+            return excess / self.rout(vp, 0.0)
+        per_stage = excess / self.n_stages
+        if self.drop_log <= 0:
+            if not self.resistance(vp) > 0:
+                raise ValueError("the multiplier has no output resistance: its current is undefined at a held output")
+            return per_stage / self.resistance(vp)
+
+        # Newton in y = ln(1 + q / q0): m y + Rd f q0 (e^y - 1) is convex, so from above it
+        # converges without overshoot.
+        knee = self.f * self.charge_knee
+        linear = self.resistance(vp) * knee
+        y = per_stage / self.drop_log
+        if linear > 0:
+            y = min(y, math.log1p(per_stage / linear))
+        for _ in range(100):
+            grow = math.expm1(y)
+            error = self.drop_log * y + linear * grow - per_stage
+            step = error / (self.drop_log + linear * (grow + 1))
+            y -= step
+            if abs(step) < 1e-13 * max(1.0, abs(y)):
+                break
+        return knee * math.expm1(y)
+
+    def admittance(self, vp, vout, iout=None):
+        if iout is None:
+            iout = self.iout(vp, vout)
+        vd = 2 * vp
+        g = self.input_gain * max(iout, 0.0) / vd + self.conductance + self.conductance_vout * vout
+        b = self.susceptance + self.susceptance_vd * vd + self.susceptance_vout * vout
+        return complex(g, b)
+
+
+# LIMITER AND POWER GOOD
+
+@dataclass
+class LimiterParams(Parameters):
+    vres: list                  # V, rising
+    current: list               # A
+
+    def __post_init__(self):
+        self.vres = [float(v) for v in self.vres]
+        self.current = [float(i) for i in self.current]
+        self._v = np.array(self.vres)
+        positive = all(i > 0 for i in self.current)
+        self._log = positive
+        self._i = np.log(self.current) if positive else np.array(self.current)
+
+    def __call__(self, v):
+        first, last = self._v[0], self._v[-1]
+        if v <= first:
+            # Below the sweep the draw falls in proportion to VRES, to zero at zero.
+            return self.current[0] * max(v, 0.0) / first
+        if v >= last:
+            slope = (self._i[-1] - self._i[-2]) / (last - self._v[-2])
+            value = self._i[-1] + max(slope, 0.0) * (v - last)
+        else:
+            value = float(np.interp(v, self._v, self._i))
+        return math.exp(min(value, 50.0)) if self._log else value
+
+
+@dataclass
+class ThresholdParams(Parameters):
+    rising_mean: float
+    rising_sigma: float
+    falling_mean: float
+    falling_sigma: float
+    highest_rising: float       # rising_mean + 3 rising_sigma
+    samples: int
+
+
+# HARVESTER
+
+@dataclass
+class OperatingPoint:
+    p_in: float
+    r_load: float
+    vres: float
+    vp: float
+    iout: float
+    i_lim: float
+    p_mult: float
+    admittance: complex
+
+    @property
+    def vd(self):
+        return 2 * self.vp
+
+    @property
+    def pce(self):
+        return self.vres ** 2 / self.r_load / self.p_in if math.isfinite(self.r_load) else 0.0
+
+    @property
+    def clamped(self):
+        """The limiter takes more than 1% of the load's current."""
+        load = self.vres / self.r_load
+        return self.i_lim > 0.01 * load
+
+
+class Harvester:
+    def __init__(self, mult, limiter, thresholds, lser, csh, q_l=Q_L, f=F, c_res=C_RES):
+        self.mult, self.limiter, self.thresholds = mult, limiter, thresholds
+        self.lser, self.csh, self.q_l, self.f, self.c_res = lser, csh, q_l, f, c_res
+        self.r_series = 2 * math.pi * f * lser / q_l
+        self.b_shunt = 2 * math.pi * f * csh
+        if not mult.rout(0.5, 0.0) > 0:
+            raise ValueError("the multiplier has no output resistance: its current is undefined at a held output")
+
+    @classmethod
+    def from_params(cls, params):
+        match = params["match"]
+        return cls(params["multiplier"], params["limiter"], params["thresholds"], match["lser"], match["csh"],
+                   match.get("q_l", Q_L), match.get("f", F))
+
+    @classmethod
+    def from_file(cls, path):
+        return cls.from_params(load_params(path))
+
+    # Power balance of the match
+    def delivered(self, vp, vres):
+        iout = self.mult.iout(vp, vres)
+        y = self.mult.admittance(vp, vres, iout)
+        total = abs(y + 1j * self.b_shunt) ** 2
+        vd2 = 4 * vp * vp
+        return vd2 * (y.real / 2 + self.r_series * total), iout, y
+
+    def swing(self, p_in, vres):
+        """Vp at which the power delivered into the match is p_in, with the output at vres."""
+        def excess(vp):
+            return self.delivered(vp, vres)[0] - p_in
+
+        low, high = 1e-4, 0.05
+        while excess(high) < 0:
+            low, high = high, 2 * high
+            if high > 50:
+                raise ValueError(f"no swing delivers {p_in:.3g} W at VRES = {vres:.3f} V")
+        if excess(low) > 0:
+            raise ValueError(f"the match takes over {p_in:.3g} W at the smallest swing (VRES = {vres:.3f} V)")
+        return solve_bracketed(excess, low, high)
+
+    def net_current(self, p_in, r_load, v):
+        vp = self.swing(p_in, v)
+        return self.mult.iout(vp, v) - v / r_load - self.limiter(v), vp
+
+    def operating_point(self, p_in_dbm, r_load):
+        p_in = dbm_to_w(p_in_dbm)
+        if self.net_current(p_in, r_load, 0.0)[0] <= 0:
+            vres = 0.0
+        else:
+            high = 1.0
+            while self.net_current(p_in, r_load, high)[0] > 0:
+                high *= 2
+                if high > 100:
+                    raise ValueError(f"no steady state under 100 V at {p_in_dbm} dBm")
+            vres = solve_bracketed(lambda v: self.net_current(p_in, r_load, v)[0], 0.0, high)
+        vp = self.swing(p_in, vres)
+        _, iout, y = self.delivered(vp, vres)
+        iout = max(iout, 0.0)
+        p_mult = 2 * vp * vp * y.real
+        return OperatingPoint(p_in, r_load, vres, vp, iout, self.limiter(vres), p_mult, y)
+
+    def vres(self, p_in_dbm, r_load):
+        point = self.operating_point(p_in_dbm, r_load)
+        return point.vres, point.pce, point.vp
+
+    def charge(self, p_in_dbm, r_load, c=1e-9, t_end=None, samples=1001):
+        """V(t) from V = 0 at RF on, and the time to the highest rising threshold (None if never)."""
+        p_in = dbm_to_w(p_in_dbm)
+        capacitance = c + self.c_res
+        final = self.operating_point(p_in_dbm, r_load).vres
+        threshold = self.thresholds.highest_rising
+        if final <= 0:
+            t = np.linspace(0.0, t_end or 1e-6, samples)
+            return t, np.zeros_like(t), None
+
+        # Time to each level on a grid dense near the final value: t(V) = C int dV / F(V),
+        # F linear between grid points
+        fraction = np.unique(np.concatenate([np.linspace(0, 0.9, 200), 1 - np.logspace(-1, -6, 150)]))
+        levels = final * fraction
+        if 0 < threshold < final:
+            levels = np.unique(np.append(levels, threshold))
+        drive = np.array([self.net_current(p_in, r_load, v)[0] for v in levels])
+        if np.any(drive <= 0):
+            raise ValueError(f"charging current not positive below the final VRES at {p_in_dbm} dBm")
+        step = np.diff(levels)
+        ratio = drive[:-1] / drive[1:]
+        near = np.abs(ratio - 1) < 1e-9
+        ratio[near] = 1.0 + 1e-9
+        per_volt = np.where(near, 1 / drive[:-1], np.log(ratio) / (drive[:-1] - drive[1:]))
+        t_levels = np.concatenate([[0.0], np.cumsum(capacitance * step * per_volt)])
+        tail = capacitance * (final - levels[-1]) / drive[-1]
+
+        if t_end is None:
+            t_end = 2 * float(np.interp(0.95 * final, levels, t_levels))
+        t = np.linspace(0.0, t_end, samples)
+        v = np.interp(t, t_levels, levels)
+        after = t > t_levels[-1]
+        v[after] = final - (final - levels[-1]) * np.exp(-(t[after] - t_levels[-1]) / tail)
+        t_pg = float(np.interp(threshold, levels, t_levels)) if 0 < threshold < final else None
+        return t, v, t_pg
+
+    def pg_margin_mv(self, p_in_dbm=-14, r_load=1e6):
+        vres = self.operating_point(p_in_dbm, r_load).vres
+        return 1e3 * (vres - self.thresholds.highest_rising)
+
+
+# PARAMETER FILES
+
+def read_match(key="split", path=None):
+    """Lser and Csh of one multiplier from the benches' generated match file."""
+    path = Path(path) if path else ROOT / "benches/match.inc"
+    text = path.read_text()
+    values = {}
+    for name in ("lser", "csh"):
+        found = re.search(rf"\b{name}_{key}\s*=\s*([0-9.eE+-]+)", text)
+        if not found:
+            raise ValueError(f"{path}: no {name}_{key}")
+        values[name] = float(found.group(1))
+    return values["lser"], values["csh"]
+
+
+def save_params(path, multiplier, limiter, thresholds, lser=None, csh=None, q_l=Q_L, **info):
+    if lser is None or csh is None:
+        lser, csh = read_match("split" if multiplier.split else "conv")
+    data = {
+        "multiplier": multiplier.to_dict(),
+        "limiter": limiter.to_dict(),
+        "thresholds": thresholds.to_dict(),
+        "match": {"lser": lser, "csh": csh, "q_l": q_l, "f": multiplier.f},
+        "info": info,
+    }
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def load_params(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        return {
+            "multiplier": MultiplierParams.from_dict(data["multiplier"]),
+            "limiter": LimiterParams.from_dict(data["limiter"]),
+            "thresholds": ThresholdParams.from_dict(data["thresholds"]),
+            "match": data["match"],
+            "info": data.get("info", {}),
+        }
+    except (KeyError, TypeError, json.JSONDecodeError) as error:
+        raise ValueError(f"{path}: not a model parameter file ({error})") from None
