@@ -106,6 +106,12 @@ the block benches of their first-cut runs; the figures that stand now are the RE
    to its clamp level. The step limit was the run's cost: at 50 ps the pce bench at tt gives
    31.809% against 31.811% at 25 ps, in 71 s against 132 s. Fix: sens runs 4.6 us at a 50 ps
    limit (161 s at ff_hot, settled to 0.069%), and pce keeps its 2 us at a 50 ps limit.
+   Once every RF bench simulated the extracted core, CI took 37 minutes. The clamp, lockup,
+   startup and wake benches then moved from 25 ps to the same 50 ps limit: the startup bench at
+   tt from 0 V gives 2.3454 V against 2.3465 V at 25 ps, in 135 s against 262 s; at tt the
+   wake bench gives 1.227 us (1.222 us at 25 ps in CI), the clamp bench 1.772 V and the lockup
+   bench 1.750 V, each in about half the time (`signoff sim ... BENCH --corner tt --at
+   tmax=50p`).
 
 ### Volt budget of the twin bench
 
