@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/seriesharvester.toml
 CORE := signoff/sh_mult.toml
 
-.PHONY: tables size match rebuilt signoff test unit gds extract model sweep-power
+.PHONY: tables size match rebuilt signoff test unit gds extract model sweep-power plots
 
 # ngspice sweeps of nfet_01v8_lvt and pfet_01v8 into gm/ID, on-resistance, capacitance and
 # threshold tables under build/tables/ (not committed).
@@ -63,3 +63,8 @@ model:
 # writes under build/model/: docs/sweep_power.csv and docs/charge_1nf.csv.
 sweep-power:
 	$(PYTHON) -m model.sweep --params-dir build/model --out docs/sweep_power.csv
+
+# The datasheet's plots from the recorded sweep (matplotlib, from PyPI): docs/pce_vs_power.png,
+# docs/vres_vs_power.png and docs/vres_vs_load.png.
+plots:
+	$(PYTHON) tools/plots.py --sweep docs/sweep_power.csv --out-dir docs

@@ -2,10 +2,11 @@
 * f, pin_dbm, pin_w, rload, vpre, tstop, tmax, t100, t200, t10 and include this file after them).
 * The RF source holds the power delivered into the L-match at pin_w (frontend.inc). VRES starts
 * from a preset: the operating point is solved with VRES held at vpre, so the multiplier's DC
-* levels start settled. The decks preset 1.5 V, below the lowest clamp onset allowed (1.55 V),
-* so that the shunt starts off at every corner: a preset above the clamp level forces the shunt
-* gate high in the operating point, and at ss_cold (clamp near 1.57 V) its release from 1.75 V
-* collapsed VRES and left the shunt on (docs/failures.md). Figures over the final 100 RF cycles: VRES (mean and
+* levels start settled. Every preset sits below the limiter's target, so that the shunt starts
+* off at every corner: a preset above the clamp level forces the shunt gate high in the operating
+* point, and in the first cut at ss_cold its release from 1.75 V collapsed VRES and left the
+* shunt on (docs/failures.md). pce and clamp preset 1.5 V; sens presets its own level and its
+* stage nodes. Figures over the final 100 RF cycles: VRES (mean and
 * highest), PCE, the delivered power and its error, the drift of VRES (mean of the last 100
 * cycles against the 100 before), and the split-node droop (review R7): the peak-to-peak voltage
 * across each storage half over the last 10 cycles.

@@ -1,5 +1,9 @@
 * sens: output at -10 dBm into 100 kohm at the reservoir (row vres_10dbm)
 * Figure vres_v: the mean of VRES over the final 100 RF cycles.
+* VRES and every stage node start near the level they settle at (1.70 V), because at ss_cold
+* the output approaches it with a time constant of about 4 us: from 1.55 V and unset stage nodes
+* it was still rising by 0.32% over the last 200 cycles of the run. 1.70 V stays under the
+* limiter's target at every corner (13/3 VREF, 1.73 V or more), so the shunt starts off.
 
 * Include
 .include "benches/frontend.inc"
@@ -11,11 +15,16 @@
 .include "spice/sh_switch.spice"
 
 * Parameters
-.param f=433e6 pin_dbm=-10 rload=100k vpre=1.55
+.param f=433e6 pin_dbm=-10 rload=100k vpre=1.70
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param tstop=4.6u tmax=50p
 .param t100={tstop-100/f} t200={tstop-200/f} t10={tstop-10/f}
 
 * Sources, DUT, Control and Measures: the load benches' shared body.
 .include "benches/load.inc"
+
+* Stage nodes at their share of the preset
+.ic v(xdut.xmult.P1)={vpre/3} v(xdut.xmult.Q1)={vpre/3} v(xdut.xmult.P2)={2*vpre/3} v(xdut.xmult.Q2)={2*vpre/3}
+.ic v(xdut.xmult.X1)={vpre/6} v(xdut.xmult.Y1)={vpre/6} v(xdut.xmult.X2)={vpre/2} v(xdut.xmult.Y2)={vpre/2}
+.ic v(xdut.xmult.X3)={5*vpre/6} v(xdut.xmult.Y3)={5*vpre/6}
 .end
