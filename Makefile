@@ -37,9 +37,12 @@ gds:
 extract: gds
 	signoff extract $(CORE) sh_mult
 
-# The project's sign-off: the drawn core alone, then every row at every corner. Only a last line
-# SIGNOFF PASS is signed off.
-SIGNOFF_RUNS = signoff run $(CORE); core=$$?; signoff run $(CONFIG); top=$$?
+# The project's sign-off: the drawn core alone and every row at every corner. Only a last line
+# SIGNOFF PASS is signed off. The core's run goes beside the macro's, its log printed after it,
+# so that its DRC, LVS and extraction overlap the macro's benches.
+SIGNOFF_RUNS = mkdir -p build; signoff run $(CORE) > build/signoff_core.log 2>&1 & core_pid=$$!; \
+	signoff run $(CONFIG); top=$$?; wait $$core_pid; core=$$?; \
+	echo "---- signoff run $(CORE) ----"; cat build/signoff_core.log
 
 signoff: gds
 	$(SIGNOFF_RUNS); [ $$core -eq 0 ] && [ $$top -eq 0 ]

@@ -112,6 +112,14 @@ the block benches of their first-cut runs; the figures that stand now are the RE
    wake bench gives 1.227 us (1.222 us at 25 ps in CI), the clamp bench 1.772 V and the lockup
    bench 1.750 V, each in about half the time (`signoff sim ... BENCH --corner tt --at
    tmax=50p`).
+   sens at ss_cold still drifted by 0.32% over its last 200 cycles (CI of c412e66). Read from
+   the waveform of that run: VRES sags from the 1.55 V preset to 1.50 V in the first 0.4 us
+   (the stage nodes start unset), then rises with a time constant of about 4 us and is at
+   1.678 V after 4.6 us, the shunt gate still at 0.16 V. Fix: VRES preset at 1.70 V, still under
+   the limiter's target at every corner, and every stage node preset at its share of it, as the
+   twin bench does. sens then gives 1.714 V and 0.16% at ss_cold and 1.751 V and 0.017% at tt
+   (`signoff sim signoff/seriesharvester.toml sens --corner C`); 1.65 V with the stage nodes
+   preset gave 0.22% at ss_cold.
 
 ### Volt budget of the twin bench
 
