@@ -261,6 +261,7 @@ class OperatingPoint:
     i_lim: float
     p_mult: float
     admittance: complex
+    i_floor: float              # the limiter's draw at the top of the working range, 1.5 V
 
     @property
     def vd(self):
@@ -272,9 +273,9 @@ class OperatingPoint:
 
     @property
     def clamped(self):
-        """The limiter takes more than 1% of the load's current."""
+        """The shunt takes more than 1% of the load's current over the draw at 1.5 V."""
         load = self.vres / self.r_load
-        return self.i_lim > 0.01 * load
+        return self.i_lim - self.i_floor > 0.01 * load
 
 
 class Harvester:
@@ -337,7 +338,8 @@ class Harvester:
         _, iout, y = self.delivered(vp, vres)
         iout = max(iout, 0.0)
         p_mult = 2 * vp * vp * y.real
-        return OperatingPoint(p_in, r_load, vres, vp, iout, self.limiter(vres), p_mult, y)
+        return OperatingPoint(p_in, r_load, vres, vp, iout, self.limiter(vres), p_mult, y,
+                              self.limiter(1.5))
 
     def vres(self, p_in_dbm, r_load):
         point = self.operating_point(p_in_dbm, r_load)
