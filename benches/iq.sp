@@ -3,6 +3,8 @@
 * them; PD driven to VRES. Everything counts: multiplier reverse leakage, limiter, reference,
 * comparator at its leakage floor, switch driver and the 20 pF reservoir's leakage. The current
 * is taken from a transient after settling (the mean over its last 20 us), not from .op.
+* The datasheet's current with PD low runs it with pd_on=0 and VOUT unloaded (rvout=1e15), so
+* that the switched load's own current is left out.
 
 * Include
 .include "spice/sh_top.spice"
@@ -12,18 +14,18 @@
 .include "spice/sh_switch.spice"
 
 * Parameters
-.param tstop=200u
+.param tstop=200u pd_on=1 rvout=1meg
 
 * Sources
 Vres VRES 0 {vdd}
-Vpd PD 0 {vdd}
+Vpd PD 0 {pd_on*vdd}
 Vrfp RFP 0 0
 Vrfn RFN 0 0
 
 * DUT
 Xdut RFP RFN VRES VOUT PG RDY PD 0 sh_top
 Cvout VOUT 0 10p
-Rvout VOUT 0 1meg
+Rvout VOUT 0 {rvout}
 
 * Control
 .save i(Vres) v(PG) v(VOUT)
