@@ -1,0 +1,334 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
+
+FREQ = 433e6
+PERIOD = 1 / FREQ
+SAMPLES_PER_CYCLE = 256
+
+# ---- MULTIPLIER GRID ----------------------------------------------------------------------
+# (vd, vout): differential peak at the pins and held output, V. The last point of each row sits
+# near the open-circuit voltage of that drive.
+MULT_POINTS = [
+    (0.4, 0.3), (0.4, 0.9),
+    (0.55, 0.5), (0.55, 1.3),
+    (0.65, 0.7), (0.65, 1.7),
+    (0.75, 0.9), (0.75, 1.5), (0.75, 2.0),
+    (0.9, 1.2), (0.9, 2.2),
+    (1.4, 1.4), (1.4, 2.4),
+]
+STAGE_SHARE = {
+    "p1": 1 / 3, "q1": 1 / 3, "p2": 2 / 3, "q2": 2 / 3,
+    "x1": 1 / 6, "y1": 1 / 6, "x2": 1 / 2, "y2": 1 / 2, "x3": 5 / 6, "y3": 5 / 6,
+}
+PASS_CYCLES = 100               # one run from its presets
+WINDOW_CYCLES = 25              # averaging window at the end of a run
+MAX_PASSES = 3
+SETTLE_REL = 0.01               # last two windows' mean currents agree to 1% plus SETTLE_ABS
+SETTLE_ABS = 20e-9
+
+# ---- LIMITER AND POWER GOOD ---------------------------------------------------------------
+LIMITER_FROM, LIMITER_TO, LIMITER_STEP = 0.9, 2.0, 0.005
+PG_SEEDS = (1, 2, 3, 4, 5)
+
+# ---- MACRO ----------------------------------------------------------------------------------
+SENS_DECK = ROOT / "benches" / "sens.sp"
+MATCH = ROOT / "benches" / "match.inc"
+OWN_CELLS = ("sh_mult", "sh_limiter", "sh_refpg", "sh_switch")
+MACRO_DRIFT_PCT = 0.5
+
+NGSPICE_FAULT = re.compile(
+    r"(?im)^\s*(error|fatal)\b(?!\s*=)|^\s*error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
+    r"no such (vector|command)|is not a valid .* line|^\s*undefined parameter|unable to open|could not find|"
+    r"too (few|many) parameters|ic on non-existent node|measure.*failed|^warning: .*(upper|lower) limit")
+
+
+class BenchError(Exception):
+    pass
+
+
+def note(text):
+    print(f"model bench: {text}", file=sys.stderr, flush=True)
+
+
+# ---- SIGNAL MEASURES --------------------------------------------------------------------------
+
+def resample(t, y, start, cycles, frequency=FREQ):
+    """y on a uniform grid of whole cycles from start, linear between the simulator's points."""
+    if cycles < 1 or start < t[0] - 1e-15 or start + cycles / frequency > t[-1] * (1 + 1e-9):
+        raise BenchError(f"window of {cycles} cycles from {start:.4g} s lies outside the run ({t[0]:.4g} to {t[-1]:.4g} s)")
+    count = int(cycles) * SAMPLES_PER_CYCLE
+    grid = start + np.arange(count) / (SAMPLES_PER_CYCLE * frequency)
+    return grid, np.interp(grid, t, y)
+
+
+def window_mean(t, y, start, cycles, frequency=FREQ):
+    return float(np.mean(resample(t, y, start, cycles, frequency)[1]))
+
+
+def fundamental(t, y, start, cycles, frequency=FREQ):
+    """Complex amplitude c of the component at frequency, y ~ Re(c exp(j w t)), over whole cycles."""
+    grid, values = resample(t, y, start, cycles, frequency)
+    return complex(2 * np.mean(values * np.exp(-2j * math.pi * frequency * grid)))
+
+
+def admittance(t, vp, vn, ip, i_n, start, cycles, frequency=FREQ):
+    """Fundamental admittance between two lines: differential current (ip - in)/2 over vp - vn."""
+    voltage = fundamental(t, vp - vn, start, cycles, frequency)
+    current = fundamental(t, (ip - i_n) / 2, start, cycles, frequency)
+    if abs(voltage) == 0:
+        raise BenchError("no differential voltage at the fundamental")
+    return current / voltage, abs(voltage)
+
+
+def crossing(t, x, y, level, rising, after=0.0):
+    """x where y first crosses level (upward or downward) at or after time after, interpolated."""
+    above = y >= level
+    steps = np.flatnonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))
+    steps = steps[t[steps + 1] >= after]
+    if not steps.size:
+        raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+    k = steps[0]
+    share = (level - y[k]) / (y[k + 1] - y[k])
+    return float(x[k] + share * (x[k + 1] - x[k]))
+
+
+def aitken(a1, a2, a3):
+    """Limit of a steadily converging sequence; the last value where it is not steady."""
+    d1, d2 = a2 - a1, a3 - a2
+    if d1 * d2 > 0 and abs(d2) < 0.9 * abs(d1):
+        return a3 + d2 * d2 / (d1 - d2)
+    return a3
+
+
+def read_table(path, names):
+    """The columns of a wrdata file (one scale, vector names on its first line), checked whole."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    heading = lines[0].split()
+    if heading != ["time", *names]:
+        raise BenchError(f"{path.name} holds {' '.join(heading)}, not time {' '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise BenchError(f"{path.name} line {number} is not numbers: {line[:80]!r}") from None
+        if len(row) != len(heading) or not all(map(math.isfinite, row)):
+            raise BenchError(f"{path.name} line {number} has {len(row)} values or one not finite")
+        rows.append(row)
+    data = np.array(rows)
+    if len(rows) < 2 or np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path.name} has too few rows or a time that does not rise")
+    return {name: data[:, k] for k, name in enumerate(heading)}
+
+
+def measures(log, names):
+    """The values of the named .meas results in an ngspice log; each must appear exactly once."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if len(hits) != 1:
+            raise BenchError(f"measure {name} appears {len(hits)} times in the log")
+        try:
+            found[name] = float(hits[0])
+        except ValueError:
+            raise BenchError(f"measure {name} reads {hits[0]!r}") from None
+        if not math.isfinite(found[name]):
+            raise BenchError(f"measure {name} is {hits[0]}")
+    return found
+
+
+# ---- SIMULATION -------------------------------------------------------------------------------
+
+class Spice:
+    def __init__(self, folder, header, netlist, temp):
+        self.folder, self.header, self.netlist, self.temp = folder, header, netlist, temp
+
+    def deck(self, name, template, **fields):
+        text = Template((DECKS / template).read_text()).substitute(header=self.header, netlist=self.netlist, **fields)
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        return path
+
+    def run(self, deck):
+        log = deck.with_suffix(".log")
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdin=subprocess.DEVNULL,
+                                  stdout=stream, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        faults = [line.strip() for line in text.split("\n") if NGSPICE_FAULT.search(line)]
+        if done.returncode != 0 or faults:
+            raise BenchError(f"ngspice on {deck.name} (exit {done.returncode}): {'; '.join(faults[:3]) or 'no message'}")
+        temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+        if not temperatures or any(abs(value - self.temp) > 0.01 for value in temperatures):
+            raise BenchError(f"{deck.name} ran at {sorted(temperatures)} C, not {self.temp:g} C")
+        return text
+
+
+# ---- MULTIPLIER ---------------------------------------------------------------------------------
+
+def multiplier_pass(spice, name, vd, vout, presets, cycles):
+    probes = " ".join(f"v(xmult.{node})" for node in STAGE_SHARE)
+    lines = " ".join(f"v(xmult.{node})={level:.6g}" for node, level in presets.items())
+    data = f"{name}.txt"
+    (spice.folder / data).unlink(missing_ok=True)
+    deck = spice.deck(name, "mult.sp", vd=f"{vd:g}", vout=f"{vout:g}", presets=f".ic {lines}", probes=probes,
+                      tstop=f"{cycles * PERIOD:.6e}", data=data)
+    spice.run(deck)
+    return read_table(spice.folder / data, ["v(rfp)", "v(rfn)", "v(vres)", "i(vp)", "i(vn)", "i(vhold)", *probes.split()])
+
+
+def multiplier_point(spice, index, vd, vout):
+    presets = {node: share * vout for node, share in STAGE_SHARE.items()}
+    for attempt in range(1, MAX_PASSES + 1):
+        trace = multiplier_pass(spice, f"mult{index}_{attempt}", vd, vout, presets, PASS_CYCLES)
+        t, end = trace["time"], PASS_CYCLES * PERIOD
+        starts = [end - k * WINDOW_CYCLES * PERIOD for k in (3, 2, 1)]
+        current = [window_mean(t, trace["i(vhold)"], start, WINDOW_CYCLES) for start in starts]
+        drift = abs(current[2] - current[1])
+        if drift <= SETTLE_REL * abs(current[2]) + SETTLE_ABS:
+            break
+        if attempt == MAX_PASSES:
+            raise BenchError(f"multiplier at vd {vd} V, vout {vout} V not settled after {MAX_PASSES} runs: "
+                             f"{current[1]:.4g} A then {current[2]:.4g} A")
+        presets = {node: aitken(*(window_mean(t, trace[f"v(xmult.{node})"], start, WINDOW_CYCLES) for start in starts))
+                   for node in STAGE_SHARE}
+
+    start = starts[2]
+    vp, vn = trace["v(rfp)"], trace["v(rfn)"]
+    ip, i_n = -trace["i(vp)"], -trace["i(vn)"]
+    y, amplitude = admittance(t, vp, vn, ip, i_n, start, WINDOW_CYCLES)
+    grid, power_p = resample(t, vp * ip, start, WINDOW_CYCLES)
+    power = float(np.mean(power_p)) + window_mean(t, vn * i_n, start, WINDOW_CYCLES)
+    record = {"vd": amplitude, "vout": window_mean(t, trace["v(vres)"], start, WINDOW_CYCLES),
+              "iout": current[2], "pin": power, "g_in": y.real, "b_in": y.imag}
+    note(f"multiplier {index}: vd {vd:g} V (pins {amplitude:.4f}), vout {vout:g} V, iout {current[2] * 1e6:.3f} uA, "
+         f"pin {power * 1e6:.2f} uW, Y {y.real * 1e3:.4f} + j{y.imag * 1e3:.4f} mS, {attempt} runs, drift {drift * 1e9:.1f} nA")
+    return record
+
+
+def multiplier_records(spice):
+    return [multiplier_point(spice, index, vd, vout) for index, (vd, vout) in enumerate(MULT_POINTS, 1)]
+
+
+# ---- LIMITER AND POWER GOOD -------------------------------------------------------------------
+
+def limiter_curve(spice):
+    (spice.folder / "limiter.txt").unlink(missing_ok=True)
+    spice.run(spice.deck("limiter", "limiter.sp", data="limiter.txt"))
+    trace = read_table(spice.folder / "limiter.txt", ["v(vres)", "i(vsrc)"])
+    ramp = trace["time"] >= 50e-6
+    vres, current = trace["v(vres)"][ramp], -trace["i(vsrc)"][ramp]
+    if np.any(np.diff(vres) < 0) or vres[0] > LIMITER_FROM or vres[-1] < LIMITER_TO - 0.02:
+        raise BenchError(f"limiter ramp does not rise steadily over {LIMITER_FROM} to {LIMITER_TO} V")
+    grid = np.round(np.arange(LIMITER_FROM, vres[-1] + 1e-9, LIMITER_STEP), 6)
+    drawn = np.interp(grid, vres, current)
+    note(f"limiter: {drawn[np.searchsorted(grid, 1.5)] * 1e9:.1f} nA at 1.5 V, {drawn[-1] * 1e6:.1f} uA at {grid[-1]:.2f} V")
+    return grid, drawn
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch switch on and the sample's seed."""
+    for pattern, value in ((r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1"), (r"(?m)^\.option seed=\d+", f".option seed={seed}")):
+        text, count = re.subn(pattern, value, text)
+        if count != 1:
+            raise BenchError(f"the header has {count} lines of the form {pattern}")
+    return text
+
+
+def pg_thresholds(spice):
+    rising, falling = [], []
+    text = spice.header.read_text()
+    for seed in PG_SEEDS:
+        header = spice.folder / f"header_seed{seed}.spice"
+        header.write_text(mismatch_header(text, seed))
+        data = f"pg{seed}.txt"
+        (spice.folder / data).unlink(missing_ok=True)
+        spice.run(Spice(spice.folder, header, spice.netlist, spice.temp).deck(f"pg{seed}", "pg.sp", data=data))
+        trace = read_table(spice.folder / data, ["v(vres)", "v(pg)"])
+        rising.append(crossing(trace["time"], trace["v(vres)"], trace["v(pg)"], 0.5, True))
+        falling.append(crossing(trace["time"], trace["v(vres)"], trace["v(pg)"], 0.5, False, after=410e-6))
+        note(f"power good, seed {seed}: rises at {rising[-1]:.4f} V, falls at {falling[-1]:.4f} V")
+    return rising, falling
+
+
+# ---- MACRO ----------------------------------------------------------------------------------------
+
+def macro_deck(spice):
+    """benches/sens.sp with the signoff header and netlist in place of its own cell files."""
+    lines, dropped = [], []
+    for line in SENS_DECK.read_text().split("\n"):
+        match = re.match(r'(?i)\s*\.include\s+"?([^"\s]+)"?', line)
+        if match and Path(match[1]).stem in OWN_CELLS:
+            dropped.append(Path(match[1]).stem)
+        elif match:
+            lines.append(f'.include "{ROOT / match[1]}"')
+        else:
+            lines.append(line)
+    if sorted(dropped) != sorted(OWN_CELLS):
+        raise BenchError(f"{SENS_DECK.name} includes the cells {', '.join(dropped)}, not {', '.join(OWN_CELLS)}")
+    lines[0] = "* model bench: the macro at -10 dBm, 100 kohm, as the sens bench runs it"
+    lines[1:1] = [f'.include "{spice.header}"', f'.include "{spice.netlist}"']
+    path = spice.folder / "macro.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def macro_vres(spice):
+    found = measures(spice.run(macro_deck(spice)), ["vres_v", "drift_pct", "pin_err_db"])
+    note(f"macro: VRES {found['vres_v']:.4f} V, drift {found['drift_pct']:.3f}%, power error {found['pin_err_db']:.4f} dB")
+    if found["drift_pct"] > MACRO_DRIFT_PCT:
+        raise BenchError(f"macro VRES not settled: drift {found['drift_pct']:.3f}% against {MACRO_DRIFT_PCT}%")
+    return found
+
+
+# ---- MAIN -----------------------------------------------------------------------------------------
+
+def environment():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"run it through signoff: {error} is missing or wrong") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    return folder, header, netlist, corner, temp
+
+
+def main():
+    folder, header, netlist, corner, temp = environment()
+    spice = Spice(folder, header, netlist, temp)
+    note(f"corner {corner}, working in {folder}")
+    records = multiplier_records(spice)
+    vres, drawn = limiter_curve(spice)
+    rising, falling = pg_thresholds(spice)
+    (folder / "records.json").write_text(json.dumps({"multiplier": records, "limiter": {"vres": vres.tolist(), "i": drawn.tolist()},
+                                                     "rising": rising, "falling": falling}, indent=1))
+    macro = macro_vres(spice)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        note(f"failed: {error}")
+        sys.exit(1)
