@@ -55,9 +55,29 @@ test: gds rebuilt unit
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
 	[ $$core -eq 0 ] && [ $$top -eq 0 ]
 
-# Parts of the specification not built yet: each fails plainly, and is listed in signoff/pending.
-model:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# The model fitted at each corner, the three runs in parallel: signoff's model bench runs the
+# blocks, fits the model and compares it with the macro, in build/model/run_CORNER, and its
+# parameters are copied to build/model/params_CORNER.json.
+MODEL_CORNERS = tt ss_cold ff_hot
+
+model: gds
+	@mkdir -p build/model; pids=""; \
+	for corner in $(MODEL_CORNERS); do \
+	  rm -rf build/model/run_$$corner build/model/params_$$corner.json; \
+	  echo "make model: $$corner started, log build/model/run_$$corner.log"; \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/run_$$corner > build/model/run_$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	failed=""; set -- $$pids; \
+	for corner in $(MODEL_CORNERS); do \
+	  if wait $$1 && cp build/model/run_$$corner/spec/model/$$corner/params.json build/model/params_$$corner.json; then \
+	    echo "make model: $$corner done, build/model/params_$$corner.json"; \
+	  else \
+	    echo "make model: $$corner FAILED, see build/model/run_$$corner.log"; failed="$$failed $$corner"; \
+	  fi; \
+	  shift; \
+	done; \
+	[ -z "$$failed" ] || { echo "make model: failed at$$failed"; exit 1; }
 
 # The model's power sweep and 1 nF charge at every corner, from the parameter files that make model
 # writes under build/model/: docs/sweep_power.csv and docs/charge_1nf.csv.

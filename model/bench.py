@@ -9,6 +9,8 @@ from string import Template
 
 import numpy as np
 
+from model import fit, harvester
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 
@@ -17,8 +19,8 @@ PERIOD = 1 / FREQ
 SAMPLES_PER_CYCLE = 256
 
 # ---- MULTIPLIER GRID ----------------------------------------------------------------------
-# (vd, vout): differential peak at the pins and held output, V. The last point of each row sits
-# near the open-circuit voltage of that drive.
+# (vd, vout): differential peak at the pins and held output, V. At 0.4 V the higher output lies
+# near open circuit (tens of nA at tt).
 MULT_POINTS = [
     (0.4, 0.3), (0.4, 0.9),
     (0.55, 0.5), (0.55, 1.3),
@@ -31,15 +33,19 @@ STAGE_SHARE = {
     "p1": 1 / 3, "q1": 1 / 3, "p2": 2 / 3, "q2": 2 / 3,
     "x1": 1 / 6, "y1": 1 / 6, "x2": 1 / 2, "y2": 1 / 2, "x3": 5 / 6, "y3": 5 / 6,
 }
-PASS_CYCLES = 100               # one run from its presets
-WINDOW_CYCLES = 25              # averaging window at the end of a run
-MAX_PASSES = 3
-SETTLE_REL = 0.01               # last two windows' mean currents agree to 1% plus SETTLE_ABS
-SETTLE_ABS = 20e-9
+PASS_CYCLES = 80                # one run from its presets
+WINDOW_CYCLES = 10
+WINDOWS = 7                     # the last windows of a run, for extrapolation
+MAX_PASSES = 5
+SETTLE_REL = 0.02               # change still to come, as a share of the current, plus SETTLE_ABS
+SETTLE_ABS = 30e-9
+SETTLE_NODE = 5e-3              # change still to come in the mean level of a node pair, V
+STEADY_STEPS = 20               # a drift that does not slow down is taken to go on this many windows
 
 # ---- LIMITER AND POWER GOOD ---------------------------------------------------------------
 LIMITER_FROM, LIMITER_TO, LIMITER_STEP = 0.9, 2.0, 0.005
 PG_SEEDS = (1, 2, 3, 4, 5)
+PG_TOP = 410e-6                 # end of the rising ramp in decks/pg.sp, s
 
 # ---- MACRO ----------------------------------------------------------------------------------
 SENS_DECK = ROOT / "benches" / "sens.sp"
@@ -65,7 +71,7 @@ def note(text):
 
 def resample(t, y, start, cycles, frequency=FREQ):
     """y on a uniform grid of whole cycles from start, linear between the simulator's points."""
-    if cycles < 1 or start < t[0] - 1e-15 or start + cycles / frequency > t[-1] * (1 + 1e-9):
+    if cycles < 1 or start < t[0] - 1e-15 or start + cycles / frequency > t[-1] + 1e-15:
         raise BenchError(f"window of {cycles} cycles from {start:.4g} s lies outside the run ({t[0]:.4g} to {t[-1]:.4g} s)")
     count = int(cycles) * SAMPLES_PER_CYCLE
     grid = start + np.arange(count) / (SAMPLES_PER_CYCLE * frequency)
@@ -103,12 +109,33 @@ def crossing(t, x, y, level, rising, after=0.0):
     return float(x[k] + share * (x[k + 1] - x[k]))
 
 
-def aitken(a1, a2, a3):
-    """Limit of a steadily converging sequence; the last value where it is not steady."""
-    d1, d2 = a2 - a1, a3 - a2
-    if d1 * d2 > 0 and abs(d2) < 0.9 * abs(d1):
-        return a3 + d2 * d2 / (d1 - d2)
-    return a3
+def remaining(series):
+    """Change still to come in a series of window means. Where it moves one way, its geometric tail,
+    with the ratio taken between the later and the earlier half of the steps (at most STEADY_STEPS
+    last steps where it does not slow down); where it wanders, the larger of its last two steps."""
+    steps = np.diff(np.asarray(series, dtype=float))
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        return float(np.max(np.abs(steps[-2:])))
+    half = len(steps) // 2
+    ratio = (np.abs(steps[-half:]).sum() / np.abs(steps[:half]).sum()) ** (1 / (len(steps) - half))
+    return float(abs(steps[-1]) * min(ratio / (1 - ratio) if ratio < 1 else math.inf, STEADY_STEPS))
+
+
+def extrapolate(snapshots):
+    """Fixed point of a linearly converging sequence of state vectors (reduced rank extrapolation):
+    the weighted sum of the snapshots, weights adding to 1, whose steps cancel best."""
+    snapshots = np.asarray(snapshots, dtype=float)
+    if not np.isfinite(snapshots).all():
+        raise BenchError("a stage level to extrapolate is not finite")
+    steps = np.diff(snapshots, axis=0)
+    if not np.any(steps):
+        return snapshots[-1]
+    count = len(steps)
+    system = np.zeros((count + 1, count + 1))
+    system[:count, :count] = steps @ steps.T
+    system[:count, count] = system[count, :count] = 1
+    weights = np.linalg.lstsq(system, np.append(np.zeros(count), 1.0), rcond=None)[0][:count]
+    return weights @ snapshots[:-1]
 
 
 def read_table(path, names):
@@ -188,37 +215,54 @@ def multiplier_pass(spice, name, vd, vout, presets, cycles):
     data = f"{name}.txt"
     (spice.folder / data).unlink(missing_ok=True)
     deck = spice.deck(name, "mult.sp", vd=f"{vd:g}", vout=f"{vout:g}", presets=f".ic {lines}", probes=probes,
-                      tstop=f"{cycles * PERIOD:.6e}", data=data)
+                      tstop=f"{cycles * PERIOD:.9e}", data=data)
     spice.run(deck)
     return read_table(spice.folder / data, ["v(rfp)", "v(rfn)", "v(vres)", "i(vp)", "i(vn)", "i(vhold)", *probes.split()])
 
 
 def multiplier_point(spice, index, vd, vout):
+    """One record at a held output: runs from presets, each next one from the stage levels
+    extrapolated from the last, until the mean output current has settled."""
     presets = {node: share * vout for node, share in STAGE_SHARE.items()}
     for attempt in range(1, MAX_PASSES + 1):
         trace = multiplier_pass(spice, f"mult{index}_{attempt}", vd, vout, presets, PASS_CYCLES)
-        t, end = trace["time"], PASS_CYCLES * PERIOD
-        starts = [end - k * WINDOW_CYCLES * PERIOD for k in (3, 2, 1)]
+        t = trace["time"]
+        if abs(t[-1] - PASS_CYCLES * PERIOD) > 1e-12:
+            raise BenchError(f"the run at vd {vd} V, vout {vout} V stops at {t[-1]:.6g} s")
+        end = t[-1]
+        starts = [end - k * WINDOW_CYCLES * PERIOD for k in range(WINDOWS, 0, -1)]
         current = [window_mean(t, trace["i(vhold)"], start, WINDOW_CYCLES) for start in starts]
-        drift = abs(current[2] - current[1])
-        if drift <= SETTLE_REL * abs(current[2]) + SETTLE_ABS:
+        levels = [[window_mean(t, trace[f"v(xmult.{node})"], start, WINDOW_CYCLES) for node in STAGE_SHARE] for start in starts]
+        drift = abs(current[-1] - current[-2])
+        left = remaining(current)
+        pairs = np.transpose(levels).reshape(-1, 2, len(levels)).mean(axis=1)
+        moving = max(remaining(series) for series in pairs)
+        steady = max(drift, left) <= SETTLE_REL * abs(current[-1]) + SETTLE_ABS
+        if steady and moving <= SETTLE_NODE:
             break
         if attempt == MAX_PASSES:
-            raise BenchError(f"multiplier at vd {vd} V, vout {vout} V not settled after {MAX_PASSES} runs: "
-                             f"{current[1]:.4g} A then {current[2]:.4g} A")
-        presets = {node: aitken(*(window_mean(t, trace[f"v(xmult.{node})"], start, WINDOW_CYCLES) for start in starts))
-                   for node in STAGE_SHARE}
+            if not steady:
+                raise BenchError(f"multiplier at vd {vd} V, vout {vout} V not settled after {MAX_PASSES} runs: window means "
+                                 f"{', '.join(f'{value:.5g}' for value in current)} A")
+            # Deep in subthreshold (vd near 0.4 V) the stage levels can creep for microseconds after
+            # the current has met its limit, so such a point is kept and the log says so.
+            note(f"multiplier {index}: stage levels still moving after {MAX_PASSES} runs, current steady")
+            break
+        guess = extrapolate(levels)
+        if np.any(guess < -0.5) or np.any(guess > vout + vd):
+            guess = np.array(levels[-1])
+        presets = dict(zip(STAGE_SHARE, guess))
 
-    start = starts[2]
+    start = starts[-1]
     vp, vn = trace["v(rfp)"], trace["v(rfn)"]
     ip, i_n = -trace["i(vp)"], -trace["i(vn)"]
     y, amplitude = admittance(t, vp, vn, ip, i_n, start, WINDOW_CYCLES)
-    grid, power_p = resample(t, vp * ip, start, WINDOW_CYCLES)
-    power = float(np.mean(power_p)) + window_mean(t, vn * i_n, start, WINDOW_CYCLES)
+    power = window_mean(t, vp * ip, start, WINDOW_CYCLES) + window_mean(t, vn * i_n, start, WINDOW_CYCLES)
     record = {"vd": amplitude, "vout": window_mean(t, trace["v(vres)"], start, WINDOW_CYCLES),
-              "iout": current[2], "pin": power, "g_in": y.real, "b_in": y.imag}
-    note(f"multiplier {index}: vd {vd:g} V (pins {amplitude:.4f}), vout {vout:g} V, iout {current[2] * 1e6:.3f} uA, "
-         f"pin {power * 1e6:.2f} uW, Y {y.real * 1e3:.4f} + j{y.imag * 1e3:.4f} mS, {attempt} runs, drift {drift * 1e9:.1f} nA")
+              "iout": current[-1], "pin": power, "g_in": y.real, "b_in": y.imag}
+    note(f"multiplier {index}: vd {vd:g} V (pins {amplitude:.4f}), vout {vout:g} V, iout {current[-1] * 1e6:.3f} uA, "
+         f"pin {power * 1e6:.2f} uW, Y {y.real * 1e3:.4f} + j{y.imag * 1e3:.4f} mS, {attempt} runs, "
+         f"last step {drift * 1e9:.1f} nA, {left * 1e9:.1f} nA and {moving * 1e3:.2f} mV to come")
     return record
 
 
@@ -262,7 +306,7 @@ def pg_thresholds(spice):
         spice.run(Spice(spice.folder, header, spice.netlist, spice.temp).deck(f"pg{seed}", "pg.sp", data=data))
         trace = read_table(spice.folder / data, ["v(vres)", "v(pg)"])
         rising.append(crossing(trace["time"], trace["v(vres)"], trace["v(pg)"], 0.5, True))
-        falling.append(crossing(trace["time"], trace["v(vres)"], trace["v(pg)"], 0.5, False, after=410e-6))
+        falling.append(crossing(trace["time"], trace["v(vres)"], trace["v(pg)"], 0.5, False, after=PG_TOP))
         note(f"power good, seed {seed}: rises at {rising[-1]:.4f} V, falls at {falling[-1]:.4f} V")
     return rising, falling
 
@@ -297,6 +341,38 @@ def macro_vres(spice):
     return found
 
 
+# ---- FIT ----------------------------------------------------------------------------------------
+
+def fitted_model(records, vres, drawn, rising, falling):
+    try:
+        mult = fit.fit_multiplier(records)
+        limiter = fit.fit_limiter(vres, drawn)
+        thresholds = fit.fit_thresholds(rising, falling)
+        lser, csh = harvester.read_match("split", MATCH)
+        model = harvester.Harvester(mult, limiter, thresholds, lser, csh)
+        point = model.operating_point(-10, 100e3)
+        margin = model.pg_margin_mv(-14, 1e6)
+    except ValueError as error:
+        raise BenchError(f"fit: {error}") from None
+    figures = {
+        "vres_model_v": point.vres,
+        "vd_model_v": point.vd,
+        "rout_kohm": mult.rout(point.vp, point.iout) / 1e3,
+        "ilim_model_ua": point.i_lim * 1e6,
+        "pg_m14_margin_mv": margin,
+        "vres_m14_model_v": margin / 1e3 + thresholds.highest_rising,
+        "highest_rising_v": thresholds.highest_rising,
+        "rising_mean_v": thresholds.rising_mean,
+        "rising_sigma_mv": thresholds.rising_sigma * 1e3,
+        "falling_mean_v": thresholds.falling_mean,
+        "pg_samples": thresholds.samples,
+        "mult_records": mult.records,
+        "mult_residual_mv": mult.residual_vout * 1e3,
+        "mult_lift": mult.lift,
+    }
+    return (mult, limiter, thresholds, lser, csh), figures
+
+
 # ---- MAIN -----------------------------------------------------------------------------------------
 
 def environment():
@@ -323,7 +399,22 @@ def main():
     rising, falling = pg_thresholds(spice)
     (folder / "records.json").write_text(json.dumps({"multiplier": records, "limiter": {"vres": vres.tolist(), "i": drawn.tolist()},
                                                      "rising": rising, "falling": falling}, indent=1))
+    parts, figures = fitted_model(records, vres, drawn, rising, falling)
+    note(f"model: VRES {figures['vres_model_v']:.4f} V at -10 dBm, 100 kohm; margin {figures['pg_m14_margin_mv']:.1f} mV at -14 dBm, 1 Mohm")
+
     macro = macro_vres(spice)
+    figures["vres_transistor_v"] = macro["vres_v"]
+    figures["macro_drift_pct"] = macro["drift_pct"]
+    figures["macro_pin_err_db"] = macro["pin_err_db"]
+    figures["err_pct"] = 100 * abs(figures["vres_model_v"] - macro["vres_v"]) / macro["vres_v"]
+
+    harvester.save_params(folder / "params.json", *parts, corner=corner, vres_transistor_v=macro["vres_v"],
+                          err_pct=figures["err_pct"])
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value}")
+    for name in dict.fromkeys(("err_pct", "pg_m14_margin_mv", *figures)):
+        print(f"{name} = {figures[name]:.6g}")
 
 
 if __name__ == "__main__":

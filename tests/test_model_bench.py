@@ -97,14 +97,42 @@ class Crossing(unittest.TestCase):
             bench.crossing(self.t, self.vres, self.vres, 1.0, True, after=60e-6)
 
 
-class Extrapolation(unittest.TestCase):
-    def test_geometric_limit(self):
-        self.assertAlmostEqual(bench.aitken(1.0, 1.5, 1.75), 2.0)
-        self.assertAlmostEqual(bench.aitken(3.0, 2.2, 1.84), 1.545454, places=5)
+class Settling(unittest.TestCase):
+    def test_geometric_tail(self):
+        self.assertAlmostEqual(bench.remaining([1.0, 1.5, 1.75]), 0.25)
+        self.assertAlmostEqual(bench.remaining([3.0, 2.2, 1.84]), 0.294545, places=5)
 
-    def test_unsteady_keeps_the_last(self):
-        self.assertEqual(bench.aitken(1.0, 1.5, 1.2), 1.2)
-        self.assertEqual(bench.aitken(1.0, 1.1, 1.3), 1.3)
+    def test_steady_drift_counts_many_steps(self):
+        self.assertAlmostEqual(bench.remaining([1.0, 1.1, 1.2]), 0.1 * bench.STEADY_STEPS)
+        self.assertAlmostEqual(bench.remaining([1.0, 1.1, 1.3]), 0.2 * bench.STEADY_STEPS)
+        self.assertAlmostEqual(bench.remaining([1.0, 1.1, 1.199]), 0.099 * bench.STEADY_STEPS)
+
+    def test_ratio_over_the_whole_series(self):
+        series = 1 - 0.8 ** np.arange(8)
+        self.assertAlmostEqual(bench.remaining(series), 0.8 ** 7, places=9)
+        noisy = [0.0, 10.2, 18.4, 25.4, 31.6, 36.2, 40.8]
+        self.assertLess(bench.remaining(noisy), 10 * 4.6)
+        self.assertAlmostEqual(bench.remaining([-x for x in noisy]), bench.remaining(noisy))
+
+    def test_wandering_takes_the_larger_step(self):
+        self.assertAlmostEqual(bench.remaining([1.0, 1.5, 1.2]), 0.5)
+        self.assertAlmostEqual(bench.remaining([1.0, 1.2, 1.2]), 0.2)
+
+    def test_extrapolates_two_modes(self):
+        matrix = np.array([[0.9, 0.05], [0.0, 0.5]])
+        fixed = np.array([0.4, 1.1])
+        states = [np.array([0.0, 0.0])]
+        for _ in range(4):
+            states.append(fixed + matrix @ (states[-1] - fixed))
+        np.testing.assert_allclose(bench.extrapolate(states), fixed, atol=1e-9)
+        self.assertGreater(np.abs(states[-1] - fixed).max(), 0.2)
+
+    def test_settled_keeps_the_last(self):
+        np.testing.assert_array_equal(bench.extrapolate([[0.3, 0.6]] * 4), [0.3, 0.6])
+
+    def test_missing_level_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.extrapolate([[0.3, 0.6], [0.3, 0.6], [0.3, np.nan]])
 
 
 class Files(unittest.TestCase):
