@@ -74,6 +74,7 @@ model: gds
 	    echo "make model: $$corner done, build/model/params_$$corner.json"; \
 	  else \
 	    echo "make model: $$corner FAILED, see build/model/run_$$corner.log"; failed="$$failed $$corner"; \
+	    grep -hs "model bench: failed" build/model/run_$$corner/spec/model/$$corner/command.log || true; \
 	  fi; \
 	  shift; \
 	done; \
