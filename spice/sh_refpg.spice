@@ -68,6 +68,18 @@ XL3 VRES N3 VREF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=2 ad=1.16 as=2.32 pd
 XMSVA VREF NB SV VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSVB SV NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCVREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Stack guard: an svt PMOS on PB, off at I_U (its threshold is about 0.3 V above the lvt
+* mirror's), conducts while the start-up kick holds PB low, and MHN mirrors that onto S1, S2 and
+* VREF. The followers' sinks then stay ahead of the diodes' sources and VREF rises from below.
+* Without it the NB sinks lagged the PB sources during the kick, N2 and N3 ran up to VRES and VREF
+* peaked at 0.96 V (item G21). MHN, MHS1 and MHS2 are units like MS1. MHP w=10 l=2 and the
+* 16-unit VREF sink hold a fast start to 2.2 V at ff_hot to 0.418 V; with a one-unit VREF sink
+* VREF reached 0.50 V there, and a stronger MHP leaves VREF low for longer after the kick.
+XMHP NH PB VRES VRES sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMHN NH NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHS1 S1 NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHS2 S2 NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHSV VREF NH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ==== DIVIDER ====
 * Seventeen equal units of nfet_01v8_lvt diodes, each body on its own source (isolated p-well in

@@ -398,7 +398,7 @@ G18. **VREF overshoots at start-up.** On a 1 V/us rise the start-up kick holds P
     peaks at 0.61 to 0.64 V before it settles about 1 us later (sh_refpg alone, ideal ramp). PG
     waits for it, so the wake time carries it. Attempts: a weaker kick device (w=0.42 l=4) started
     the core later and VREF peaked at 0.79 V; a four times stronger kick discharge peaked at
-    0.72 V. Both reverted; open.
+    0.72 V. Both reverted. Closed by the stack guard of item G21.
 G19. **Bin limits under mismatch.** An nfet_01v8_lvt follower of w=7 l=8 in two fingers (3.5 um a
     finger) stopped a mismatch sample at ss_cold with "Pclm not positive" (sample 23). The kept
     size, 4 um a finger, ran every sample.
@@ -420,12 +420,105 @@ G21. **VREF overshoot on a fast start.** On a 0 dBm start from 0 V VREF reaches 
     0.94 to 0.96 V; a stronger kick discharge MZ (w=4, l=0.5 or 1), 0.92 to 0.93 V; 0.14 to
     0.6 pF from PB to VRES, 0.94 to 0.96 V and slower settling; one to four natives in series
     with the kick device, either the same peak (one) or no start within 3 us (two or more).
-    Open.
+
+    The same deck with the stack's nodes saved shows that the overshoot is the stack's, not the
+    core's. While the kick holds PB low, the diodes' sources (MF2A to MF3B, on PB) carry
+    microamperes at once, but the followers' sinks follow NB, which has about 1.8 pF of gates to
+    charge. S1 and S2 rise, N2 and N3 run up towards VRES and L3 drives VREF after them. With the
+    kick replaced by a 1 uA test sink on PB for 0.3 us, N2 sat at 1.78 V (VRES 1.8 V) and VREF was
+    still rising through 0.72 V 6 us later. Even with sources and sinks in step the stack moves
+    with its current: a steady test sink on PB adding 10, 30 and 100 nA to the core lifted VREF
+    from 0.403 V to 0.413, 0.422 and 0.442 V (VRES 1.8 V). A start fast enough to charge N3 (the
+    64 um2 gate of L3) therefore overshoots unless the sinks lead. Further attempts, not kept:
+
+    - Stack sources on their own PMOS diode fed by a unit NB mirror, so that they follow the
+      sinks: 0.58 V, and the settled VREF at 1.8 V rose from 0.403 V to 0.415 V.
+    - The same with a test clamp on GD at 0.85 V, and a weaker kick (MSU w=0.42 l=4 or 8) or a
+      stronger MZ (w=4 l=0.5 or 1): 0.45 to 0.54 V, and VREF came within 5% of its final value
+      only 2.8 to 3.1 us after the start.
+    - S1, S2 and VREF held at VSS by NMOS gated by Z while the kick lasts: 0.96 V, because the
+      peak comes as PB recovers, just after the kick.
+    - An lvt diode from GD to NB (w=1 l=1): the core's slow decay from GD = 1.7 V went (VREF
+      within 2% at 0.64 us instead of 2.36 us), but the peak stayed at 0.94 V, and 0.80 to
+      0.88 V with the weaker kicks and stronger MZ above.
+    - The kick moved from PB to GD (an NMOS follower from VRES, gated by Z) with that diode: no
+      overshoot, but the core then starts at about I_U and the stack charges L3's gate from its
+      own 9 nA, so VREF was 0.05 V 5 us later.
+
+    Fix: the stack guard. An svt PMOS on PB (MHP) is off at I_U, its threshold being about
+    0.3 V above the lvt mirror's, and conducts only while the core runs far above I_U. MHN
+    mirrors its current onto S1, S2 and VREF, so the followers' sinks lead the diodes' sources
+    and VREF rises from below. The circuit is unchanged at I_U: VREF moves by at most 0.4 mV on
+    the vref bench and the block draws 112.7 nA at tt with PD asserted (pg bench, no mismatch).
+    With MHP w=10 l=1 and one-unit sinks the peak was 0.403 V at tt, but 0.50 V on a 0.2 us ramp
+    to 2.2 V at ff_hot. A 16-unit VREF sink (w=2 l=1) held that to 0.413 V but left VREF 2 to 3%
+    low 6 us after the start at tt and ss_cold. Kept: MHP w=10 l=2 with the 16-unit VREF sink.
+    sh_refpg alone (plain ngspice, PD low, VRES from an ideal source starting at 0 V) then gives:
+
+    | VRES ramp | Corner | VREF peak (V) | VREF at the end (V) | In 5% band after VRES = 1.1 V (us) |
+    |---|---|---|---|---|
+    | 0 to 1.8 V in 0.18 us, 6 us run | tt | 0.398 | 0.395 | 0.69 |
+    | | ss_cold | 0.390 | 0.390 | 0.90 |
+    | | ff_hot | 0.406 | 0.401 | 0.65 |
+    | 0 to 2.2 V in 0.2 us, 6 us run | tt | 0.410 | 0.403 | 0.71 |
+    | | ss_cold | 0.397 | 0.397 | 0.94 |
+    | | ff_hot | 0.418 | 0.409 | 0.71 |
+    | 0 to 2.0 V in 1 us, 7 us run | tt | 0.403 | 0.399 | 0.82 |
+    | | ss_cold | 0.394 | 0.394 | 0.86 |
+    | | ff_hot | 0.413 | 0.405 | 0.36 |
+    | 0 to 1.8 V in 1.8 ms | tt | 0.403 | 0.403 | |
+    | | ss_cold | 0.400 | 0.400 | |
+    | | ff_hot | 0.405 | 0.405 | |
+
+    The band is 5% of the value at the end of the run, entered for the last time. VREF settled at
+    VRES = 1.8 V (100 us hold) is 0.402 / 0.399 / 0.405 V at tt / ss_cold / ff_hot. At ss_cold
+    VREF is still 2% below that 6 us after a fast start, because the core is still coming down
+    from the kick (PB 1.10 V against 1.18 V settled) and keeps MHP partly on (NH 0.45 V against
+    0.29 V).
+
+    The project's benches on the schematics (`signoff sim signoff/seriesharvester.toml BENCH
+    --corner C`, with `--at vpre=0` for startup and `--samples 30` for pg):
+
+    | Bench | Figure | tt | ss_cold | ff_hot |
+    |---|---|---|---|---|
+    | vref | vref_pg_v / vref_clamp_v (V) | 0.3884 / 0.4017 | 0.3853 / 0.3985 | 0.3906 / 0.4040 |
+    | ramp, 1 V/ms | vrise_v / pg_high_vmin_v (V) | 1.115 / 0.919 | 1.099 / 0.928 | 1.130 / 0.945 |
+    | ramp, 10 V/us | vrise_v / pg_high_vmin_v (V) | 1.500 / 1.067 | 1.500 / 0.871 | 1.500 / 1.500 |
+    | pg, 30 samples | vrise_v, mean -3 / +3 sigma (V) | 1.025 / 1.197 | 0.879 / 1.286 | 1.046 / 1.213 |
+    | pg, 30 samples | hyst_mv, mean -3 / +3 sigma | 158.8 / 210.5 | -7.2 / 331.6 | 163.8 / 212.5 |
+    | rf_drop | vres_pg_fall_v / t_back_us / vres_max_v | 1.014 / 0.077 / 1.721 | 0.886 / 0.074 / 1.676 | 1.075 / 0.247 / 1.763 |
+    | pd_toggle | pg_back_min / rdy_min_ratio | 0.9999 / 1.0000 | 1.0000 / 1.0000 | 0.9997 / 0.9999 |
+    | startup, vpre = 0 | vpeak_v (V), before 2.35 / 2.62 / 2.27 | 1.627 | 1.885 | 1.969 |
+    | wake | t_pg_us, before 1.22 / 1.55 / 2.05 | 1.211 | 1.297 | 1.563 |
+
+    Every row of these benches is met except ramp_pd_leaker (the switch's leaker, item L8),
+    pg_rise and pg_hyst at ss_cold, and startup_peak and startup_device at ff_hot. At ss_cold
+    samples 21 and 25 set PG at VRES = 0.855 V, the failure of item G20; the new devices take
+    their own mismatch draws, so the sample numbers have moved. Both samples give the same
+    thresholds with MHP's gate tied to VRES (plain ngspice on the samples' own decks), so the
+    guard is not their cause.
+
+    At ff_hot the start-up bench still peaks 19 mV over its limit. Its trace with VREF saved
+    shows why: while VREF is still low the limiter's shunt holds VRES near 0.8 V for the first
+    0.7 us, the kick stays on all that time (PB at 0.01 to 0.03 V), and the core leaves it far
+    above I_U (NB 0.61 to 0.70 V against 0.48 V settled). When the shunt lets go (its gate fell
+    from 0.75 V to 0.18 V between 0.8 and 0.9 us in the run with the stronger guard below) VRES
+    jumps to 1.64 V within 0.1 us while the stack still runs at that current, and VREF reaches
+    0.526 V at 0.91 us; VRES peaks at 1.969 V at 1.09 us with VREF at 0.444 V. At tt the
+    same run gives VREF 0.428 V at most. sh_refpg alone, fed with that VRES trace, gives VREF
+    0.510 V at most (0.591 V before the guard). A stronger guard, MHP w=40 l=2 with an 8-unit
+    VREF sink, held the replay to 0.419 V, but in the macro VRES still peaked at 1.984 V (VREF
+    0.466 V at most, 0.45 V at the peak, NB 0.66 V), the wake time at ff_hot rose to 1.94 us
+    and VREF entered its 5% band 1.3 to 1.6 us after VRES = 1.1 V on the fast ramps instead of
+    0.7 to 0.9 us, so it was not kept. MHP w=20 (l=1 or 2) with the 16-unit or 8-unit VREF sink
+    lay between the two (replay 0.41 to 0.47 V). Open at ff_hot: the core's overdrive after a
+    long kick, not the stack.
 
 ### Open
 
 - Early PG in one mismatch sample at ss_cold (item G20).
-- VREF's mismatch (item G4) and its start-up overshoot (items G18 and G21).
+- VREF's mismatch (item G4).
+- The start-up peak at ff_hot, 1.969 V against 1.95 V, after a long kick (item G21).
 - The block draws 112 nA at tt with PD asserted (pg bench, 1.5 V), over the 85 nA planned for
   the reference, ready detector, comparator floor and divider: the core carries 18 nA a branch
   at 1.5 V (53 nA in its three branches) and the VREF stack 44 nA.
