@@ -430,6 +430,23 @@ G20. **Early PG under mismatch at ss_cold.** Four of 30 samples at ss_cold (12, 
     27 then rise at 1.06 to 1.07 V, tt and ff_hot still meet both rows, and sample 23 still rises
     at 0.855 V (`signoff sim ... pg --corner ss_cold --samples 30`). With 0.1 pF on VREF in place
     of 0.2 pF all four failed again. Open for sample 23.
+
+    With the stack guard of item G21 the draws moved, and samples 21 and 25 rise at 0.855 V.
+    Sample 21 rerun with its nodes saved (its signoff deck, with signoff's start-up file): RDY
+    rises at 11 us as VRES reaches 0.851 V, VREF then sags from 0.389 V to 0.334 V by 15.9 us
+    while N3 falls to 0.764 V (VRES - N3 = 0.09 V, so the stack's top sources leave saturation),
+    and the comparator trips at 15.05 us against a tap of 0.302 V, so this sample's offset is
+    about 30 mV. Attempts, none kept:
+
+    - The VRES detector's PMOS (MDV) made weaker, w=0.42 l=4: every sample passes at all three
+      corners (pg_rise 3 sigma 1.009 V at ss_cold, 1.197 V at tt, 1.213 V at ff_hot). In sample
+      21 RDY then rises 2 us later and VREF is 6 mV higher at the decision, so the margin is that
+      of a moment, not of the level. The sag below 0.95 V is still there.
+    - An lvt NMOS diode in series with MDV, to lift the detector towards 0.95 V: with its body at
+      VSS it added about 0.7 V, and RDY never rose in the pg bench at any corner.
+
+    The fix that the runs point to is a VRES detector level near 0.95 V, where the stack has its
+    headroom, held within about 0.1 V over the corners. Open.
 G21. **VREF overshoot on a fast start.** On a 0 dBm start from 0 V VREF reaches 0.75 V at tt
     (startup bench with VREF saved), so the limiter's target, 13/3 VREF, is far above the clamp
     and VRES peaks at 2.34 V (2.64 V at ss_cold); the wake bench waits for the same overshoot
