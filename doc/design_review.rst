@@ -282,3 +282,41 @@ extraction.
      - 1.114 V / 176 mV
      - 1.130 V / 185 mV
      - met; VREF 0.386 to 0.391 V, and 0.389 V at ff_hot with VRES = 1.0 V
+
+The benches of the blocks changed in the third round were run again at the same four crossings
+(schematics, `signoff sim` with the same uncommitted configuration): sh_refpg with its stack
+guard, and sh_switch with its new PD keeper.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block and bench
+     - ss, 70 C
+     - ff, 0 C
+     - ss, rc low
+     - ff, rc high
+     - result
+   * - sh_refpg, pg (rise / hysteresis, no mismatch)
+     - 1.106 V / 186 mV
+     - 1.124 V / 187 mV
+     - 1.114 V / 176 mV
+     - 1.129 V / 185 mV
+     - met
+   * - sh_refpg, vref (VRES = 1.1 V / 1.75 V)
+     - 0.386 / 0.400 V
+     - 0.390 / 0.403 V
+     - 0.385 / 0.399 V
+     - 0.391 / 0.404 V
+     - met (0.39 V and 0.40 V within 3%)
+   * - sh_switch, switch bench
+     - met (gate -10.4 mV)
+     - met (gate -4.0 mV)
+     - met (gate -6.0 mV)
+     - met (gate -9.3 mV)
+     - met, every row
+   * - macro, ramp (PD undriven; PG low below 0.73 V)
+     - PD 0.05 uV; PG low to 0.909 V
+     - PD 0.28 uV; 0.923 V
+     - PD 0.03 uV; 0.886 V
+     - PD 1.5 uV; 0.946 V
+     - met, every row
