@@ -366,9 +366,12 @@ def fitted_model(records, vres, drawn, rising, falling):
         "rising_sigma_mv": thresholds.rising_sigma * 1e3,
         "falling_mean_v": thresholds.falling_mean,
         "pg_samples": thresholds.samples,
+        "voc_model_v": mult.open_circuit(point.vp),
+        "drop_zero_model_v": mult.drop_zero(point.vp),
         "mult_records": mult.records,
+        "mult_swings": len(mult.swings),
         "mult_residual_mv": mult.residual_vout * 1e3,
-        "mult_lift": mult.lift,
+        "mult_residual_g_pct": mult.residual_g * 100,
     }
     return (mult, limiter, thresholds, lser, csh), figures
 

@@ -1,4 +1,3 @@
-import itertools
 import math
 
 import numpy as np
@@ -10,8 +9,9 @@ __all__ = ["TruncatedWaveform", "check_waveform", "fit_multiplier", "fit_limiter
            "save_params", "load_params"]
 
 FIELDS = ("vd", "vout", "iout", "pin", "g_in", "b_in")
-MIN_RECORDS = 8
+MIN_RECORDS = 6
 MIN_SWINGS = 3
+SWING_GROUP = 0.02          # V, records closer in vd are one swing
 POWER_AGREEMENT = 0.10      # pin against g_in vd^2 / 2
 VOUT_LIMIT = 0.05           # rms residual, share of the mean output
 G_LIMIT = 0.10              # rms residual, share of the mean conductance
@@ -69,10 +69,6 @@ def record_table(records):
     return np.array(rows).reshape(-1, len(FIELDS))
 
 
-def knee_term(q, knee):
-    return np.where(q >= 0, np.log1p(np.maximum(q, 0) / knee), q / knee)
-
-
 def least_squares(columns, target):
     """Coefficients and squared residual of target on columns, or None if they are degenerate."""
     matrix = np.column_stack(columns)
@@ -87,73 +83,35 @@ def least_squares(columns, target):
     return coefficients, float(residual @ residual)
 
 
-def nested_fit(columns, target):
-    """Coefficients on all columns, or on the fewest leading ones that are not degenerate."""
-    for count in range(len(columns), 0, -1):
-        solved = least_squares(columns[:count], target)
-        if solved is not None:
-            coefficients = list(solved[0]) + [0.0] * (len(columns) - count)
-            return coefficients, np.column_stack(columns[:count]) @ solved[0]
-    return None
-
-
-def fit_output(vp, iout, vout, gain, n_stages, f):
-    """lambda, D0, m, q0, Ra, Rb of Vout = k lambda Vp - N D(q, Vp), with m, Ra and Rb not negative."""
-    q = iout / f
-    vd = 2 * vp
-    subsets = list(itertools.product((True, False), repeat=3))
-
-    def at_knee(knee):
-        optional = [-n_stages * knee_term(q, knee), -n_stages * iout, -n_stages * iout / vd]
-        best = None
-        for free in subsets:
-            columns = [gain * vp, -n_stages * np.ones_like(vp)]
-            columns += [column for column, used in zip(optional, free) if used]
-            solved = least_squares(columns, vout)
-            if solved is None:
-                continue
-            coefficients, error = solved
-            values = iter(coefficients[2:])
-            drops = [next(values) if used else 0.0 for used in free]
-            if min(drops) < 0:
-                continue
-            if best is None or error < best[0]:
-                log_part, resistance, resistance_vd = drops
-                best = (error, (coefficients[0], coefficients[1], log_part, knee, resistance, resistance_vd))
-        return best
-
-    forward = q[q > 0]
-    if forward.size == 0:
-        raise ValueError("multiplier records: none delivers current")
-    grid = np.logspace(math.log10(forward.min() / 1e3), math.log10(forward.max() * 10), 81)
-    trials = [at_knee(knee) for knee in grid]
-    errors = [trial[0] if trial else math.inf for trial in trials]
-    index = int(np.argmin(errors))
-    if not math.isfinite(errors[index]):
-        raise ValueError("multiplier records: no swing and charge spread to separate the lift from the drops")
-
-    # Golden section on log q0 around the best grid point
-    low, high = math.log(grid[max(index - 1, 0)]), math.log(grid[min(index + 1, grid.size - 1)])
-    ratio = (math.sqrt(5) - 1) / 2
-
-    def error_at(log_knee):
-        trial = at_knee(math.exp(log_knee))
-        return trial[0] if trial else math.inf
-
-    a, b = high - ratio * (high - low), low + ratio * (high - low)
-    error_a, error_b = error_at(a), error_at(b)
-    for _ in range(60):
-        if error_a < error_b:
-            high, b, error_b = b, a, error_a
-            a = high - ratio * (high - low)
-            error_a = error_at(a)
+def swing_groups(vd):
+    """Indices of the records grouped by swing, each group within SWING_GROUP of its lowest vd."""
+    groups = []
+    for index in np.argsort(vd, kind="stable"):
+        if groups and vd[index] - vd[groups[-1][0]] <= SWING_GROUP:
+            groups[-1].append(int(index))
         else:
-            low, a, error_a = a, b, error_b
-            b = low + ratio * (high - low)
-            error_b = error_at(b)
-    refined = at_knee(math.exp(a if error_a < error_b else b))
-    best = refined if refined and refined[0] <= errors[index] else trials[index]
-    return best[1], math.sqrt(best[0] / vout.size)
+            groups.append([int(index)])
+    return groups
+
+
+def fit_swing(vd, vout, iout, pin, b_in):
+    """Voc, Rout, P0, s, B0 and B1 of one swing: straight lines in iout."""
+    where = f"multiplier records at vd {np.mean(vd):.4f} V"
+    columns = [np.ones_like(iout), iout]
+    if least_squares(columns, vout) is None:
+        raise ValueError(f"{where}: the same current at every output")
+    (voc, slope), _ = least_squares(columns, vout)
+    (power_zero, power_slope), _ = least_squares(columns, pin)
+    (susceptance, susceptance_slope), _ = least_squares(columns, b_in)
+    resistance = -slope
+    if not resistance > 0:
+        raise ValueError(f"{where}: output resistance {resistance:.4g} ohm, not positive (the output must fall as "
+                         "the current rises)")
+    highest = int(np.argmax(vout))
+    if voc < vout[highest]:
+        raise ValueError(f"{where}: open-circuit output {voc:.4f} V below the held output {vout[highest]:.4f} V "
+                         f"that delivers {iout[highest] * 1e6:.4g} uA")
+    return voc, resistance, power_zero, power_slope, susceptance, susceptance_slope
 
 
 def fit_multiplier(records, n_stages=N_STAGES, f=F, split=True):
@@ -176,52 +134,53 @@ def fit_multiplier(records, n_stages=N_STAGES, f=F, split=True):
         raise ValueError(f"multiplier record {index}: pin {pin[index]:.4g} W against g_in vd^2/2 = "
                          f"{fundamental[index]:.4g} W (vd must be the differential peak RFP - RFN)")
 
-    # Only records that conduct forward fix the output: a record held at or over its open-circuit
-    # level carries leakage alone, whatever its voltage, and is left out.
-    keep = iout > 0
-    if keep.sum() < MIN_RECORDS:
-        raise ValueError(f"multiplier records: {int(keep.sum())} deliver current, at least {MIN_RECORDS} needed "
-                         f"({int((~keep).sum())} are held at or over their open-circuit output)")
-    if np.unique(np.round(vd[keep], 6)).size < MIN_SWINGS:
-        raise ValueError(f"multiplier records: at least {MIN_SWINGS} different swings vd are needed")
-    vd, vout, iout, g_in, b_in = vd[keep], vout[keep], iout[keep], g_in[keep], b_in[keep]
-    vp = vd / 2
+    # Only records that deliver current fix the line of a swing: a record held at or over its
+    # open-circuit level carries leakage alone, whatever its voltage, and is left out.
+    forward = iout > 0
+    if forward.sum() < 2 * MIN_SWINGS:
+        raise ValueError(f"multiplier records: {int(forward.sum())} deliver current, at least {2 * MIN_SWINGS} needed "
+                         f"({int((~forward).sum())} are held at or over their open-circuit output)")
 
-    # Output
-    gain = 4 * n_stages + 2 if split else 2 * n_stages
-    fitted, residual_vout = fit_output(vp, iout, vout, gain, n_stages, f)
-    lift, drop_zero, drop_log, knee, resistance, resistance_vd = fitted
-    if not lift > 0:
-        raise ValueError(f"multiplier fit: lift fraction {lift:.4g} not positive")
+    # One Thevenin source per swing
+    lines, used, single = [], [], 0
+    for group in swing_groups(vd):
+        group = [index for index in group if forward[index]]
+        if np.unique(np.round(vout[group], 6)).size < 2:
+            single += len(group)
+            continue
+        lines.append((float(np.mean(vd[group])), *fit_swing(vd[group], vout[group], iout[group], pin[group],
+                                                            b_in[group])))
+        used += group
+    if len(lines) < MIN_SWINGS:
+        raise ValueError(f"multiplier records: {len(lines)} swings with two records that deliver current at "
+                         f"different outputs, at least {MIN_SWINGS} needed")
+    swings, open_voltages, resistances, power_zero, power_slope, susceptance, susceptance_slope = zip(*lines)
+    used = np.array(sorted(used))
+    fitted = MultiplierParams(
+        n_stages=n_stages, f=f, split=split, swings=list(swings), open_voltages=list(open_voltages),
+        resistances=list(resistances), power_zero=list(power_zero), power_slope=list(power_slope),
+        susceptance=list(susceptance), susceptance_slope=list(susceptance_slope), records=int(used.size),
+        reverse_records=int((~forward).sum()), single_records=single, vd_low=float(vd[used].min()),
+        vd_high=float(vd[used].max()))
+
+    # Residuals at each record's own swing
+    vd, vout, iout, g_in, b_in = vd[used], vout[used], iout[used], g_in[used], b_in[used]
+    modelled = np.array([fitted.vout(level / 2, current) for level, current in zip(vd, iout)])
+    admittance = np.array([fitted.admittance(level / 2, held, current) for level, held, current in zip(vd, vout, iout)])
+    residual_vout = float(np.sqrt(np.mean((modelled - vout) ** 2)))
     if residual_vout > VOUT_LIMIT * np.mean(np.abs(vout)):
         raise ValueError(f"multiplier fit: output residual {residual_vout * 1e3:.1f} mV rms, over "
                          f"{VOUT_LIMIT:.0%} of the mean output {np.mean(np.abs(vout)):.3f} V")
-
-    # Input admittance: a term is dropped where the records cannot tell it from the others
-    # (in ideal records vout follows vd exactly)
-    fitted_g = nested_fit([iout / vd, np.ones_like(vd), vout], g_in)
-    fitted_b = nested_fit([np.ones_like(vd), vd, vout], b_in)
-    if fitted_g is None or fitted_b is None:
-        raise ValueError("multiplier records: the input admittance cannot be fitted (degenerate records)")
-    (input_gain, conductance, conductance_vout), predicted = fitted_g
     mean_g = np.mean(g_in)
-    residual_g = float(np.sqrt(np.mean((predicted - g_in) ** 2)) / mean_g) if mean_g > 0 else math.inf
+    residual_g = float(np.sqrt(np.mean((admittance.real - g_in) ** 2)) / mean_g) if mean_g > 0 else math.inf
     if not residual_g <= G_LIMIT:
         raise ValueError(f"multiplier fit: input conductance residual {residual_g:.1%} rms, over {G_LIMIT:.0%}")
-    (susceptance, susceptance_vd, susceptance_vout), predicted = fitted_b
-    residual_b = np.sqrt(np.mean((predicted - b_in) ** 2))
+    residual_b = np.sqrt(np.mean((admittance.imag - b_in) ** 2))
     if residual_b > B_LIMIT * np.mean(np.abs(b_in)) + 1e-15:
         raise ValueError(f"multiplier fit: input susceptance residual {residual_b * 1e3:.3g} mS rms, over "
                          f"{B_LIMIT:.0%} of its mean")
-
-    return MultiplierParams(
-        n_stages=n_stages, f=f, split=split, lift=float(lift), drop_zero=float(drop_zero),
-        drop_log=float(drop_log), charge_knee=float(knee), drop_resistance=float(resistance),
-        drop_resistance_vd=float(resistance_vd),
-        input_gain=float(input_gain), conductance=float(conductance), conductance_vout=float(conductance_vout),
-        susceptance=float(susceptance), susceptance_vd=float(susceptance_vd),
-        susceptance_vout=float(susceptance_vout), residual_vout=float(residual_vout), residual_g=residual_g,
-        records=int(keep.sum()), reverse_records=int((~keep).sum()), vd_low=float(vd.min()), vd_high=float(vd.max()))
+    fitted.residual_vout, fitted.residual_g = residual_vout, residual_g
+    return fitted
 
 
 # LIMITER AND POWER GOOD

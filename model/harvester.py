@@ -8,28 +8,32 @@ swing +-Vp in antiphase), so the benches' differential peak is Vd = V(RFP) - V(R
     split storage (section 3):     Vout = (4N + 2) Vp - N (Vdn + Vdp)
     conventional twin (section 2): Vout = 2N Vp - N (Vdn + Vdp)
 
-The model keeps these forms, with the gain k = 4N + 2 (split) or 2N (twin) and N = 3, and lets
-the drops depend on the charge that each stage passes a cycle, q = I / f (f = 433 MHz):
+The model keeps these forms, with k = 4N + 2 (split) or 2N (twin) and N = 3, and lets the drop
+of a stage D = Vdn + Vdp depend on the swing and on the charge that the stage passes a cycle,
+q = I / f (f = 433 MHz):
 
-    Vout(Vp, I) = k lambda Vp - N D(q)
-    D(q) = Vdn + Vdp = D0 + m ln(1 + q / q0) + Rd f q      for q >= 0
-    D(q) = D0 + (m / q0 + Rd f) q                          for q < 0
-    Rd = Ra + Rb / Vd
-    Rout = -dVout/dI = N (m / (f q0 + I) + Rd)
+    Vout(Vp, I) = k lambda Vp - N D(q, Vd)
+    D(q, Vd) = D0(Vd) + Rout(Vd) f q / N,   D0(Vd) = (k Vp - Voc(Vd)) / N
 
-lambda is the fraction of the ideal lift that the split nodes really get, D0 the drop of a stage
-at zero charge, m and q0 its subthreshold (logarithmic) part and Rd its resistive part, with m,
-Ra and Rb not negative so that D rises with q. Rd falls as the swing rises, because the swing
-itself drives the gates of the cross-coupled devices. Only the sum Vdn + Vdp reaches the multiplier's ports,
-so the model holds the sum per stage. With lambda = 1 and D = 0 the paper's ideal equations come
-back exactly. Below zero charge (output held over its open-circuit level) D continues with its
-slope at zero, which no operating point of the harvester reaches.
+so that Vout = Voc(Vd) - Rout(Vd) I, a Thevenin source at every swing. The ports cannot tell the
+lift lambda from the drop at zero charge, so lambda is taken as 1 and D0 holds both. With
+D0 = 0 and Rout = 0 the paper's ideal equations come back exactly.
+
+Voc and Rout are straight lines of vout against iout, one per swing of the records. Between
+swings Voc is interpolated linearly in Vd and ln Rout linearly in Vd, because the stages conduct
+in weak inversion at the low swings. Below the lowest swing Voc falls in proportion to Vd and
+ln Rout follows the slope of the lowest interval. Above the highest swing both follow the slope
+of the highest interval.
 
 Input admittance at the fundamental, between RFP and RFN, from the power that the multiplier
-takes (a lossless multiplier has kappa = k and G0 = G1 = 0):
+takes, also one straight line per swing:
 
-    P_m = kappa Vp max(I, 0) + (G0 + G1 Vout) Vd^2 / 2
-    Y_in = G + jB,   G = 2 P_m / Vd^2,   B = B0 + B1 Vd + B2 Vout
+    P_m = P0(Vd) + s(Vd) I,   Y_in = G + jB,   G = 2 P_m / Vd^2,   B = B0(Vd) + B1(Vd) I
+
+P0 is the input's own loss at zero output current and s = dP/dI (a lossless multiplier has
+P0 = 0 and s = k Vp). ln P0 is interpolated like ln Rout, and s, B0 and B1 linearly. Below the
+lowest swing s falls in proportion to Vd and B0, B1 hold their values there. A reverse current
+(output held over Voc) takes no power beyond P0.
 
 L-match of the benches (outside the macro): a 50 ohm source and an ideal 1:1 balun, a series
 inductor Lser in each line of resistance r = 2 pi f Lser / Q_L (Q_L = 30), and Csh across
@@ -54,6 +58,7 @@ Power good: the rising and falling thresholds have a mean and a sigma over misma
 the highest rising threshold held is mean + 3 sigma.
 """
 
+import bisect
 import dataclasses
 import json
 import math
@@ -122,92 +127,109 @@ class Parameters:
 
 # MULTIPLIER
 
+def between(x, xs, ys, log=False):
+    """ys at x, linear in x on the interval of xs that holds x, or on the end interval past the
+    ends; in ln ys where log is set and both ends of the interval are positive."""
+    index = min(max(bisect.bisect_right(xs, x), 1), len(xs) - 1)
+    x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
+    share = (x - x0) / (x1 - x0)
+    if log and y0 > 0 and y1 > 0:
+        return y0 * math.exp(share * math.log(y1 / y0))
+    value = y0 + share * (y1 - y0)
+    return max(value, 0.0) if log else value
+
+
 @dataclass
 class MultiplierParams(Parameters):
     n_stages: int
     f: float
     split: bool
-    lift: float                 # lambda
-    drop_zero: float            # D0, V
-    drop_log: float             # m, V
-    charge_knee: float          # q0, C
-    drop_resistance: float      # Ra, ohm
-    drop_resistance_vd: float   # Rb, ohm V
-    input_gain: float           # kappa
-    conductance: float          # G0, S
-    conductance_vout: float     # G1, S/V
-    susceptance: float          # B0, S
-    susceptance_vd: float       # B1, S/V
-    susceptance_vout: float     # B2, S/V
+    swings: list                # Vd of each group of records, rising, V
+    open_voltages: list         # Voc, V
+    resistances: list           # Rout, ohm
+    power_zero: list            # P0, W
+    power_slope: list           # s = dP/dI, V
+    susceptance: list           # B0, S
+    susceptance_slope: list     # B1 = dB/dI, S/A
     residual_vout: float = 0.0  # rms of the fit, V
     residual_g: float = 0.0     # rms of the fit, relative
     records: int = 0
     reverse_records: int = 0    # held at or over the open-circuit output, left out
+    single_records: int = 0     # only one at their swing delivers current, left out
     vd_low: float = 0.0         # range of the records, V
     vd_high: float = 0.0
 
+    def __post_init__(self):
+        for name in ("swings", "open_voltages", "resistances", "power_zero", "power_slope", "susceptance",
+                     "susceptance_slope"):
+            values = [float(value) for value in getattr(self, name)]
+            if len(values) != len(self.swings):
+                raise ValueError(f"multiplier: {len(values)} values of {name} for {len(self.swings)} swings")
+            setattr(self, name, values)
+        if len(self.swings) < 2 or any(b <= a for a, b in zip(self.swings, self.swings[1:])):
+            raise ValueError("multiplier: at least two swings are needed, in rising order")
+
     @classmethod
-    def ideal(cls, n_stages=N_STAGES, f=F, split=True, drop=0.0, susceptance=0.0):
+    def ideal(cls, n_stages=N_STAGES, f=F, split=True, drop=0.0, susceptance=0.0, resistance=0.0):
+        """Drop of a stage fixed at drop, output resistance fixed, no input loss (P_m = k Vp I)."""
         gain = 4 * n_stages + 2 if split else 2 * n_stages
-        return cls(n_stages, f, split, 1.0, drop, 0.0, 1e-15, 0.0, 0.0, gain, 0.0, 0.0, susceptance, 0.0, 0.0)
+        swings = [0.1, 1.0, 10.0]
+        return cls(n_stages, f, split, swings, [gain * vd / 2 - n_stages * drop for vd in swings],
+                   [resistance] * 3, [0.0] * 3, [gain * vd / 2 for vd in swings], [susceptance] * 3, [0.0] * 3,
+                   vd_low=swings[0], vd_high=swings[-1])
 
     @property
     def gain(self):
         return 4 * self.n_stages + 2 if self.split else 2 * self.n_stages
 
-    def resistance(self, vp):
-        return self.drop_resistance + self.drop_resistance_vd / (2 * vp)
+    def thevenin(self, vp):
+        """Voc and Rout at swing vp."""
+        vd = 2 * vp
+        if vd < self.swings[0]:
+            voc = self.open_voltages[0] * vd / self.swings[0]
+        else:
+            voc = between(vd, self.swings, self.open_voltages)
+        return voc, between(vd, self.swings, self.resistances, log=True)
+
+    def open_circuit(self, vp):
+        return self.thevenin(vp)[0]
+
+    def rout(self, vp, iout=0.0):
+        return self.thevenin(vp)[1]
+
+    def drop_zero(self, vp):
+        """D0: drop of a stage at zero charge, with the lift taken as whole."""
+        return (self.gain * vp - self.open_circuit(vp)) / self.n_stages
 
     def drop(self, q, vp):
         """Vdn + Vdp of one stage at charge q a cycle and swing vp."""
-        resistive = self.resistance(vp) * self.f * q
-        if q >= 0:
-            return self.drop_zero + self.drop_log * math.log1p(q / self.charge_knee) + resistive
-        return self.drop_zero + self.drop_log * q / self.charge_knee + resistive
-
-    def open_circuit(self, vp):
-        return self.gain * self.lift * vp - self.n_stages * self.drop_zero
+        return self.drop_zero(vp) + self.rout(vp) * self.f * q / self.n_stages
 
     def vout(self, vp, iout):
-        return self.gain * self.lift * vp - self.n_stages * self.drop(iout / self.f, vp)
-
-    def rout(self, vp, iout=0.0):
-        knee = self.f * self.charge_knee
-        return self.n_stages * (self.drop_log / (knee + max(iout, 0.0)) + self.resistance(vp))
+        return self.gain * vp - self.n_stages * self.drop(iout / self.f, vp)
 
     def iout(self, vp, vout):
         """Current that the multiplier delivers at swing vp into an output held at vout."""
-        excess = self.open_circuit(vp) - vout
-        if excess <= 0:
-            return excess / self.rout(vp, 0.0)
-        per_stage = excess / self.n_stages
-        if self.drop_log <= 0:
-            if not self.resistance(vp) > 0:
-                raise ValueError("the multiplier has no output resistance: its current is undefined at a held output")
-            return per_stage / self.resistance(vp)
+        voc, resistance = self.thevenin(vp)
+        if not resistance > 0:
+            raise ValueError("the multiplier has no output resistance: its current is undefined at a held output")
+        return (voc - vout) / resistance
 
-        # Newton in y = ln(1 + q / q0): m y + Rd f q0 (e^y - 1) is convex, so from above it
-        # converges without overshoot.
-        knee = self.f * self.charge_knee
-        linear = self.resistance(vp) * knee
-        y = per_stage / self.drop_log
-        if linear > 0:
-            y = min(y, math.log1p(per_stage / linear))
-        for _ in range(100):
-            grow = math.expm1(y)
-            error = self.drop_log * y + linear * grow - per_stage
-            step = error / (self.drop_log + linear * (grow + 1))
-            y -= step
-            if abs(step) < 1e-13 * max(1.0, abs(y)):
-                break
-        return knee * math.expm1(y)
+    def input_power(self, vp, iout):
+        vd = 2 * vp
+        if vd < self.swings[0]:
+            slope = self.power_slope[0] * vd / self.swings[0]
+        else:
+            slope = between(vd, self.swings, self.power_slope)
+        return max(between(vd, self.swings, self.power_zero, log=True) + slope * max(iout, 0.0), 0.0)
 
     def admittance(self, vp, vout, iout=None):
         if iout is None:
             iout = self.iout(vp, vout)
         vd = 2 * vp
-        g = self.input_gain * max(iout, 0.0) / vd + self.conductance + self.conductance_vout * vout
-        b = self.susceptance + self.susceptance_vd * vd + self.susceptance_vout * vout
+        g = 2 * self.input_power(vp, iout) / vd ** 2
+        level = max(vd, self.swings[0])
+        b = between(level, self.swings, self.susceptance) + between(level, self.swings, self.susceptance_slope) * max(iout, 0.0)
         return complex(g, b)
 
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.fit import (TruncatedWaveform, check_waveform, fit_charge, fit_limiter, fit_multiplier,  # noqa: E402
-                       fit_thresholds)
+                       fit_thresholds, swing_groups)
 from model.harvester import (F, Harvester, LimiterParams, MultiplierParams, ThresholdParams, dbm_to_w,  # noqa: E402
                              ideal_output, load_params, save_params)
 
@@ -23,27 +23,35 @@ FIELDS = ("vd", "vout", "iout", "pin", "g_in", "b_in")
 
 # SYNTHETIC RECORDS
 
-def ideal_records():
-    """Lossless split multiplier, N = 3: Vout = 14 Vp = 7 Vd at any current, P = Vout I."""
+IDEAL_ROUT = 3 / (F * 10e-12)           # N / (f C): ideal switches, 10 pF a stage
+
+
+def ideal_records(split=True):
+    """Lossless multiplier, N = 3: Voc = k Vp, a pump resistance N / (f C) and P = k Vp I."""
+    gain = 14 if split else 6
     rows = []
     for vd in (0.4, 0.7, 1.0, 1.4):
         for iout in (1e-9, 20e-6, 100e-6):
-            vout = 7 * vd
-            pin = vout * iout
-            rows.append(dict(vd=vd, vout=vout, iout=iout, pin=pin, g_in=2 * pin / vd ** 2, b_in=2.4e-3))
+            pin = gain * vd / 2 * iout
+            rows.append(dict(vd=vd, vout=gain * vd / 2 - IDEAL_ROUT * iout, iout=iout, pin=pin, g_in=2 * pin / vd ** 2,
+                             b_in=2.4e-3))
     return rows
 
 
-LOSSY = MultiplierParams(n_stages=3, f=F, split=True, lift=0.7, drop_zero=0.3, drop_log=0.04, charge_knee=5e-15,
-                         drop_resistance=200.0, drop_resistance_vd=300.0, input_gain=8.0, conductance=8e-5,
-                         conductance_vout=5e-6, susceptance=2e-3, susceptance_vd=4e-4, susceptance_vout=5e-5)
+LOSSY = MultiplierParams(n_stages=3, f=F, split=True, swings=[0.4, 0.55, 0.75, 1.4],
+                         open_voltages=[1.14, 1.87, 2.42, 3.14], resistances=[3.4e6, 5.0e5, 2.4e4, 4.5e3],
+                         power_zero=[7e-8, 2.3e-7, 6.4e-6, 3.2e-4], power_slope=[0.82, 1.65, 2.25, 3.03],
+                         susceptance=[2.63e-3, 2.61e-3, 2.67e-3, 3.7e-3], susceptance_slope=[200.0, 45.0, 3.4, 2.6])
+PER_SWING = ("swings", "open_voltages", "resistances", "power_zero", "power_slope", "susceptance", "susceptance_slope")
 
 
-def lossy_records():
-    """LOSSY on a grid of held outputs; a record held over its open-circuit output carries -5 nA."""
+def lossy_records(offsets=(0.0,)):
+    """LOSSY on a grid of held outputs, vd shifted in turn by offsets; a record held over its
+    open-circuit output carries -5 nA."""
     rows = []
-    for vd in (0.4, 0.7, 1.0, 1.4):
-        for vout in (0.3, 1.0, 1.7, 2.4):
+    for swing in LOSSY.swings:
+        for index, vout in enumerate((0.3, 1.0, 1.7, 2.4)):
+            vd = swing + offsets[index % len(offsets)]
             iout = LOSSY.iout(vd / 2, vout)
             if iout <= 0:
                 iout = -5e-9
@@ -102,21 +110,27 @@ class IdealEquations(unittest.TestCase):
         self.assertAlmostEqual(split.vout(0.5, 50e-6), 7.0, places=12)
         self.assertAlmostEqual(twin.vout(0.5, 50e-6), 3.0, places=12)
         self.assertAlmostEqual(split.open_circuit(0.5), 7.0, places=12)
+        self.assertAlmostEqual(split.open_circuit(0.02), 0.28, places=12)
 
     def test_drops_subtract_per_stage(self):
         split = MultiplierParams.ideal(split=True, drop=0.25)
         twin = MultiplierParams.ideal(split=False, drop=0.25)
         self.assertAlmostEqual(split.vout(0.5, 50e-6), 7.0 - 3 * 0.25, places=12)
         self.assertAlmostEqual(twin.vout(0.5, 50e-6), 3.0 - 3 * 0.25, places=12)
+        self.assertAlmostEqual(split.drop_zero(0.3), 0.25, places=12)
 
     def test_ideal_records_fit_back(self):
-        fitted = fit_multiplier(read_case("model_ideal_records.csv"))
-        self.assertAlmostEqual(fitted.lift, 1.0, delta=1e-9)
-        self.assertAlmostEqual(fitted.input_gain, 14.0, delta=1e-6)
-        for vd in (0.4, 1.0, 1.4):
-            for iout in (1e-9, 20e-6, 100e-6):
-                self.assertLess(abs(fitted.drop(iout / F, vd / 2)), 1e-9)
-                self.assertAlmostEqual(fitted.vout(vd / 2, iout), 7 * vd, delta=1e-9)
+        for split, gain, records in ((True, 14, read_case("model_ideal_records.csv")), (False, 6, ideal_records(False))):
+            fitted = fit_multiplier(records, split=split)
+            self.assertEqual(fitted.records, 12)
+            self.assertLess(fitted.residual_vout, 1e-12)
+            for vd in (0.4, 0.55, 1.0, 1.4):
+                vp = vd / 2
+                self.assertLess(abs(fitted.drop_zero(vp)), 1e-12)
+                self.assertAlmostEqual(fitted.open_circuit(vp), gain * vp, delta=1e-12)
+                self.assertAlmostEqual(fitted.rout(vp) / IDEAL_ROUT, 1.0, delta=1e-9)
+                self.assertLess(abs(fitted.input_power(vp, 0.0)), 1e-15)
+                self.assertAlmostEqual(fitted.input_power(vp, 50e-6) / (gain * vp * 50e-6), 1.0, delta=1e-9)
 
     def test_cases_match_their_generators(self):
         for name, generator in GENERATORS.items():
@@ -128,25 +142,70 @@ class IdealEquations(unittest.TestCase):
 
 
 class LossyRecords(unittest.TestCase):
-    def test_known_parameters_fit_back(self):
+    def test_known_swings_fit_back(self):
         fitted = fit_multiplier(read_case("model_lossy_records.csv"))
-        for name in ("lift", "drop_zero", "drop_log", "charge_knee", "drop_resistance", "drop_resistance_vd",
-                     "input_gain", "conductance", "susceptance", "susceptance_vd"):
-            self.assertAlmostEqual(getattr(fitted, name) / getattr(LOSSY, name), 1.0, delta=1e-4, msg=name)
-        self.assertEqual(fitted.reverse_records, 2)
+        for name in PER_SWING:
+            for value, expected in zip(getattr(fitted, name), getattr(LOSSY, name)):
+                self.assertAlmostEqual(value / expected, 1.0, delta=1e-9, msg=name)
+        self.assertEqual((fitted.records, fitted.reverse_records), (13, 3))
+        self.assertLess(fitted.residual_vout, 1e-9)
 
-    def test_output_resistance_is_the_slope(self):
-        vp, iout, step = 0.4, 20e-6, 1e-9
+    def test_nearby_swings_group(self):
+        fitted = fit_multiplier(lossy_records(offsets=(-0.004, 0.0, 0.004, 0.002)))
+        self.assertEqual(len(fitted.swings), 4)
+        for value, expected in zip(fitted.swings, LOSSY.swings):
+            self.assertAlmostEqual(value, expected, delta=0.004)
+        self.assertEqual(swing_groups(np.array([0.45, 0.40, 0.452, 0.403, 0.44])), [[1, 3], [4, 0, 2]])
+
+    def test_thevenin_per_swing(self):
+        vp, iout, q = 0.375, 40e-6, 40e-6 / F
+        voc, resistance = 2.42, 2.4e4
+        self.assertAlmostEqual(LOSSY.vout(vp, iout), voc - resistance * iout, delta=1e-12)
+        self.assertAlmostEqual(LOSSY.drop_zero(vp), (14 * vp - voc) / 3, delta=1e-12)
+        self.assertAlmostEqual(LOSSY.drop(q, vp), (14 * vp - voc) / 3 + resistance * iout / 3, delta=1e-12)
+        self.assertAlmostEqual(LOSSY.iout(vp, 1.5), (voc - 1.5) / resistance, delta=1e-15)
+        step = 1e-9
         slope = -(LOSSY.vout(vp, iout + step) - LOSSY.vout(vp, iout - step)) / (2 * step)
-        self.assertAlmostEqual(LOSSY.rout(vp, iout) / slope, 1.0, delta=1e-5)
-        self.assertGreater(LOSSY.rout(vp, iout), 0)
-        self.assertAlmostEqual(LOSSY.vout(vp, LOSSY.iout(vp, 1.2)), 1.2, delta=1e-9)
+        self.assertAlmostEqual(LOSSY.rout(vp, iout) / slope, 1.0, delta=1e-6)
+
+    def test_between_swings(self):
+        vp = (0.4 + 0.55) / 4
+        self.assertAlmostEqual(LOSSY.open_circuit(vp), (1.14 + 1.87) / 2, delta=1e-12)
+        self.assertAlmostEqual(LOSSY.rout(vp) / math.sqrt(3.4e6 * 5.0e5), 1.0, delta=1e-12)
+        self.assertAlmostEqual(LOSSY.input_power(vp, 0.0) / math.sqrt(7e-8 * 2.3e-7), 1.0, delta=1e-12)
+        self.assertAlmostEqual(LOSSY.input_power(vp, 2e-6) - LOSSY.input_power(vp, 0.0), (0.82 + 1.65) / 2 * 2e-6,
+                               delta=1e-18)
+
+    def test_outside_the_swings(self):
+        below, above = 0.1, 0.8
+        self.assertAlmostEqual(LOSSY.open_circuit(below), 1.14 * 0.2 / 0.4, delta=1e-12)
+        self.assertAlmostEqual(LOSSY.rout(below) / (3.4e6 * (3.4e6 / 5.0e5) ** (0.2 / 0.15)), 1.0, delta=1e-9)
+        self.assertAlmostEqual(LOSSY.open_circuit(above), 3.14 + (3.14 - 2.42) / 0.65 * 0.2, delta=1e-12)
+        self.assertAlmostEqual(LOSSY.rout(above) / (4.5e3 * (4.5e3 / 2.4e4) ** (0.2 / 0.65)), 1.0, delta=1e-9)
+        self.assertAlmostEqual(LOSSY.input_power(below, 0.0) / (7e-8 * (7e-8 / 2.3e-7) ** (0.2 / 0.15)), 1.0, delta=1e-9)
+        self.assertAlmostEqual(LOSSY.input_power(below, 1e-6) - LOSSY.input_power(below, 0.0), 0.82 * 0.5 * 1e-6,
+                               delta=1e-18)
+
+    def test_admittance(self):
+        vp, vout = 0.375, 1.5
+        iout = LOSSY.iout(vp, vout)
+        y = LOSSY.admittance(vp, vout)
+        self.assertAlmostEqual(y.real / (2 * (6.4e-6 + 2.25 * iout) / 0.75 ** 2), 1.0, delta=1e-12)
+        self.assertAlmostEqual(y.imag / (2.67e-3 + 3.4 * iout), 1.0, delta=1e-12)
+        held = LOSSY.admittance(vp, 3.0)
+        self.assertAlmostEqual(held.real / (2 * 6.4e-6 / 0.75 ** 2), 1.0, delta=1e-12)
 
 
 class RejectedRecords(unittest.TestCase):
     def test_too_few_records(self):
-        with self.assertRaisesRegex(ValueError, "5 given, at least 8"):
+        with self.assertRaisesRegex(ValueError, "5 given, at least 6"):
             fit_multiplier(ideal_records()[:5])
+
+    def test_not_a_list(self):
+        with self.assertRaisesRegex(ValueError, "a list of dicts is expected"):
+            fit_multiplier("records")
+        with self.assertRaisesRegex(ValueError, "record 4: a dict is expected"):
+            fit_multiplier(ideal_records()[:4] + [[0.4, 2.8]] + ideal_records()[4:])
 
     def test_missing_field(self):
         rows = ideal_records()
@@ -177,10 +236,31 @@ class RejectedRecords(unittest.TestCase):
         with self.assertRaisesRegex(ValueError, "0 deliver current"):
             fit_multiplier(rows)
 
+    def test_two_swings(self):
+        rows = [row for row in ideal_records() if row["vd"] < 0.8]
+        with self.assertRaisesRegex(ValueError, "2 swings .* at least 3"):
+            fit_multiplier(rows)
+
+    def test_output_rising_with_current(self):
+        rows = ideal_records()
+        rows[3]["vout"], rows[5]["vout"] = rows[5]["vout"], rows[3]["vout"]
+        with self.assertRaisesRegex(ValueError, "vd 0.7000 V: output resistance -.* not positive"):
+            fit_multiplier(rows)
+
+    def test_open_circuit_below_a_held_output(self):
+        rows = ideal_records()
+        for row, (vout, iout) in zip(rows[3:6], ((1.0, 100e-6), (2.0, 20e-6), (1.6, 2e-6))):
+            row.update(vout=vout, iout=iout, pin=7 * 0.35 * iout, g_in=2 * 7 * 0.35 * iout / 0.49)
+        with self.assertRaisesRegex(ValueError, "open-circuit output 1.86.* below the held output 2.0000 V"):
+            fit_multiplier(rows)
+
     def test_output_not_a_multiplier(self):
         rows = ideal_records()
         for index, row in enumerate(rows):
-            row["vout"] *= 1.5 if index % 2 else 0.5
+            row["iout"] = (10e-6, 50e-6, 100e-6)[index % 3]
+            row["vout"] = 7 * row["vd"] * (1.0, 0.95, 0.25)[index % 3]
+            row["pin"] = 7 * row["vd"] / 2 * row["iout"]
+            row["g_in"] = 2 * row["pin"] / row["vd"] ** 2
         with self.assertRaisesRegex(ValueError, "output residual"):
             fit_multiplier(rows)
 
@@ -193,10 +273,11 @@ class ChargeCurve(unittest.TestCase):
         self.assertAlmostEqual(c / 1.02e-9, 1.0, delta=0.01)
 
     def test_model_charge_of_a_linear_multiplier(self):
-        # Constant input admittance and a resistive drop: a Thevenin source of 3 x 5 kohm
-        mult = MultiplierParams(n_stages=3, f=F, split=True, lift=0.6, drop_zero=0.2, drop_log=0.0, charge_knee=1e-15,
-                                drop_resistance=5e3, drop_resistance_vd=0.0, input_gain=0.0, conductance=3e-4,
-                                conductance_vout=0.0, susceptance=2.4e-3, susceptance_vd=0.0, susceptance_vout=0.0)
+        # Constant input admittance and a Thevenin source of 15 kohm
+        swings = [0.2, 1.0, 2.0]
+        mult = MultiplierParams(n_stages=3, f=F, split=True, swings=swings, open_voltages=[4.2 * vd - 0.6 for vd in swings],
+                                resistances=[15e3] * 3, power_zero=[3e-4 * vd ** 2 / 2 for vd in swings],
+                                power_slope=[0.0] * 3, susceptance=[2.4e-3] * 3, susceptance_slope=[0.0] * 3)
         harvester = Harvester(mult, flat_limiter(), THRESHOLDS, lser=50.882e-9, csh=0.46285e-12)
         vp = harvester.swing(dbm_to_w(-10), 0.0)
         t, v, t_pg = harvester.charge(-10, 39e3, c=1e-9, t_end=3e-4)
