@@ -229,7 +229,8 @@ class MultiplierParams(Parameters):
         vd = 2 * vp
         g = 2 * self.input_power(vp, iout) / vd ** 2
         level = max(vd, self.swings[0])
-        b = between(level, self.swings, self.susceptance) + between(level, self.swings, self.susceptance_slope) * max(iout, 0.0)
+        b = between(level, self.swings, self.susceptance)
+        b += between(level, self.swings, self.susceptance_slope) * max(iout, 0.0)
         return complex(g, b)
 
 

@@ -120,7 +120,8 @@ class IdealEquations(unittest.TestCase):
         self.assertAlmostEqual(split.drop_zero(0.3), 0.25, places=12)
 
     def test_ideal_records_fit_back(self):
-        for split, gain, records in ((True, 14, read_case("model_ideal_records.csv")), (False, 6, ideal_records(False))):
+        cases = ((True, 14, read_case("model_ideal_records.csv")), (False, 6, ideal_records(False)))
+        for split, gain, records in cases:
             fitted = fit_multiplier(records, split=split)
             self.assertEqual(fitted.records, 12)
             self.assertLess(fitted.residual_vout, 1e-12)
@@ -182,7 +183,8 @@ class LossyRecords(unittest.TestCase):
         self.assertAlmostEqual(LOSSY.rout(below) / (3.4e6 * (3.4e6 / 5.0e5) ** (0.2 / 0.15)), 1.0, delta=1e-9)
         self.assertAlmostEqual(LOSSY.open_circuit(above), 3.14 + (3.14 - 2.42) / 0.65 * 0.2, delta=1e-12)
         self.assertAlmostEqual(LOSSY.rout(above) / (4.5e3 * (4.5e3 / 2.4e4) ** (0.2 / 0.65)), 1.0, delta=1e-9)
-        self.assertAlmostEqual(LOSSY.input_power(below, 0.0) / (7e-8 * (7e-8 / 2.3e-7) ** (0.2 / 0.15)), 1.0, delta=1e-9)
+        self.assertAlmostEqual(LOSSY.input_power(below, 0.0) / (7e-8 * (7e-8 / 2.3e-7) ** (0.2 / 0.15)), 1.0,
+                               delta=1e-9)
         self.assertAlmostEqual(LOSSY.input_power(below, 1e-6) - LOSSY.input_power(below, 0.0), 0.82 * 0.5 * 1e-6,
                                delta=1e-18)
 
@@ -275,9 +277,10 @@ class ChargeCurve(unittest.TestCase):
     def test_model_charge_of_a_linear_multiplier(self):
         # Constant input admittance and a Thevenin source of 15 kohm
         swings = [0.2, 1.0, 2.0]
-        mult = MultiplierParams(n_stages=3, f=F, split=True, swings=swings, open_voltages=[4.2 * vd - 0.6 for vd in swings],
-                                resistances=[15e3] * 3, power_zero=[3e-4 * vd ** 2 / 2 for vd in swings],
-                                power_slope=[0.0] * 3, susceptance=[2.4e-3] * 3, susceptance_slope=[0.0] * 3)
+        mult = MultiplierParams(n_stages=3, f=F, split=True, swings=swings,
+                                open_voltages=[4.2 * vd - 0.6 for vd in swings], resistances=[15e3] * 3,
+                                power_zero=[3e-4 * vd ** 2 / 2 for vd in swings], power_slope=[0.0] * 3,
+                                susceptance=[2.4e-3] * 3, susceptance_slope=[0.0] * 3)
         harvester = Harvester(mult, flat_limiter(), THRESHOLDS, lser=50.882e-9, csh=0.46285e-12)
         vp = harvester.swing(dbm_to_w(-10), 0.0)
         t, v, t_pg = harvester.charge(-10, 39e3, c=1e-9, t_end=3e-4)
