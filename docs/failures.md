@@ -315,6 +315,18 @@ L8. **Undriven PD (ramp.pd_hold_v).** A lvt NMOS at VGS = 0 in place of the two 
    unchanged (`signoff sim signoff/seriesharvester.toml ramp|switch|pd_toggle --corner C`, iq at
    tt 150.5 nA). A driver taking PD high now sinks a few uA until PDB falls, then nothing.
 
+L9. **Start-up peak at ff_hot after the stack guard.** From VRES = 0 at 0 dBm, ff_hot, VRES still
+   peaks at 1.967 V (startup bench with VREF, EN and GS saved, `signoff sim` at ff_hot, vpre=0).
+   EN, the limiter's hold, falls at 0.15 us with VRES at 0.81 V and VREF at 0.03 V, so it is
+   the level release (MREL) that lets go on the fast rise, not the VREF check MEN: its stack was
+   set to release near 1.2 V at ff_hot from the threshold table, and on this rise it conducts at
+   0.8 V. The OTA, seeing VREF near 0 V, drives GS to 0.75 V and the shunt holds VRES at 0.78 to
+   0.85 V until VREF passes 0.4 V at 0.85 us. GS then falls, VRES rises from 0.98 V to 1.6 V in
+   0.1 us, VREF overshoots to 0.52 V, and the shunt catches VRES only at 1.95 to 1.97 V. Attempt,
+   not kept: MEN weaker (w=1 l=4 in place of w=4 l=1), 1.966 V at ff_hot and 1.892 V at ss_cold,
+   no change, as the trace predicts. The next step is the level release on a fast rise
+   (capacitive lift of its stack). Open.
+
 ## sh_refpg (second round)
 
 Each failure met while rebuilding the reference, the comparator and the ready detector, with the
