@@ -18,9 +18,10 @@ switched supply, VOUT, for the rest of the tag.
   detector.
 - PMOS load switch with soft start (sh_switch), gate OR(PGB, PD) driven from VRES.
 
-Status: second round. The core is drawn, DRC and LVS clean, and extracted; the Python model and
-the datasheet are not built yet. What is not met or not built is listed in `signoff/pending`,
-which `make test` prints.
+Status: third round. The core is drawn, DRC and LVS clean, and extracted; the Python model is
+fitted at every corner from block runs and held to the transistors; the datasheet
+([docs/datasheet.md](docs/datasheet.md)) gives the curves and figures with their sources. What
+is not met or not built is listed in `signoff/pending`, which `make test` prints.
 
 ![Layout of the sh_mult core](docs/sh_mult_layout.png)
 
@@ -52,20 +53,21 @@ island in one deep n-well at VRES. Made by `make gds`; the picture by
 | RFP, RFN | in | differential RF from the off-macro L-match; no DC path inside but junctions; the balun holds them at 0 V DC |
 | VRES | out | harvested supply, 1.0 to 1.5 V working; clamps at 1.75 to 1.79 V at 0 dBm in steady state; 20 pF inside |
 | VOUT | out | VRES switched to the tag once PG = 1 and PD = 0; tested with 10 pF and 1 Mohm, the largest VOUT capacitance it is specified for |
-| PG | out | power good: rises at 1.114 / 1.099 / 1.130 V and falls at 0.933 / 0.929 / 0.943 V at tt / ss_cold / ff_hot without mismatch (pg bench, second-round netlist) |
+| PG | out | power good: rises at 1.111 / 1.083 / 1.130 V and falls at 0.927 / 0.920 / 0.941 V at tt / ss_cold / ff_hot, means of 30 mismatch samples (pg bench, commit a3f3dee; spread in the datasheet) |
 | RDY | out | rises once VRES passes about 0.8 V and VREF has passed its check level; then held until VREF collapses or VRES falls to about 0.5 V; the reset of the tag's always-on logic; PD cannot force it |
-| PD | in | power down: opens the switch and drops the comparator to its leakage floor, holding its decision; undriven, two diode-connected NMOS pull it to 0.29 to 0.46 V at VRES = 1.5 V, which reads as 0 (the project's 0.2 V row is missed) |
+| PD | in | power down: opens the switch and drops the comparator to its leakage floor, holding its decision; undriven, a keeper pulls it to VSS |
 | VSS | ground | |
 
 ## Table of results
 
 The specification's rows and the project's own, worst over the three corners (tt 27 C, ss_cold,
-ff_hot), from `bash .ci/run` (which runs `make test`) on a clean clone of commit c412e66, with the
-locked folder beside it: 37 minutes on 8 cores, exit 0. The macro's configuration ended in
+ff_hot), from `bash .ci/run` (which runs `make test`) on a clean clone of commit a3f3dee, with the
+locked folder beside it: 41.6 minutes on 8 cores, exit 0. The macro's configuration ended in
 SIGNOFF OPEN (every row missed is in signoff/pending), the drawn core's in SIGNOFF PASS. In the
 macro's rows the multiplier is its Magic extraction and the other blocks are schematics, which
-signoff reports as "on the schematic"; the twin row compares two schematics. Run times of each
-bench: docs/runtimes.md, from the same run.
+signoff reports as "on the schematic"; the twin row compares two schematics. The planted fault
+of the model (the limiter's reference input wired to NB in sh_top) was caught. Run times of each
+bench: docs/runtimes.md, from the same run. Per-corner figures are in the datasheet.
 
 The drawn core alone (signoff/sh_mult.toml; DRC clean, LVS match, both planted faults caught):
 
@@ -79,77 +81,81 @@ The macro (signoff/seriesharvester.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PCE at -6 dBm, 39 kohm at the reservoir | at least 18 | 30.469 | % | ss_cold | 30.469 | 31.466 | met on the schematic |
-| Output at -10 dBm, 100 kohm | at least 0.9 | 1.6782 | V | ss_cold | 1.6782 | 1.7541 | met on the schematic |
+| PCE at -6 dBm, 39 kohm at the reservoir | at least 18 | 30.455 | % | ss_cold | 30.455 | 31.478 | met on the schematic |
+| Output at -10 dBm, 100 kohm | at least 0.9 | 1.7137 | V | ss_cold | 1.7137 | 1.7558 | met on the schematic |
 | Output at -10 dBm, 100 kohm, over the conventional twin of equal capacitor area (both schematic) | at least 10 | -4.5808 | % | ss_cold | -4.5808 | 3.6858 | missed on the schematic |
-| Output at 0 dBm with no load | at most 1.95 | 1.786 | V | ff_hot | 1.7529 | 1.786 | met on the schematic |
-| Limiter loop phase margin, worst over its clamp currents and source resistances (the loop is stable) | at least 45 | 48.736 | deg | ff_hot | 48.736 | 51.933 | met on the schematic |
-| Power-good rising threshold, untrimmed, mean +- 3 sigma of mismatch at each corner | at least 0.98, at most 1.22 | 0.93004 | V | ss_cold, 3sigma of 30 samples | 0.93004 | 1.2462 | missed on the schematic |
-| Power-good hysteresis, mean +- 3 sigma of mismatch at each corner | at least 100, at most 250 | 56.807 | mV | ss_cold, 3sigma of 30 samples | 56.807 | 281.49 | missed on the schematic |
+| Output at 0 dBm with no load | at most 1.95 | 1.7861 | V | ff_hot | 1.7525 | 1.7861 | met on the schematic |
+| Limiter loop phase margin, worst over its clamp currents and source resistances (the loop is stable) | at least 45 | 48.74 | deg | ff_hot | 48.74 | 51.945 | met on the schematic |
+| Power-good rising threshold, untrimmed, mean +- 3 sigma of mismatch at each corner | at least 0.98, at most 1.22 | 0.87902 | V | ss_cold, 3sigma of 30 samples | 0.87902 | 1.2862 | missed on the schematic |
+| Power-good hysteresis, mean +- 3 sigma of mismatch at each corner | at least 100, at most 250 | -7.248 | mV | ss_cold, 3sigma of 30 samples | -7.248 | 331.55 | missed on the schematic |
 | Current from the reservoir held at 1.5 V, RF off, PD asserted: multiplier leakage, limiter, reference and comparator | at most 400 | 150.45 | nA | tt | 150.45 | 150.45 | met on the schematic |
-| RF on at -6 dBm (39 kohm at the reservoir) to power-good | at most 2 | 2.0458 | us | ff_hot | 1.2223 | 2.0458 | missed on the schematic |
-| Switched output before power-good rises: the switch stays open until then | at most 100 | 57.24 | mV | ss_cold | 49.549 | 57.24 | met on the schematic |
-| Start-up of the reference and comparator in the RF wake-up run: VRES where power-good first rises, no lower than the lowest rising threshold allowed | at least 0.98 | 1.5438 | V | ss_cold | 1.5438 | 1.688 | met on the schematic |
+| RF on at -6 dBm (39 kohm at the reservoir) to power-good | at most 2 | 1.5648 | us | ff_hot | 1.2185 | 1.5648 | met on the schematic |
+| Switched output before power-good rises: the switch stays open until then | at most 100 | 49.782 | mV | ss_cold | 35.722 | 49.782 | met on the schematic |
+| Start-up of the reference and comparator in the RF wake-up run: VRES where power-good first rises, no lower than the lowest rising threshold allowed | at least 0.98 | 1.1841 | V | ff_hot | 1.1841 | 1.3153 | met on the schematic |
 | Start-up of the reference and comparator with VRES ramped at 1 V/ms and 10 V/us, RF off: power-good rises, and no lower than the lowest rising threshold allowed | at least 0.98 | 1.0994 | V | ss_cold rate=1000.0 | 1.0994 | 1.5 | met on the schematic |
-| Start-up of the switch's bias and soft start: power-good rising to VOUT within 50 mV of VRES, with 10 pF and 1 Mohm on VOUT | at most 5 | 0.57393 | us | ss_cold | 0.20531 | 0.57393 | met on the schematic |
-| Model against the transistors: output at -10 dBm, 100 kohm | at most 8 |  | % |  |  |  | not measured |
-| Power-good at -14 dBm with a 1 Mohm load, on the model: output less the highest rising threshold | at least 0 |  | mV |  |  |  | not measured (stretch) |
-| PCE of 25% at -6 dBm, 39 kohm, typical | at least 25 | 31.125 | % | tt | 31.125 | 31.125 | met on the schematic (stretch) |
-| PCE bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.17325 | % | ff_hot | 0.1188 | 0.17325 | met on the schematic |
-| PCE bench: power delivered into the match within 0.1 dB of -6 dBm | at least -0.1, at most 0.1 | 0.0013052 | dB | ff_hot | 0.0005972 | 0.0013052 | met on the schematic |
-| -10 dBm bench: VRES settled to 0.2% over the last 200 RF cycles | at most 0.2 | 0.31533 | % | ss_cold | 0.028305 | 0.31533 | missed on the schematic |
-| -10 dBm bench: delivered power within 0.1 dB | at least -0.1, at most 0.1 | -0.00097749 | dB | ff_hot | -0.00097749 | -0.00078674 | met on the schematic |
+| Start-up of the switch's bias and soft start: power-good rising to VOUT within 50 mV of VRES, with 10 pF and 1 Mohm on VOUT | at most 5 | 1.0013 | us | ss_cold | 0.63046 | 1.0013 | met on the schematic |
+| Model against the transistors: output at -10 dBm, 100 kohm | at most 8 | 0.8358 | % | ss_cold | 0.020774 | 0.8358 | met on the schematic |
+| Power-good at -14 dBm with a 1 Mohm load, on the model: output less the highest rising threshold | at least 0 | 507.17 | mV | ss_cold | 507.17 | 548.59 | met on the schematic (stretch) |
+| PCE of 25% at -6 dBm, 39 kohm, typical | at least 25 | 31.135 | % | tt | 31.135 | 31.135 | met on the schematic (stretch) |
+| PCE bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.16894 | % | ff_hot | 0.11545 | 0.16894 | met on the schematic |
+| PCE bench: power delivered into the match within 0.1 dB of -6 dBm | at least -0.1, at most 0.1 | 0.0012856 | dB | ff_hot | 0.00058674 | 0.0012856 | met on the schematic |
+| -10 dBm bench: VRES settled to 0.2% over the last 200 RF cycles | at most 0.2 | 0.16193 | % | ss_cold | 0.009261 | 0.16193 | met on the schematic |
+| -10 dBm bench: delivered power within 0.1 dB | at least -0.1, at most 0.1 | -0.00094425 | dB | ss_cold | -0.00094425 | -0.00078748 | met on the schematic |
 | Twin bench: both outputs settled to 0.2% | at most 0.2 | 0.027462 | % | ss_cold | 0.0070507 | 0.027462 | met on the schematic |
 | Twin bench: both delivered powers within 0.1 dB of -10 dBm (the larger error) | at most 0.1 | 0.00043862 | dB | tt | 0.00034308 | 0.00043862 | met on the schematic |
-| Clamp bench: VRES settled to 0.2% (the run covers the limiter's settling) | at most 0.2 | 0.17057 | % | ff_hot | 0.007918 | 0.17057 | met on the schematic |
-| Clamp bench: delivered power within 0.1 dB of 0 dBm | at least -0.1, at most 0.1 | 0.0019592 | dB | ff_hot | 0.00042997 | 0.0019592 | met on the schematic |
-| RF on at 0 dBm, no load, from VRES preset at 0, 1.0, 1.5 and 1.54 V: highest VRES | at most 1.95 | 2.6174 | V | ss_cold vpre=0.0 | 1.8278 | 2.6174 | missed on the schematic |
-| The same runs: largest voltage across any multiplier device or well | at most 1.95 | 2.6174 | V | ss_cold vpre=0.0 | 1.8278 | 2.6174 | missed on the schematic |
-| The run goes on at least 5 us after the switch has closed | at least 5 | 5.7393 | us | ff_hot | 5.7393 | 6.4137 | met on the schematic |
+| Clamp bench: VRES settled to 0.2% (the run covers the limiter's settling) | at most 0.2 | 0.16833 | % | ff_hot | 0.0063096 | 0.16833 | met on the schematic |
+| Clamp bench: delivered power within 0.1 dB of 0 dBm | at least -0.1, at most 0.1 | 0.0018236 | dB | ff_hot | 0.00052011 | 0.0018236 | met on the schematic |
+| RF on at 0 dBm, no load, from VRES preset at 0, 1.0, 1.5 and 1.54 V: highest VRES | at most 1.95 | 1.9674 | V | ff_hot vpre=0.0 | 1.6272 | 1.9674 | missed on the schematic |
+| The same runs: largest voltage across any multiplier device or well | at most 1.95 | 1.9674 | V | ff_hot vpre=0.0 | 1.6272 | 1.9674 | missed on the schematic |
+| The run goes on at least 5 us after the switch has closed | at least 5 | 5.7 | us | ss_cold | 5.7 | 6.0003 | met on the schematic |
 | PG never falls after it first rose (1 if it did) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Lowest VRES after PG, while the switch closes: within the 1.0 to 1.5 V working range | at least 1 | 1.4514 | V | ff_hot | 1.4514 | 1.4799 | met on the schematic |
-| PG never high below 0.73 V, the lowest falling threshold the specification allows (0.98 V less 250 mV) | at least 0.73 | 0.8871 | V | ss_cold rate=10000000.0 | 0.8871 | 1.5 | met on the schematic |
+| Lowest VRES after PG, while the switch closes: within the 1.0 to 1.5 V working range | at least 1 | 1.1946 | V | ff_hot | 1.1946 | 1.3193 | met on the schematic |
+| PG never high below 0.73 V, the lowest falling threshold the specification allows (0.98 V less 250 mV) | at least 0.73 | 0.87078 | V | ss_cold rate=10000000.0 | 0.87078 | 1.1667 | met on the schematic |
 | RDY high (over 0.9 VRES) at 1.5 V | at least 0.9 | 0.99995 |  | ff_hot rate=10000000.0 | 0.99995 | 1 | met on the schematic |
-| Undriven PD held low by the leaker | at most 0.2 | 0.46113 | V | tt rate=10000000.0 | 0.28543 | 0.46113 | missed on the schematic |
-| PG/VRES while PD is high | at least -0.1, at most 0.1 | 2.1296e-05 |  | ff_hot | 3.9214e-06 | 2.1296e-05 | met on the schematic |
-| PG/VRES in the first 0.5 us after PD falls: held low while the comparator settles | at least -0.1, at most 0.1 | 0.00010138 |  | ff_hot | 5.4269e-06 | 0.00010138 | met on the schematic |
+| Undriven PD held low by the leaker | at most 0.2 | 4.0844e-07 | V | ss_cold rate=10000000.0 | -5.9725e-06 | 4.0844e-07 | met on the schematic |
+| PG/VRES while PD is high | at least -0.1, at most 0.1 | 1.9249e-05 |  | ff_hot | 3.9199e-06 | 1.9249e-05 | met on the schematic |
+| PG/VRES in the first 0.5 us after PD falls: held low while the comparator settles | at least -0.1, at most 0.1 | 0.00010043 |  | ff_hot | 4.8137e-06 | 0.00010043 | met on the schematic |
 | PG/VRES back high before each next event (1.4 V and 1.1 V, both above the falling threshold) | at least 0.9 | 0.99973 |  | ff_hot | 0.99973 | 0.99999 | met on the schematic |
 | RDY/VRES through both PD pulses | at least 0.9 | 0.99987 |  | ff_hot | 0.99987 | 1 | met on the schematic |
-| VOUT/VRES at the end of each 20 us PD pulse (10 pF and 1 Mohm: the switch opened) | at least -0.1, at most 0.5 | 0.14898 |  | ff_hot | 0.14898 | 0.15172 | met on the schematic |
-| Switch bench, VRES held at 1.1 V: PG rising to VOUT within 50 mV of VRES (10 pF, 1 Mohm) | at most 5 | 2.9538 | us | ss_cold | 1.4651 | 2.9538 | met on the schematic |
-| Switch bench: PD rising to the switch open | at most 100 | 28.93 | ns | ss_cold | 10.13 | 28.93 | met on the schematic |
-| Switch bench: the cell's current at 1.5 V, closed, VOUT unloaded (budget: switch driver and PD leaker 15 nA) | at least -1, at most 15 | 0.069434 | nA | ss_cold | 0.069434 | 3.2207 | met on the schematic |
-| VRES released from 1.75 V at -10 dBm, 100 kohm: back in the working range (no shunt lock-up) | at least 1 | 1.6708 | V | ss_cold | 1.6708 | 1.7563 | met on the schematic |
-| Switch bench, RF interruption after power-good (VRES falling at 0.8 V/us): lowest gate voltage | at least -20 | -8.2565 | mV | ff_hot | -8.2565 | -6.1461 | met on the schematic |
-| Switch bench: VOUT lift while VRES returns with PG low | at most 100 | 10.232 | mV | ss_cold | 0 | 10.232 | met on the schematic |
-| VREF at VRES = 1.75 V, the limiter's clamp: 0.40 V within 3% | at least 0.388, at most 0.412 | 0.40433 | V | ff_hot | 0.3989 | 0.40433 | met on the schematic |
-| VREF at VRES = 1.1 V, the rising threshold: 0.39 V within 3% | at least 0.378, at most 0.402 | 0.38555 | V | ss_cold | 0.38555 | 0.39086 | met on the schematic |
-| RF interrupted after PG: VRES where PG falls, no lower than the lowest falling threshold allowed | at least 0.73 | 0.91088 | V | ss_cold | 0.91088 | 1.0958 | met on the schematic |
+| VOUT/VRES at the end of each 20 us PD pulse (10 pF and 1 Mohm: the switch opened) | at least -0.1, at most 0.5 | 0.14856 |  | ff_hot | 0.14856 | 0.15174 | met on the schematic |
+| Switch bench, VRES held at 1.1 V: PG rising to VOUT within 50 mV of VRES (10 pF, 1 Mohm) | at most 5 | 2.9537 | us | ss_cold | 1.4651 | 2.9537 | met on the schematic |
+| Switch bench: PD rising to the switch open | at most 100 | 28.92 | ns | ss_cold | 10.13 | 28.92 | met on the schematic |
+| Switch bench: the cell's current at 1.5 V, closed, VOUT unloaded (budget: switch driver and PD leaker 15 nA) | at least -1, at most 15 | 0.069409 | nA | ss_cold | 0.069409 | 3.2207 | met on the schematic |
+| VRES released from 1.75 V at -10 dBm, 100 kohm: back in the working range (no shunt lock-up) | at least 1 | 1.6676 | V | ss_cold | 1.6676 | 1.756 | met on the schematic |
+| Switch bench, RF interruption after power-good (VRES falling at 0.8 V/us): lowest gate voltage | at least -20 | -8.3214 | mV | ff_hot | -8.3214 | -6.1151 | met on the schematic |
+| Switch bench: VOUT lift while VRES returns with PG low | at most 100 | 10.23 | mV | ss_cold | 0 | 10.23 | met on the schematic |
+| VREF at VRES = 1.75 V, the limiter's clamp: 0.40 V within 3% | at least 0.388, at most 0.412 | 0.40398 | V | ff_hot | 0.3985 | 0.40398 | met on the schematic |
+| VREF at VRES = 1.1 V, the rising threshold: 0.39 V within 3% | at least 0.378, at most 0.402 | 0.38529 | V | ss_cold | 0.38529 | 0.3906 | met on the schematic |
+| RF interrupted after PG: VRES where PG falls, no lower than the lowest falling threshold allowed | at least 0.73 | 0.8831 | V | ss_cold | 0.8831 | 1.0747 | met on the schematic |
 | RF interrupted: RDY never falls once it has risen (1 if it did), so the tag is reset once | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| RF interrupted: the load switch's gate never below VSS (its pass device must open) | at least -0.05 | -0.019126 | V | tt | -0.019126 | -0.01794 | met on the schematic |
-| RF back after the interruption to PG high again | at most 2 | 0.25836 | us | ff_hot | 0.068325 | 0.25836 | met on the schematic |
-| RF interrupted and back: highest VRES | at most 1.95 | 1.8015 | V | ff_hot | 1.7157 | 1.8015 | met on the schematic |
-| RF back after the interruption: VRES where PG rises again, no lower than the lowest rising threshold allowed | at least 0.98 | 1.1943 | V | ss_cold | 1.1943 | 1.5504 | met on the schematic |
+| RF interrupted: the load switch's gate never below VSS (its pass device must open) | at least -0.05 | -0.019114 | V | ff_hot | -0.019114 | -0.018214 | met on the schematic |
+| RF back after the interruption to PG high again | at most 2 | 0.24753 | us | ff_hot | 0.074544 | 0.24753 | met on the schematic |
+| RF interrupted and back: highest VRES | at most 1.95 | 1.7629 | V | ff_hot | 1.676 | 1.7629 | met on the schematic |
+| RF back after the interruption: VRES where PG rises again, no lower than the lowest rising threshold allowed | at least 0.98 | 1.1834 | V | ss_cold | 1.1834 | 1.5292 | met on the schematic |
 
 Open, each listed in signoff/pending with its cause:
 
 - twin_gain: -4.58% at ss_cold (+3.69% tt, +1.72% ff_hot) against +10%, after seven recorded
   attempts; the split's PMOS lose more forward drop than the twin's at ss_cold.
-- startup_peak and startup_device: from VRES = 0 at 0 dBm, VRES reaches 2.35 V (tt) to 2.62 V
-  (ss_cold), because VREF overshoots to about 0.75 V while the reference starts; from the
-  presets 1.0 V and up every corner is within 1.95 V.
-- wake: 2.05 us at ff_hot against 2 us, from the same VREF overshoot.
-- pg_rise and pg_hyst at ss_cold: one of 30 mismatch samples sets PG at 0.855 V.
-- sens_settled at ss_cold (0.32%), ramp_pd_leaker (an undriven PD at 0.29 to 0.46 V), the model,
-  the power sweeps and the datasheet, and the run time (37 minutes of CI).
+- startup_peak and startup_device: from VRES = 0 at 0 dBm, VRES reaches 1.967 V at ff_hot
+  (1.627 V tt). The reference's stack guard removed the VREF overshoot that took it to 2.35 to
+  2.62 V; what is left at ff_hot is the limiter's level release letting go of its hold at
+  VRES = 0.81 V on the fast rise, before VREF is up.
+- pg_rise and pg_hyst at ss_cold: two of 30 mismatch samples set PG at 0.855 V, where VREF sags
+  for lack of headroom in its stack.
+- The run time: CI took 41.6 minutes against the 30 aimed at (29 minutes of row benches on
+  13,000 CPU seconds, then 9 minutes for the model's planted fault, which reruns the model bench
+  at every corner).
+- switch_open_low: the switch opens about 5 us after PG falls at VRES = 0.63 V (no row).
 
-Currents from the reservoir held at 1.5 V, RF off (iq bench at each corner, commit c412e66; the
-row iq is judged at tt alone):
+Currents from the reservoir held at 1.5 V, RF off (iq bench at each corner, `signoff sim
+signoff/seriesharvester.toml iq --corner C` at commit 83ff9fc, with `--at pd_on=0 --at
+rvout=1e15` for PD = 0; the row iq is judged at tt alone):
 
 | condition | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | PD asserted (row iq) | 150 nA | 127 nA | 429 nA |
-| PD = 0, PG high, switch closed (the 1.5 uA of the bench's 1 Mohm on VOUT taken off) | 224 nA | 164 nA | 686 nA |
+| PD = 0, PG high, switch closed, VOUT unloaded | 224 nA | 164 nA | 685 nA |
 
 ## Commands
 
@@ -167,8 +173,12 @@ in `signoff/pending`.
 - `make tables`, `make size` (sh_mult, sh_mult_conv, docs/sizing.md and the twin's schematic copy
   sh_mult_sch with the drawn wells), `make match` (the benches' L-match, benches/match.inc),
   `make gds` (build/gds/sh_mult.gds and its well record), `make extract`
-  (build/extracted/sh_mult.spice), `make rebuilt`. The targets `model` and `sweep-power` are not
-  built yet and fail plainly.
+  (build/extracted/sh_mult.spice), `make rebuilt`.
+- `make model`: the model bench at the three corners (about 10 minutes each, run side by side),
+  which writes the fitted parameters to build/model/params_CORNER.json. `make sweep-power`: the
+  model from -20 to 0 dBm at 10k, 39k, 100k and 1 Mohm and the charge of a 1 nF reservoir, into
+  docs/sweep_power.csv and docs/charge_1nf.csv. `make plots`: the datasheet's plots from them
+  (needs matplotlib).
 
 ## Files
 
@@ -179,8 +189,12 @@ in `signoff/pending`.
 - benches/: one plain ngspice deck a bench; frontend.inc (50 ohm source with delivered-power
   control, ideal balun, L-match with Q = 30), match.inc (generated), load.inc (the body shared
   by the load benches).
-- tools/: tables.py, size.py, tune_match.py, refpg_divider.py, runtimes.py. tests/: unit tests,
+- model/: harvester.py (the model's equations), fit.py (fits from block records), bench.py (the
+  command bench of the row model_error, with its decks in model/decks/), sweep.py (the sweeps).
+- tools/: tables.py, size.py, tune_match.py, refpg_divider.py, runtimes.py, plots.py. tests/: unit tests,
   their cases (tests/cases/) and the planted faults (tests/faults/).
 - signoff/: seriesharvester.toml and sh_mult.toml with the locked limits they include, pending.
 - doc/design_review.rst: every review finding with its test or run and status.
-- docs/: sizing.md (generated), failures.md (each design failure: cause and fix), runtimes.md.
+- docs/: datasheet.md with its plots, sweep_power.csv and charge_1nf.csv (generated by make
+  sweep-power), sizing.md (generated), failures.md (each design failure: cause and fix),
+  runtimes.md.

@@ -2,23 +2,23 @@
 # Bench run times
 
 Longest ngspice run of each bench at each corner (seconds of wall time, one ngspice thread,
-runs sharing the machine's cores), from `make test` at commit c412e66.
+runs sharing the machine's cores), from `make test` at commit a3f3dee.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| clamp | 394 | 369 | 412 | 3 |
-| iq | 8 | not run | not run | 1 |
+| clamp | 293 | 327 | 240 | 3 |
+| iq | 7 | not run | not run | 1 |
 | limiter_loop | not printed | not printed | not printed | 3 |
-| lockup | 537 | 535 | 554 | 3 |
-| pce | 203 | 222 | 208 | 3 |
-| pd_toggle | 36 | 35 | 35 | 3 |
+| lockup | 310 | 270 | 270 | 3 |
+| pce | 291 | 284 | 336 | 3 |
+| pd_toggle | 48 | 45 | 47 | 3 |
 | pg | not printed | not printed | not printed | 90 |
-| ramp | 25 | 24 | 29 | 6 |
-| rf_drop | 357 | 346 | 361 | 3 |
-| sens | 433 | 434 | 428 | 3 |
-| startup | 350 | 333 | 345 | 12 |
+| ramp | 19 | 17 | 20 | 6 |
+| rf_drop | 359 | 357 | 372 | 3 |
+| sens | 524 | 623 | 551 | 3 |
+| startup | 177 | 199 | 212 | 12 |
 | switch | not printed | not printed | not printed | 3 |
 | twin | not printed | not printed | not printed | 3 |
 | vref | not printed | not printed | not printed | 3 |
-| wake | 469 | 450 | 458 | 3 |
-| wake_on | 384 | 401 | 406 | 3 |
+| wake | 214 | 207 | 217 | 3 |
+| wake_on | 350 | 360 | 375 | 3 |
