@@ -75,7 +75,8 @@ and routing): an estimate from the schematics, not a drawn figure.
 ## Output and PCE against power and load
 
 The curves come from the model (`make model` at commit 83ff9fc, then `make sweep-power` and
-`make plots`; data in docs/sweep_power.csv). The output is clamped near 1.75 V wherever the
+`make plots`; data in docs/sweep_power.csv; `make model` and `make sweep-power` on a clean clone
+of a3f3dee wrote the same two CSV files byte for byte). The output is clamped near 1.75 V wherever the
 multiplier could give more, so PCE peaks where the load just reaches the clamp. Below the
 lowest swing that the block runs record (0.4 V differential peak, about -19 dBm) the model
 extrapolates: -20 dBm at every corner and -19 dBm at ff_hot are outside the records.
