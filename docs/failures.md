@@ -608,3 +608,25 @@ K8. **RF benches slower on the extraction.** Magic writes the drawn fingers as 1
    whole w: at ss, 0 C one merged nfet_01v8_lvt of six fingers carried 13% more current than six
    single fingers (plain ngspice operating point), and the core bench gave 1.547 V against
    1.783 V. Dropped: the benches simulate Magic's netlist as it is, and CI takes longer.
+
+## Model
+
+M1. **One drop law for every swing.** The first fit, Vout = k lambda Vp - N D(q) with one
+   logarithmic knee in the charge per cycle, rejected the extracted core's 13 records: output
+   residual 374 mV rms at tt, 322 mV at ss_cold and 360 mV at ff_hot against its 5% limit
+   (model bench at each corner). The records show why: at tt, vd 0.65 V holds 0.7 V at 14 uA
+   while vd 0.75 V holds 2.0 V at 18 uA, so the drop at a given charge moves strongly with the
+   swing that drives the gates. Fix: each swing is a Thevenin source (Voc, Rout) from a straight
+   line of vout against iout, written as the paper's form with D(q, Vd) = D0(Vd) + Rout(Vd) f q / N,
+   and interpolated between swings. Residual 9.7 / 26.7 / 18.0 mV rms, model_error 0.07 /
+   0.84 / 0.02% (`make model` at 83ff9fc).
+M2. **Stepped sources in one transient.** Stepping the multiplier's swing and held output inside
+   one run left the output current up to 15% off 300 ns after a step. Fix: one short run of 80
+   cycles per point from preset stage nodes, repeated from extrapolated levels until the current
+   and the stage levels settle (at most 5 runs). Below about 1 uA (vd near 0.4 V) slow modes
+   remain and those records can be 10 to 20% off.
+M3. **CI time.** With the model bench and its planted fault, the clean-clone CI of a3f3dee took
+   41.6 minutes against the 30 aimed at: 29.3 minutes of row benches on 13,046 CPU seconds, then
+   9.3 minutes while the fault reruns the model bench, whose macro run alone takes about
+   7 minutes a corner. Open.
+
