@@ -8,7 +8,7 @@
 * Parameters
 .param f=433e6 pin_dbm=-10 rload=100k vpre=2.0
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param tstop=4u tmax=25p
+.param tstop=4u tmax=100p
 .param t100={tstop-100/f} t200={tstop-200/f}
 
 * Sources

@@ -18,7 +18,7 @@
 * Parameters
 .param f=433e6 pin_dbm=-10 rload=100k vpre=1.75
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param tstop=3u tmax=50p
+.param tstop=3u tmax=100p
 .param t100={tstop-100/f}
 
 * Sources

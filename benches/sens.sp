@@ -17,7 +17,7 @@
 * Parameters
 .param f=433e6 pin_dbm=-10 rload=100k vpre=1.70
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param tstop=4.6u tmax=50p
+.param tstop=4.6u tmax=100p
 .param t100={tstop-100/f} t200={tstop-200/f} t10={tstop-10/f}
 
 * Sources, DUT, Control and Measures: the load benches' shared body.

@@ -2,7 +2,7 @@
 * As the wake bench (RF on at -6 dBm from 0 V, 39 kohm at VRES, VOUT with 10 pF, the largest
 * VOUT capacitance the macro is specified for, and 1 Mohm), run long enough for the switch to
 * close fully and 5 us beyond (tstop = 8 us: PG within 2 us, the switch closed within 1 us of it,
-* then 5 us). The step limit is 120 ps (19 points a cycle, against 50 ps in the load benches): this
+* then 5 us). The step limit is 120 ps (19 points a cycle, against 100 ps in the load benches): this
 * bench judges PG and the sag of VRES, not the conversion efficiency. PG is read against VRES/2,
 * its logic line, from VRES = 0. Figures: t_close_us,
 * PG rising to VOUT within 50 mV of VRES; pg_falls (1 if PG fell at any time after it first rose);

@@ -192,19 +192,29 @@ class Spice:
         path.write_text(text)
         return path
 
-    def run(self, deck):
+    def start(self, deck):
+        """ngspice on a deck in a process of its own (one thread); finish() waits for it."""
         log = deck.with_suffix(".log")
         with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdin=subprocess.DEVNULL,
-                                  stdout=stream, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdin=subprocess.DEVNULL,
+                                       stdout=stream, stderr=subprocess.STDOUT)
+        return deck, process
+
+    def finish(self, started):
+        deck, process = started
+        code = process.wait()
+        log = deck.with_suffix(".log")
         text = log.read_text(errors="replace")
         faults = [line.strip() for line in text.split("\n") if NGSPICE_FAULT.search(line)]
-        if done.returncode != 0 or faults:
-            raise BenchError(f"ngspice on {deck.name} (exit {done.returncode}): {'; '.join(faults[:3]) or 'no message'}")
+        if code != 0 or faults:
+            raise BenchError(f"ngspice on {deck.name} (exit {code}): {'; '.join(faults[:3]) or 'no message'}")
         temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
         if not temperatures or any(abs(value - self.temp) > 0.01 for value in temperatures):
             raise BenchError(f"{deck.name} ran at {sorted(temperatures)} C, not {self.temp:g} C")
         return text
+
+    def run(self, deck):
+        return self.finish(self.start(deck))
 
 
 # ---- MULTIPLIER ---------------------------------------------------------------------------------
@@ -333,8 +343,8 @@ def macro_deck(spice):
     return path
 
 
-def macro_vres(spice):
-    found = measures(spice.run(macro_deck(spice)), ["vres_v", "drift_pct", "pin_err_db"])
+def macro_vres(spice, started):
+    found = measures(spice.finish(started), ["vres_v", "drift_pct", "pin_err_db"])
     note(f"macro: VRES {found['vres_v']:.4f} V, drift {found['drift_pct']:.3f}%, power error {found['pin_err_db']:.4f} dB")
     if found["drift_pct"] > MACRO_DRIFT_PCT:
         raise BenchError(f"macro VRES not settled: drift {found['drift_pct']:.3f}% against {MACRO_DRIFT_PCT}%")
@@ -397,15 +407,22 @@ def main():
     folder, header, netlist, corner, temp = environment()
     spice = Spice(folder, header, netlist, temp)
     note(f"corner {corner}, working in {folder}")
-    records = multiplier_records(spice)
-    vres, drawn = limiter_curve(spice)
-    rising, falling = pg_thresholds(spice)
-    (folder / "records.json").write_text(json.dumps({"multiplier": records, "limiter": {"vres": vres.tolist(), "i": drawn.tolist()},
-                                                     "rising": rising, "falling": falling}, indent=1))
-    parts, figures = fitted_model(records, vres, drawn, rising, falling)
+    # The macro's run is the longest and needs nothing from the others: it goes first, in a
+    # process of its own, while the block runs go one after another beside it.
+    macro_run = spice.start(macro_deck(spice))
+    try:
+        records = multiplier_records(spice)
+        vres, drawn = limiter_curve(spice)
+        rising, falling = pg_thresholds(spice)
+        (folder / "records.json").write_text(json.dumps({"multiplier": records, "limiter": {"vres": vres.tolist(), "i": drawn.tolist()},
+                                                         "rising": rising, "falling": falling}, indent=1))
+        parts, figures = fitted_model(records, vres, drawn, rising, falling)
+    except BaseException:
+        macro_run[1].kill()
+        raise
     note(f"model: VRES {figures['vres_model_v']:.4f} V at -10 dBm, 100 kohm; margin {figures['pg_m14_margin_mv']:.1f} mV at -14 dBm, 1 Mohm")
 
-    macro = macro_vres(spice)
+    macro = macro_vres(spice, macro_run)
     figures["vres_transistor_v"] = macro["vres_v"]
     figures["macro_drift_pct"] = macro["drift_pct"]
     figures["macro_pin_err_db"] = macro["pin_err_db"]

@@ -120,6 +120,25 @@ the block benches of their first-cut runs; the figures that stand now are the RE
    twin bench does. sens then gives 1.714 V and 0.16% at ss_cold and 1.751 V and 0.017% at tt
    (`signoff sim signoff/seriesharvester.toml sens --corner C`); 1.65 V with the stage nodes
    preset gave 0.22% at ss_cold.
+   The RF benches then moved from 50 ps to a 100 ps step limit (23 points a cycle; the
+   truncation-error control still shortens the step at each conduction edge), each checked
+   against the clean-clone CI of a3f3dee at the corner where its row is tightest
+   (`signoff sim signoff/seriesharvester.toml BENCH --corner C --at tmax=100p` at ed675ed):
+   sens ss_cold 1.7155 V against 1.7137 V (drift 0.162% against 0.162%); pce tt 31.12%
+   against 31.14%; clamp ff_hot 1.7859 V against 1.7861 V; startup ff_hot 1.9640 / 1.9181 /
+   1.8747 / 1.8871 V against 1.9674 / 1.9189 / 1.8748 / 1.8877 V (presets 0, 1.0, 1.5,
+   1.54 V); wake ff_hot 1.571 us against 1.565 us, VRES at PG 1.1865 V against 1.1841 V;
+   lockup ss_cold 1.6688 V against 1.6676 V. The core bench of the drawn multiplier moved from
+   25 ps: 2.0413 V against 2.0425 V at tt. Every figure moved by under 0.4%. Run alone, pce at
+   tt took 74 s at 100 ps against 138 s at 50 ps.
+3d. **Start-up bench window at tt from 0 V.** In the CI run of a3f3dee the highest VRES of the
+   start-up run from 0 V at tt (1.627 V) lies at the end of the 1.5 us run, so the run does not
+   show that nothing higher follows. The same run taken to 6 us (100 ps step, VRES, VREF, the
+   OTA output and PG saved) shows why: the shunt is on from 0.25 us and VRES follows the clamp
+   target 13/3 VREF while VREF settles from 0.365 V at 1.25 us to 0.392 V at 6 us; VRES is
+   1.705 V at 3 us and 1.728 V at 6 us, with no overshoot. The highest VRES of that start-up is
+   the clamp level that the clamp bench measures at 0 dBm (1.773 V at tt). The 1.5 us window is
+   kept; at ff_hot and ss_cold the peak lies well inside it (1.10 us and 0.30 us).
 
 ### Volt budget of the twin bench
 
