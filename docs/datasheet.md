@@ -46,7 +46,9 @@ resistors and capacitors low). Input power is the power delivered into the off-m
 
 From `bash .ci/run` (which runs `make test`, the whole `signoff run` at every corner) on a clean
 clone of commit a3f3dee. The multiplier core is its extraction (marked extracted) and the other
-blocks are schematics.
+blocks are schematics. The CI of 9c3baa5 ran the RF benches at a 100 ps step limit in place of
+50 ps; its figures are in the README's table, and the checks of that step (docs/failures.md, 3c)
+moved each figure by under 0.4%.
 
 | Figure | Condition | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|

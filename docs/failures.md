@@ -647,5 +647,9 @@ M2. **Stepped sources in one transient.** Stepping the multiplier's swing and he
 M3. **CI time.** With the model bench and its planted fault, the clean-clone CI of a3f3dee took
    41.6 minutes against the 30 aimed at: 29.3 minutes of row benches on 13,046 CPU seconds, then
    9.3 minutes while the fault reruns the model bench, whose macro run alone takes about
-   7 minutes a corner. Open.
+   7 minutes a corner. Fix: the RF benches and the core bench at a 100 ps step limit (accuracy
+   in 3c), and the model bench starts its macro run first, in an ngspice process of its own,
+   while its block runs go one after another beside it (run alone at ss_cold the whole bench
+   took 209 s, its macro run 207 s; model_error 0.73%). The clean-clone CI of 9c3baa5 took
+   27.2 minutes (exit 0): row benches 1256 s, the model's planted fault 238 s.
 

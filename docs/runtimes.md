@@ -2,23 +2,23 @@
 # Bench run times
 
 Longest ngspice run of each bench at each corner (seconds of wall time, one ngspice thread,
-runs sharing the machine's cores), from `make test` at commit a3f3dee.
+runs sharing the machine's cores), from `make test` at commit 9c3baa5.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| clamp | 293 | 327 | 240 | 3 |
-| iq | 7 | not run | not run | 1 |
+| clamp | 151 | 144 | 147 | 3 |
+| iq | 8 | not run | not run | 1 |
 | limiter_loop | not printed | not printed | not printed | 3 |
-| lockup | 310 | 270 | 270 | 3 |
-| pce | 291 | 284 | 336 | 3 |
-| pd_toggle | 48 | 45 | 47 | 3 |
+| lockup | 130 | 120 | 124 | 3 |
+| pce | 127 | 133 | 142 | 3 |
+| pd_toggle | 31 | 28 | 35 | 3 |
 | pg | not printed | not printed | not printed | 90 |
-| ramp | 19 | 17 | 20 | 6 |
-| rf_drop | 359 | 357 | 372 | 3 |
-| sens | 524 | 623 | 551 | 3 |
-| startup | 177 | 199 | 212 | 12 |
+| ramp | 20 | 21 | 27 | 6 |
+| rf_drop | 309 | 336 | 347 | 3 |
+| sens | 275 | 257 | 274 | 3 |
+| startup | 173 | 99 | 92 | 12 |
 | switch | not printed | not printed | not printed | 3 |
 | twin | not printed | not printed | not printed | 3 |
 | vref | not printed | not printed | not printed | 3 |
-| wake | 214 | 207 | 217 | 3 |
-| wake_on | 350 | 360 | 375 | 3 |
+| wake | 142 | 137 | 144 | 3 |
+| wake_on | 458 | 453 | 447 | 3 |
