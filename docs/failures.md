@@ -343,8 +343,18 @@ L9. **Start-up peak at ff_hot after the stack guard.** From VRES = 0 at 0 dBm, f
    0.85 V until VREF passes 0.4 V at 0.85 us. GS then falls, VRES rises from 0.98 V to 1.6 V in
    0.1 us, VREF overshoots to 0.52 V, and the shunt catches VRES only at 1.95 to 1.97 V. Attempt,
    not kept: MEN weaker (w=1 l=4 in place of w=4 l=1), 1.966 V at ff_hot and 1.892 V at ss_cold,
-   no change, as the trace predicts. The next step is the level release on a fast rise
-   (capacitive lift of its stack). Open.
+   no change, as the trace predicts. Second attempt, not kept: a MIM capacitor from the
+   release's gate node R2 to VSS, to divide down the lift that the stack's gate capacitance
+   gives R2 on a fast rise (`signoff sim signoff/seriesharvester.toml startup --corner C --at
+   vpre=0` on a copy of the cell at 8a8fb8a, 100 ps step; without it 1.964 V ff_hot and
+   1.887 V ss_cold): 20 fF (3.2 x 3.2 um) 2.055 / 1.938 V, 32 fF (4 x 4 um) 1.986 / 1.957 V,
+   50 fF (5 x 5 um) 1.887 / 1.985 V (ff_hot / ss_cold; with 50 fF the presets 1.0 to 1.54 V and
+   tt held their figures, 1.656 V at tt from 0 V). The capacitor delays the release at both
+   corners: at ff_hot that keeps the shunt from holding VRES near 0.8 V before VREF is up, at
+   ss_cold it lets VRES run over the clamp before the release lets the shunt act, and the peak
+   does not move monotonically with the capacitor at ff_hot. No value meets both corners: the
+   peak depends on when the release falls against VREF's rise. Open; what the runs point to is a
+   start-up clamp that needs neither VREF nor the release's timing.
 
 ## sh_refpg (second round)
 
