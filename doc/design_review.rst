@@ -41,7 +41,7 @@ Plan review
      - critical
      - level-steered tail boost through CT, level-released start-up hold, 16 um shunt
      - startup bench from VRES = 0, 1.0, 1.5 and 1.54 V (startup_peak, startup_device)
-     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 at ff_hot only (1.967 V; 1.627 V tt, 1.885 V ss_cold) after the stack guard removed the VREF overshoot (docs/failures.md, G21 and L9); listed
+     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 at ff_hot only (1.964 V in the CI of 9c3baa5, 1.967 V in that of a3f3dee; 1.627 V tt, 1.887 V ss_cold) after the stack guard removed the VREF overshoot (docs/failures.md, G21 and L9); listed
    * - R4
      - Limiter loop too slow to compensate or to simulate
      - serious
@@ -107,7 +107,7 @@ Plan review
      - critical
      - startup bench from 1.5 V and 1.54 V as well
      - startup bench (startup_peak, startup_device)
-     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 at ff_hot only (1.967 V; 1.627 V tt, 1.885 V ss_cold) after the stack guard removed the VREF overshoot (docs/failures.md, G21 and L9); listed
+     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 at ff_hot only (1.964 V in the CI of 9c3baa5, 1.967 V in that of a3f3dee; 1.627 V tt, 1.887 V ss_cold) after the stack guard removed the VREF overshoot (docs/failures.md, G21 and L9); listed
    * - case 3
      - Well capacitance on the split nodes removed once the core is drawn
      - serious
@@ -188,7 +188,7 @@ Review of the first cut
      - ramp-driven hold MLK removed; CDB resized so the fast tap is 3/13 with its loads
      - startup bench (startup_peak, startup_device); AC run of the tap recorded in
        docs/failures.md (L2)
-     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 at ff_hot only (1.967 V; 1.627 V tt, 1.885 V ss_cold) after the stack guard removed the VREF overshoot (docs/failures.md, G21 and L9); listed
+     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 at ff_hot only (1.964 V in the CI of 9c3baa5, 1.967 V in that of a3f3dee; 1.627 V tt, 1.887 V ss_cold) after the stack guard removed the VREF overshoot (docs/failures.md, G21 and L9); listed
    * - D10
      - Loop margin judged at an ideal reference
      - serious
