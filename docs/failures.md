@@ -129,8 +129,8 @@ the block benches of their first-cut runs; the figures that stand now are the RE
    1.8747 / 1.8871 V against 1.9674 / 1.9189 / 1.8748 / 1.8877 V (presets 0, 1.0, 1.5,
    1.54 V); wake ff_hot 1.571 us against 1.565 us, VRES at PG 1.1865 V against 1.1841 V;
    lockup ss_cold 1.6688 V against 1.6676 V. The core bench of the drawn multiplier moved from
-   25 ps: 2.0413 V against 2.0425 V at tt. Every figure moved by under 0.4%. Run alone, pce at
-   tt took 74 s at 100 ps against 138 s at 50 ps.
+   25 ps: 2.0413 V against 2.0425 V at tt. Every figure moved by under 0.4%. The two pce runs at
+   tt, side by side on an otherwise idle machine, took 74 s at 100 ps against 138 s at 50 ps.
 3d. **Start-up bench window at tt from 0 V.** In the CI run of a3f3dee the highest VRES of the
    start-up run from 0 V at tt (1.627 V) lies at the end of the 1.5 us run, so the run does not
    show that nothing higher follows. The same run taken to 6 us (100 ps step, VRES, VREF, the
@@ -659,7 +659,7 @@ M3. **CI time.** With the model bench and its planted fault, the clean-clone CI 
    9.3 minutes while the fault reruns the model bench, whose macro run alone takes about
    7 minutes a corner. Fix: the RF benches and the core bench at a 100 ps step limit (accuracy
    in 3c), and the model bench starts its macro run first, in an ngspice process of its own,
-   while its block runs go one after another beside it (run alone at ss_cold the whole bench
-   took 209 s, its macro run 207 s; model_error 0.73%). The clean-clone CI of 9c3baa5 took
+   while its block runs go one after another beside it (at ss_cold, with a run of the core
+   bench beside it, the whole bench took 209 s, its macro run 207 s; model_error 0.73%). The clean-clone CI of 9c3baa5 took
    27.2 minutes (exit 0): row benches 1256 s, the model's planted fault 238 s.
 
