@@ -1,4 +1,3 @@
-# seriesharvester: make targets of the specification (Files, make targets) and the project's own.
 # Every target runs from the project's root. PDK_ROOT must name the kit (sky130A under it).
 
 PYTHON ?= python3

@@ -2,8 +2,8 @@
 *
 * sh_rf drives RFP/RFN of a multiplier:
 *   - a 50 ohm source at 433 MHz whose amplitude a slow integrator (AGC) sets so that the
-*     power delivered into the match holds at pin_w: "input power is the power delivered into
-*     the match" (specification). The loop's time constant tau is about 13 RF cycles, so the
+*     power delivered into the match holds at pin_w, because every row's input power is the
+*     power delivered into the match. The loop's time constant tau is about 13 RF cycles, so the
 *     2f ripple of the instantaneous power moves the amplitude by about 0.3%; its integral
 *     action holds the mean delivered power at pin_w, which each bench measures and prints
 *     over its window (pin_dbm, pin_err_db);

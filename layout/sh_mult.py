@@ -280,6 +280,13 @@ class Wells:
         self.record = []
 
     def add(self, kind, net, x0, y0, x1, y1, holes=()):
+        """A rectangle from (x0, y0) to (x1, y1) less the holes inside it; the perimeter is the
+        outline's alone, because a hole's edge is the junction of the well drawn in it."""
+        if not (x1 > x0 and y1 > y0):
+            raise ValueError(f"{kind} {net}: corners ({x0}, {y0}) and ({x1}, {y1}) are not lower left and upper right")
+        for hx0, hy0, hx1, hy1 in holes:
+            if not (x0 <= hx0 < hx1 <= x1 and y0 <= hy0 < hy1 <= y1):
+                raise ValueError(f"{kind} {net}: hole ({hx0}, {hy0}, {hx1}, {hy1}) is not inside the well")
         area = (x1 - x0) * (y1 - y0) - sum((hx1 - hx0) * (hy1 - hy0) for hx0, hy0, hx1, hy1 in holes)
         perimeter = 2 * (x1 - x0 + y1 - y0)
         self.record.append({"kind": kind, "net": net, "area_um2": round(area, 3),

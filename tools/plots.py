@@ -5,17 +5,14 @@ import csv
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
 LOAD_POWERS_DBM = (-14, -10, -6, -2)
 
 
 def read_sweep(path):
+    """(corner, p_in_dbm, r_load_ohm, vres_v, pce_pct) rows of a power sweep. Every corner must hold
+    the same loads, each at the same powers, and those must include LOAD_POWERS_DBM."""
     if not path.is_file():
         sys.exit(f"plots: {path} is missing: make sweep-power writes it")
     with open(path) as handle:
@@ -28,9 +25,41 @@ def read_sweep(path):
         try:
             table.append((row["corner"], float(row["p_in_dbm"]), float(row["r_load_ohm"]),
                           float(row["vres_v"]), float(row["pce_pct"])))
-        except ValueError:
+        except (TypeError, ValueError):
             sys.exit(f"plots: {path}, data row {number} does not parse: {row}")
+
+    grid = {}
+    for corner, power, load, *_ in table:
+        if corner not in CORNERS:
+            sys.exit(f"plots: {path} has a row of corner {corner!r}, not one of {', '.join(CORNERS)}")
+        powers = grid.setdefault(corner, {}).setdefault(load, [])
+        if power in powers:
+            sys.exit(f"plots: {path} has two rows at {corner}, {power:g} dBm, {load:g} ohm")
+        powers.append(power)
+    missing = [corner for corner in CORNERS if corner not in grid]
+    if missing:
+        sys.exit(f"plots: {path} has no rows at {', '.join(missing)}")
+    first = grid[CORNERS[0]]
+    full = sorted(next(iter(first.values())))
+    for corner in CORNERS:
+        if sorted(grid[corner]) != sorted(first):
+            sys.exit(f"plots: {path} has loads {sorted(grid[corner])} at {corner} against {sorted(first)} at {CORNERS[0]}")
+        for load, powers in grid[corner].items():
+            if sorted(powers) != full:
+                sys.exit(f"plots: {path} has {len(powers)} powers at {corner}, {load:g} ohm, against {len(full)}")
+    if len(full) < 2 or not set(LOAD_POWERS_DBM) <= set(full):
+        sys.exit(f"plots: {path} lacks the powers {', '.join(map(str, LOAD_POWERS_DBM))} dBm or has fewer than two")
     return table
+
+
+def pyplot():
+    """matplotlib's pyplot without a display, imported only to draw."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+
+    return matplotlib.pyplot
 
 
 def load_label(ohms):
@@ -38,6 +67,7 @@ def load_label(ohms):
 
 
 def against_power(table, column, ylabel, path):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(5.2, 3.6), dpi=110)
     loads = sorted({row[2] for row in table})
     colours = plt.cm.viridis([index / max(len(loads) - 1, 1) for index in range(len(loads))])
@@ -57,6 +87,7 @@ def against_power(table, column, ylabel, path):
 
 
 def against_load(table, path):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(5.2, 3.6), dpi=110)
     colours = plt.cm.plasma([index / len(LOAD_POWERS_DBM) for index in range(len(LOAD_POWERS_DBM))])
     for power, colour in zip(LOAD_POWERS_DBM, colours):

@@ -3,7 +3,8 @@
 
 Reads build/tables/ (make tables) and writes, each saying in its first line that this script
 made it:
-  spice/sh_mult.spice       the split-storage-capacitor multiplier (Chouhan and Halonen, 2015),
+  spice/sh_mult.spice       the split-storage-capacitor multiplier of "A novel cascading scheme
+                            to improve the performance of voltage multiplier circuits" (section 3),
                             devices only: it is the schematic of the drawn core, whose wells and
                             wiring come from the layout (make gds writes the schematic copy
                             sh_mult_sch with its wells at drawn area, for the twin bench)
@@ -12,7 +13,7 @@ made it:
   docs/sizing.md            the record of the choices: Cp (split-node droop against start-up
                             charge, review finding R7) and the widths (sized at ss_cold, R9)
 
-It refuses sizes that break the specification: unequal pump capacitors, a width step over 25%,
+It refuses sizes that break the specification's rules: unequal pump capacitors, a width step over 25%,
 a storage capacitor far from Cp/30, a pump capacitor outside 5 to 15 pF. The options --drive-n,
 --drive-p, --storage and --cp reproduce the sizing attempts of the multiplier's failure notes.
 """
@@ -37,17 +38,18 @@ V_DRIVE_P = 0.9         # V: gate drive that sizes the PMOS, its threshold at ss
 STORAGE = [0.8, 0.8]    # storage of stages 1 and 2 as fractions of Cp/30, at the low end: a
                         #    larger half moves its node further against the conducting device
 V_COND = 0.05           # V: conduction drop allowed at the peak current, 5% of the drive
-STEP = 1.20             # width ratio from stage to stage (the paper's guideline: at most 1.25)
+STEP = 1.20             # width ratio from stage to stage (at most 1.25, the specification's rule)
 W_MIN_N = 4.0           # um: an NMOS narrower than this gains nothing (its junctions dominate)
 L_DEV = 0.15            # um: minimum length, least gate charge per unit of conductance
-CS_RATIO = 30.0         # Cp / Cs (the paper's guideline)
+CS_RATIO = 30.0         # Cp / Cs, after section 4 of "A novel cascading scheme to improve the
+                        #    performance of voltage multiplier circuits"
 C_MIM = 2.0e-15         # F/um2 of cap_mim_m3_1 (area term; the kit's value at nominal)
 CP_CHOICES = [5e-12, 7.5e-12, 10e-12, 12.5e-12, 15e-12]
 C_RES = 20e-12          # F: the reservoir in sh_top
 V_PG = 1.22             # V: the highest power-good threshold the wake row may need to reach
 I_WAKE_NET = 50e-6      # A: net charging current into the multiplier's output at -6 dBm, less the 39 kohm
                         #    load, averaged over the wake ramp (estimate; the wake bench measures it)
-T_CHARGE = 1.2e-6       # s: the wake budget's share for charging (architecture, Budgets)
+T_CHARGE = 1.2e-6       # s: the wake row's 2 us less the match's and the reference's settling
 C_WIRE = 10e-15         # F: estimated wire load on each pump and split node before drawing
 WELL_MARGIN = 1.5       # um: p-well and n-well enclosure around a device's diffusion, each side
 FINGER_MAX = 5.0        # um: widest finger; a device is folded into an even number of fingers so

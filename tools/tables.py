@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """make tables: device tables of the rectifier's transistors, from ngspice sweeps.
 
-For nfet_01v8_lvt and pfet_01v8 at the multiplier's length (0.15 um), at each corner of the
-specification (tt 27 C, ss 0 C, ff 70 C), one ngspice run sweeps the gate and writes:
+For nfet_01v8_lvt and pfet_01v8 at the multiplier's length (0.15 um), at each sign-off corner
+(tt 27 C, ss 0 C, ff 70 C), one ngspice run sweeps the gate and writes:
 
   build/tables/DEVICE_CORNER.csv   vgs, id_lin (A/um at |vds| = 50 mV), ron (ohm*um at 50 mV),
                                    id_sat (A/um at |vds| = 0.6 V), gm_id (1/V at 0.6 V),
@@ -30,6 +30,9 @@ LENGTH = 0.15   # um: the multiplier's devices, minimum length for the least gat
 WIDTH = 10.0    # um: wide enough that the table is per unit width of a wide device
 VLIN = 0.05     # V: drain-source voltage for on-resistance and threshold
 VSAT = 0.6      # V: drain-source voltage for gm/ID
+VSTEP = 0.02    # V: gate step of the sweep, 0 to 1.8 V
+POINTS = 91
+VTH_GATE = 0.6  # V: |vgs| at which the model's threshold is read
 
 
 def fail(message):
@@ -51,7 +54,7 @@ vd d 0 {sign * vds}
 vg g 0 0
 .control
 save v(g) i(vd) @{inst}[gm] @{inst}[cgg] @{inst}[cdd] @{inst}[vth]
-dc vg 0 {sign * 1.8} {sign * 0.02}
+dc vg 0 {sign * 1.8} {sign * VSTEP}
 let vgs = abs(v(g))
 let id = abs(i(vd)) / {WIDTH}
 let gm = abs(@{inst}[gm]) / {WIDTH}
@@ -64,6 +67,29 @@ wrdata out.txt vgs id gm cgg cdd vth
 """
 
 
+def parse_sweep(text, name):
+    """(vgs, id, gm, cgg, cdd, vth) rows of one wrdata file of the deck: every gate step from 0 to
+    1.8 V (POINTS of them), each line six scale and value pairs."""
+    rows = []
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            fail(f"unparsed line in the sweep of {name}: {line!r}")
+        if len(values) != 12:
+            fail(f"unparsed line in the sweep of {name}: {line!r}")
+        rows.append([values[i] for i in (1, 3, 5, 7, 9, 11)])
+    if len(rows) != POINTS:
+        fail(f"the sweep of {name} has {len(rows)} points, not {POINTS}")
+    for index, row in enumerate(rows):
+        if abs(row[0] - index * VSTEP) > 1e-6:
+            fail(f"the sweep of {name} has |vgs| = {row[0]:g} V at point {index}, not {index * VSTEP:g} V")
+    return rows
+
+
 def sweep(device, kind, process, temp, model_lib, vds, folder):
     path = folder / f"{device}_{process}_{vds}.sp"
     path.write_text(deck(device, kind, process, temp, model_lib, vds))
@@ -72,17 +98,28 @@ def sweep(device, kind, process, temp, model_lib, vds, folder):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
     if done.returncode != 0 or not out.exists() or "rror" in done.stdout:
         fail(f"ngspice failed on {path.name}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return parse_sweep(out.read_text(), f"{device} at {process}, |vds| = {vds} V")
+
+
+def table_rows(lin, sat):
+    """vgs, id_lin, ron, id_sat, gm_id, cgg and cdd at each gate step, from the sweeps at VLIN and
+    VSAT taken at the same steps."""
+    if len(lin) != len(sat) or any(abs(a[0] - b[0]) > 1e-9 for a, b in zip(lin, sat)):
+        fail(f"the sweeps at |vds| = {VLIN} and {VSAT} V are not at the same gate steps")
     rows = []
-    for line in out.read_text().split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 12:
-            fail(f"unparsed line in the sweep of {device} at {process}: {line!r}")
-        rows.append([float(words[i]) for i in (1, 3, 5, 7, 9, 11)])
-    if len(rows) < 80:
-        fail(f"the sweep of {device} at {process} has {len(rows)} points, not 91")
+    for a, b in zip(lin, sat):
+        ron = VLIN / a[1] if a[1] > 0 else float("inf")
+        gm_id = b[2] / b[1] if b[1] > 0 else 0.0
+        rows.append([a[0], a[1], ron, b[1], gm_id, a[3], a[4]])
     return rows
+
+
+def threshold(lin):
+    """The model's threshold at |vgs| = VTH_GATE, from the sweep at VLIN."""
+    row = min(lin, key=lambda row: abs(row[0] - VTH_GATE))
+    if abs(row[0] - VTH_GATE) > VSTEP / 2:
+        fail(f"no gate step near {VTH_GATE} V for the threshold")
+    return row[5]
 
 
 def main():
@@ -108,12 +145,10 @@ def main():
                 with open(out / name, "w", newline="") as handle:
                     table = csv.writer(handle)
                     table.writerow(["vgs", "id_lin", "ron", "id_sat", "gm_id", "cgg", "cdd"])
-                    for a, b in zip(lin, sat):
-                        ron = VLIN / a[1] if a[1] > 0 else float("inf")
-                        gm_id = b[2] / b[1] if b[1] > 0 else 0.0
-                        table.writerow([f"{a[0]:.3f}", f"{a[1]:.6g}", f"{ron:.6g}", f"{b[1]:.6g}", f"{gm_id:.5g}",
-                                        f"{a[3]:.6g}", f"{a[4]:.6g}"])
-                vth = min(lin, key=lambda row: abs(row[0] - 0.6))[5]
+                    for vgs, id_lin, ron, id_sat, gm_id, cgg, cdd in table_rows(lin, sat):
+                        table.writerow([f"{vgs:.3f}", f"{id_lin:.6g}", f"{ron:.6g}", f"{id_sat:.6g}", f"{gm_id:.5g}",
+                                        f"{cgg:.6g}", f"{cdd:.6g}"])
+                vth = threshold(lin)
                 thresholds.append([device, CORNER_NAMES[process], f"{temp:g}", f"{vth:.4f}"])
     with open(out / "thresholds.csv", "w", newline="") as handle:
         table = csv.writer(handle)

@@ -33,7 +33,7 @@ R_S = 50.0
 Q_L = 30.0
 CYCLES = 100
 T_RUN = 2.0e-6
-SHARE_PLAN = 0.84               # the plan's budget for the split multiplier's match (Budgets)
+SHARE_TARGET = 0.84             # match efficiency that the PCE row's margin was sized for
 
 DECK = """* tune_match: {cell} driven ideally at {amp} V differential peak
 .lib {lib} tt
@@ -71,8 +71,21 @@ def simulate(cell, netlist, amp, vpre, lib, folder):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=900)
     if done.returncode != 0 or not out.exists():
         fail(f"ngspice failed on {cell}:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
-    data = np.loadtxt(out)
+    return input_admittance(out)
+
+
+def input_admittance(path):
+    """Fundamental admittance G + jB between RFP and RFN, the mean input power and the mean VRES
+    over the last CYCLES RF cycles of a wrdata file (vd, id and v(vres), each with its time)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        fail(f"{path} does not read as the run's waveform: {error}")
+    if data.shape[1] != 6 or not np.isfinite(data).all():
+        fail(f"{path} holds {data.shape[1]} columns or a value that is not finite, not three time and value pairs")
     t, v, i, vres = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    if t[-1] < T_RUN * (1 - 1e-6) or np.any(np.diff(t) <= 0) or t.size < CYCLES * 20:
+        fail(f"{path} stops at {t[-1]:.4g} s with {t.size} points, short of the {T_RUN:g} s run")
     window = t >= t[-1] - CYCLES / F
     t, v, i = t[window], v[window], i[window]
     rotor = np.exp(-2j * math.pi * F * t)
@@ -99,7 +112,7 @@ def match(Y):
     if bsh <= 0:
         fail(f"the multiplier's own capacitance exceeds the match's shunt C (Bsh = {bsh:.3g} S): a shunt inductor is needed")
     rt = G / (G * G + bt * bt)
-    return x / (2 * W), bsh / W, rt / (rt + x / Q_L), math.sqrt(G * G + bt * bt) / G
+    return x / (2 * W), bsh / W, rt / (rt + x / Q_L), bt / G
 
 
 def tune(cell, netlist, lib, folder):
@@ -151,9 +164,9 @@ def main():
         cell = cells[key]
         lines.append(f"* {cell} (spice/{cell}.spice sha256 {digest}): VRES {vres:.3f} V at {amp:.3f} V differential peak,"
                      f" loaded Q {q:.1f}, match efficiency {share*100:.1f}%")
-        if key == "split" and share < SHARE_PLAN:
-            lines.append(f"* The split match passes {share*100:.1f}%, below the plan's budget of {SHARE_PLAN*100:.0f}%: the loaded Q that"
-                         " this multiplier's input sets is higher than the plan assumed, and the PCE margin carries the difference.")
+        if key == "split" and share < SHARE_TARGET:
+            lines.append(f"* The split match passes {share*100:.1f}%, below the {SHARE_TARGET*100:.0f}% that the PCE row's margin was sized for:"
+                         " the loaded Q that this multiplier's input sets is higher than assumed, and the PCE margin carries the difference.")
         lines.append(f".param lser_{key}={lser:.4e} csh_{key}={csh:.4e}")
     target = Path(sys.argv[1] if len(sys.argv) > 1 else "benches/match.inc")
     target.parent.mkdir(parents=True, exist_ok=True)
