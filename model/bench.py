@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 from string import Template
 
@@ -44,7 +46,7 @@ STEADY_STEPS = 20               # a drift that does not slow down is taken to go
 
 # ---- LIMITER AND POWER GOOD ---------------------------------------------------------------
 LIMITER_FROM, LIMITER_TO, LIMITER_STEP = 0.9, 2.0, 0.005
-PG_SEEDS = (1, 2, 3, 4, 5)
+PG_SEEDS = tuple(range(1, 31))  # as many mismatch samples as the pg row
 PG_TOP = 410e-6                 # end of the rising ramp in decks/pg.sp, s
 
 # ---- MACRO ----------------------------------------------------------------------------------
@@ -52,6 +54,21 @@ SENS_DECK = ROOT / "benches" / "sens.sp"
 MATCH = ROOT / "benches" / "match.inc"
 OWN_CELLS = ("sh_mult", "sh_limiter", "sh_refpg", "sh_switch")
 MACRO_DRIFT_PCT = 0.5
+# Load, preset of VRES, run time (None: the sens bench's) and extrapolation of each macro run at
+# -10 dBm. The 100 kohm run sits on the clamp at tt and ff_hot and is read as the sens bench reads
+# it, so the 39 kohm run (VRES near 0.86 to 1.19 V) is the one that checks the multiplier. From a
+# fixed preset its VRES still moves at the end (tt: 6 mV over the last 0.5 us of 3.1 us), so its
+# figure is the level that the means of three windows of 100 RF cycles, 0.5 us apart, converge to.
+# PD is tied to VRES in the 39 kohm run, so the switch stays open: at ff_hot VRES settles at
+# 1.18 V, just over PG's rising threshold, and with PD low the switch closed at 4.1 us and took
+# VOUT's 10 pF out of VRES (1.183 to 1.166 V) as the figure was read. The comparator then draws
+# about 70 nA less (pg bench, tt, 1.5 V) beside 22 to 31 uA into the load, about 1 mV of VRES.
+MACRO_RUNS = {"macro": (100e3, 1.70, None, False), "macro_39k": (39e3, 1.0, 3.1e-6, True)}
+PD_LOW, PD_HIGH = "Vpd PD 0 0", "Vpd PD VRES 0"
+TAIL_SPACING = 0.5e-6
+TAIL_LIMIT = 0.05               # largest extrapolated tail, share of VRES
+TAIL_STILL = 2e-4               # a last step under this share of VRES is taken as settled
+LANES = 2                       # ngspice processes at once
 
 NGSPICE_FAULT = re.compile(
     r"(?im)^\s*(error|fatal)\b(?!\s*=)|^\s*error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -121,6 +138,50 @@ def remaining(series):
     return float(abs(steps[-1]) * min(ratio / (1 - ratio) if ratio < 1 else math.inf, STEADY_STEPS))
 
 
+def settled(current, levels):
+    """Settle decision of a multiplier pass from its window means: the output current (A) and the
+    stage levels (one row of nodes a window, in STAGE_SHARE order, paired P/Q and X/Y). Returns
+    (steady, drift, left, moving): steady where the last step and the change still to come are
+    within SETTLE_REL of the current plus SETTLE_ABS; moving is the most that a node pair's mean
+    level has still to move, V."""
+    current = np.asarray(current, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if current.size < 3 or levels.shape != (current.size, len(STAGE_SHARE)):
+        raise BenchError(f"settle decision needs {len(STAGE_SHARE)} levels in each of 3 or more windows")
+    drift = abs(current[-1] - current[-2])
+    left = remaining(current)
+    pairs = levels.T.reshape(-1, 2, current.size).mean(axis=1)
+    moving = max(remaining(series) for series in pairs)
+    steady = max(drift, left) <= SETTLE_REL * abs(current[-1]) + SETTLE_ABS
+    return steady, drift, left, moving
+
+
+def settled_level(means):
+    """Level that equally spaced window means converge to: a geometric tail where the steps keep
+    their sign and shrink, the last mean where the last step is under TAIL_STILL of it."""
+    means = np.asarray(means, dtype=float)
+    if means.size != 3 or not np.isfinite(means).all() or not means[-1] > 0:
+        raise BenchError(f"three finite window means of a positive level are needed, not {means.tolist()}")
+    first, last = np.diff(means)
+    if abs(last) <= TAIL_STILL * means[-1]:
+        return float(means[-1])
+    ratio = last / first if first else math.inf
+    if not 0 < ratio < 1:
+        raise BenchError(f"window means {', '.join(f'{value:.5f}' for value in means)} do not converge")
+    tail = last * ratio / (1 - ratio)
+    if abs(tail) > TAIL_LIMIT * means[-1]:
+        raise BenchError(f"window means {', '.join(f'{value:.5f}' for value in means)} leave {tail:.4f} to come, "
+                         f"over {TAIL_LIMIT:.0%}")
+    return float(means[-1] + tail)
+
+
+def err_pct(model, transistor):
+    """The model's distance from the transistors' figure, in % of the latter."""
+    if not (math.isfinite(model) and math.isfinite(transistor) and transistor > 0):
+        raise BenchError(f"no error against a transistor figure of {transistor} (model {model})")
+    return 100 * abs(model - transistor) / transistor
+
+
 def extrapolate(snapshots):
     """Fixed point of a linearly converging sequence of state vectors (reduced rank extrapolation):
     the weighted sum of the snapshots, weights adding to 1, whose steps cancel best."""
@@ -185,9 +246,13 @@ def measures(log, names):
 class Spice:
     def __init__(self, folder, header, netlist, temp):
         self.folder, self.header, self.netlist, self.temp = folder, header, netlist, temp
+        self.lock = threading.Lock()
+        self.running = set()
+        self.stopped = False
 
-    def deck(self, name, template, **fields):
-        text = Template((DECKS / template).read_text()).substitute(header=self.header, netlist=self.netlist, **fields)
+    def deck(self, name, template, header=None, **fields):
+        text = Template((DECKS / template).read_text()).substitute(header=header or self.header, netlist=self.netlist,
+                                                                    **fields)
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         return path
@@ -195,14 +260,20 @@ class Spice:
     def start(self, deck):
         """ngspice on a deck in a process of its own (one thread); finish() waits for it."""
         log = deck.with_suffix(".log")
-        with open(log, "w") as stream:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdin=subprocess.DEVNULL,
-                                       stdout=stream, stderr=subprocess.STDOUT)
+        with self.lock:
+            if self.stopped:
+                raise BenchError(f"{deck.name} not started: another run failed")
+            with open(log, "w") as stream:
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdin=subprocess.DEVNULL,
+                                           stdout=stream, stderr=subprocess.STDOUT)
+            self.running.add(process)
         return deck, process
 
     def finish(self, started):
         deck, process = started
         code = process.wait()
+        with self.lock:
+            self.running.discard(process)
         log = deck.with_suffix(".log")
         text = log.read_text(errors="replace")
         faults = [line.strip() for line in text.split("\n") if NGSPICE_FAULT.search(line)]
@@ -215,6 +286,29 @@ class Spice:
 
     def run(self, deck):
         return self.finish(self.start(deck))
+
+    def stop(self):
+        """Kills the runs under way and refuses new ones."""
+        with self.lock:
+            self.stopped = True
+            for process in self.running:
+                process.kill()
+
+
+def in_lanes(spice, jobs):
+    """The jobs (name: function) in LANES threads, in the order given; the first failure stops
+    the others and is raised."""
+    with ThreadPoolExecutor(LANES) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        try:
+            for future in as_completed(futures.values()):
+                future.result()
+        except BaseException:
+            spice.stop()
+            for future in futures.values():
+                future.cancel()
+            raise
+    return {name: future.result() for name, future in futures.items()}
 
 
 # ---- MULTIPLIER ---------------------------------------------------------------------------------
@@ -243,11 +337,7 @@ def multiplier_point(spice, index, vd, vout):
         starts = [end - k * WINDOW_CYCLES * PERIOD for k in range(WINDOWS, 0, -1)]
         current = [window_mean(t, trace["i(vhold)"], start, WINDOW_CYCLES) for start in starts]
         levels = [[window_mean(t, trace[f"v(xmult.{node})"], start, WINDOW_CYCLES) for node in STAGE_SHARE] for start in starts]
-        drift = abs(current[-1] - current[-2])
-        left = remaining(current)
-        pairs = np.transpose(levels).reshape(-1, 2, len(levels)).mean(axis=1)
-        moving = max(remaining(series) for series in pairs)
-        steady = max(drift, left) <= SETTLE_REL * abs(current[-1]) + SETTLE_ABS
+        steady, drift, left, moving = settled(current, levels)
         if steady and moving <= SETTLE_NODE:
             break
         if attempt == MAX_PASSES:
@@ -282,16 +372,25 @@ def multiplier_records(spice):
 
 # ---- LIMITER AND POWER GOOD -------------------------------------------------------------------
 
-def limiter_curve(spice):
-    (spice.folder / "limiter.txt").unlink(missing_ok=True)
-    spice.run(spice.deck("limiter", "limiter.sp", data="limiter.txt"))
-    trace = read_table(spice.folder / "limiter.txt", ["v(vres)", "i(vsrc)"])
+def limiter_draw(trace):
+    """Current that the limiter and the reference draw from VRES on the grid from LIMITER_FROM, A,
+    from the ramp's trace. ngspice gives a source's current into its positive node, so the draw
+    is -i(vsrc); the clamp at the top of the ramp must draw current."""
     ramp = trace["time"] >= 50e-6
     vres, current = trace["v(vres)"][ramp], -trace["i(vsrc)"][ramp]
-    if np.any(np.diff(vres) < 0) or vres[0] > LIMITER_FROM or vres[-1] < LIMITER_TO - 0.02:
+    if vres.size < 2 or np.any(np.diff(vres) < 0) or vres[0] > LIMITER_FROM or vres[-1] < LIMITER_TO - 0.02:
         raise BenchError(f"limiter ramp does not rise steadily over {LIMITER_FROM} to {LIMITER_TO} V")
     grid = np.round(np.arange(LIMITER_FROM, vres[-1] + 1e-9, LIMITER_STEP), 6)
     drawn = np.interp(grid, vres, current)
+    if not drawn[-1] > 0:
+        raise BenchError(f"limiter draws {drawn[-1]:.3g} A at {grid[-1]:.2f} V: no clamp, or the current's sign is wrong")
+    return grid, drawn
+
+
+def limiter_curve(spice):
+    (spice.folder / "limiter.txt").unlink(missing_ok=True)
+    spice.run(spice.deck("limiter", "limiter.sp", data="limiter.txt"))
+    grid, drawn = limiter_draw(read_table(spice.folder / "limiter.txt", ["v(vres)", "i(vsrc)"]))
     note(f"limiter: {drawn[np.searchsorted(grid, 1.5)] * 1e9:.1f} nA at 1.5 V, {drawn[-1] * 1e6:.1f} uA at {grid[-1]:.2f} V")
     return grid, drawn
 
@@ -305,49 +404,77 @@ def mismatch_header(text, seed):
     return text
 
 
-def pg_thresholds(spice):
-    rising, falling = [], []
-    text = spice.header.read_text()
-    for seed in PG_SEEDS:
-        header = spice.folder / f"header_seed{seed}.spice"
-        header.write_text(mismatch_header(text, seed))
-        data = f"pg{seed}.txt"
-        (spice.folder / data).unlink(missing_ok=True)
-        spice.run(Spice(spice.folder, header, spice.netlist, spice.temp).deck(f"pg{seed}", "pg.sp", data=data))
-        trace = read_table(spice.folder / data, ["v(vres)", "v(pg)"])
-        rising.append(crossing(trace["time"], trace["v(vres)"], trace["v(pg)"], 0.5, True))
-        falling.append(crossing(trace["time"], trace["v(vres)"], trace["v(pg)"], 0.5, False, after=PG_TOP))
-        note(f"power good, seed {seed}: rises at {rising[-1]:.4f} V, falls at {falling[-1]:.4f} V")
+def pg_sample(spice, seed):
+    """Rising and falling threshold of one mismatch sample, V."""
+    header = spice.folder / f"header_seed{seed}.spice"
+    header.write_text(mismatch_header(spice.header.read_text(), seed))
+    data = f"pg{seed}.txt"
+    (spice.folder / data).unlink(missing_ok=True)
+    spice.run(spice.deck(f"pg{seed}", "pg.sp", header=header, data=data))
+    trace = read_table(spice.folder / data, ["v(vres)", "v(pg)"])
+    rising = crossing(trace["time"], trace["v(vres)"], trace["v(pg)"], 0.5, True)
+    falling = crossing(trace["time"], trace["v(vres)"], trace["v(pg)"], 0.5, False, after=PG_TOP)
+    note(f"power good, seed {seed}: rises at {rising:.4f} V, falls at {falling:.4f} V")
     return rising, falling
 
 
 # ---- MACRO ----------------------------------------------------------------------------------------
 
-def macro_deck(spice):
-    """benches/sens.sp with the signoff header and netlist in place of its own cell files."""
-    lines, dropped = [], []
+def macro_deck(spice, name, load, preset, stop=None, extrapolated=False):
+    """benches/sens.sp with the signoff header and netlist in place of its own cell files, at the
+    load and the preset of VRES given (the stage nodes start at their shares of the preset), for
+    stop seconds where given; an extrapolated run has PD tied to VRES."""
+    lines, dropped, set_load, set_stop = [], [], 0, 0
     for line in SENS_DECK.read_text().split("\n"):
         match = re.match(r'(?i)\s*\.include\s+"?([^"\s]+)"?', line)
         if match and Path(match[1]).stem in OWN_CELLS:
             dropped.append(Path(match[1]).stem)
+        elif match and Path(match[1]).name == "load.inc" and extrapolated:
+            body = (ROOT / match[1]).read_text()
+            if body.count(PD_LOW) != 1:
+                raise BenchError(f"{match[1]} has no single line {PD_LOW!r}")
+            copy = spice.folder / f"{name}_load.inc"
+            copy.write_text(body.replace(PD_LOW, PD_HIGH))
+            lines.append(f'.include "{copy}"')
         elif match:
             lines.append(f'.include "{ROOT / match[1]}"')
+        elif re.match(r"(?i)\.param\b.*\brload=.*\bvpre=", line):
+            line, count = re.subn(r"\brload=\S+", f"rload={load:g}", line)
+            line, more = re.subn(r"\bvpre=\S+", f"vpre={preset:g}", line)
+            set_load += count + more
+            lines.append(line)
+        elif stop and re.match(r"(?i)\.param\b.*\btstop=", line):
+            line, count = re.subn(r"\btstop=\S+", f"tstop={stop:.6g}", line)
+            set_stop += count
+            lines.append(line)
         else:
             lines.append(line)
     if sorted(dropped) != sorted(OWN_CELLS):
         raise BenchError(f"{SENS_DECK.name} includes the cells {', '.join(dropped)}, not {', '.join(OWN_CELLS)}")
-    lines[0] = "* model bench: the macro at -10 dBm, 100 kohm, as the sens bench runs it"
+    if set_load != 2 or set_stop != bool(stop):
+        raise BenchError(f"{SENS_DECK.name} has no single .param line with rload and vpre, or with tstop")
+    lines[0] = f"* model bench: the macro at -10 dBm, {load / 1e3:g} kohm, as the sens bench runs it"
     lines[1:1] = [f'.include "{spice.header}"', f'.include "{spice.netlist}"']
-    path = spice.folder / "macro.sp"
+    end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
+    lines[end:end] = [f".meas tran vres_tail{count} avg v(VRES) from={{tstop-{ago:.3g}-100/f}} to={{tstop-{ago:.3g}}}"
+                      for count, ago in enumerate((2 * TAIL_SPACING, TAIL_SPACING, 0.0))]
+    path = spice.folder / f"{name}.sp"
     path.write_text("\n".join(lines))
     return path
 
 
-def macro_vres(spice, started):
-    found = measures(spice.finish(started), ["vres_v", "drift_pct", "pin_err_db"])
-    note(f"macro: VRES {found['vres_v']:.4f} V, drift {found['drift_pct']:.3f}%, power error {found['pin_err_db']:.4f} dB")
+def macro_vres(spice, name, load, preset, stop, extrapolated):
+    """VRES of the macro at the end of its run, the level it converges to (or the end's where not
+    extrapolated), its drift over the last 200 cycles and the error of the delivered power."""
+    tails = [f"vres_tail{count}" for count in range(3)]
+    deck = macro_deck(spice, name, load, preset, stop, extrapolated)
+    found = measures(spice.run(deck), ["vres_v", "drift_pct", "pin_err_db", *tails])
+    found["vres_settled_v"] = settled_level([found[tail] for tail in tails]) if extrapolated else found["vres_v"]
+    level = f", converging to {found['vres_settled_v']:.4f} V" if extrapolated else ""
+    note(f"{name}: VRES {found['vres_v']:.4f} V into {load / 1e3:g} kohm{level}, drift {found['drift_pct']:.3f}%, "
+         f"power error {found['pin_err_db']:.4f} dB")
     if found["drift_pct"] > MACRO_DRIFT_PCT:
-        raise BenchError(f"macro VRES not settled: drift {found['drift_pct']:.3f}% against {MACRO_DRIFT_PCT}%")
+        raise BenchError(f"{name}: VRES not settled, drift {found['drift_pct']:.3f}% against {MACRO_DRIFT_PCT}%")
     return found
 
 
@@ -361,11 +488,15 @@ def fitted_model(records, vres, drawn, rising, falling):
         lser, csh = harvester.read_match("split", MATCH)
         model = harvester.Harvester(mult, limiter, thresholds, lser, csh)
         point = model.operating_point(-10, 100e3)
+        off_clamp = model.operating_point(-10, 39e3)
         margin = model.pg_margin_mv(-14, 1e6)
     except ValueError as error:
         raise BenchError(f"fit: {error}") from None
     figures = {
         "vres_model_v": point.vres,
+        "vres_39k_model_v": off_clamp.vres,
+        "clamped_model": int(point.clamped),
+        "clamped_39k_model": int(off_clamp.clamped),
         "vd_model_v": point.vd,
         "rout_kohm": mult.rout(point.vp, point.iout) / 1e3,
         "ilim_model_ua": point.i_lim * 1e6,
@@ -407,33 +538,42 @@ def main():
     folder, header, netlist, corner, temp = environment()
     spice = Spice(folder, header, netlist, temp)
     note(f"corner {corner}, working in {folder}")
-    # The macro's run is the longest and needs nothing from the others: it goes first, in a
-    # process of its own, while the block runs go one after another beside it.
-    macro_run = spice.start(macro_deck(spice))
-    try:
-        records = multiplier_records(spice)
-        vres, drawn = limiter_curve(spice)
-        rising, falling = pg_thresholds(spice)
-        (folder / "records.json").write_text(json.dumps({"multiplier": records, "limiter": {"vres": vres.tolist(), "i": drawn.tolist()},
-                                                         "rising": rising, "falling": falling}, indent=1))
-        parts, figures = fitted_model(records, vres, drawn, rising, falling)
-    except BaseException:
-        macro_run[1].kill()
-        raise
-    note(f"model: VRES {figures['vres_model_v']:.4f} V at -10 dBm, 100 kohm; margin {figures['pg_m14_margin_mv']:.1f} mV at -14 dBm, 1 Mohm")
 
-    macro = macro_vres(spice, macro_run)
+    # The macro runs are the longest and go first; the block runs share the lanes after them.
+    jobs = {name: (lambda name=name, run=run: macro_vres(spice, name, *run)) for name, run in MACRO_RUNS.items()}
+    jobs["limiter"] = lambda: limiter_curve(spice)
+    jobs.update({f"mult{index}": (lambda index=index, vd=vd, vout=vout: multiplier_point(spice, index, vd, vout))
+                 for index, (vd, vout) in enumerate(MULT_POINTS, 1)})
+    jobs.update({f"pg{seed}": (lambda seed=seed: pg_sample(spice, seed)) for seed in PG_SEEDS})
+    done = in_lanes(spice, jobs)
+
+    records = [done[f"mult{index}"] for index in range(1, len(MULT_POINTS) + 1)]
+    vres, drawn = done["limiter"]
+    rising, falling = (list(values) for values in zip(*(done[f"pg{seed}"] for seed in PG_SEEDS)))
+    (folder / "records.json").write_text(json.dumps({"multiplier": records, "limiter": {"vres": vres.tolist(), "i": drawn.tolist()},
+                                                     "rising": rising, "falling": falling}, indent=1))
+    parts, figures = fitted_model(records, vres, drawn, rising, falling)
+    note(f"model: VRES {figures['vres_model_v']:.4f} V at -10 dBm, 100 kohm, {figures['vres_39k_model_v']:.4f} V at "
+         f"39 kohm; margin {figures['pg_m14_margin_mv']:.1f} mV at -14 dBm, 1 Mohm")
+
+    macro, off_clamp = done["macro"], done["macro_39k"]
     figures["vres_transistor_v"] = macro["vres_v"]
     figures["macro_drift_pct"] = macro["drift_pct"]
     figures["macro_pin_err_db"] = macro["pin_err_db"]
-    figures["err_pct"] = 100 * abs(figures["vres_model_v"] - macro["vres_v"]) / macro["vres_v"]
+    figures["err_pct"] = err_pct(figures["vres_model_v"], macro["vres_v"])
+    figures["vres_39k_transistor_v"] = off_clamp["vres_settled_v"]
+    figures["vres_39k_end_v"] = off_clamp["vres_v"]
+    figures["macro_39k_drift_pct"] = off_clamp["drift_pct"]
+    figures["macro_39k_pin_err_db"] = off_clamp["pin_err_db"]
+    figures["err_39k_pct"] = err_pct(figures["vres_39k_model_v"], off_clamp["vres_settled_v"])
 
     harvester.save_params(folder / "params.json", *parts, corner=corner, vres_transistor_v=macro["vres_v"],
-                          err_pct=figures["err_pct"])
+                          err_pct=figures["err_pct"], vres_39k_transistor_v=off_clamp["vres_settled_v"],
+                          err_39k_pct=figures["err_39k_pct"])
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is {value}")
-    for name in dict.fromkeys(("err_pct", "pg_m14_margin_mv", *figures)):
+    for name in dict.fromkeys(("err_pct", "err_39k_pct", "pg_m14_margin_mv", *figures)):
         print(f"{name} = {figures[name]:.6g}")
 
 

@@ -19,6 +19,11 @@ so that Vout = Voc(Vd) - Rout(Vd) I, a Thevenin source at every swing. The ports
 lift lambda from the drop at zero charge, so lambda is taken as 1 and D0 holds both. With
 D0 = 0 and Rout = 0 the paper's ideal equations come back exactly.
 
+D is not read at the stages. The block runs see the ports alone, so D is the loss at the output,
+k Vp - Vout, divided by N: the mean drop of a stage. The stages differ (device widths rise 20% a
+stage), so one stage's drop can be far from D, and only the sum N D is fitted and compared with
+the transistors.
+
 Voc and Rout are straight lines of vout against iout, one per swing of the records. Between
 swings Voc is interpolated linearly in Vd and ln Rout linearly in Vd, because the stages conduct
 in weak inversion at the low swings. Below the lowest swing Voc falls in proportion to Vd and

@@ -1,5 +1,3 @@
-"""Unit tests of the Python model (no simulation)."""
-
 import csv
 import math
 import sys
@@ -14,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from model.fit import (TruncatedWaveform, check_waveform, fit_charge, fit_limiter, fit_multiplier,  # noqa: E402
                        fit_thresholds, swing_groups)
-from model.harvester import (F, Harvester, LimiterParams, MultiplierParams, ThresholdParams, dbm_to_w,  # noqa: E402
-                             ideal_output, load_params, save_params)
+from model.harvester import (F, Harvester, LimiterParams, MultiplierParams, OperatingPoint, ThresholdParams,  # noqa: E402
+                             dbm_to_w, ideal_output, load_params, save_params)
 
 CASES = ROOT / "tests/cases"
 FIELDS = ("vd", "vout", "iout", "pin", "g_in", "b_in")
@@ -101,7 +99,8 @@ THRESHOLDS = ThresholdParams(1.1, 0.02, 0.93, 0.015, 1.16, 30)
 # TESTS
 
 class IdealEquations(unittest.TestCase):
-    """Chouhan and Halonen, sections 2 and 3, with Vp the amplitude on one line (Vd = 2 Vp)."""
+    """Sections 2 and 3 of "A novel cascading scheme to improve the performance of voltage multiplier
+    circuits", with Vp the amplitude on one line (Vd = 2 Vp)."""
 
     def test_ideal_outputs(self):
         self.assertAlmostEqual(ideal_output(0.5, 3, split=True), 7.0, places=12)
@@ -351,6 +350,19 @@ class HarvesterModel(unittest.TestCase):
         self.assertLess(high - low, 0.15)
         self.assertTrue(self.harvester.operating_point(0, 1e6).clamped)
         self.assertGreater(self.harvester.operating_point(0, 1e6).i_lim, 1e-4)
+
+    def test_clamp_off_at_39_kohm(self):
+        self.assertFalse(self.harvester.operating_point(-10, 39e3).clamped)
+        self.assertTrue(self.harvester.operating_point(-10, 100e3).clamped)
+
+    def test_clamp_is_one_percent_of_the_load(self):
+        # 1.5 V into 100 kohm is 15 uA: the shunt must take over 150 nA beyond the floor.
+        def point(i_lim, i_floor):
+            return OperatingPoint(1e-4, 100e3, 1.5, 0.35, 15e-6, i_lim, 0.0, 0j, i_floor)
+
+        self.assertFalse(point(240e-9, 100e-9).clamped)
+        self.assertTrue(point(260e-9, 100e-9).clamped)
+        self.assertFalse(point(100e-9, 260e-9).clamped)
 
     def test_pg_margin(self):
         vres = self.harvester.vres(-14, 1e6)[0]
