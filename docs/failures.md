@@ -662,4 +662,41 @@ M3. **CI time.** With the model bench and its planted fault, the clean-clone CI 
    while its block runs go one after another beside it (at ss_cold, with a run of the core
    bench beside it, the whole bench took 209 s, its macro run 207 s; model_error 0.73%). The clean-clone CI of 9c3baa5 took
    27.2 minutes (exit 0): row benches 1256 s, the model's planted fault 238 s.
+M4. **model_error read on the clamp.** The row compares VRES at -10 dBm into 100 kohm, where
+   the model's point is clamped at every corner (clamped_model = 1) and the macro's sits on the
+   limiter at tt and ff_hot, so the limiter and not the multiplier's fit sets both figures. Fix:
+   the model bench runs the macro a second time into 39 kohm (VRES 0.86 to 1.19 V, unclamped in
+   the model) and prints err_39k_pct for the own row model_error_39k (at most 8%). Two things
+   came up on the way:
+   - From a fixed preset of 1.0 V, VRES at tt was still rising at 4.6 us (window means 1.0405,
+     1.0437 and 1.0463 V ending at 3.5, 4.0 and 4.6 us, a plain ngspice run of the bench's deck),
+     while its drift over the last 200 cycles read 0.085%. The figure is now the geometric limit
+     of three window means 0.5 us apart, and the run stops at 3.1 us.
+   - At ff_hot the 39 kohm run settles at 1.18 V, just over PG's rising threshold. With PD low
+     the switch closed at about 4.1 us and VOUT's 10 pF pulled the last window to 1.1655 V
+     (1.1808 and 1.1833 V before), and the limit could not be taken. PD is tied to VRES in that
+     run, so the switch stays open; the comparator's PD floor is about 70 nA below its active
+     draw, about 1 mV of VRES.
+
+   Figures (model bench, `signoff sim signoff/seriesharvester.toml model --corner C`):
+
+   | Corner | Model (V) | Transistors, limit (V) | Last window (V) | model_error_39k (%) | model_error (%) |
+   |---|---|---|---|---|---|
+   | tt | 1.0592 | 1.0521 | 1.0379 | 0.67 | 0.06 |
+   | ss_cold | 0.8580 | 0.8575 | 0.8575 | 0.06 | 0.73 |
+   | ff_hot | 1.1884 | 1.1910 | 1.1778 | 0.22 | 0.04 |
+
+M5. **Threshold spread from five samples.** The model took PG's spread from 5 mismatch samples
+   where the pg row uses 30. It now runs seeds 1 to 30 of the comparator alone. At tt the rising
+   sigma went from 23.4 to 28.7 mV and the highest rising threshold (mean + 3 sigma) from 1.196 to
+   1.197 V. At ss_cold the sigma is 67.9 mV and the highest rising threshold 1.286 V, because two
+   samples rise near 0.855 V (pg_rise in signoff/pending), and the -14 dBm margin is 410.6 mV. At
+   ff_hot: 27.8 mV, 1.213 V, 532.1 mV. Each sample takes about 3 to 4 s of ngspice, so 30 add
+   about 90 s of CPU time a corner.
+
+M6. **Run time of the model bench.** With the second macro run and 30 samples the bench does
+   about twice the work: at tt 651 s of CPU time against 340 s before, on 2 ngspice processes
+   (the two macro runs first, then the block runs in both lanes). Wall times with the machine
+   shared: tt 333 s (197 s before), ss_cold 372 s, ff_hot 321 s. The planted fault reruns the
+   bench at every corner, so CI pays this twice.
 
