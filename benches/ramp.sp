@@ -1,10 +1,11 @@
 * ramp: VRES ramped up and down with RF off (review R5; PD left undriven, review R6)
 * VRES from an ideal source: 0 V to 1.5 V at the rate `rate` (V/s), held 20 us, back to 0 V at
-* the same rate, held 20 us. The rows run it at 1 V/ms and 10 V/us. PD is not driven: the
-* switch's leaker must hold it low. PG is read against VRES/2, its logic line, from VRES = 0.
+* the same rate, held 20 us. The rows run it at 1 V/ms, 0.1, 0.25 and 0.5 V/us (falls that the
+* fall detector does not see) and 10 V/us. PD is not driven: the switch's leaker must hold it
+* low. PG and RDY are read against VRES/2, their logic line, from VRES = 0.
 * Figures: vrise_v, VRES where PG first rises; pg_high_vmin_v, the lowest VRES at which PG is
 * high at any time, up or down; rdy_hold_ratio, RDY/VRES during the hold at 1.5 V; pd_hold_v,
-* PD during that hold.
+* PD during that hold; rdy_release_v, VRES where RDY falls on the way down.
 
 * Include
 .include "spice/sh_top.spice"
@@ -31,9 +32,10 @@ Rvout VOUT 0 1meg
 * from reading as high at the first and last points.
 Bpghi pghi 0 V = (v(PG) > 0.5*v(VRES) && v(VRES) > 1m) ? v(VRES) : 5
 Bpgr pgr 0 V = v(VRES) > 1m ? v(PG) - 0.5*v(VRES) : -1
+Brdr rdr 0 V = v(VRES) > 1m ? v(RDY) - 0.5*v(VRES) : -1
 
 * Control
-.save v(VRES) v(PG) v(RDY) v(PD) v(pghi) v(pgr)
+.save v(VRES) v(PG) v(RDY) v(PD) v(pghi) v(pgr) v(rdr)
 .tran {tstop/20000} {tstop} 0 {tstop/4000}
 
 * Measures
@@ -42,4 +44,5 @@ Bpgr pgr 0 V = v(VRES) > 1m ? v(PG) - 0.5*v(VRES) : -1
 .meas tran pg_high_vmin_v min v(pghi) from=0 to={tstop}
 .meas tran rdy_hold_ratio find par('v(RDY)/v(VRES)') at={t2}
 .meas tran pd_hold_v find v(PD) at={t2}
+.meas tran rdy_release_v find v(VRES) when v(rdr)=0 fall=1 td={t2}
 .end

@@ -1,9 +1,10 @@
 * rf_drop: RF interrupted after power-good, then back (review D15)
 * RF on at -6 dBm from every node at 0 V, 39 kohm at VRES, 10 pF and 1 Mohm on VOUT, as the wake
 * bench. At toff the source stops (its amplitude falls to 0 over 2 ns and the AGC holds); it
-* comes back 2 ns after VRES has fallen to vback, below the falling threshold and above the
-* ready detector, and the run goes on until tstop. PG is read against VRES/2, its logic line.
-* Figures: vres_pg_fall_v, VRES where PG falls after toff; rdy_drops, 1 if RDY fell at any time
+* comes back 2 ns after VRES has fallen to vback, below the lowest falling threshold allowed
+* (0.73 V) and above RDY's release, and the run goes on until tstop. PG is read against VRES/2,
+* its logic line. Figures: vres_pg_fall_v, VRES where PG falls after toff and before RF is back
+* (VRES when RF is back if PG is still high then); rdy_drops, 1 if RDY fell at any time
 * after it first rose; vg_min_v, the lowest voltage on the load switch's gate; t_back_us, RF back
 * to PG high again; vres_pg_back_v, VRES where PG rises again; vres_max_v, the highest VRES.
 
@@ -19,7 +20,7 @@
 * Parameters
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param toff=4u vback=0.85 tstop=7.5u tmax=100p
+.param toff=4u vback=0.7 tstop=8u tmax=100p
 
 * Sources
 * The front end of frontend.inc with its amplitude scaled by gate (1 = on). While the source is
@@ -76,8 +77,10 @@ Bfell fell 0 V = (v(seen) > 0.01 && v(rdr) < 0) ? 1 : 0
 
 * Measures
 .meas tran tpgfall when v(pgr)=0 fall=1 td={toff}
-.meas tran vres_pg_fall_v find v(VRES) when v(pgr)=0 fall=1 td={toff}
+.meas tran vres_fall_raw find v(VRES) when v(pgr)=0 fall=1 td={toff}
 .meas tran tback when v(gate)=0.5 rise=1 td={toff}
+.meas tran vres_back_v find v(VRES) when v(gate)=0.5 rise=1 td={toff}
+.meas tran vres_pg_fall_v param='tpgfall < tback ? vres_fall_raw : vres_back_v'
 .meas tran tpgback when v(pgr)=0 rise=1 td={toff}
 .meas tran t_back_us param='(tpgback-tback)*1e6'
 .meas tran vres_pg_back_v find v(VRES) when v(pgr)=0 rise=1 td={toff}

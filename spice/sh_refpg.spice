@@ -1,11 +1,6 @@
 * sh_refpg: reference (VREF, NB), power-good comparator and ready detector of seriesharvester.
 .subckt sh_refpg VRES PD VREF NB PG RDY VSS
 
-* Junctions of the divider's isolated p-wells to the deep n-well (bottom by area in um2, sidewall
-* by perimeter in um), level-1 models of the kit's pw2dn junction at tt, as in the multiplier.
-.model sh_refpg_pw d (level=1 is=1.47e-17 n=1.08 cjo=0.382e-15 m=0.344 vj=0.6)
-.model sh_refpg_pw_sw d (level=1 is=7.4e-18 n=1.08 cjo=0.374e-15 m=0.25 vj=0.6)
-
 * ==== CORE CURRENT ====
 * I_U is about 10 nA at VRES = 1.1 V (18 nA at 1.5 V), tt. Never boosted: VREF moves with it.
 * PMOS mirror: pfet_01v8_lvt (|VGS| ~ 0.45 V at I_U) leaves headroom down to VRES ~ 0.8 V;
@@ -92,9 +87,10 @@ XMHSV VREF NH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.
 * The wells put about 30 fF from each node to VRES, which alone lifted the rising tap by tens of
 * percent on a ramp. A dummy p-well at VSS in a deep n-well on each node (the same junction, so
 * it tracks the wells over process, which a MIM capacitor did not: 5% of tap error at ss_cold and
-* ff_hot) balances it, (17 - j)/j times a well's charge, both taken at VRES = 1.0 V. The dummies'
-* deep n-well to substrate junctions, on the same side, are not modelled.
-* Lines typed out by tools/refpg_divider.py.
+* ff_hot) balances it, (17 - j)/j times a well's charge, both taken at VRES = 1.0 V with the
+* dummy's own deep n-well to substrate junction counted in. Junctions are the kit's pw2dn and
+* ps2dn models, area in um2 and perimeter in um.
+* DIVIDER START: lines typed out by tools/refpg_divider.py
 XU17a VRES VRES D16 D16 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XU17b VRES VRES D16 D16 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XU17c VRES VRES D16 D16 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -181,7 +177,14 @@ XCU4 D4 D3 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCU3 D3 D2 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCU2 D2 D1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCU1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* ISOLATED P-WELLS TO THE DEEP N-WELL AT VRES
+* ISOLATED P-WELLS TO THE DEEP N-WELL AT VRES, THAT DEEP N-WELL TO THE SUBSTRATE
+* The units' own wells are level-1 copies of the kit's pw2dn at tt (bottom by area in um2,
+* sidewall by perimeter in um). The kit's model carries a series resistance that, with the
+* p-well on a floating node, held the time step near 1 ns: a 6 us ramp took 42 s instead of
+* 6 s, and the vref bench over 5 minutes. Its resistor-free variant is a .model that the
+* sign-off netlister cannot take inside the cell.
+.model sh_refpg_pw d (level=1 is=1.47e-17 n=1.08 cjo=0.382e-15 m=0.344 vj=0.6)
+.model sh_refpg_pw_sw d (level=1 is=7.4e-18 n=1.08 cjo=0.374e-15 m=0.25 vj=0.6)
 DW17 D16 VRES sh_refpg_pw area=65
 DW17s D16 VRES sh_refpg_pw_sw area=33
 DW16 D15 VRES sh_refpg_pw area=65
@@ -216,39 +219,41 @@ DW2 D1 VRES sh_refpg_pw area=65
 DW2s D1 VRES sh_refpg_pw_sw area=33
 DW1 VSS VRES sh_refpg_pw area=65
 DW1s VSS VRES sh_refpg_pw_sw area=33
-* DUMMY P-WELLS AT VSS IN A DEEP N-WELL ON EACH NODE
-DC1 VSS D1 sh_refpg_pw area=893.6
-DC1s VSS D1 sh_refpg_pw_sw area=453.7
-DC2 VSS D2 sh_refpg_pw area=428
-DC2s VSS D2 sh_refpg_pw_sw area=217.3
-DC3 VSS D3 sh_refpg_pw area=271.9
-DC3s VSS D3 sh_refpg_pw_sw area=138
-DC4 VSS D4 sh_refpg_pw area=193.3
-DC4s VSS D4 sh_refpg_pw_sw area=98.13
-DC5 VSS D5 sh_refpg_pw area=145.6
-DC5s VSS D5 sh_refpg_pw_sw area=73.94
-DC6 VSS D6 sh_refpg_pw area=113.5
-DC6s VSS D6 sh_refpg_pw_sw area=57.61
-DC7 VSS D7 sh_refpg_pw area=90.18
-DC7s VSS D7 sh_refpg_pw_sw area=45.78
-DC8 VSS D8 sh_refpg_pw area=72.42
-DC8s VSS D8 sh_refpg_pw_sw area=36.76
-DC9 VSS D9 sh_refpg_pw area=58.34
-DC9s VSS D9 sh_refpg_pw_sw area=29.62
-DC10 VSS D10 sh_refpg_pw area=46.85
-DC10s VSS D10 sh_refpg_pw_sw area=23.79
-DC11 VSS D11 sh_refpg_pw area=37.23
-DC11s VSS D11 sh_refpg_pw_sw area=18.9
-DC12 VSS D12 sh_refpg_pw area=29.01
-DC12s VSS D12 sh_refpg_pw_sw area=14.73
-DC13 VSS D13 sh_refpg_pw area=21.86
-DC13s VSS D13 sh_refpg_pw_sw area=11.1
-DC14 VSS D14 sh_refpg_pw area=15.54
-DC14s VSS D14 sh_refpg_pw_sw area=7.888
-DC15 VSS D15 sh_refpg_pw area=9.872
-DC15s VSS D15 sh_refpg_pw_sw area=5.012
-DC16 VSS D16 sh_refpg_pw area=4.728
-DC16s VSS D16 sh_refpg_pw_sw area=2.4
+XDN VSS VRES sky130_fd_pr__model__parasitic__diode_ps2dn area=1105 perim=561
+* DUMMY P-WELLS AT VSS IN A DEEP N-WELL ON EACH NODE, AND THAT DEEP N-WELL TO THE SUBSTRATE
+XDC1 VSS D1 sky130_fd_pr__model__parasitic__diode_pw2dn area=479.7 perim=243.5
+XDC1n VSS D1 sky130_fd_pr__model__parasitic__diode_ps2dn area=479.7 perim=243.5
+XDC2 VSS D2 sky130_fd_pr__model__parasitic__diode_pw2dn area=229.6 perim=116.5
+XDC2n VSS D2 sky130_fd_pr__model__parasitic__diode_ps2dn area=229.6 perim=116.5
+XDC3 VSS D3 sky130_fd_pr__model__parasitic__diode_pw2dn area=145.7 perim=73.99
+XDC3n VSS D3 sky130_fd_pr__model__parasitic__diode_ps2dn area=145.7 perim=73.99
+XDC4 VSS D4 sky130_fd_pr__model__parasitic__diode_pw2dn area=103.5 perim=52.56
+XDC4n VSS D4 sky130_fd_pr__model__parasitic__diode_ps2dn area=103.5 perim=52.56
+XDC5 VSS D5 sky130_fd_pr__model__parasitic__diode_pw2dn area=77.94 perim=39.57
+XDC5n VSS D5 sky130_fd_pr__model__parasitic__diode_ps2dn area=77.94 perim=39.57
+XDC6 VSS D6 sky130_fd_pr__model__parasitic__diode_pw2dn area=60.68 perim=30.81
+XDC6n VSS D6 sky130_fd_pr__model__parasitic__diode_ps2dn area=60.68 perim=30.81
+XDC7 VSS D7 sky130_fd_pr__model__parasitic__diode_pw2dn area=48.19 perim=24.47
+XDC7n VSS D7 sky130_fd_pr__model__parasitic__diode_ps2dn area=48.19 perim=24.47
+XDC8 VSS D8 sky130_fd_pr__model__parasitic__diode_pw2dn area=38.67 perim=19.63
+XDC8n VSS D8 sky130_fd_pr__model__parasitic__diode_ps2dn area=38.67 perim=19.63
+XDC9 VSS D9 sky130_fd_pr__model__parasitic__diode_pw2dn area=31.14 perim=15.81
+XDC9n VSS D9 sky130_fd_pr__model__parasitic__diode_ps2dn area=31.14 perim=15.81
+XDC10 VSS D10 sky130_fd_pr__model__parasitic__diode_pw2dn area=24.99 perim=12.69
+XDC10n VSS D10 sky130_fd_pr__model__parasitic__diode_ps2dn area=24.99 perim=12.69
+XDC11 VSS D11 sky130_fd_pr__model__parasitic__diode_pw2dn area=19.84 perim=10.07
+XDC11n VSS D11 sky130_fd_pr__model__parasitic__diode_ps2dn area=19.84 perim=10.07
+XDC12 VSS D12 sky130_fd_pr__model__parasitic__diode_pw2dn area=15.45 perim=7.845
+XDC12n VSS D12 sky130_fd_pr__model__parasitic__diode_ps2dn area=15.45 perim=7.845
+XDC13 VSS D13 sky130_fd_pr__model__parasitic__diode_pw2dn area=11.64 perim=5.907
+XDC13n VSS D13 sky130_fd_pr__model__parasitic__diode_ps2dn area=11.64 perim=5.907
+XDC14 VSS D14 sky130_fd_pr__model__parasitic__diode_pw2dn area=8.266 perim=4.197
+XDC14n VSS D14 sky130_fd_pr__model__parasitic__diode_ps2dn area=8.266 perim=4.197
+XDC15 VSS D15 sky130_fd_pr__model__parasitic__diode_pw2dn area=5.25 perim=2.665
+XDC15n VSS D15 sky130_fd_pr__model__parasitic__diode_ps2dn area=5.25 perim=2.665
+XDC16 VSS D16 sky130_fd_pr__model__parasitic__diode_pw2dn area=2.513 perim=1.276
+XDC16n VSS D16 sky130_fd_pr__model__parasitic__diode_ps2dn area=2.513 perim=1.276
+* DIVIDER END
 * Tap select.
 XMSWR IN STATEB D6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSWF IN STATE D7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -313,9 +318,7 @@ XMI4N CMP O3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 
 * ==== READY ====
 * VRES detector, bias-free: DV rises once VRES passes about 0.8 V. Once RDY is up, MDLX cuts
-* the natives: DV then stays high, and RDY falls only when VREF collapses (VKN) or the logic
-* stops, about 0.5 V. Without it RDY fell at the detector's own level (0.85 V at ss_cold), just
-* under the falling threshold, and a dip of VRES reset the tag a second time.
+* the natives, so DV stays high and a dip that only takes PG down does not reset the tag.
 XMDV DV VSS VRES VRES sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMDL1 DV VSS DL1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDL2 DL1 VSS DL2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -326,32 +329,19 @@ XMDL6 DL5 VSS DL6 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as
 XMDL7 DL6 VSS DL7 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDL8 DL7 VSS DL8 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDLX DL8 RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* VREF level: an lvt NMOS on VREF against half a unit PMOS copy; VKN falls once VREF passes its
-* VGS at that current (about 0.3 V at ss_cold with w=10, lower at the other corners). At w=10 it
-* passed a VREF still sagging under the rising tap at VRES = 0.85 V in four mismatch samples at
-* ss_cold; w=3 raises the level by about 40 mV (a subthreshold estimate, not measured).
-XMVKP VKP PB VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMVKQ VKQ PB VKP VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Natives at VGS = 0 in series cap the pull-up near 20 nA: while the start-up kick holds PB low
-* the copy alone carried microamperes, VKN read VREF as low, and RDY fell at VRES = 1.49 V, a
-* second reset of the tag (wake bench, ss_cold).
-XMVKC1 VKQ VKC1 VKC1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMVKC2 VKC1 VKC2 VKC2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMVKC3 VKC2 VKC3 VKC3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMVKC4 VKC3 VKN VKN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMVKN VKN VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* VKN starts high: with no bias the PMOS copy is off, and a floating VKN read as VREF good and
-* let RDY pulse at VRES = 0.83 V before the core had started (rf_drop bench, tt). The lvt
-* precharge is on from VRES = 0.5 V; L = 0.5, because at L = 0.35 it leaked 220 nA at ff_hot and
-* at L = 1 it was too weak to precharge.
-XMVKS VKN DV VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* RDYI = NOR(DVB, VKN).
+* RDYI = DV AND (HOK OR RDY): set once the headroom replica passes after the kick, held until
+* DV drops. DV is latched by MDLX, so RDY is released where the logic stops driving it, about
+* 0.4 to 0.5 V (ramp bench, rdy_release_v).
 XMI5P DVB DV VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI5N DVB DV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHNP1 HN1 HOK VRES VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMHNP2 HNR RDY HN1 VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMHNN1 HNR HOK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHNN2 HNR RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR1P RN1 DVB VRES VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMR2P RDYI VKN RN1 VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMR2P RDYI HNR RN1 VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMR1N RDYI DVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR2N RDYI VKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR2N RDYI HNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI7P RDYB RDYI VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI7N RDYB RDYI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI8P RDY RDYB VRES VRES sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -373,6 +363,62 @@ XMRL10 RL9 VSS RL10 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 
 XMRL11 RL10 VSS RL11 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRL12 RL11 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* ==== HEADROOM ====
+* A copy of the stack's top sources (MF3A, MF3B) feeds an svt PMOS with its gate at VSS, whose
+* source sits about where N3 does (0.72 to 0.81 V over the corners). The copy carries I_U/2,
+* as the top branch does, against a sink of I_U/4.
+* HX rises only once the copy can deliver that current at that level, so HOK follows the
+* headroom that holds VREF, not VREF's level. The kick (Z) holds HX low while it lasts.
+XMHR1 HR1 PB VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHR2 HT PB HR1 VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHL HX VSS HT HT sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHQ1 HX NB HS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHQ2 HS1 NB HS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHQ3 HS2 NB HS3 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHQ4 HS3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHZ HX Z VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* While the guard conducts (the core far above I_U after a kick) its mirror holds HX low too, and
+* below the level LVB does, so HX never floats.
+XMHG HX NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHV HX LVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* HXB = NOT HX, with an lvt pull-up: with an svt one (l=1) HXB lagged a fast rise at ss_cold, HOK
+* followed VRES up during the kick and RDY rose at VRES = 0.9 V (restart bench).
+* HOK = NOR(HXB, LVB), so it is never high below the bias-free level either.
+XMIHP HXB HX VRES VRES sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIHN HXB HX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIK1P HK1 HXB VRES VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIK2P HOK LVB HK1 VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIK1N HOK HXB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIK2N HOK LVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ==== LEVEL ====
+* Bias-free VRES level, about 0.85 V: LVB clears STATE and pulls PG low below it, whatever the
+* fall rate, and with RDY up it empties VREF. Unlike DV it is never latched.
+XMLV LV VSS VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Sink: a unit NB mirror, which tracks the PMOS over the corners while the core runs, and natives
+* at VGS = 0 for when it does not (at ss_cold they alone set the level near 0.65 V). PD cuts both.
+XMLQ LV NB LS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLK1 LV VSS LK1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLK2 LK1 VSS LK2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLK3 LK2 VSS LK3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLK4 LK3 VSS LK4 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLK5 LK4 VSS LK5 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLK6 LK5 VSS LK6 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLK7 LK6 VSS LK7 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLK8 LK7 VSS LK8 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLK9 LK8 VSS LK9 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLK10 LK9 VSS LS VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLS LS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LVB = NOT LV: an lvt pull-up, as an svt one gave 2 nA at VRES = 0.7 V and LVB never rose in a
+* 0.25 V/us fall; small gates, since LV moves on nanoamperes.
+XMILP LVB LV VRES VRES sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMILN LVB LV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VREF emptied while LVB and RDY, so it never comes back from a stale charge; on fast falls
+* into F as well. Both svt, as an lvt device at VGS = 0 leaked about 1 nA out of VREF at ff_hot.
+XMVE1 VREF LVB VE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVE2 VE RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVF VREF VSS F VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ==== FALL DETECTOR ====
 * A fall of VRES pulls F below VSS through CF; MFR (six long devices in series, about 0.7 us
 * with CF) returns it, so F reaches the trip of MFD (about -0.35 V) on falls faster than about
@@ -389,17 +435,21 @@ XMFD FX VSS F VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XMXK FX VSS VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMXIP RST FX VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMXIN RST FX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* RSTS = OR(RDYB, RST) clears STATE. RST leaves the settle timer alone, so PG can return as
-* soon as VRES is back above the rising threshold.
-XMS1P SR1 RDYB VRES VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMS2P RSTSB RST SR1 VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* RSTS = OR(RDYB, RST, LVB, HXB) clears STATE, so after a starved reference PG needs the rising
+* threshold again. RST leaves the settle timer alone.
+XMS1P SR1 RDYB VRES VRES sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMS2P SR2 RST SR1 VRES sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMS3P SR3 LVB SR2 VRES sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMS4P RSTSB HXB SR3 VRES sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMS1N RSTSB RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2N RSTSB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSIP RSTS RSTSB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSIN RSTS RSTSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3N RSTSB LVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS4N RSTSB HXB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXMSIP RSTS RSTSB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXMSIN RSTS RSTSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ==== SETTLE TIMER ====
-* Half a unit PMOS copy charges DLN once RDY is up and PD is low; PD or RDYB empties it at once.
+* Half a unit PMOS copy charges DLN once RDY is up and PD is low; PD, RDYB or HXB empties it at once.
 * About 2 us at I_U.
 XMI9P PDB PD VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI9N PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -408,6 +458,7 @@ XMDLP2 DLS PB DLP VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 
 XMDLS DLN PD DLS VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDLR DLN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDLQ DLN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDLH DLN HXB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCDL DLN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * DLB = NOT DLN (slow input, long gates); EN = NOR(DLB, PD), so that PD closes the latch
 * before anything else moves (with EN = NOT DLB, PD forcing O2 low reached RN first and cleared
@@ -449,13 +500,15 @@ XMLR1N STATEB RN LRX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 XMLR2N LRX STATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ==== PG ====
-* PGI = NOR(STATEB, DLB, PD)
+* PGI = NOR(STATEB, DLB, PD, LVB)
 XMQ1P Q1 STATEB VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ2P Q2 DLB Q1 VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQ3P PGI PD Q2 VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ3P Q3 PD Q2 VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ4P PGI LVB Q3 VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ1N PGI STATEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQ2N PGI DLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQ3N PGI PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQ4N PGI LVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIBP PGB PGI VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIBN PGB PGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMICP PG PGB VRES VRES sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -465,6 +518,8 @@ XCPL PG VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * Fall reset, bias-free: on a fast fall F goes below VSS and MFP empties PG into it (the gates
 * that drive PG are starved by then, and CPL would otherwise hold PG above VRES/2).
 XMFP PG VSS F VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LVB pulls PG low directly: the gates that drive PG are weak at that VRES.
+XMPV PG LVB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPL1 PG VSS PL1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPL2 PL1 VSS PL2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPL3 PL2 VSS PL3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,0 +1,116 @@
+* restart: fast starts from 0 V and a dip to 0.4 V, RF off, VRES through a source resistance
+* Every node starts at 0 V. The source steps to 2.0 V behind 5 kohm, which with the 20 pF
+* reservoir lifts VRES to the clamp in about 0.3 us, as the 0 dBm start from 0 V does (startup
+* bench, tt, vpre = 0, VRES read from its trace). At tfall the source falls to 0 V in 3 us and
+* stays there 2 us, so VRES is below 0.1 V when it steps back (RF returning); then VRES dips to
+* 0.4 V and back, 1 us down, 1 us held, 1 us up. Edges are counted over each window.
+
+* Include
+.include "spice/sh_top.spice"
+.include "spice/sh_mult.spice"
+.include "spice/sh_limiter.spice"
+.include "spice/sh_refpg.spice"
+.include "spice/sh_switch.spice"
+
+* Parameters
+.param vhigh=2.0 rsrc=5k
+.param tfall=12u tback=17u tdip=29u tstop=42u
+.param tsample={tdip-0.5u}
+
+* Sources
+Vsrc src 0 pwl(0 0 2n {vhigh} {tfall} {vhigh} {tfall+3u} 0 {tback} 0 {tback+2n} {vhigh}
++ {tdip} {vhigh} {tdip+1u} 0.4 {tdip+2u} 0.4 {tdip+3u} {vhigh})
+Rsrc src VRES {rsrc}
+Vpd PD 0 0
+
+* DUT
+Xdut 0 0 VRES VOUT PG RDY PD 0 sh_top
+Cvout VOUT 0 10p
+Rvout VOUT 0 1meg
+
+* Bench logic (ideal). q and r are PG and RDY against VRES/2, as 0 or 1, read from VRES = 0.3 V
+* (below it RDY is left on its capacitor, 0.12 V at VRES = 0.02 V at ss_cold, and no logic runs).
+* A RDY left high through the fall is still caught: rdy_floor is RDY/VRES as VRES passes 0.3 V
+* on the way back. vs holds VREF from tsample on; vrerr is VREF's error (%) while PG is high
+* after the dip has started.
+Bq q 0 V = (v(VRES) > 0.3 && v(PG) > 0.5*v(VRES)) ? 1 : 0
+Br r 0 V = (v(VRES) > 0.3 && v(RDY) > 0.5*v(VRES)) ? 1 : 0
+Brq rq 0 V = v(VRES) > 1m ? v(RDY)/v(VRES) : 0
+Bvs 0 vs I = time < {tsample} ? 1e-6*(v(Xdut.VREF) - v(vs)) : 0
+Cvs vs 0 1p
+Rvs vs 0 1e15
+Bvrerr vrerr 0 V = (time > {tdip} && v(q) > 0.5) ? 100*abs(v(Xdut.VREF)/v(vs) - 1) : 0
+
+* Control
+* Edges are counted from the saved points, window by window: the start (0 to tfall), RF back
+* (tback to tdip) and the dip (tdip to the end). A PG pulse is short if it falls within 1 us of
+* its rise.
+.control
+set num_threads=1
+save v(VRES) v(PG) v(RDY) v(q) v(r) v(rq) v(vs) v(vrerr)
+tran 1n 42u 0 20n uic
+
+* Measures
+meas tran vres_before_back_v find v(VRES) at=17u
+meas tran back_rdy_floor find v(rq) when v(VRES)=0.3 rise=1 td=17u
+meas tran vref_settled_v find v(vs) at=29u
+meas tran vres_dip_min_v min v(VRES) from=29u to=42u
+meas tran dip_vref_err_pct max v(vrerr) from=29u to=42u
+let tv = time
+let qv = v(q)
+let rv = v(r)
+let n = length(tv)
+let edges = vector(9)*0
+let trise = vector(3)*0
+let i = 1
+while i < n
+  let w = 0
+  if tv[i] ge 17u
+    let w = 1
+  end
+  if tv[i] ge 29u
+    let w = 2
+  end
+  if tv[i] ge 12u
+    if tv[i] lt 17u
+      let w = 3
+    end
+  end
+  if w lt 3
+    if rv[i] gt 0.5
+      if rv[i-1] lt 0.5
+        let edges[3*w] = edges[3*w] + 1
+      end
+    end
+    if qv[i] gt 0.5
+      if qv[i-1] lt 0.5
+        let edges[3*w+1] = edges[3*w+1] + 1
+        let trise[w] = tv[i]
+      end
+    end
+    if qv[i] lt 0.5
+      if qv[i-1] gt 0.5
+        if tv[i] - trise[w] lt 1u
+          let edges[3*w+2] = edges[3*w+2] + 1
+        end
+      end
+    end
+  end
+  let i = i + 1
+end
+let start_rdy_rises = edges[0]
+let start_pg_rises = edges[1]
+let start_pg_short = edges[2]
+let back_rdy_rises = edges[3]
+let back_pg_rises = edges[4]
+let back_pg_short = edges[5]
+let dip_pg_rises = edges[7]
+echo "start_rdy_rises = $&start_rdy_rises"
+echo "start_pg_rises = $&start_pg_rises"
+echo "start_pg_short = $&start_pg_short"
+echo "back_rdy_rises = $&back_rdy_rises"
+echo "back_pg_rises = $&back_pg_rises"
+echo "back_pg_short = $&back_pg_short"
+echo "dip_pg_rises = $&dip_pg_rises"
+.endc
+.end
