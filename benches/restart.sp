@@ -1,7 +1,8 @@
 * restart: fast starts from 0 V and a dip to 0.4 V, RF off, VRES through a source resistance
 * Every node starts at 0 V. The source steps to 2.0 V behind 5 kohm, which with the 20 pF
-* reservoir lifts VRES to the clamp in about 0.3 us, as the 0 dBm start from 0 V does (startup
-* bench, tt, vpre = 0, VRES read from its trace). At tfall the source falls to 0 V in 3 us and
+* reservoir lifts VRES from 0 to 1.0 V in about 0.07 us and on to the clamp. The 0 dBm start from
+* 0 V takes 0.11 us to 1.0 V (startup deck, tt, vpre = 0, plain ngspice with VRES written out,
+* multiplier schematic). At tfall the source falls to 0 V in 3 us and
 * stays there 2 us, so VRES is below 0.1 V when it steps back (RF returning); then VRES dips to
 * 0.4 V and back, 1 us down, 1 us held, 1 us up. Edges are counted over each window.
 
@@ -30,9 +31,9 @@ Rvout VOUT 0 1meg
 
 * Bench logic (ideal). q and r are PG and RDY against VRES/2, as 0 or 1, read from VRES = 0.3 V
 * (below it RDY is left on its capacitor, 0.12 V at VRES = 0.02 V at ss_cold, and no logic runs).
-* A RDY left high through the fall is still caught: rdy_floor is RDY/VRES as VRES passes 0.3 V
-* on the way back. vs holds VREF from tsample on; vrerr is VREF's error (%) while PG is high
-* after the dip has started.
+* A RDY left high through the fall is still caught: back_rdy_low is the lowest RDY/VRES from RF
+* back, with VRES above 0.3 V, until RDY's first rise. vs holds VREF from tsample on; vrerr is
+* VREF's error (%) while PG is high after the dip has started.
 Bq q 0 V = (v(VRES) > 0.3 && v(PG) > 0.5*v(VRES)) ? 1 : 0
 Br r 0 V = (v(VRES) > 0.3 && v(RDY) > 0.5*v(VRES)) ? 1 : 0
 Brq rq 0 V = v(VRES) > 1m ? v(RDY)/v(VRES) : 0
@@ -52,13 +53,15 @@ tran 1n 42u 0 20n uic
 
 * Measures
 meas tran vres_before_back_v find v(VRES) at=17u
-meas tran back_rdy_floor find v(rq) when v(VRES)=0.3 rise=1 td=17u
 meas tran vref_settled_v find v(vs) at=29u
 meas tran vres_dip_min_v min v(VRES) from=29u to=42u
 meas tran dip_vref_err_pct max v(vrerr) from=29u to=42u
 let tv = time
 let qv = v(q)
 let rv = v(r)
+let rqv = v(rq)
+let vv = v(VRES)
+let back_rdy_low = 1
 let n = length(tv)
 let edges = vector(9)*0
 let trise = vector(3)*0
@@ -74,6 +77,15 @@ while i < n
   if tv[i] ge 12u
     if tv[i] lt 17u
       let w = 3
+    end
+  end
+  if w eq 1
+    if edges[3] eq 0
+      if vv[i] gt 0.3
+        if rqv[i] lt back_rdy_low
+          let back_rdy_low = rqv[i]
+        end
+      end
     end
   end
   if w lt 3
@@ -108,6 +120,7 @@ let dip_pg_rises = edges[7]
 echo "start_rdy_rises = $&start_rdy_rises"
 echo "start_pg_rises = $&start_pg_rises"
 echo "start_pg_short = $&start_pg_short"
+echo "back_rdy_low = $&back_rdy_low"
 echo "back_rdy_rises = $&back_rdy_rises"
 echo "back_pg_rises = $&back_pg_rises"
 echo "back_pg_short = $&back_pg_short"

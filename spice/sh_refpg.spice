@@ -178,11 +178,13 @@ XCU3 D3 D2 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCU2 D2 D1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCU1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * ISOLATED P-WELLS TO THE DEEP N-WELL AT VRES, THAT DEEP N-WELL TO THE SUBSTRATE
-* The units' own wells are level-1 copies of the kit's pw2dn at tt (bottom by area in um2,
-* sidewall by perimeter in um). The kit's model carries a series resistance that, with the
-* p-well on a floating node, held the time step near 1 ns: a 6 us ramp took 42 s instead of
-* 6 s, and the vref bench over 5 minutes. Its resistor-free variant is a .model that the
-* sign-off netlister cannot take inside the cell.
+* Junctions are level-1 copies of the kit's pw2dn at tt (bottom by area in um2, sidewall by
+* perimeter in um). The kit's model carries a series resistance that, with the p-well on a
+* floating node, held the time step near 1 ns: a 6 us ramp took 42 s instead of 6 s, and the
+* vref bench over 5 minutes. Its resistor-free variant is a .model that the sign-off netlister
+* cannot take inside the cell. The dummies must use the same model as the wells: with the
+* kit's corner-following pw2dn on the dummies alone the taps lagged at ss_cold and PG rose
+* at 1.11 to 1.24 V (pg bench, 30 samples).
 .model sh_refpg_pw d (level=1 is=1.47e-17 n=1.08 cjo=0.382e-15 m=0.344 vj=0.6)
 .model sh_refpg_pw_sw d (level=1 is=7.4e-18 n=1.08 cjo=0.374e-15 m=0.25 vj=0.6)
 DW17 D16 VRES sh_refpg_pw area=65
@@ -220,39 +222,39 @@ DW2s D1 VRES sh_refpg_pw_sw area=33
 DW1 VSS VRES sh_refpg_pw area=65
 DW1s VSS VRES sh_refpg_pw_sw area=33
 XDN VSS VRES sky130_fd_pr__model__parasitic__diode_ps2dn area=1105 perim=561
-* DUMMY P-WELLS AT VSS IN A DEEP N-WELL ON EACH NODE, AND THAT DEEP N-WELL TO THE SUBSTRATE
-XDC1 VSS D1 sky130_fd_pr__model__parasitic__diode_pw2dn area=479.7 perim=243.5
-XDC1n VSS D1 sky130_fd_pr__model__parasitic__diode_ps2dn area=479.7 perim=243.5
-XDC2 VSS D2 sky130_fd_pr__model__parasitic__diode_pw2dn area=229.6 perim=116.5
-XDC2n VSS D2 sky130_fd_pr__model__parasitic__diode_ps2dn area=229.6 perim=116.5
-XDC3 VSS D3 sky130_fd_pr__model__parasitic__diode_pw2dn area=145.7 perim=73.99
-XDC3n VSS D3 sky130_fd_pr__model__parasitic__diode_ps2dn area=145.7 perim=73.99
-XDC4 VSS D4 sky130_fd_pr__model__parasitic__diode_pw2dn area=103.5 perim=52.56
-XDC4n VSS D4 sky130_fd_pr__model__parasitic__diode_ps2dn area=103.5 perim=52.56
-XDC5 VSS D5 sky130_fd_pr__model__parasitic__diode_pw2dn area=77.94 perim=39.57
-XDC5n VSS D5 sky130_fd_pr__model__parasitic__diode_ps2dn area=77.94 perim=39.57
-XDC6 VSS D6 sky130_fd_pr__model__parasitic__diode_pw2dn area=60.68 perim=30.81
-XDC6n VSS D6 sky130_fd_pr__model__parasitic__diode_ps2dn area=60.68 perim=30.81
-XDC7 VSS D7 sky130_fd_pr__model__parasitic__diode_pw2dn area=48.19 perim=24.47
-XDC7n VSS D7 sky130_fd_pr__model__parasitic__diode_ps2dn area=48.19 perim=24.47
-XDC8 VSS D8 sky130_fd_pr__model__parasitic__diode_pw2dn area=38.67 perim=19.63
-XDC8n VSS D8 sky130_fd_pr__model__parasitic__diode_ps2dn area=38.67 perim=19.63
-XDC9 VSS D9 sky130_fd_pr__model__parasitic__diode_pw2dn area=31.14 perim=15.81
-XDC9n VSS D9 sky130_fd_pr__model__parasitic__diode_ps2dn area=31.14 perim=15.81
-XDC10 VSS D10 sky130_fd_pr__model__parasitic__diode_pw2dn area=24.99 perim=12.69
-XDC10n VSS D10 sky130_fd_pr__model__parasitic__diode_ps2dn area=24.99 perim=12.69
-XDC11 VSS D11 sky130_fd_pr__model__parasitic__diode_pw2dn area=19.84 perim=10.07
-XDC11n VSS D11 sky130_fd_pr__model__parasitic__diode_ps2dn area=19.84 perim=10.07
-XDC12 VSS D12 sky130_fd_pr__model__parasitic__diode_pw2dn area=15.45 perim=7.845
-XDC12n VSS D12 sky130_fd_pr__model__parasitic__diode_ps2dn area=15.45 perim=7.845
-XDC13 VSS D13 sky130_fd_pr__model__parasitic__diode_pw2dn area=11.64 perim=5.907
-XDC13n VSS D13 sky130_fd_pr__model__parasitic__diode_ps2dn area=11.64 perim=5.907
-XDC14 VSS D14 sky130_fd_pr__model__parasitic__diode_pw2dn area=8.266 perim=4.197
-XDC14n VSS D14 sky130_fd_pr__model__parasitic__diode_ps2dn area=8.266 perim=4.197
-XDC15 VSS D15 sky130_fd_pr__model__parasitic__diode_pw2dn area=5.25 perim=2.665
-XDC15n VSS D15 sky130_fd_pr__model__parasitic__diode_ps2dn area=5.25 perim=2.665
-XDC16 VSS D16 sky130_fd_pr__model__parasitic__diode_pw2dn area=2.513 perim=1.276
-XDC16n VSS D16 sky130_fd_pr__model__parasitic__diode_ps2dn area=2.513 perim=1.276
+* DUMMY P-WELLS AT VSS IN A DEEP N-WELL ON EACH NODE (THAT DEEP N-WELL'S JUNCTION NOT MODELLED)
+DC1 VSS D1 sh_refpg_pw area=893.6
+DC1s VSS D1 sh_refpg_pw_sw area=453.7
+DC2 VSS D2 sh_refpg_pw area=428
+DC2s VSS D2 sh_refpg_pw_sw area=217.3
+DC3 VSS D3 sh_refpg_pw area=271.9
+DC3s VSS D3 sh_refpg_pw_sw area=138
+DC4 VSS D4 sh_refpg_pw area=193.3
+DC4s VSS D4 sh_refpg_pw_sw area=98.13
+DC5 VSS D5 sh_refpg_pw area=145.6
+DC5s VSS D5 sh_refpg_pw_sw area=73.94
+DC6 VSS D6 sh_refpg_pw area=113.5
+DC6s VSS D6 sh_refpg_pw_sw area=57.61
+DC7 VSS D7 sh_refpg_pw area=90.18
+DC7s VSS D7 sh_refpg_pw_sw area=45.78
+DC8 VSS D8 sh_refpg_pw area=72.42
+DC8s VSS D8 sh_refpg_pw_sw area=36.76
+DC9 VSS D9 sh_refpg_pw area=58.34
+DC9s VSS D9 sh_refpg_pw_sw area=29.62
+DC10 VSS D10 sh_refpg_pw area=46.85
+DC10s VSS D10 sh_refpg_pw_sw area=23.79
+DC11 VSS D11 sh_refpg_pw area=37.23
+DC11s VSS D11 sh_refpg_pw_sw area=18.9
+DC12 VSS D12 sh_refpg_pw area=29.01
+DC12s VSS D12 sh_refpg_pw_sw area=14.73
+DC13 VSS D13 sh_refpg_pw area=21.86
+DC13s VSS D13 sh_refpg_pw_sw area=11.1
+DC14 VSS D14 sh_refpg_pw area=15.54
+DC14s VSS D14 sh_refpg_pw_sw area=7.888
+DC15 VSS D15 sh_refpg_pw area=9.872
+DC15s VSS D15 sh_refpg_pw_sw area=5.012
+DC16 VSS D16 sh_refpg_pw area=4.728
+DC16s VSS D16 sh_refpg_pw_sw area=2.4
 * DIVIDER END
 * Tap select.
 XMSWR IN STATEB D6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -330,8 +332,8 @@ XMDL7 DL6 VSS DL7 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as
 XMDL8 DL7 VSS DL8 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDLX DL8 RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * RDYI = DV AND (HOK OR RDY): set once the headroom replica passes after the kick, held until
-* DV drops. DV is latched by MDLX, so RDY is released where the logic stops driving it, about
-* 0.4 to 0.5 V (ramp bench, rdy_release_v).
+* DV drops. DV is latched by MDLX, so RDY is released where the logic stops driving it: VRES of
+* 0.29 to 0.36 V over the corners on a 1 V/ms fall (ramp bench, rdy_release_v).
 XMI5P DVB DV VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI5N DVB DV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHNP1 HN1 HOK VRES VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -371,15 +373,20 @@ XMRL12 RL11 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 
 * headroom that holds VREF, not VREF's level. The kick (Z) holds HX low while it lasts.
 XMHR1 HR1 PB VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHR2 HT PB HR1 VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHL HX VSS HT HT sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHL HX VSS HT HT sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHQ1 HX NB HS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHQ2 HS1 NB HS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHQ3 HS2 NB HS3 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHQ4 HS3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHZ HX Z VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* While the guard conducts (the core far above I_U after a kick) its mirror holds HX low too, and
-* below the level LVB does, so HX never floats.
-XMHG HX NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While the guard conducts (the core far above I_U after a kick) a quarter mirror of it holds HX
+* low as well: released on the kick alone, PG rose with VREF 20% low and fell again within 1 us
+* (restart bench, all corners); a full mirror held HX past 2.4 us at ff_hot and the wake failed.
+XMHG1 HX NH HG1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHG2 HG1 NH HG2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHG3 HG2 NH HG3 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHG4 HG3 NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Below the level LVB holds HX low, so it never floats.
 XMHV HX LVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * HXB = NOT HX, with an lvt pull-up: with an svt one (l=1) HXB lagged a fast rise at ss_cold, HOK
 * followed VRES up during the kick and RDY rose at VRES = 0.9 V (restart bench).
@@ -526,4 +533,68 @@ XMPL3 PL2 VSS PL3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as
 XMPL4 PL3 VSS PL4 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPL5 PL4 VSS PL5 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPL6 PL5 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ==== WIRE LOADS ====
+* Estimated until drawn: metal1 at 0.09 fF/um to the substrate (0.14 um line, area and both
+* fringes), over the route length given for each group. Bias lines and VREF cross the cell to
+* every mirror and the comparator; control lines run the logic's length; the rest are local.
+* 150 um, 13.5 fF
+CwNB NB VSS 13.5f
+CwPB PB VSS 13.5f
+* 100 um, 9 fF
+CwVREF VREF VSS 9f
+* 50 um, 4.5 fF
+CwPD PD VSS 4.5f
+CwPDB PDB VSS 4.5f
+CwEN EN VSS 4.5f
+CwBSTC BSTC VSS 4.5f
+CwRSTS RSTS VSS 4.5f
+CwRSTSB RSTSB VSS 4.5f
+CwSTATE STATE VSS 4.5f
+CwSTATEB STATEB VSS 4.5f
+CwRDYB RDYB VSS 4.5f
+CwLVB LVB VSS 4.5f
+CwHXB HXB VSS 4.5f
+CwHOK HOK VSS 4.5f
+CwDLB DLB VSS 4.5f
+CwPG PG VSS 4.5f
+CwRDY RDY VSS 4.5f
+* 20 um, 1.8 fF
+CwGD GD VSS 1.8f
+CwZ Z VSS 1.8f
+CwX X VSS 1.8f
+CwS1 S1 VSS 1.8f
+CwS2 S2 VSS 1.8f
+CwN2 N2 VSS 1.8f
+CwN3 N3 VSS 1.8f
+CwNH NH VSS 1.8f
+CwIN IN VSS 1.8f
+CwTL TL VSS 1.8f
+CwD1C D1C VSS 1.8f
+CwO1 O1 VSS 1.8f
+CwF F VSS 1.8f
+CwD6 D6 VSS 1.8f
+CwD7 D7 VSS 1.8f
+* 10 um, 0.9 fF
+CwF2 F2 VSS 0.9f
+CwF3 F3 VSS 0.9f
+CwSV SV VSS 0.9f
+CwO2 O2 VSS 0.9f
+CwO3 O3 VSS 0.9f
+CwCMP CMP VSS 0.9f
+CwDV DV VSS 0.9f
+CwDVB DVB VSS 0.9f
+CwHNR HNR VSS 0.9f
+CwRDYI RDYI VSS 0.9f
+CwHT HT VSS 0.9f
+CwHR1 HR1 VSS 0.9f
+CwHX HX VSS 0.9f
+CwLV LV VSS 0.9f
+CwFX FX VSS 0.9f
+CwRST RST VSS 0.9f
+CwDLN DLN VSS 0.9f
+CwSN SN VSS 0.9f
+CwRN RN VSS 0.9f
+CwPGI PGI VSS 0.9f
+CwPGB PGB VSS 0.9f
+CwVE VE VSS 0.9f
 .ends sh_refpg

@@ -16,9 +16,8 @@ WELL_AREA = 65.0           # um2, one unit's isolated p-well (four 7 um fingers 
 WELL_PERIM = 33.0          # um
 # Kit junctions at tt (models_diodes.spice): bottom (fF/um2, grading, built-in V) and sidewall
 # (fF/um, grading, built-in V).
-PW2DN = ((0.3824, 0.33982, 0.58758), (0.3743, 0.23357, 0.5348))
+PW2DN = ((0.382, 0.344, 0.6), (0.374, 0.25, 0.6))   # the level-1 copies below
 PS2DN = ((0.07743, 0.49, 0.5348), (0.81664, 0.2, 0.5348))
-PW2DN_MODEL = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 PS2DN_MODEL = "sky130_fd_pr__model__parasitic__diode_ps2dn"
 V_MATCH = 1.0              # VRES at which the dummy junctions balance the wells' charge
 UNIT = "sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58"
@@ -49,27 +48,26 @@ def lines():
     for k in range(UNITS, 0, -1):
         out.append(f"XCU{k} {node(k)} {node(k - 1)} {SPEEDUP}")
     out.append("* ISOLATED P-WELLS TO THE DEEP N-WELL AT VRES, THAT DEEP N-WELL TO THE SUBSTRATE")
-    out.append("* The units' own wells are level-1 copies of the kit's pw2dn at tt (bottom by area in um2,")
-    out.append("* sidewall by perimeter in um). The kit's model carries a series resistance that, with the")
-    out.append("* p-well on a floating node, held the time step near 1 ns: a 6 us ramp took 42 s instead of")
-    out.append("* 6 s, and the vref bench over 5 minutes. Its resistor-free variant is a .model that the")
-    out.append("* sign-off netlister cannot take inside the cell.")
+    out.append("* Junctions are level-1 copies of the kit's pw2dn at tt (bottom by area in um2, sidewall by")
+    out.append("* perimeter in um). The kit's model carries a series resistance that, with the p-well on a")
+    out.append("* floating node, held the time step near 1 ns: a 6 us ramp took 42 s instead of 6 s, and the")
+    out.append("* vref bench over 5 minutes. Its resistor-free variant is a .model that the sign-off netlister")
+    out.append("* cannot take inside the cell. The dummies must use the same model as the wells: with the")
+    out.append("* kit's corner-following pw2dn on the dummies alone the taps lagged at ss_cold and PG rose")
+    out.append("* at 1.11 to 1.24 V (pg bench, 30 samples).")
     out.append(".model sh_refpg_pw d (level=1 is=1.47e-17 n=1.08 cjo=0.382e-15 m=0.344 vj=0.6)")
     out.append(".model sh_refpg_pw_sw d (level=1 is=7.4e-18 n=1.08 cjo=0.374e-15 m=0.25 vj=0.6)")
     for k in range(UNITS, 0, -1):
         out.append(f"DW{k} {node(k - 1)} VRES sh_refpg_pw area={WELL_AREA:g}")
         out.append(f"DW{k}s {node(k - 1)} VRES sh_refpg_pw_sw area={WELL_PERIM:g}")
     out.append(f"XDN VSS VRES {PS2DN_MODEL} area={UNITS * WELL_AREA:g} perim={UNITS * WELL_PERIM:g}")
-    out.append("* DUMMY P-WELLS AT VSS IN A DEEP N-WELL ON EACH NODE, AND THAT DEEP N-WELL TO THE SUBSTRATE")
+    out.append("* DUMMY P-WELLS AT VSS IN A DEEP N-WELL ON EACH NODE (THAT DEEP N-WELL'S JUNCTION NOT MODELLED)")
     for j in range(1, UNITS):
         v_node = V_MATCH * j / UNITS
         target = charge_per_volt(PW2DN, V_MATCH - v_node, WELL_AREA, WELL_PERIM) * (UNITS - j) / j
-        per_scale = (charge_per_volt(PW2DN, v_node, WELL_AREA, WELL_PERIM)
-                     + charge_per_volt(PS2DN, v_node, WELL_AREA, WELL_PERIM))
-        scale = target / per_scale
-        area, perim = WELL_AREA * scale, WELL_PERIM * scale
-        out.append(f"XDC{j} VSS D{j} {PW2DN_MODEL} area={area:.4g} perim={perim:.4g}")
-        out.append(f"XDC{j}n VSS D{j} {PS2DN_MODEL} area={area:.4g} perim={perim:.4g}")
+        scale = target / charge_per_volt(PW2DN, v_node, WELL_AREA, WELL_PERIM)
+        out.append(f"DC{j} VSS D{j} sh_refpg_pw area={WELL_AREA * scale:.4g}")
+        out.append(f"DC{j}s VSS D{j} sh_refpg_pw_sw area={WELL_PERIM * scale:.4g}")
     out.append(END)
     return out
 

@@ -600,6 +600,70 @@ G21. **VREF overshoot on a fast start.** On a 0 dBm start from 0 V VREF reaches 
   the reference, ready detector, comparator floor and divider: the core carries 18 nA a branch
   at 1.5 V (53 nA in its three branches) and the VREF stack 44 nA.
 
+## sh_refpg (third round)
+
+RDY and the comparator's settle now wait for a replica of the stack's top branch (two PB copies
+into an svt PMOS with its gate at VSS, whose source sits near N3, against I_U/4) with the kick
+over and the stack guard off; a bias-free VRES level near 0.85 V clears STATE and pulls PG low at
+any fall rate; VREF is emptied below that level while RDY is up, and into the fall detector's node
+on fast falls; a lost headroom empties the settle timer and clears STATE. The VREF level check is
+gone. Unless a note says otherwise the figures come from sh_refpg alone in plain ngspice (VRES
+from an ideal source, signoff's corner header), or from `signoff sim
+signoff/seriesharvester.toml BENCH --corner C` on the schematics.
+
+H1. **RDY and PG on a VREF that was not up (review E14).** sh_refpg alone, VRES 0 to 1.75 V in
+   0.2 us, tt, before this round: RDY rose at 0.171 us with VREF at 0.015 V, fell at 0.456 us as
+   the kick pulled VREF down, and rose again at 0.589 us; PG did the same. Fix: RDY and the
+   settle timer on the headroom replica, held off while the kick (Z) lasts. RDY then rises once.
+H2. **Replica sink equal to the copy.** With a sink of two series units (I_U/2) against the two
+   series PB copies, which also carry I_U/2, HX never rose (VRES 1.75 V, tt). Fix: four series
+   units, I_U/4.
+H3. **Natives as the replica's bias-free hold.** Eight natives at VGS = 0 in series carry 8.9 nA
+   at tt, 0.7 nA at ss_cold and 59 nA at ff_hot (0.5 V across them, one operating point each),
+   as much as the copy itself, and HX stayed low. Fix: LVB holds HX low below the level instead.
+H4. **Headroom passed while the core was still overdriven.** Released on the kick alone, the
+   replica passed while PB was still far below its settled value (VREF 0.08 V at tt), the timer,
+   charged by a PB copy, ended within 0.2 us, and PG rose with VREF about 20% low and fell again
+   within 1 us: the restart bench counted two PG rises and one pulse under 1 us after RF back at
+   tt and ff_hot and at the start at ss_cold. Fix: a quarter mirror of the stack guard's current
+   holds HX low as well. This costs the wake at ff_hot (item H10).
+H5. **PG cleared too late on slow falls (review E15).** Before this round, 0.25 V/us fall from a
+   settled 1.5 V: PG fell at 0.634 V (tt). A first bias-free level (svt PMOS w=2.5 l=0.5 against
+   six natives) with an svt inverter left LVB at 0.06 V with LV at 0 V, because the inverter's
+   pull-up carried 1.9 nA at VRES = 0.70 V: PG fell at 0.625 V. Fix: an lvt pull-up, the
+   detector's PMOS w=1 l=2, and a unit NB mirror beside ten natives as its sink, so the level
+   tracks the PMOS while the core runs; PD cuts the sink. PG then falls at 0.83 to 0.92 V on
+   0.25 and 0.5 V/us falls at all three corners (sh_refpg alone).
+H6. **HXB lagged a fast rise.** With an svt inverter (l = 1) on HX, HXB stayed low while VRES rose
+   through the kick at ss_cold, HOK followed VRES and RDY rose at 0.90 V with Z at 0.64 V (restart
+   bench, RF back). Fix: an lvt pull-up on HXB, and HOK = NOR(HXB, LVB).
+H7. **The kit's pw2dn stalls the transient.** With the divider's wells on
+   sky130_fd_pr__model__parasitic__diode_pw2dn (combined library, with its series resistance) a
+   6 us ramp took 42 s instead of 6 s, and the vref bench ran over 5 minutes against 4.5 s; the
+   wells whose p-well is a floating divider node were the slow ones (with them alone on level 1,
+   5.7 s). The kit's resistor-free variant (libs.tech/ngspice/parasitics) is a .model, which the
+   sign-off netlister turns into an X line without its include. Kept: level-1 copies of pw2dn at
+   tt for the wells and the dummies; the deep n-well under the units is on the kit's ps2dn.
+H8. **Dummies and wells on different models.** With the dummies alone on the kit's pw2dn (which
+   follows the corner, +21% at ss) and the wells on the level-1 copy, the taps lagged on the pg
+   bench's ramp: PG rose at 1.106 to 1.244 V at ss_cold, 3 sigma 1.283 V (pg bench, 30 samples).
+   Fix: both on the same model (item H7).
+H9. **Hysteresis cut at ss_cold.** In some ss_cold samples PG now falls at 0.96 to 0.98 V, just
+   under the VRES where RDY rose on the way up (0.965 to 0.99 V) and above the comparator's
+   falling threshold: hysteresis 91.7 mV in sample 12 (vrise 1.050 V, vfall 0.958 V), 3 sigma
+   67 mV (pg bench, 30 samples). Widening the replica's PMOS from w=0.42 l=8 to w=2 l=2 moved
+   RDY's level by 7 mV only, so that PMOS is not what sets it. Open.
+H10. **Wake at ff_hot.** With the guard's mirror on HX, sh_refpg alone on a wake-like VRES (0 to
+   1.15 V in 1 us, 1.45 V at 4 us, ff_hot) gives RDY at 2.55 us and PG at 2.79 us: the core comes
+   down from the kick slowly at ff_hot (NH 0.46 V at 2 us) and the guard conducts all that time.
+   The wake bench at ff_hot finds no PG within its 2.2 us. Without the mirror RDY rose at 1.15 us,
+   with the pulses of item H4. Open: the core's recovery after a long kick (item G21).
+H11. **VREF after a dip (review E16).** Restart bench, dip to 0.4 V and back: VREF is 6 to 10% off
+   its settled value while PG is high. At tt, N3 falls to 0.43 V in the dip (0.79 V settled) and
+   is recharged by the stack's own I_U/2 into L3's gate; VREF is 0.361 V against 0.388 V 6 us
+   after the return, the limiter holds VRES at 1.37 to 1.5 V from that VREF, and the settle
+   timer, charged by the same low current, ends at 37.5 us. Open.
+
 ## Multiplier core layout
 
 Figures from `signoff run signoff/sh_mult.toml --only drc,lvs` (and `signoff extract`) on the
