@@ -24,7 +24,7 @@
 * (10 Mohm).
 
 * ---- Include -------------------------------------------------------------------------------
-.include "spice/sh_limiter.spice"
+.include "benches/sh_limiter_probe.spice"
 .include "spice/sh_refpg.spice"
 
 * ---- Options -------------------------------------------------------------------------------
@@ -53,8 +53,9 @@ CRES2 vres2 0 {cres}
 * ---- DUT -----------------------------------------------------------------------------------
 * Operating points are started near the clamp: from VRES = 0 the reference can settle unstarted.
 .nodeset v(vres1)=1.7 v(vres2)=1.7 v(vref1)=0.4 v(vref2)=0.4 v(nb1)=0.55 v(nb2)=0.55 v(x1.g)=0.5 v(x2.g)=0.5
-X1 vres1 vref1 nb1 0 sh_limiter lgv=1 lgi=0
-X2 vres2 vref2 nb2 0 sh_limiter lgv=0 lgi=1
+.nodeset v(x1.en)=0 v(x2.en)=0 v(x1.enb)=1.7 v(x2.enb)=1.7 v(x1.hold)=0 v(x2.hold)=0 v(x1.r2)=0 v(x2.r2)=0
+X1 vres1 vref1 nb1 0 sh_limiter_probe lgv=1 lgi=0
+X2 vres2 vref2 nb2 0 sh_limiter_probe lgv=0 lgi=1
 
 * ---- Control -------------------------------------------------------------------------------
 .control

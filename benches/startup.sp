@@ -17,7 +17,8 @@
 * Parameters
 .param f=433e6 pin_dbm=0 vpre=0
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param tstop=1.5u tmax=100p
+* From VRES = 0 the run covers the start-up clamp handing over to the OTA (1.6 us at ss_cold).
+.param tstop={vpre < 0.5 ? 2.5u : 1.5u} tmax=100p
 
 * Sources
 Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}

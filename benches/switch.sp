@@ -15,6 +15,11 @@ sh_switch bench: soft-start closing, opening, ramp with PG = 0, quiescent curren
 *      to 0.4 V from 20 us, PG falls as VRES passes 0.63 V, and VRES rises back at 0.8 V/us from
 *      25 us with PG low. The gate must stay at or above VSS, the switch must open at that low
 *      VRES, and VOUT must not be pumped up when VRES returns.
+*  X11 closed at 1.1 V as X9, then VRES falls at 0.8 V/us to 0.73 V and stays there; PG falls
+*      as VRES reaches 0.73 V, the lowest falling threshold allowed
+*  X12 the same down to 0.6 V, PG falling there: the done latch must still reset
+*  X13 a long dip: closed at 1.1 V, VRES falls at 0.25 V/us to 0 V and stays there for 10 us
+*      with PG falling at 0.73 V; VOUT is left at 0.2 to 0.5 V on its 10 pF || 1 Mohm
 
 * ---- Include ----
 .include "spice/sh_switch.spice"
@@ -56,6 +61,12 @@ VPG9 pg9 0 PWL(0 0 3u 0 {3u+tr} {vr1})
 VRES10 vres10 0 PWL(0 0 0.11u {vr1} 20u {vr1} 20.875u 0.4 25u 0.4 25.875u {vr1})
 VPG10 pg10 0 PWL(0 0 3u 0 {3u+tr} {vr1} 20u {vr1} 20.5875u 0.63 {20.5875u+tr} 0)
 VPD10 pd10 0 0
+VRES11 vres11 0 PWL(0 0 0.11u {vr1} 20u {vr1} 20.4625u 0.73)
+VPG11 pg11 0 PWL(0 0 3u 0 {3u+tr} {vr1} 20u {vr1} 20.4625u 0.73 {20.4625u+tr} 0)
+VRES12 vres12 0 PWL(0 0 0.11u {vr1} 20u {vr1} 20.625u 0.6)
+VPG12 pg12 0 PWL(0 0 3u 0 {3u+tr} {vr1} 20u {vr1} 20.625u 0.6 {20.625u+tr} 0)
+VRES13 vres13 0 PWL(0 0 0.11u {vr1} 20u {vr1} 21.48u 0.73 24.4u 0)
+VPG13 pg13 0 PWL(0 0 3u 0 {3u+tr} {vr1} 21.48u 0.73 {21.48u+tr} 0)
 
 * ---- DUT and loads ----
 X1 vres1 vout1 pg1 pd1 0 sh_switch
@@ -95,6 +106,17 @@ X10 vres10 vout10 pg10 pd10 0 sh_switch
 C10 vout10 0 10p
 R10 vout10 0 1Meg
 Bgd10 gd10 0 V=v(x10.g)-v(vres10)
+X11 vres11 vout11 pg11 0 0 sh_switch
+C11 vout11 0 10p
+R11 vout11 0 1Meg
+Bgd11 gd11 0 V=v(x11.g)-v(vres11)
+X12 vres12 vout12 pg12 0 0 sh_switch
+C12 vout12 0 10p
+R12 vout12 0 1Meg
+Bgd12 gd12 0 V=v(x12.g)-v(vres12)
+X13 vres13 vout13 pg13 0 0 sh_switch
+C13 vout13 0 10p
+R13 vout13 0 1Meg
 
 * Thresholds that follow vr1 (closing within 50 mV, PD and PG at half, opening within 100 mV)
 Bth1 th1 0 V={vr1-0.05}
@@ -104,7 +126,7 @@ Bth3 th3 0 V={vr1-0.1}
 * ---- Control ----
 .control
 set num_threads=1
-save th1 th2 th3 pg1 pd1 pg2 pd9 vout9 pg10 vout10 x10.g gd10 irf1 irf2 vout1 vout2 vout3 vout7 vres3 x1.g x2.g i(VRES1) i(VRES2) i(VC1) i(VRES4) i(VRES5) i(VPD5) i(VRES6) i(VPD8)
+save pg11 gd11 pg12 gd12 x13.g vout13 th1 th2 th3 pg1 pd1 pg2 pd9 vout9 pg10 vout10 x10.g gd10 irf1 irf2 vout1 vout2 vout3 vout7 vres3 x1.g x2.g i(VRES1) i(VRES2) i(VC1) i(VRES4) i(VRES5) i(VPD5) i(VRES6) i(VPD8)
 tran 1n 50u 0 10n
 
 * ---- Measures ----
@@ -174,6 +196,28 @@ meas tran vo10a find v(vout10) at=25u
 meas tran vo10b max v(vout10) from=25u to=50u
 let vout_pump_mv = (vo10b - vo10a)*1e3
 
+* PG falling at 0.73 V and at 0.6 V, VRES then held: PG (50%) to the gate within 0.1 V of VRES.
+* A switch that never opens leaves the measure unmet, and the figure then reads 1e6 ns.
+let t_open_073_ns = 1e6
+let top11 = -1
+let top12 = -1
+meas tran tpg11 when v(pg11)=0.365 fall=1
+meas tran top11 when v(gd11)=-0.1 rise=1 from=20.46u
+if top11 > 0
+  let t_open_073_ns = (top11 - tpg11)*1e9
+end
+let t_open_060_ns = 1e6
+meas tran tpg12 when v(pg12)=0.3 fall=1
+meas tran top12 when v(gd12)=-0.1 rise=1 from=20.62u
+if top12 > 0
+  let t_open_060_ns = (top12 - tpg12)*1e9
+end
+* Long dip: lowest gate voltage from the fall on, and VOUT when VRES has reached 0 V.
+meas tran g13min min v(x13.g) from=21u to=50u
+let gate_min_dip_mv = g13min*1e3
+meas tran vo13 find v(vout13) at=24.4u
+let vout_dip_mv = vo13*1e3
+
 echo "t_close_us = $&t_close_us"
 echo "i_inrush_max_ua = $&i_inrush_max_ua"
 echo "i_inrush_raw_ua = $&i_inrush_raw_ua"
@@ -196,5 +240,9 @@ echo "t_close_pd_float_us = $&t_close_pd_float_us"
 echo "gate_min_fall_mv = $&gate_min_fall_mv"
 echo "t_open_low_ns = $&t_open_low_ns"
 echo "vout_pump_mv = $&vout_pump_mv"
+echo "t_open_073_ns = $&t_open_073_ns"
+echo "t_open_060_ns = $&t_open_060_ns"
+echo "gate_min_dip_mv = $&gate_min_dip_mv"
+echo "vout_dip_mv = $&vout_dip_mv"
 .endc
 .end

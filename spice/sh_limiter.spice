@@ -1,10 +1,10 @@
 * sh_limiter: shunt limiter of seriesharvester, clamping VRES near 1.75 V (13/3 VREF).
-.subckt sh_limiter VRES VREF NB VSS params: lgv=0 lgi=0
+.subckt sh_limiter VRES VREF NB VSS
 
-* ---- Divider: 13 equal pfet_01v8_lvt diodes, each body to its own source (own n-well) ----------
-* Equal two-terminal elements in series divide VRES equally whatever their I-V law, so the tap
-* n3 = 3/13 VRES (k_lim = 0.2308, clamp 0.40/0.2308 = 1.733 V). Each device drops 0.135 V at the
-* clamp, in weak inversion: W/L = 8 gives about 3 nA at 1.75 V and 2 nA at 1.5 V.
+* ---- DIVIDER ---------------------------------------------------------------------------------
+* Equal two-terminal elements in series divide VRES equally whatever their I-V law: TAP = 3/13
+* VRES. Each lvt diode has its own n-well on its upper node and drops 0.135 V at the clamp, in
+* weak inversion (about 3 nA at 1.75 V).
 XD1  n1  VSS VSS n1  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD2  n2  n1  n1  n2  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD3  TAP n2  n2  TAP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -18,70 +18,103 @@ XD10 n10 n9  n9  n10 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 
 XD11 n11 n10 n10 n11 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD12 n12 n11 n11 n12 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD13 VRES n12 n12 VRES sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Capacitive divider in the same ratio, so the tap follows fast steps (the stack alone takes
-* microseconds). CDB is trimmed with the pair's gate and the stack's wells on TAP: an AC run
-* (1 to 100 MHz) reads 0.2308 at tt, 0.2296 at ff_hot and 0.2321 at ss_cold against 3/13.
+* Capacitive divider in the same ratio, so the tap follows fast steps. CDB is trimmed with the
+* pair's gate, the well junctions and the wire load on TAP.
 XCDT VRES TAP sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XCDB TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16.15 l=16.15
+XCDB TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 
-* ---- OTA bias: NB mirrored (1:1, 10 nA) into a PMOS diode, then into the tail ------------------
+* ---- OTA BIAS --------------------------------------------------------------------------------
 XMNB PB  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB PB  PB  VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPT TAIL PB VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Tail boost: a rising VRES pushes C*dV/dt into the pair (3 pF, 30 uA at 10 V/us), which steers
-* it by the level of the tap against VREF: the fast path that catches a 0 dBm rise.
+* Tail boost: a rising VRES pushes CT dV/dt into the pair (3 pF, 30 uA at 10 V/us), steered by
+* the tap against VREF. It reaches the shunt only once the hold below has been released.
 XCT VRES TAIL sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
-* ---- OTA: PMOS pair (n-well at VRES: body effect lifts the tail, widening the output range) ----
-* Divider tap on the diode side, VREF on the output side: VRES up -> G up (negative feedback).
+* ---- OTA -------------------------------------------------------------------------------------
 XMP1 DL  TAP  TAIL VRES sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 G   VREF TAIL VRES sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN1 DL  DL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 G   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- Release after a fall, bias-free ---------------------------------------------------------
-* A fall of VRES drags TAIL down through CT, the pair turns off and G would float wherever it
-* was, so a shunt left on holds VRES near 0.1 to 0.4 V with the OTA unbiased. The diode MTD then
-* empties G into TAIL, using the charge that CT draws on the fall. In operation TAIL sits above G
-* and MTD is off (VGS = 0).
+* ---- RELEASE AFTER A FALL --------------------------------------------------------------------
+* A fall drags TAIL below G through CT; MTD then empties G into TAIL, so a shunt left on cannot
+* hold VRES down with the OTA unbiased. In operation MTD has VGS = 0.
 XMTD G G TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- Reference-valid hold: shunt gate held low until VREF is up ---------------------------
-* With VREF below about 0.3 V (the reference not yet started, or settling) the OTA reads every
-* VRES as over the clamp, and with the reference's output decoupled VREF lags NB by a few
-* hundred ns at wake-up: the first cut's hold, driven by the rise of VRES and released by NB,
-* let the OTA turn the shunt on at VRES = 0.8 V in the -6 dBm wake-up run and VRES stalled at
-* 0.63 V. EN = "VREF not valid": CEN (20 fF) lifts EN with VRES as it rises from 0 V; MEN, an lvt
-* NMOS gated by VREF (w=4 l=1), empties EN once VREF is up (estimated: tens of nA at 0.40 V, pA
-* at 0 V);
-* MEP, a pfet_01v8 held off (gate at VRES), only leaks EN upward, so EN carries no static current
-* with VREF up. (A PMOS pull-up gated by VREF, tried first, outran MEN above VRES = 1.7 V and
-* held the shunt off: the loop bench clamped nowhere.)
-XCEN VRES EN sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* ---- REFERENCE-VALID LATCH -------------------------------------------------------------------
+* EN high holds the shunt gate low (through HOLD, full rail) and arms the start-up clamp. CEN
+* lifts EN as VRES rises from 0 V. ENB can only rise on the PB mirror MIQ, so before NB is up EN
+* cannot be released; once NB is up the keeper MKL carries about a tenth of the NB unit and MV1
+* beats it once VREF passes about 0.17 V (ff_hot), 0.27 V (tt) or 0.34 V (ss_cold). The latch
+* then stays released until VRES collapses.
+XCEN VRES EN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMEP EN VRES VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMEN EN VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Level release of the hold, bias-free: while EN is high (VREF not valid), a stack of two
-* diode-connected pfet_01v8_lvt and one nfet_01v8 from VRES conducts once VRES passes about
-* 1.4 V (tt; about 1.65 V at ss_cold, 1.2 V at ff_hot, from the threshold table; on a 0 dBm
-* rise from 0 V at ss_cold EN was seen to fall from VRES = 1.81 V), and MREL then empties EN: the shunt
-* may clamp even before the reference is up. Without it, RF on at 0 dBm from 0 V took VRES to
-* 3.4 V at tt (3.9 V at ss_cold), the hold keeping the shunt off until VREF was valid. Once EN
-* is low the switch MRS opens the stack, R2 rises and MREL stays on while VRES stays up; with
-* VREF valid the stack carries no current.
-XMR1 R1 R1 VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKL KS PB KT VRES sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKL2 KT PB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP EN ENB KS VRES sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIQ IQ PB VRES VRES sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMIP ENB EN IQ VRES sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV1 EN VREF VV VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMV2 VV NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHP HOLD ENB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHN HOLD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHOLD G HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- START-UP CLAMP --------------------------------------------------------------------------
+* Bias-free: two lvt diodes and the NMOS diode MRN conduct from about 1.1 V (ff_hot) to 1.8 V
+* (ss_cold), and MSU mirrors MRN about 1500 times. Released, MRT opens the stack and MRS the
+* mirror, so R2 keeps its charge and MSU lets go only as MRF (a fraction of the NB unit) or a
+* rising shunt gate (MRG) empties it: the OTA takes the load over without a step.
+XMRT R0 ENB VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1 R1 R1 R0 R0 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2 R2 R2 R1 R1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRN R2 R2 RS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRS RS EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMREL EN R2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MHOLD: w=2 l=0.15, tens of uA with EN at VRES (estimated): it outruns the OTA and the tail boost.
-XMHOLD G EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- Loop-gain probe point (inactive: 0 V, 0 A) ----------------------------------------------
-VLG G GS dc 0 ac {lgv}
-ILG VSS G dc 0 ac {lgi}
+XMRS R2 HOLD RD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN RD R2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRF R2 NB RF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRD RF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRG R2 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSU VRES R2 VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- Shunt -----------------------------------------------------------------------------------
-* W = 16 um: the multiplier gives at most about 170 uA at 0 dBm (ff_hot), and a third of the
-* first cut's gate charge lets the tail boost turn it on before a 0 dBm rise overshoots.
-XMS VRES GS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* ---- SHUNT -----------------------------------------------------------------------------------
+* W = 16 um: the multiplier gives at most about 170 uA at 0 dBm (ff_hot).
+XMS VRES G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
+* ---- WIRE LOADS AND WELLS --------------------------------------------------------------------
+* Estimated routing lengths in metal1, 0.14 um wide over field: 0.085 fF/um (the kit's Magic
+* values, 25.78 aF/um2 of area and 40.57 aF/um of fringe on each edge).
+Cw_TAP TAP VSS 1.7f         $ 20 um
+Cw_G G VSS 2.55f            $ 30 um, OTA to the shunt gate and the hold
+Cw_TAIL TAIL VSS 1.7f       $ 20 um
+Cw_DL DL VSS 1.28f          $ 15 um
+Cw_PB PB VSS 1.7f           $ 20 um
+Cw_EN EN VSS 1.7f           $ 20 um
+Cw_ENB ENB VSS 2.55f        $ 30 um
+Cw_HOLD HOLD VSS 0.85f      $ 10 um
+Cw_R2 R2 VSS 3.4f           $ 40 um, to the 200 um start-up shunt
+Cw_RD RD VSS 0.255f         $ 3 um
+Cw_RF RF VSS 0.255f         $ 3 um
+Cw_R0 R0 VSS 0.255f         $ 3 um
+Cw_R1 R1 VSS 0.255f         $ 3 um
+Cw_KS KS VSS 0.255f         $ 3 um
+Cw_KT KT VSS 0.255f         $ 3 um
+Cw_IQ IQ VSS 0.255f         $ 3 um
+Cw_VV VV VSS 0.425f         $ 5 um
+* Divider n-wells to the substrate: about 15 um2 each at the kit's n-well junction
+* (sky130_fd_pr__model__parasitic__diode_ps2nw, 91.6 aF/um2 at 0 V; its sidewall term is
+* negligible here), taken at 0 V. The well of XD13 sits on VRES.
+Cj_n1 n1 VSS 1.4f
+Cj_n2 n2 VSS 1.4f
+Cj_TAP TAP VSS 1.4f
+Cj_n4 n4 VSS 1.4f
+Cj_n5 n5 VSS 1.4f
+Cj_n6 n6 VSS 1.4f
+Cj_n7 n7 VSS 1.4f
+Cj_n8 n8 VSS 1.4f
+Cj_n9 n9 VSS 1.4f
+Cj_n10 n10 VSS 1.4f
+Cj_n11 n11 VSS 1.4f
+Cj_n12 n12 VSS 1.4f
 .ends sh_limiter

@@ -1,22 +1,4 @@
 * sh_switch: PMOS load switch of seriesharvester, VRES -> VOUT, with soft start.
-*
-* Gate G of the pass device MPP = OR(PGB, PD), driven from VRES:
-*  - open (PG = 0 or PD = 1): two PMOS pull-ups hold G at VRES, from VRES = 0 V up; the
-*    pull-down stack (MNE1, MNE2) is cut by the same two signals, so opening is one device away.
-*  - closing (PG = 1, PD = 0), three phases:
-*    1. pre-discharge: MNF pulls G down quickly until the replica MPY (same type and length as
-*       MPP) just conducts, i.e. G sits a little above the level where MPP carries the inrush;
-*    2. soft start: the current sink MNO (I_PD ~ 0.36 uA) works against the Miller capacitor CM
-*       from G to VOUT, so VOUT rises at about 1 V/us and the inrush into 10 pF is 8.6 to 12 uA
-*       over corners at VRES = 1.1 V (switch bench, i_cap_max_ua), below the multiplier's spare
-*       current at -6 dBm (several tens of uA near 1 V); closed 1.6 to 3.3 us after PG;
-*    3. done: once G falls well below the plateau, MPX (source VOUT, gate G) sets the latch D;
-*       D turns on the hold-down MNH (G to VSS, no static current) and removes all bias.
-*  The bias (a MOS-only beta multiplier, ~90 nA) runs only during phases 1 and 2: with the
-*  switch open or closed the cell draws leakage only.
-* PD has a keeper-leaker: an undriven PD is pulled low (not asserted), at most a few nA.
-* Pins: VRES (harvested supply, the only supply), VOUT (switched supply to the tag), PG (power
-* good, 1 = close), PD (power down, 1 = open), VSS.
 .subckt sh_switch VRES VOUT PG PD VSS
 
 * ---- Pass device ------------------------------------------------------------------------
@@ -51,7 +33,7 @@ XMK2 K1 VRES VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218
 
 * ---- Enable logic (minimum static CMOS: no static current) ---------------------------------
 * ENB = NAND(PG, PDB): low while the switch is commanded closed.
-XMPA ENB PG VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPA ENB PG VRES VRES sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB ENB PDB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNA ENB PG YA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNB YA PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,9 +51,14 @@ XMNC3 YC2 DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218
 * still outruns the pass device while VRES ramps with PG = 0.
 XMPU1 G PG VRES VRES sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPU2 G PDB VRES VRES sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Low-VRES pull-up: an lvt device still opens the switch when PG falls near 0.6 V, where the
-* pfet_01v8 pull-ups are in weak inversion. L = 1 keeps its leakage into the held-down gate low.
-XMPU3 G PG VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Low-VRES pull-up: two lvt devices in series still lift the gate within 0.3 us when PG falls at
+* 0.6 V, where the pfet_01v8 pull-ups are in weak inversion; the stack keeps their leakage into
+* the held-down gate at the level of one long device.
+XMPU3 G PG U3 VRES sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPU4 U3 PG VRES VRES sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Once VRES falls below VOUT, MGV ties the gate to VOUT: the pass device stays off and CM cannot
+* drag the gate under VSS while VOUT decays.
+XMGV G VRES VOUT VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- Gate pull-down stack: enabled by PG and PDB, cut at once by either -------------------
 XMNE1 G PG S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -111,15 +98,21 @@ XMNIY YB Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 p
 * MPX: source on VOUT, gate on G. Through the plateau VOUT - G < VRES - G, so it carries far
 * less than its share of MPP's current; once G falls below the plateau (VOUT at VRES) it
 * overcomes the weak keeper MNL2 (0.5/20, ~0.3 uA) and sets D.
-XMPX D G VOUT VRES sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPXE cuts MPX off as soon as the switch is commanded open, so a VOUT still above a falling VRES
+* cannot hold the latch set.
+XMPXE XS ENB VOUT VRES sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPX D G XS VRES sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Latch: I1 (MPL1, MNL1) D -> DB; weak I2 (MPL2, MNL2) DB -> D. I1 has L = 2: D rises slowly
 * to the trip point, and the long gates keep the crowbar current near 1 uA.
 XMPL1 DB D VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNL1 DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPL2 D DB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MPLE cuts the keeper while the switch is commanded open: MNR then resets D without a contest,
+* at any VRES.
+XMPLE DK ENB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL2 D DB DK VRES sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNL2 D DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Reset while the switch is commanded open; overcomes MPL2 (L = 4).
-XMNR D ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Reset while the switch is commanded open (lvt, so it still conducts with ENB at 0.6 V).
+XMNR D ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Current reference (beta multiplier), I_REF ~ 90 nA at 1.1 V, powered only while BONB = 0
 * Header: off while open and once done, so the reference then draws nothing. Wide enough
@@ -153,4 +146,33 @@ XMSI VRI SU N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 p
 * opens fully, then settles to the operating point.
 XMCP P BONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCN N1 BONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- Wire loads ----------------------------------------------------------------------------
+* Estimated routing lengths in metal1, 0.14 um wide over field: 0.085 fF/um (the kit's Magic
+* values, 25.78 aF/um2 of area and 40.57 aF/um of fringe on each edge).
+Cw_G G VSS 17f              $ 200 um, pass-device gate fingers, pull-ups, CM and the pull-down stack
+Cw_D D VSS 2.55f            $ 30 um
+Cw_DB DB VSS 2.55f          $ 30 um
+Cw_ENB ENB VSS 3.4f         $ 40 um
+Cw_BONB BONB VSS 3.4f       $ 40 um
+Cw_PDB PDB VSS 3.4f         $ 40 um
+Cw_TS TS VSS 2.55f          $ 30 um
+Cw_N1 N1 VSS 3.4f           $ 40 um, gate line of MN1 and its copies MNO, MNF2, MNY
+Cw_P P VSS 1.7f             $ 20 um
+Cw_X X VSS 1.7f             $ 20 um
+Cw_XR XR VSS 0.85f          $ 10 um
+Cw_VRI VRI VSS 3.4f         $ 40 um
+Cw_Y Y VSS 1.7f             $ 20 um
+Cw_YB YB VSS 1.7f           $ 20 um
+Cw_U U VSS 0.85f            $ 10 um
+Cw_SU SU VSS 0.85f          $ 10 um
+Cw_TF TF VSS 0.85f          $ 10 um
+Cw_S1 S1 VSS 0.425f         $ 5 um
+Cw_YA YA VSS 0.255f         $ 3 um
+Cw_YC1 YC1 VSS 0.255f       $ 3 um
+Cw_YC2 YC2 VSS 0.255f       $ 3 um
+Cw_K1 K1 VSS 0.425f         $ 5 um
+Cw_DK DK VSS 0.255f         $ 3 um
+Cw_XS XS VSS 0.425f         $ 5 um
+Cw_U3 U3 VSS 0.425f         $ 5 um
 .ends sh_switch

@@ -600,6 +600,67 @@ G21. **VREF overshoot on a fast start.** On a 0 dBm start from 0 V VREF reaches 
   the reference, ready detector, comparator floor and divider: the core carries 18 nA a branch
   at 1.5 V (53 nA in its three branches) and the VREF stack 44 nA.
 
+## sh_limiter and sh_switch (third round)
+
+Figures are from `signoff sim signoff/seriesharvester.toml BENCH --corner C` on this branch, or,
+where a note says scratch, from plain ngspice runs of the deck that signoff wrote for the startup
+bench at vpre = 0 (its cells.spice with the limiter replaced and more nodes saved), or from small
+decks holding one cell with ideal VRES, VREF and NB sources.
+
+L10. **Start-up peak at ff_hot (E6).** At 05d2bd3 the startup bench from VRES = 0 reads 1.964 V
+   at ff_hot, 1.887 V at ss_cold and 1.627 V at tt. Every clamp path of the limiter was steered by
+   VREF, and the hold EN was a capacitively lifted node. Fix: EN is a latch released only when NB
+   and VREF are both up, its hold reaches the shunt gate through a full-rail inverter (HOLD), and
+   a bias-free start-up clamp (a stack of two lvt diodes and an NMOS diode, mirrored into a
+   200 um shunt MSU) holds VRES until the release. From VRES = 0 the start-up clamp now holds
+   1.14 V at ff_hot and 1.88 V at ss_cold, and the release comes at 0.6 us and 1.6 us (scratch).
+L11. **Start-up clamp too weak at ss_cold.** With a 96 um MSU the clamp held VRES at 2.00 V at
+   ss_cold while the reference was still kicking (NB 0.93 to 0.98 V from 0.4 to 0.6 us, EN
+   never released in 1.5 us; scratch). Fix: 200 um. The clamp then sits at 1.14 V at ff_hot, where the reference is up by
+   0.6 us, so nothing waits on it there.
+L12. **A latch keeper fed from VRES.** With a pfet_01v8 keeper (0.42/8, then 0.5/20) from VRES
+   the release moved with VRES: at ff_hot it came at VREF = 0.33 V with VRES at 1.0 V and not at
+   all up to VREF = 0.45 V with VRES at 1.9 V (one-cell deck, NB from a 12 nA unit). Fix: the
+   keeper runs through two PB mirrors in series, a tenth of the NB unit, and the pull-up of ENB
+   through a PB mirror too, so EN cannot be released before NB is up. The release then reads
+   VREF = 0.17 / 0.27 / 0.34 V (ff_hot / tt / ss_cold) at 1.9 V and within 15 mV of that at
+   1.0 V. The spread is the lvt threshold's: an early release at ff_hot is harmless because VREF
+   is up 0.1 us later there.
+L13. **A wide release device leaks.** MV1 at w=32 l=0.5 released EN at VREF = 0.05 V at ff_hot,
+   its leakage beating the keeper, and two stacked devices of w=64 or 128 came up released.
+   Kept: w=32 l=1 (released at 0.17 V at ff_hot, 0.34 V at ss_cold).
+L14. **Handover from the start-up clamp to the OTA (ss_cold).** Each step was a scratch run from
+   VRES = 0 at ss_cold, where the release comes with VRES on the start-up clamp at 1.88 V, above
+   the OTA's target:
+   - MHOLD on EN itself: EN fell slowly through the release, the start-up clamp was cut while
+     MHOLD still held the shunt gate, 2.016 V. Fix: HOLD, an inverter of ENB, on MHOLD.
+   - The cut then emptied R2 in 20 ns through the diode MRN while the shunt gate took 30 ns to
+     rise, 1.988 V. Fix: MRS opens the mirror's diode at the release, so R2 keeps its charge.
+   - R2 shared charge with the node below its discharge switch (30 mV in a step), 1.964 V; with
+     the switch moved below the NB copy, 1.943 V. Fix kept: R2 fades through a 0.42/8 copy of
+     the NB unit and is emptied by MRG once the shunt gate has risen, 1.919 V.
+S1. **The switch stays closed after PG falls at a low VRES (E8).** One-cell deck, ss_cold, the
+   switch closed at 1.1 V and VRES then falling at 0.8 V/us: with PG falling at 0.73 V and VRES
+   held there the switch opened after 488 ns; with VRES going on down to 0.4 V, or held at
+   0.6 V, not within 10 us. The done latch D stayed set at 0.72 to 0.78 V, above VRES: VOUT lags
+   VRES on a fall, and MPX (source VOUT, gate G still at VSS) held D up along with the keeper
+   MPL2, while ENB rose to only 0.28 to 0.44 V. Fix: MPX and MPL2 are cut by ENB (MPXE, MPLE), so
+   MNR resets D uncontested, and MNR is an lvt device of w=2. The gate then still rose too slowly
+   at 0.6 V (1.4 us): the low-VRES pull-up is now two lvt 5/0.5 devices in series. Switch bench,
+   ss_cold: 67.9 ns at 0.73 V, 280 ns at 0.6 V.
+S2. **Switch gate under VSS in a long dip (E17).** One-cell deck, VRES falling at 0.25 V/us to
+   0 V and staying there, PG falling at 0.73 V, VOUT on 10 pF and 1 Mohm: the gate reached
+   -136 mV at ss_cold and -83 mV at tt, still falling with VRES at 0 V, because CM follows VOUT
+   as it decays and nothing holds the gate. Fix: MGV, an lvt PMOS from VOUT to the gate with its
+   gate on VRES, which ties the gate to VOUT once VRES is below VOUT. Switch bench, ss_cold:
+   gate_min_dip_mv -1.9 mV.
+S3. **Opening with VRES falling on to 0.4 V (open).** In the RF interruption case of the switch
+   bench (PG falling at 0.63 V, VRES on to 0.4 V) the latch now resets at VRES = 0.54 V, 110 ns
+   after PG, and VOUT stops following VRES (0.70 V against 0.40 V at 20.9 us, ss_cold, one-cell
+   deck). The gate, however, settles at 0.18 V, where every pull-up and leak on it is in deep
+   weak inversion, so t_open_low_ns (gate within 0.1 V of VRES) reads 4752 ns at ss_cold. A wider
+   MGV (4/0.5) did not move it. Open, listed in signoff/pending (switch_open_low).
+
 ## Multiplier core layout
 
 Figures from `signoff run signoff/sh_mult.toml --only drc,lvs` (and `signoff extract`) on the
