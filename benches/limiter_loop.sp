@@ -1,39 +1,26 @@
-* limiter_loop: phase margin of the sh_limiter loop (Tian's loop-gain probe), multiplier as a Norton source
-*
-* The loop runs from the shunt gate GS through the shunt to VRES, and back through the divider,
-* the OTA and its tail boost to the OTA output G, all of it inside sh_limiter, whose only loop
-* port is VRES. So the loop is broken inside the cell at its probe point (VLG in series from G to GS, ILG into
-* G; both 0 unless lgv/lgi are set). Two identical copies run in one AC analysis: copy 1 with the
-* voltage injection (lgv = 1), copy 2 with the current injection (lgi = 1). Then
-*   Tv = -v(G)/v(GS) (copy 1),  Ti = (1 - i(VLG))/i(VLG) (copy 2),
-*   T  = (Tv*Ti - 1)/(Tv + Ti + 2),
-* the return ratio (T > 0 at DC for negative feedback); PM = 180 + phase(T) where |T| falls
-* through 1. A case whose |T| stays below 1 at every frequency has no crossover: the Nyquist
-* plot of T cannot reach -1, so the case is stable by the small-gain theorem; it is reported as
-* PM = 180.
-* The multiplier is a Norton source: DC current I_clamp into VRES (the current the limiter sinks)
-* and a source resistance R_norton. R_norton is AC-coupled through 1 F, so that the shunt carries
-* I_clamp at DC while the loop sees R_norton at every frequency above 1 uHz.
-* VREF and NB come from an instance of sh_refpg in each copy, biased from that copy's VRES as in
-* sh_top, so the loop runs at the clamp level and OTA bias of each corner.
-* The Norton current is I_clamp plus what the reference draws (Vm1, Vm2), found in four passes
-* from a first guess of 1 uA, so that the shunt and the limiter's bias carry I_clamp.
-* Sweep: I_clamp = 1, 10, 50, 100, 200 and 500 uA (the multiplier gives at most about 170 uA at
-* 0 dBm, ff_hot, with VRES held at 1.6 V, and about 10 kohm of source resistance); R_norton =
-* 2 kohm, 10 kohm, 10 Mohm. Prints each case, the worst pm_deg, and VRES at 200 uA and 1 uA
-* (10 Mohm).
+* limiter_loop: sh_limiter loop gain by Tian's probe, multiplier as a Norton source
 
-* ---- Include -------------------------------------------------------------------------------
+* The loop closes inside the cell, so it is broken in sh_limiter_probe, the cell with VLG in
+* series with the shunt gate and ILG into the OTA output G (tests/test_limiter_probe.py holds it
+* equal to the cell). Copy 1 takes the voltage injection, copy 2 the current injection:
+* Tv = -v(G)/v(GS), Ti = (1 - i(VLG))/i(VLG), T = (Tv*Ti - 1)/(Tv + Ti + 2). A case whose |T|
+* never reaches 1 is stable by the small-gain theorem and reads PM = 180.
+* R_norton is AC-coupled through 1 F, so the shunt carries I_clamp at DC while the loop sees
+* R_norton. The Norton current is I_clamp plus what the reference draws, found in four passes.
+* Sweep: I_clamp 1 uA to 500 uA (the multiplier gives at most about 170 uA at 0 dBm, ff_hot),
+* R_norton 2 kohm, 10 kohm and 10 Mohm.
+
+* ---- INCLUDE
 .include "benches/sh_limiter_probe.spice"
 .include "spice/sh_refpg.spice"
 
-* ---- Options -------------------------------------------------------------------------------
+* ---- OPTIONS
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15
 
-* ---- Parameters ----------------------------------------------------------------------------
+* ---- PARAMETERS
 .param cres=20p
 
-* ---- Sources -------------------------------------------------------------------------------
+* ---- SOURCES
 * Reference of each copy, PD asserted (tied to its VRES). At the clamp PG is high and BOOST is
 * off either way, and with the comparator at its floor the operating point has one solution.
 Vm1 vres1 vrr1 0
@@ -50,14 +37,15 @@ RN2 vres2 rb2 10meg
 CB2 rb2 0 1
 CRES2 vres2 0 {cres}
 
-* ---- DUT -----------------------------------------------------------------------------------
+* ---- DUT
 * Operating points are started near the clamp: from VRES = 0 the reference can settle unstarted.
 .nodeset v(vres1)=1.7 v(vres2)=1.7 v(vref1)=0.4 v(vref2)=0.4 v(nb1)=0.55 v(nb2)=0.55 v(x1.g)=0.5 v(x2.g)=0.5
+* Released latch and start-up clamp, as at the clamp
 .nodeset v(x1.en)=0 v(x2.en)=0 v(x1.enb)=1.7 v(x2.enb)=1.7 v(x1.hold)=0 v(x2.hold)=0 v(x1.r2)=0 v(x2.r2)=0
 X1 vres1 vref1 nb1 0 sh_limiter_probe lgv=1 lgi=0
 X2 vres2 vref2 nb2 0 sh_limiter_probe lgv=0 lgi=1
 
-* ---- Control -------------------------------------------------------------------------------
+* ---- CONTROL
 .control
 set num_threads=1
 set pmw = 1000

@@ -40,15 +40,15 @@ meas tran vout_pd_max_v max v(VOUT) from=0 to=1u
 meas tran pg_pd_max max v(pgr) from=0 to=1u
 
 * Edges of PG and RDY at half of VRES, counted over the whole run.
-let pgh = v(pgr) > 0.5
-let rdh = v(rdr) > 0.5
+let pgh = v(pgr) gt 0.5
+let rdh = v(rdr) gt 0.5
 let n = length(pgh)
 let pgd = pgh[1,n-1] - pgh[0,n-2]
 let rdd = rdh[1,n-1] - rdh[0,n-2]
-let pg_rises = mean(pgd > 0.5)*(n-1)
-let pg_falls = mean(pgd < -0.5)*(n-1)
-let rdy_rises = mean(rdd > 0.5)*(n-1)
-let rdy_falls = mean(rdd < -0.5)*(n-1)
+let pg_rises = mean(pgd gt 0.5)*(n-1)
+let pg_falls = mean(pgd lt -0.5)*(n-1)
+let rdy_rises = mean(rdd gt 0.5)*(n-1)
+let rdy_falls = mean(rdd lt -0.5)*(n-1)
 let pg_end = pgh[n-1]
 echo "pg_rises = $&pg_rises"
 echo "pg_falls = $&pg_falls"
