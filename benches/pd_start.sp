@@ -47,11 +47,14 @@ let pgd = pgh[1,n-1] - pgh[0,n-2]
 let rdd = rdh[1,n-1] - rdh[0,n-2]
 let pg_rises = mean(pgd gt 0.5)*(n-1)
 let pg_falls = mean(pgd lt -0.5)*(n-1)
+let tv = time[1,n-1]
+let pg_rises_pd = mean((pgd gt 0.5)*(tv lt 1u))*(n-1)
 let rdy_rises = mean(rdd gt 0.5)*(n-1)
 let rdy_falls = mean(rdd lt -0.5)*(n-1)
 let pg_end = pgh[n-1]
 echo "pg_rises = $&pg_rises"
 echo "pg_falls = $&pg_falls"
+echo "pg_rises_pd = $&pg_rises_pd"
 echo "rdy_rises = $&rdy_rises"
 echo "rdy_falls = $&rdy_falls"
 echo "pg_end = $&pg_end"
