@@ -33,7 +33,7 @@ XMK2 K1 VRES VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218
 
 * ---- Enable logic (minimum static CMOS: no static current) ---------------------------------
 * ENB = NAND(PG, PDB): low while the switch is commanded closed.
-XMPA ENB PG VRES VRES sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPA ENB PG VRES VRES sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB ENB PDB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNA ENB PG YA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNB YA PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -112,7 +112,7 @@ XMPLE DK ENB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=0.
 XMPL2 D DB DK VRES sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNL2 D DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Reset while the switch is commanded open (lvt, so it still conducts with ENB at 0.6 V).
-XMNR D ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNR D ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Current reference (beta multiplier), I_REF ~ 90 nA at 1.1 V, powered only while BONB = 0
 * Header: off while open and once done, so the reference then draws nothing. Wide enough

@@ -645,9 +645,13 @@ S1. **The switch stays closed after PG falls at a low VRES (E8).** One-cell deck
    0.6 V, not within 10 us. The done latch D stayed set at 0.72 to 0.78 V, above VRES: VOUT lags
    VRES on a fall, and MPX (source VOUT, gate G still at VSS) held D up along with the keeper
    MPL2, while ENB rose to only 0.28 to 0.44 V. Fix: MPX and MPL2 are cut by ENB (MPXE, MPLE), so
-   MNR resets D uncontested, and MNR is an lvt device of w=2. The gate then still rose too slowly
-   at 0.6 V (1.4 us): the low-VRES pull-up is now two lvt 5/0.5 devices in series. Switch bench,
-   ss_cold: 67.9 ns at 0.73 V, 280 ns at 0.6 V.
+   MNR resets D uncontested, and MNR (w=2 l=0.5) and the ENB pull-up MPA (w=0.42 l=1) are lvt
+   devices. The gate then still rose too slowly at 0.6 V (1.4 us): the low-VRES pull-up is now two
+   lvt 5/0.5 devices in series. One-cell deck, ss_cold: 88 ns at 0.73 V, 425 ns at 0.6 V.
+S1b. **Leakage of the lvt ENB pull-up.** MPA as an lvt 0.42/0.35 device leaked from VRES into the
+   held-low ENB: switch_iq_closed read 220 nA at ff_hot (switch bench), as item L7 found for the
+   same size in the pull-up's place. At L = 1 the closed switch draws 10.7 nA at ff_hot, 1.5 V
+   (one-cell deck), against the row's 15 nA.
 S2. **Switch gate under VSS in a long dip (E17).** One-cell deck, VRES falling at 0.25 V/us to
    0 V and staying there, PG falling at 0.73 V, VOUT on 10 pF and 1 Mohm: the gate reached
    -136 mV at ss_cold and -83 mV at tt, still falling with VRES at 0 V, because CM follows VOUT
