@@ -32,13 +32,13 @@ Cvout VOUT 0 10p
 .ic v(VRES)={vpre}
 
 * Control
-.save v(VRES) v(xdut.xlim.gs) v(PG) v(VOUT)
+.save v(VRES) v(xdut.xlim.g) v(PG) v(VOUT)
 .tran 0.1n {tstop} 0 {tmax}
 
 * Measures
 .meas tran vres_min_v min v(VRES) from=0 to={tstop}
 .meas tran vres_end_v avg v(VRES) from={t100} to={tstop}
-.meas tran gs_end_v avg v(xdut.xlim.gs) from={t100} to={tstop}
+.meas tran gs_end_v avg v(xdut.xlim.g) from={t100} to={tstop}
 .meas tran pg_end_v avg v(PG) from={t100} to={tstop}
 .meas tran vout_end_v avg v(VOUT) from={t100} to={tstop}
 .meas tran vres_1us_v find v(VRES) at=1u
