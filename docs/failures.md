@@ -622,9 +622,10 @@ L12. **A latch keeper fed from VRES.** With a pfet_01v8 keeper (0.42/8, then 0.5
    the release moved with VRES: at ff_hot it came at VREF = 0.33 V with VRES at 1.0 V and not at
    all up to VREF = 0.45 V with VRES at 1.9 V (one-cell deck, NB from a 12 nA unit). Fix: the
    keeper runs through two PB mirrors in series, a tenth of the NB unit, and the pull-up of ENB
-   through a PB mirror too, so EN cannot be released before NB is up. The release then reads
-   VREF = 0.17 / 0.27 / 0.34 V (ff_hot / tt / ss_cold) at 1.9 V and within 15 mV of that at
-   1.0 V. The spread is the lvt threshold's: an early release at ff_hot is harmless because VREF
+   through a PB mirror too, so EN cannot be released before NB is up. With the keeper on PB the
+   release level no longer follows VRES (0.341 V at 1.0 V against 0.356 V at 1.9 V, ff_hot, with
+   a trial MV1 of w=1 l=1); with the MV1 kept it reads VREF = 0.17 / 0.27 / 0.34 V (ff_hot / tt /
+   ss_cold) at 1.9 V. The spread is the lvt threshold's: an early release at ff_hot is harmless because VREF
    is up 0.1 us later there.
 L13. **A wide release device leaks.** MV1 at w=32 l=0.5 released EN at VREF = 0.05 V at ff_hot,
    its leakage beating the keeper, and two stacked devices of w=64 or 128 came up released.
