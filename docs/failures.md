@@ -640,6 +640,11 @@ L14. **Handover from the start-up clamp to the OTA (ss_cold).** Each step was a 
    - R2 shared charge with the node below its discharge switch (30 mV in a step), 1.964 V; with
      the switch moved below the NB copy, 1.943 V. Fix kept: R2 fades through a 0.42/8 copy of
      the NB unit and is emptied by MRG once the shunt gate has risen, 1.919 V.
+L15. **The start-up window ended before the handover.** With the start-up clamp in place the
+   startup bench at ss_cold from VRES = 0 read 1.880 V with VRES still on the clamp at the end of
+   its 1.5 us run (vres_end_v 1.877 V): the release and the handover peak came later. Fix: from
+   VRES = 0 the run now lasts 2.5 us, and reads 1.924 V at ss_cold, 1.772 V at tt and 1.732 V at
+   ff_hot (`signoff sim signoff/seriesharvester.toml startup --corner C --at vpre=0`).
 S1. **The switch stays closed after PG falls at a low VRES (E8).** One-cell deck, ss_cold, the
    switch closed at 1.1 V and VRES then falling at 0.8 V/us: with PG falling at 0.73 V and VRES
    held there the switch opened after 488 ns; with VRES going on down to 0.4 V, or held at
