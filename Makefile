@@ -26,6 +26,7 @@ rebuilt: tables gds
 	$(PYTHON) tools/size.py --out build/rebuilt
 	$(PYTHON) layout/sh_mult.py --copy build/rebuilt/spice
 	$(PYTHON) tools/tune_match.py build/rebuilt/benches/match.inc
+	$(PYTHON) tools/refpg_divider.py --out build/rebuilt
 
 # The multiplier core drawn with gdstk from spice/sh_mult.spice: build/gds/sh_mult.gds and its
 # well record build/gds/sh_mult.wells.json.
