@@ -1,9 +1,6 @@
-* clamp: output at 0 dBm with no load (row clamp)
-* Figure vres_max_v: the highest VRES over the final 100 RF cycles. The load is 1 Tohm (none); the
-* operating point starts the limiter settled at vpre, so the run covers its settling from there
-* (run length tstop, recorded in the review table); RF turn-on from lower starts is the startup bench's.
+* clamp: 0 dBm output with no load
 
-* Include
+* INCLUDE
 .include "benches/frontend.inc"
 .include "benches/match.inc"
 .include "spice/sh_top.spice"
@@ -12,12 +9,13 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
-* Parameters
+* PARAMETERS
+* rload = 1 Tohm stands for no load
 .param f=433e6 pin_dbm=0 rload=1e12 vpre=1.5
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param tstop=2u tmax=100p
 .param t100={tstop-100/f} t200={tstop-200/f} t10={tstop-10/f}
 
-* Sources, DUT, Control and Measures: the load benches' shared body.
+* LOAD BENCH BODY
 .include "benches/load.inc"
 .end

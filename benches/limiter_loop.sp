@@ -1,33 +1,25 @@
-* limiter_loop: sh_limiter loop gain by Tian's probe, multiplier as a Norton source
+* limiter_loop: sh_limiter loop gain by Tian's probe
 
-* The loop closes inside the cell, so it is broken in sh_limiter_probe, the cell with VLG in
-* series with the shunt gate and ILG into the OTA output G (tests/test_limiter_probe.py holds it
-* equal to the cell). Copy 1 takes the voltage injection, copy 2 the current injection:
-* Tv = -v(G)/v(GS), Ti = (1 - i(VLG))/i(VLG), T = (Tv*Ti - 1)/(Tv + Ti + 2). A case whose |T|
-* never reaches 1 is stable by the small-gain theorem and reads PM = 180.
-* R_norton is AC-coupled through 1 F, so the shunt carries I_clamp at DC while the loop sees
-* R_norton. The Norton current is I_clamp plus what the reference draws, found in four passes.
-* Sweep: I_clamp 1 uA to 500 uA (the multiplier gives at most about 170 uA at 0 dBm, ff_hot),
-* R_norton 2 kohm, 10 kohm and 10 Mohm.
-
-* ---- INCLUDE
+* INCLUDE
+* Copy of sh_limiter with VLG in series with the shunt gate and ILG into G
+* Edit the copy with the cell, because tests/test_limiter_probe.py holds them equal.
 .include "benches/sh_limiter_probe.spice"
 .include "spice/sh_refpg.spice"
 
-* ---- OPTIONS
+* OPTIONS
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15
 
-* ---- PARAMETERS
+* PARAMETERS
 .param cres=20p
 
-* ---- SOURCES
-* Reference of each copy, PD asserted (tied to its VRES). At the clamp PG is high and BOOST is
-* off either way, and with the comparator at its floor the operating point has one solution.
+* SOURCES
+* Reference of each copy with PD tied to its VRES, so that the operating point has one solution
 Vm1 vres1 vrr1 0
 Xref1 vrr1 vrr1 vref1 nb1 pg1 rdy1 0 sh_refpg
 Vm2 vres2 vrr2 0
 Xref2 vrr2 vrr2 vref2 nb2 pg2 rdy2 0 sh_refpg
-* Norton sources (copy 1 and copy 2) and the reservoir
+* Multiplier as a Norton source, and the reservoir
+* RN is AC-coupled through 1 F, so the shunt carries I_clamp at DC while the loop sees RN.
 IN1 0 vres1 dc 1u
 RN1 vres1 rb1 10meg
 CB1 rb1 0 1
@@ -37,15 +29,17 @@ RN2 vres2 rb2 10meg
 CB2 rb2 0 1
 CRES2 vres2 0 {cres}
 
-* ---- DUT
-* Operating points are started near the clamp: from VRES = 0 the reference can settle unstarted.
+* DUT
+* Operating points start near the clamp, because from VRES = 0 the reference can settle unstarted.
 .nodeset v(vres1)=1.7 v(vres2)=1.7 v(vref1)=0.4 v(vref2)=0.4 v(nb1)=0.55 v(nb2)=0.55 v(x1.g)=0.5 v(x2.g)=0.5
-* Released latch and start-up clamp, as at the clamp
+* Latch and start-up clamp released
 .nodeset v(x1.en)=0 v(x2.en)=0 v(x1.enb)=1.7 v(x2.enb)=1.7 v(x1.hold)=0 v(x2.hold)=0 v(x1.r2)=0 v(x2.r2)=0
 X1 vres1 vref1 nb1 0 sh_limiter_probe lgv=1 lgi=0
 X2 vres2 vref2 nb2 0 sh_limiter_probe lgv=0 lgi=1
 
-* ---- CONTROL
+* CONTROL
+* Copy 1 takes the voltage injection and copy 2 the current injection, combined by Tian's
+* formula. The Norton current adds what the reference draws, found in four passes.
 .control
 set num_threads=1
 set pmw = 1000
@@ -101,6 +95,7 @@ foreach rn 2e3 1e4 10e6
       end
       let k = k + 1
     end
+* A case whose |T| never reaches 1 is stable and reads PM = 180.
     if pmc = 1000
       let pmc = 180
     end

@@ -1,12 +1,6 @@
-* lockup: release of VRES from above the clamp at -10 dBm, 100 kohm (review D8)
-* The operating point is solved with VRES held at vpre = 1.75 V, above the clamp level at ss_cold,
-* so the shunt gate starts charged. Released at time 0 the shunt empties the reservoir within
-* nanoseconds while the OTA loses its bias; VRES must come back into the working range.
-* Figures: vres_min_v, the lowest VRES; vres_end_v, the mean VRES over the final 100 RF cycles;
-* gs_end_v, the shunt gate over those cycles; PG, VOUT and VRES at 1 and 2 us to follow the
-* recovery.
+* lockup: release of VRES from above the clamp at -10 dBm into 100 kohm
 
-* Include
+* INCLUDE
 .include "benches/frontend.inc"
 .include "benches/match.inc"
 .include "spice/sh_top.spice"
@@ -15,13 +9,14 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
-* Parameters
+* PARAMETERS
+* vpre = 1.75 V lies above the clamp level at ss_cold, so the shunt gate starts charged.
 .param f=433e6 pin_dbm=-10 rload=100k vpre=1.75
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param tstop=3u tmax=100p
 .param t100={tstop-100/f}
 
-* Sources
+* SOURCES
 Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}
 Vpd PD 0 0
 
@@ -31,11 +26,11 @@ Rload VRES 0 {rload}
 Cvout VOUT 0 10p
 .ic v(VRES)={vpre}
 
-* Control
+* CONTROL
 .save v(VRES) v(xdut.xlim.g) v(PG) v(VOUT)
 .tran 0.1n {tstop} 0 {tmax}
 
-* Measures
+* MEASURES
 .meas tran vres_min_v min v(VRES) from=0 to={tstop}
 .meas tran vres_end_v avg v(VRES) from={t100} to={tstop}
 .meas tran gs_end_v avg v(xdut.xlim.g) from={t100} to={tstop}

@@ -1,7 +1,6 @@
-* pce: PCE at -6 dBm into 39 kohm at the reservoir (rows pce, pce_typ_stretch)
-* Figure pce_pct: DC power into the load over the power delivered into the match.
+* pce: PCE at -6 dBm into 39 kohm
 
-* Include
+* INCLUDE
 .include "benches/frontend.inc"
 .include "benches/match.inc"
 .include "spice/sh_top.spice"
@@ -10,12 +9,12 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
-* Parameters
+* PARAMETERS
 .param f=433e6 pin_dbm=-6 rload=39k vpre=1.5
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param tstop=2u tmax=100p
 .param t100={tstop-100/f} t200={tstop-200/f} t10={tstop-10/f}
 
-* Sources, DUT, Control and Measures: the load benches' shared body.
+* LOAD BENCH BODY
 .include "benches/load.inc"
 .end

@@ -1,6 +1,6 @@
-* pd_start: RF on at 0 dBm from VRES = 0 with PD asserted, PD released during the rise
+* pd_start: 0 dBm start from VRES = 0 with PD released during the rise
 
-* Include
+* INCLUDE
 .include "benches/frontend.inc"
 .include "benches/match.inc"
 .include "spice/sh_top.spice"
@@ -9,14 +9,14 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
-* Parameters
+* PARAMETERS
 .param f=433e6 pin_dbm=0
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param tpd=1u
 
-* Sources
-* PD follows VRES while asserted, as the tag's logic on VRES would drive it.
+* SOURCES
 Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}
+* PD follows VRES while asserted, as the tag's logic on VRES would drive it.
 Bpd PD 0 V = v(VRES)*min(1, max(0, ({tpd} + 10n - time)/10n))
 
 * DUT
@@ -27,19 +27,19 @@ Rvout VOUT 0 1meg
 Bpgr pgr 0 V = v(PG)/max(v(VRES), 0.1)
 Brdr rdr 0 V = v(RDY)/max(v(VRES), 0.1)
 
-* Control
+* CONTROL
 .control
 set num_threads=1
 save VRES VOUT pgr rdr
-* PD released at 1 us, run to 2.2 us at a 100 ps step limit
+* PD released at 1 us
 tran 0.1n 2.2u 0 100p
 
-* Measures
+* MEASURES
 meas tran vpeak_v max v(VRES) from=0 to=2.2u
 meas tran vout_pd_max_v max v(VOUT) from=0 to=1u
 meas tran pg_pd_max max v(pgr) from=0 to=1u
 
-* Edges of PG and RDY at half of VRES, counted over the whole run.
+* PG and RDY edges at VRES/2
 let pgh = v(pgr) gt 0.5
 let rdh = v(rdr) gt 0.5
 let n = length(pgh)

@@ -1,32 +1,29 @@
-* pg: power-good thresholds of sh_refpg on a slow VRES ramp (up 0 -> 1.5 V, down to 0.7 V)
-* Starts from all nodes at 0 V (uic), as the macro does. Prints vrise_v, vfall_v, hyst_mv, vref_v (VRES = 1.2 V, rising), iq_active_na (1.5 V, PD = 0,
-* PG = 1) and iq_pd_na (1.5 V, PD = 1) from a transient after settling.
+* pg: power-good thresholds on a slow VRES ramp
 
-* ---- Include ---------------------------------------------------------------------------------
+* INCLUDE
 .include "spice/sh_refpg.spice"
 
-* ---- Options ---------------------------------------------------------------------------------
+* OPTIONS
 .options method=gear reltol=1e-4
 
-* ---- Parameters ------------------------------------------------------------------------------
-* Near the thresholds VRES moves 0.1 V in 133 us (rising) and 114 us (falling): static figures.
-* The fall runs down to 0.7 V, below the lowest falling threshold allowed (0.73 V).
-
-* ---- Sources ---------------------------------------------------------------------------------
-* The ideal source VRES stands for the reservoir; its current is the block's supply current.
+* SOURCES
+* Reservoir and supply current
+* Near the thresholds VRES moves 0.1 V in 133 us rising and 114 us falling, slow enough for static
+* figures. The fall ends at 0.7 V, below the lowest falling threshold allowed (0.73 V).
 VRES vres 0 PWL(0 0 10u 0.85 410u 1.25 420u 1.5 650u 1.5 660u 1.05 1060u 0.7 1070u 0)
-* PD: 0, then asserted 520-600 us at 1.5 V (PG must fall and come back after the settle delay).
+* PD asserted from 520 to 600 us
 VPD pd 0 PWL(0 0 520u 0 520.1u 1.5 600u 1.5 600.1u 0)
 
-* ---- DUT -------------------------------------------------------------------------------------
+* DUT
 XDUT vres pd vref nb pg rdy 0 sh_refpg
 
-* ---- Control ---------------------------------------------------------------------------------
+* CONTROL
 .control
 set num_threads=1
 save v(vres) v(pg) v(vref) v(rdy) v(nb) i(VRES)
 tran 0.5u 1070u uic
-* ---- Measures --------------------------------------------------------------------------------
+
+* MEASURES
 meas tran m_vrise find v(vres) when v(pg)=0.5 rise=1
 meas tran m_vfall find v(vres) when v(pg)=0.5 fall=1 td=650u
 meas tran m_vref find v(vref) when v(vres)=1.2 rise=1

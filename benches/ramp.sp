@@ -1,44 +1,41 @@
-* ramp: VRES ramped up and down with RF off (review R5; PD left undriven, review R6)
-* VRES from an ideal source: 0 V to 1.5 V at the rate `rate` (V/s), held 20 us, back to 0 V at
-* the same rate, held 20 us. The rows run it at 1 V/ms, 0.1, 0.25 and 0.5 V/us (falls that the
-* fall detector does not see) and 10 V/us. PD is not driven: the switch's leaker must hold it
-* low. PG and RDY are read against VRES/2, their logic line, from VRES = 0.
-* Figures: vrise_v, VRES where PG first rises; pg_high_vmin_v, the lowest VRES at which PG is
-* high at any time, up or down; rdy_hold_ratio, RDY/VRES during the hold at 1.5 V; pd_hold_v,
-* PD during that hold; rdy_release_v, VRES where RDY falls on the way down.
+* ramp: VRES ramped up and down with RF off and PD undriven
 
-* Include
+* INCLUDE
 .include "spice/sh_top.spice"
 .include "spice/sh_mult.spice"
 .include "spice/sh_limiter.spice"
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
-* Parameters
+* PARAMETERS
+* rate in V/s
 .param rate=1e3 vtop=1.5 thold=20u
 .param tramp={vtop/rate}
 .param t1={tramp} t2={tramp+thold} t3={2*tramp+thold} tstop={2*tramp+2*thold}
 
-* Sources
+* SOURCES
+* Up to vtop, hold, down to 0 V, hold
 Vres VRES 0 pwl(0 0 {t1} {vtop} {t2} {vtop} {t3} 0 {tstop} 0)
 Vrfp RFP 0 0
 Vrfn RFN 0 0
 
 * DUT
+* PD is left undriven, so the switch's leaker must hold it low.
 Xdut RFP RFN VRES VOUT PG RDY PD 0 sh_top
 Cvout VOUT 0 10p
 Rvout VOUT 0 1meg
-* VRES wherever PG is high (above VRES/2), else 5 V. The 1 mV floor only keeps 0 V against 0 V
-* from reading as high at the first and last points.
+* VRES wherever PG is above VRES/2, else 5 V. The 1 mV floor stops 0 V against 0 V from reading
+* as high at the first and last points.
 Bpghi pghi 0 V = (v(PG) > 0.5*v(VRES) && v(VRES) > 1m) ? v(VRES) : 5
+* PG and RDY against VRES/2
 Bpgr pgr 0 V = v(VRES) > 1m ? v(PG) - 0.5*v(VRES) : -1
 Brdr rdr 0 V = v(VRES) > 1m ? v(RDY) - 0.5*v(VRES) : -1
 
-* Control
+* CONTROL
 .save v(VRES) v(PG) v(RDY) v(PD) v(pghi) v(pgr) v(rdr)
 .tran {tstop/20000} {tstop} 0 {tstop/4000}
 
-* Measures
+* MEASURES
 .meas tran trise when v(pgr)=0 rise=1
 .meas tran vrise_v find v(VRES) when v(pgr)=0 rise=1
 .meas tran pg_high_vmin_v min v(pghi) from=0 to={tstop}

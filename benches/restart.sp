@@ -1,24 +1,20 @@
-* restart: fast starts from 0 V and a dip to 0.4 V, RF off, VRES through a source resistance
-* Every node starts at 0 V. The source steps to 2.0 V behind 5 kohm, which with the 20 pF
-* reservoir lifts VRES from 0 to 1.0 V in about 0.07 us and on to the clamp. The 0 dBm start from
-* 0 V takes 0.11 us to 1.0 V (startup deck, tt, vpre = 0, plain ngspice with VRES written out,
-* multiplier schematic). At tfall the source falls to 0 V in 3 us and
-* stays there 2 us, so VRES is below 0.1 V when it steps back (RF returning); then VRES dips to
-* 0.4 V and back, 1 us down, 1 us held, 1 us up. Edges are counted over each window.
+* restart: fast starts from 0 V and a dip to 0.4 V with RF off
 
-* Include
+* INCLUDE
 .include "spice/sh_top.spice"
 .include "spice/sh_mult.spice"
 .include "spice/sh_limiter.spice"
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
-* Parameters
+* PARAMETERS
+* 5 kohm into the 20 pF reservoir lifts VRES to 1.0 V in about 0.07 us, faster than a 0 dBm start.
 .param vhigh=2.0 rsrc=5k
 .param tfall=12u tback=17u tdip=29u tstop=42u
 .param tsample={tdip-0.5u}
 
-* Sources
+* SOURCES
+* Start, fall to 0 V over 3 us, 2 us at 0 V, step back, then a dip to 0.4 V
 Vsrc src 0 pwl(0 0 2n {vhigh} {tfall} {vhigh} {tfall+3u} 0 {tback} 0 {tback+2n} {vhigh}
 + {tdip} {vhigh} {tdip+1u} 0.4 {tdip+2u} 0.4 {tdip+3u} {vhigh})
 Rsrc src VRES {rsrc}
@@ -29,29 +25,28 @@ Xdut 0 0 VRES VOUT PG RDY PD 0 sh_top
 Cvout VOUT 0 10p
 Rvout VOUT 0 1meg
 
-* Bench logic (ideal). q and r are PG and RDY against VRES/2, as 0 or 1, read from VRES = 0.3 V
-* (below it RDY is left on its capacitor, 0.12 V at VRES = 0.02 V at ss_cold, and no logic runs).
-* A RDY left high through the fall is still caught: back_rdy_low is the lowest RDY/VRES from RF
-* back, with VRES above 0.3 V, until RDY's first rise. vs holds VREF from tsample on; vrerr is
-* VREF's error (%) while PG is high after the dip has started.
+* Bench logic (ideal)
+* PG and RDY against VRES/2, read from VRES = 0.3 V because below it no logic runs
 Bq q 0 V = (v(VRES) > 0.3 && v(PG) > 0.5*v(VRES)) ? 1 : 0
 Br r 0 V = (v(VRES) > 0.3 && v(RDY) > 0.5*v(VRES)) ? 1 : 0
+* RDY/VRES, whose lowest value after RF is back catches a RDY left high through the fall
 Brq rq 0 V = v(VRES) > 1m ? v(RDY)/v(VRES) : 0
+* VREF held from tsample on
 Bvs 0 vs I = time < {tsample} ? 1e-6*(v(Xdut.VREF) - v(vs)) : 0
 Cvs vs 0 1p
 Rvs vs 0 1e15
+* VREF error (%) while PG is high in the dip
 Bvrerr vrerr 0 V = (time > {tdip} && v(q) > 0.5) ? 100*abs(v(Xdut.VREF)/v(vs) - 1) : 0
 
-* Control
-* Edges are counted from the saved points, window by window: the start (0 to tfall), RF back
-* (tback to tdip) and the dip (tdip to the end). A PG pulse is short if it falls within 1 us of
-* its rise.
+* CONTROL
+* Edges are counted per window (start, RF back, dip). A PG pulse is short if it falls within 1 us
+* of its rise. The times below are literals and must follow tfall, tback, tdip and tstop.
 .control
 set num_threads=1
 save v(VRES) v(PG) v(RDY) v(q) v(r) v(rq) v(vs) v(vrerr)
 tran 1n 42u 0 20n uic
 
-* Measures
+* MEASURES
 meas tran vres_before_back_v find v(VRES) at=17u
 meas tran vref_settled_v find v(vs) at=29u
 meas tran vres_dip_min_v min v(VRES) from=29u to=42u

@@ -1,14 +1,6 @@
-* rf_drop: RF interrupted after power-good, then back (review D15)
-* RF on at -6 dBm from every node at 0 V, 39 kohm at VRES, 10 pF and 1 Mohm on VOUT, as the wake
-* bench. At toff the source stops (its amplitude falls to 0 over 2 ns and the AGC holds); it
-* comes back 2 ns after VRES has fallen to vback, below the lowest falling threshold allowed
-* (0.73 V) and above RDY's release, and the run goes on until tstop. PG is read against VRES/2,
-* its logic line. Figures: vres_pg_fall_v, VRES where PG falls after toff and before RF is back
-* (VRES when RF is back if PG is still high then); rdy_drops, 1 if RDY fell at any time
-* after it first rose; vg_min_v, the lowest voltage on the load switch's gate; t_back_us, RF back
-* to PG high again; vres_pg_back_v, VRES where PG rises again; vres_max_v, the highest VRES.
+* rf_drop: RF interrupted after power-good, then back
 
-* Include
+* INCLUDE
 .include "benches/frontend.inc"
 .include "benches/match.inc"
 .include "spice/sh_top.spice"
@@ -17,14 +9,16 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
-* Parameters
+* PARAMETERS
+* RF stops at toff and comes back 2 ns after VRES has fallen to vback. vback lies below the lowest
+* falling threshold allowed (0.73 V) and above RDY's release.
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param toff=4u vback=0.7 tstop=8u tmax=100p
 
-* Sources
-* The front end of frontend.inc with its amplitude scaled by gate (1 = on). While the source is
-* off its AGC integrator is held, so RF returns at the amplitude it left with.
+* SOURCES
+* sh_rf of frontend.inc with its amplitude scaled by gate. The AGC integrator is held while the
+* gate is off, so RF returns at the amplitude it left with.
 .subckt sh_rf_gated RFP RFN VSS gate params: pin_w=251e-6 lser=60n csh=0.6p f=433e6 tau=30n
 .param a0 = {sqrt(8*50*pin_w)}
 .param kagc = {1e-9*a0/(2*pin_w*tau)}
@@ -58,24 +52,28 @@ Rload VRES 0 {rload}
 Cvout VOUT 0 10p
 Rvout VOUT 0 1meg
 
-* Bench logic (ideal). low ramps once VRES has fallen below vback after toff; gate is the RF
-* enable with 2 ns edges.
+* Bench logic (ideal)
+* Ramps once VRES has fallen below vback after toff
 Blow 0 low I = (time > toff && v(VRES) < vback) ? 1e-6 : 0
 Clow low 0 1p
 Rlow low 0 1e15
+* RF enable with 2 ns edges
 Bgate gate 0 V = time < toff ? 1 : (v(low) > 2e-3 ? min(1, (v(low) - 2e-3)/2e-3) : max(0, 1 - (time - toff)/2n))
+* PG and RDY against VRES/2
 Bpgr pgr 0 V = v(VRES) > 1m ? v(PG) - 0.5*v(VRES) : -1
 Brdr rdr 0 V = v(VRES) > 1m ? v(RDY) - 0.5*v(VRES) : -1
+* RDY low after it had risen
 Bseen 0 seen I = v(rdr) > 0 ? 1e-6 : 0
 Cseen seen 0 1p
 Rseen seen 0 1e15
 Bfell fell 0 V = (v(seen) > 0.01 && v(rdr) < 0) ? 1 : 0
 
-* Control
+* CONTROL
 .save v(VRES) v(PG) v(RDY) v(VOUT) v(gate) v(low) v(pgr) v(fell) v(xdut.xsw.g)
 .tran 0.1n {tstop} 0 {tmax} uic
 
-* Measures
+* MEASURES
+* VRES where PG falls, or where RF is back if PG is still high then
 .meas tran tpgfall when v(pgr)=0 fall=1 td={toff}
 .meas tran vres_fall_raw find v(VRES) when v(pgr)=0 fall=1 td={toff}
 .meas tran tback when v(gate)=0.5 rise=1 td={toff}

@@ -1,11 +1,6 @@
-* sens: output at -10 dBm into 100 kohm at the reservoir (row vres_10dbm)
-* Figure vres_v: the mean of VRES over the final 100 RF cycles.
-* VRES and every stage node start near the level they settle at (1.70 V), because at ss_cold
-* the output approaches it with a time constant of about 4 us: from 1.55 V and unset stage nodes
-* it was still rising by 0.32% over the last 200 cycles of the run. 1.70 V stays under the
-* limiter's target at every corner (13/3 VREF, 1.73 V or more), so the shunt starts off.
+* sens: output at -10 dBm into 100 kohm
 
-* Include
+* INCLUDE
 .include "benches/frontend.inc"
 .include "benches/match.inc"
 .include "spice/sh_top.spice"
@@ -14,13 +9,16 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
-* Parameters
+* PARAMETERS
+* VRES and the stage nodes start near their settled level (1.70 V), because at ss_cold the output
+* settles with a time constant of about 4 us. The preset stays below the limiter's target of
+* 1.73 V or more, so the shunt starts off.
 .param f=433e6 pin_dbm=-10 rload=100k vpre=1.70
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param tstop=4.6u tmax=100p
 .param t100={tstop-100/f} t200={tstop-200/f} t10={tstop-10/f}
 
-* Sources, DUT, Control and Measures: the load benches' shared body.
+* LOAD BENCH BODY
 .include "benches/load.inc"
 
 * Stage nodes at their share of the preset

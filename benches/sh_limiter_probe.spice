@@ -1,10 +1,9 @@
-* sh_limiter: shunt limiter of seriesharvester, clamping VRES near 1.75 V (13/3 VREF).
+* sh_limiter: shunt limiter clamping VRES near 1.75 V (13/3 VREF)
 .subckt sh_limiter_probe VRES VREF NB VSS params: lgv=0 lgi=0
 
-* ---- DIVIDER ---------------------------------------------------------------------------------
-* Equal two-terminal elements in series divide VRES equally whatever their I-V law: TAP = 3/13
-* VRES. Each lvt diode has its own n-well on its upper node and drops 0.135 V at the clamp, in
-* weak inversion (about 3 nA at 1.75 V).
+* DIVIDER
+* Equal diodes in series divide VRES equally whatever their I-V law (TAP = 3/13 VRES). Each lvt
+* diode has its own n-well on its upper node.
 XD1  n1  VSS VSS n1  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD2  n2  n1  n1  n2  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD3  TAP n2  n2  TAP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -18,36 +17,33 @@ XD10 n10 n9  n9  n10 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 
 XD11 n11 n10 n10 n11 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD12 n12 n11 n11 n12 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD13 VRES n12 n12 VRES sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Capacitive divider in the same ratio, so the tap follows fast steps. CDB is trimmed with the
-* pair's gate, the well junctions and the wire load on TAP.
+* Capacitive divider in the same ratio for fast steps. CDB allows for the pair's gate, the well
+* junctions and the wire load on TAP.
 XCDT VRES TAP sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 XCDB TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 
-* ---- OTA BIAS --------------------------------------------------------------------------------
+* OTA BIAS
 XMNB PB  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB PB  PB  VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPT TAIL PB VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Tail boost: a rising VRES pushes CT dV/dt into the pair (3 pF, 30 uA at 10 V/us), steered by
-* the tap against VREF. It reaches the shunt only once the hold below has been released.
+* Tail boost, 3 pF (30 uA at 10 V/us). It reaches the shunt only once the hold is released.
 XCT VRES TAIL sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
-* ---- OTA -------------------------------------------------------------------------------------
+* OTA
 XMP1 DL  TAP  TAIL VRES sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 G   VREF TAIL VRES sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN1 DL  DL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 G   DL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- RELEASE AFTER A FALL --------------------------------------------------------------------
-* A fall drags TAIL below G through CT; MTD then empties G into TAIL, so a shunt left on cannot
-* hold VRES down with the OTA unbiased. In operation MTD has VGS = 0.
+* RELEASE AFTER A FALL
+* MTD empties G into TAIL when a fall drags TAIL below G through CT, so a shunt left on cannot
+* hold VRES down with the OTA unbiased. It has VGS = 0 in operation.
 XMTD G G TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- REFERENCE-VALID LATCH -------------------------------------------------------------------
-* EN high holds the shunt gate low (through HOLD, full rail) and arms the start-up clamp. CEN
-* lifts EN as VRES rises from 0 V. ENB can only rise on the PB mirror MIQ, so before NB is up EN
-* cannot be released; once NB is up the keeper MKL carries about a tenth of the NB unit and MV1
-* beats it once VREF passes about 0.17 V (ff_hot), 0.27 V (tt) or 0.34 V (ss_cold). The latch
-* then stays released until VRES collapses.
+* REFERENCE-VALID LATCH
+* EN holds the shunt gate low through HOLD and arms the start-up clamp. It is released only once
+* NB is up and VREF passes about 0.17 to 0.34 V over corners, and stays released until VRES
+* collapses.
 XCEN VRES EN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMEP EN VRES VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKL KS PB KT VRES sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -63,11 +59,10 @@ XMHP HOLD ENB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 XMHN HOLD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHOLD G HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- START-UP CLAMP --------------------------------------------------------------------------
-* Bias-free: two lvt diodes and the NMOS diode MRN conduct from about 1.1 V (ff_hot) to 1.8 V
-* (ss_cold), and MSU mirrors MRN about 1500 times. Released, MRT opens the stack and MRS the
-* mirror, so R2 keeps its charge and MSU lets go only as MRF (a fraction of the NB unit) or a
-* rising shunt gate (MRG) empties it: the OTA takes the load over without a step.
+* START-UP CLAMP
+* Bias-free. The diode stack conducts from about 1.1 V (ff_hot) to 1.8 V (ss_cold) and MSU mirrors
+* MRN about 1500 times. On release R2 keeps its charge until MRF or MRG empty it, so the OTA takes
+* the load over without a step.
 XMRT R0 ENB VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR1 R1 R1 R0 R0 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2 R2 R2 R1 R1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,13 +77,12 @@ XMSU VRES R2 VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=1 ad=1.16 as=1.16 p
 VLG G GS dc 0 ac {lgv}
 ILG VSS G dc 0 ac {lgi}
 
-* ---- SHUNT -----------------------------------------------------------------------------------
-* W = 16 um: the multiplier gives at most about 170 uA at 0 dBm (ff_hot).
+* SHUNT
+* W = 16 um sinks the 170 uA that the multiplier gives at most (0 dBm, ff_hot).
 XMS VRES GS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-* ---- WIRE LOADS AND WELLS --------------------------------------------------------------------
-* Estimated routing lengths in metal1, 0.14 um wide over field: 0.085 fF/um (the kit's Magic
-* values, 25.78 aF/um2 of area and 40.57 aF/um of fringe on each edge).
+* WIRE LOADS AND WELLS
+* Estimated metal1 routing at 0.085 fF/um (the kit's Magic values)
 Cw_TAP TAP VSS 1.7f         $ 20 um
 Cw_G G VSS 2.55f            $ 30 um, OTA to the shunt gate and the hold
 Cw_TAIL TAIL VSS 1.7f       $ 20 um
@@ -106,9 +100,7 @@ Cw_KS KS VSS 0.255f         $ 3 um
 Cw_KT KT VSS 0.255f         $ 3 um
 Cw_IQ IQ VSS 0.255f         $ 3 um
 Cw_VV VV VSS 0.425f         $ 5 um
-* Divider n-wells to the substrate: about 15 um2 each at the kit's n-well junction
-* (sky130_fd_pr__model__parasitic__diode_ps2nw, 91.6 aF/um2 at 0 V; its sidewall term is
-* negligible here), taken at 0 V. The well of XD13 sits on VRES.
+* Divider n-wells, about 15 um2 each at 91.6 aF/um2 (diode_ps2nw at 0 V). XD13's well is on VRES.
 Cj_n1 n1 VSS 1.4f
 Cj_n2 n2 VSS 1.4f
 Cj_TAP TAP VSS 1.4f

@@ -1,11 +1,6 @@
-* startup: RF on at 0 dBm with no load, from a preset VRES (review R3, a second review's case 2)
-* The operating point is solved with VRES held at vpre and every other node where that puts it
-* (the limiter settled at that level, the shunt off below its onset); RF turns on at time 0 with
-* 0 dBm delivered into the match. The rows run it at vpre = 0, 1.0, 1.5 V and 1.54 V (just below
-* the lowest clamp onset allowed, 1.55 V). Figures over the whole run: vpeak_v, the highest VRES;
-* vdev_max_v, the largest voltage across any multiplier device's terminals or wells.
+* startup: 0 dBm start from a preset VRES
 
-* Include
+* INCLUDE
 .include "benches/frontend.inc"
 .include "benches/match.inc"
 .include "spice/sh_top.spice"
@@ -14,13 +9,13 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
-* Parameters
+* PARAMETERS
 .param f=433e6 pin_dbm=0 vpre=0
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 * From VRES = 0 the run covers the start-up clamp handing over to the OTA (1.6 us at ss_cold).
 .param tstop={vpre < 0.5 ? 2.5u : 1.5u} tmax=100p
 
-* Sources
+* SOURCES
 Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}
 Vpd PD 0 0
 
@@ -28,9 +23,7 @@ Vpd PD 0 0
 Xdut RFP RFN VRES VOUT PG RDY PD 0 sh_top
 Cvout VOUT 0 10p
 .ic v(VRES)={vpre}
-* Largest terminal voltage of each stage's devices: NMOS Mn1k (D Xk, G Yk, S/B Ak) and Mn2k
-* (D Yk, G Xk, S/B Bk); PMOS Mp1k (D Xk, G Yk, S/B Pk) and Mp2k (D Yk, G Xk, S/B Qk); p-wells
-* to the deep n-well at VRES; n-wells (at Pk, Qk) to the substrate.
+* Largest voltage across any multiplier device's terminals or wells
 .func vd4(x, y, a, b) {max(max(abs(x-y), max(abs(x-a), abs(y-a))), max(abs(x-b), abs(y-b)))}
 Bdev1 dev1 0 V = max(vd4(v(xdut.xmult.X1), v(xdut.xmult.Y1), 0, 0), vd4(v(xdut.xmult.X1), v(xdut.xmult.Y1), v(xdut.xmult.P1), v(xdut.xmult.Q1)))
 Bdev2 dev2 0 V = max(vd4(v(xdut.xmult.X2), v(xdut.xmult.Y2), v(xdut.xmult.P1), v(xdut.xmult.Q1)), vd4(v(xdut.xmult.X2), v(xdut.xmult.Y2), v(xdut.xmult.P2), v(xdut.xmult.Q2)))
@@ -38,11 +31,11 @@ Bdev3 dev3 0 V = max(vd4(v(xdut.xmult.X3), v(xdut.xmult.Y3), v(xdut.xmult.P2), v
 Bwell well 0 V = max(max(abs(v(VRES)-v(xdut.xmult.P1)), abs(v(VRES)-v(xdut.xmult.Q1))), max(max(abs(v(VRES)-v(xdut.xmult.P2)), abs(v(VRES)-v(xdut.xmult.Q2))), max(max(abs(v(xdut.xmult.P1)), abs(v(xdut.xmult.Q1))), max(abs(v(xdut.xmult.P2)), abs(v(xdut.xmult.Q2))))))
 Bdev dev 0 V = max(max(v(dev1), v(dev2)), max(v(dev3), max(v(well), abs(v(VRES)))))
 
-* Control
+* CONTROL
 .save v(VRES) v(dev)
 .tran 0.1n {tstop} 0 {tmax}
 
-* Measures
+* MEASURES
 .meas tran vpeak_v max v(VRES) from=0 to={tstop}
 .meas tran vdev_max_v max v(dev) from=0 to={tstop}
 .meas tran vres_end_v avg v(VRES) from={tstop-10n} to={tstop}

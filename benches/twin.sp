@@ -1,15 +1,13 @@
-* twin: output at -10 dBm into 100 kohm, split multiplier against its conventional twin (row twin_gain)
-* Both multipliers alone on schematics, each behind its own L-match and with its own 20 pF
-* reservoir and 100 kohm. The split multiplier is sh_mult_sch, the schematic copy that make size
-* writes beside sh_mult, so that this row stays on schematics once sh_mult is drawn.
+* twin: split multiplier against its conventional twin at -10 dBm into 100 kohm
 
-* Include
+* INCLUDE
 .include "benches/frontend.inc"
 .include "benches/match.inc"
+* Schematic copy of sh_mult, so that this bench stays on schematics once sh_mult is drawn
 .include "spice/sh_mult_sch.spice"
 .include "spice/sh_mult_conv.spice"
 
-* Parameters
+* PARAMETERS
 .param f=433e6 pin_dbm=-10 rload=100k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param vpre_split=2.0 vpre_conv=2.1
@@ -20,7 +18,7 @@
 .param c_x1={vpre_conv/6} c_y1={vpre_conv/6} c_x2={vpre_conv/2} c_y2={vpre_conv/2}
 .param c_x3={5*vpre_conv/6} c_y3={5*vpre_conv/6}
 
-* Sources
+* SOURCES
 Xrfs RFPS RFNS 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}
 Xrfc RFPC RFNC 0 sh_rf pin_w={pin_w} lser={lser_conv} csh={csh_conv} f={f}
 
@@ -32,8 +30,7 @@ Xconv RFPC RFNC VC 0 sh_mult_conv
 XCc VC 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 Rc VC 0 {rload}
 
-* Presets of every stage node: the operating point holds them, so each pump capacitor starts
-* with the charge of its node's mean level
+* Stage-node presets, so that each pump capacitor starts charged to its node's mean level
 .ic v(VS)={vpre_split} v(VC)={vpre_conv}
 .ic v(xsplit.P1)={s_p1} v(xsplit.Q1)={s_q1} v(xsplit.P2)={s_p2} v(xsplit.Q2)={s_q2}
 .ic v(xsplit.X1)={s_x1} v(xsplit.Y1)={s_y1} v(xsplit.X2)={s_x2} v(xsplit.Y2)={s_y2}
@@ -42,18 +39,17 @@ Rc VC 0 {rload}
 .ic v(xconv.X1)={c_x1} v(xconv.Y1)={c_y1} v(xconv.X2)={c_x2} v(xconv.Y2)={c_y2}
 .ic v(xconv.X3)={c_x3} v(xconv.Y3)={c_y3}
 
-* Control
-* The outputs settle with a time constant of about 3 us, longer than a run can wait for, and
-* their level moves by 0.3 V over the corners. Two runs of 2 us each set the presets of the
-* next: the outputs extrapolated to their final level from three windows of 260 cycles
-* (Aitken), every inner node at its mean over the last window, scaled with its output.
+* CONTROL
+* The outputs settle with a time constant of about 3 us, longer than a run can wait. Two 2 us runs
+* set the presets of the next by Aitken extrapolation over three windows of 260 cycles, with
+* every inner node at its mean over the last window, scaled with its output.
 .control
 save v(VS) v(VC) v(xrfs.pw) v(xrfc.pw)
 save v(xsplit.p1) v(xsplit.q1) v(xsplit.p2) v(xsplit.q2) v(xconv.v1) v(xconv.v2)
 save v(xsplit.x1) v(xsplit.y1) v(xsplit.x2) v(xsplit.y2) v(xsplit.x3) v(xsplit.y3)
 save v(xconv.x1) v(xconv.y1) v(xconv.x2) v(xconv.y2) v(xconv.x3) v(xconv.y3)
 let period = 1/433e6
-* pin_dbm as in the parameters
+* Must equal pin_dbm in the parameters
 let pin_dbm = -10
 let tstop = 2u
 let tmax = 25p
@@ -119,7 +115,7 @@ meas tran vconv_prev avg v(VC) from=$&t200 to=$&t100
 meas tran pin_split avg v(xrfs.pw) from=$&t100 to=$&tstop
 meas tran pin_conv avg v(xrfc.pw) from=$&t100 to=$&tstop
 
-* Measures
+* MEASURES
 let drift_s = abs(vsplit_v - vsplit_prev) / vsplit_v * 100
 let drift_c = abs(vconv_v - vconv_prev) / vconv_v * 100
 let drift_pct = drift_s

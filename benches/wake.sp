@@ -1,12 +1,6 @@
-* wake: RF on at -6 dBm from every node at 0 V, 39 kohm at the reservoir (rows wake, wake_switch_open)
-* RF turns on at time 0 with the power delivered into the match held at -6 dBm (frontend.inc);
-* VOUT carries the tag's decoupling, 10 pF (the largest the macro is specified for) and 1 Mohm.
-* PD is held at 0 by the tag's logic (reset by RDY). PG is read against VRES/2, its logic line,
-* from VRES = 0. Figures: t_pg_us, RF on to PG rising; vout_pre_pg_mv, the highest VOUT while PG
-* is low; vres_at_pg_v, VRES where PG first rises. The run ends at 2.2 us: a PG later than that
-* finds no measure and fails the row (limit 2 us).
+* wake: wake-up at -6 dBm from 0 V into 39 kohm
 
-* Include
+* INCLUDE
 .include "benches/frontend.inc"
 .include "benches/match.inc"
 .include "spice/sh_top.spice"
@@ -15,29 +9,31 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
-* Parameters
+* PARAMETERS
+* A PG later than tstop finds no measure and fails.
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param tstop=2.2u tmax=100p
 
-* Sources
+* SOURCES
 Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}
 Vpd PD 0 0
 
 * DUT
 Xdut RFP RFN VRES VOUT PG RDY PD 0 sh_top
 Rload VRES 0 {rload}
+* Tag load with the largest decoupling allowed (10 pF)
 Cvout VOUT 0 10p
 Rvout VOUT 0 1meg
-* PG against its logic line, and VOUT while PG is low.
+* PG against VRES/2, and VOUT while PG is low
 Bpgr pgr 0 V = v(VRES) > 1m ? v(PG) - 0.5*v(VRES) : -1
 Bvpre vpre 0 V = v(pgr) < 0 ? v(VOUT) : 0
 
-* Control
+* CONTROL
 .save v(VRES) v(PG) v(RDY) v(VOUT) v(vpre) v(pgr)
 .tran 0.1n {tstop} 0 {tmax} uic
 
-* Measures
+* MEASURES
 .meas tran tpg when v(pgr)=0 rise=1
 .meas tran t_pg_us param='tpg*1e6'
 .meas tran vres_at_pg_v find v(VRES) when v(pgr)=0 rise=1
