@@ -10,11 +10,12 @@
 .include "spice/sh_switch.spice"
 
 * PARAMETERS
-* RF stops at toff and comes back 2 ns after VRES has fallen to vback. vback lies below the lowest
-* falling threshold allowed (0.73 V) and above RDY's release.
+* RF stops at toff, once PG is up at every corner (PG rose at 4.6 us at ff_hot, docs/failures.md
+* H13; with toff = 4 us the bench cut RF before it), and comes back 2 ns after VRES has fallen
+* to vback. vback lies below the lowest falling threshold allowed (0.73 V) and above RDY's release.
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param toff=4u vback=0.7 tstop=8u tmax=100p
+.param toff=6u vback=0.7 tstop=10u tmax=100p
 
 * SOURCES
 * sh_rf of frontend.inc with its amplitude scaled by gate. The AGC integrator is held while the

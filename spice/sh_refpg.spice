@@ -401,10 +401,14 @@ XMIK2N HOK LVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 * ==== LEVEL ====
 * Bias-free VRES level, about 0.85 V: LVB clears STATE and pulls PG low below it, whatever the
 * fall rate, and with RDY up it empties VREF. Unlike DV it is never latched.
-XMLV LV VSS VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Sink: a unit NB mirror, which tracks the PMOS over the corners while the core runs, and natives
+* w=8 l=1 (W/L 8, was 0.5): the trip must sit below the comparator's fall at ss_cold (0.943 V)
+* or it cuts the hysteresis; W/L 8 against two sinks puts it near 0.90 V there (H12)
+XMLV LV VSS VRES VRES sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* Sink: two unit NB mirrors, which track the PMOS over the corners while the core runs, and natives
 * at VGS = 0 for when it does not (at ss_cold they alone set the level near 0.65 V). PD cuts both.
+* Two, not one: a wider PMOS against one unit trips too low to hold PG down on a 0.5 V/us fall.
 XMLQ LV NB LS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLQ2 LV NB LS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLK1 LV VSS LK1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLK2 LK1 VSS LK2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLK3 LK2 VSS LK3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
