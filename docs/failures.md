@@ -883,3 +883,49 @@ It is kept here, quoted as it stood, and the netlists keep only the reason for e
 - Logic threshold of q and r: "Bench logic (ideal). q and r are PG and RDY against VRES/2, as 0
   or 1, read from VRES = 0.3 V (below it RDY is left on its capacitor, 0.12 V at VRES = 0.02 V
   at ss_cold, and no logic runs)."
+
+### spice/sh_refpg.spice
+
+- Stack guard MHP: "Without it the NB sinks lagged the PB sources during the kick, N2 and N3 ran
+  up to VRES and VREF peaked at 0.96 V (item G21)."
+- Stack guard MHP and VREF sink MHSV: "MHP w=10 l=2 and the 16-unit VREF sink hold a fast start
+  to 2.2 V at ff_hot to 0.418 V; with a one-unit VREF sink VREF reached 0.50 V there, and a
+  stronger MHP leaves VREF low for longer after the kick."
+- Divider dummy wells: "The wells put about 30 fF from each node to VRES, which alone lifted the
+  rising tap by tens of percent on a ramp. A dummy p-well at VSS in a deep n-well on each node
+  (the same junction, so it tracks the wells over process, which a MIM capacitor did not: 5% of
+  tap error at ss_cold and ff_hot) balances it, (17 - j)/j times a well's charge, both taken at
+  VRES = 1.0 V with the dummy's own deep n-well to substrate junction counted in."
+- Comparator input pair MIA1, MIB1: "lvt input pair, w=20 l=1: with w=7 the tail node sat at
+  0.01 V at ss_cold (VREF 0.35 V while the reference settles), the tail mirror went triode, the
+  first stage carried pA and leakage set PG at VRES = 0.86 V (pg bench, ss_cold)."
+- Second stage MS2A: "A full copy put 1 pF of gate on O1, and the first stage then took tens of
+  microseconds to slew through a slow falling threshold."
+- Equalizer MEQ: "While RSTS is high O1 is shorted to D1C and O2 held low, so after a fall reset
+  the comparator decides from balance: left alone, O1 kept the decision from before the fall,
+  and PG rose again at VRES = 0.87 V as soon as RST was released (rf_drop bench, tt)."
+- Native leak on O2, MOL1 to MOL4: "O2 leaks low through natives at VGS = 0 (a few nA, 1 mV of
+  input offset): with the core starved (below about 0.85 V at ff_hot, where RDY is already up)
+  the sink carries pA, and the off PMOS alone lifted O2 and set STATE at VRES = 0.78 V (ramp
+  bench, 1 V/ms, ff_hot)."
+- Guard mirror on HX, MHG1 to MHG4: "While the guard conducts (the core far above I_U after a
+  kick) a quarter mirror of it holds HX low as well: released on the kick alone, PG rose with
+  VREF 20% low and fell again within 1 us (restart bench, all corners); a full mirror held HX
+  past 2.4 us at ff_hot and the wake failed."
+- HXB inverter MIHP: "HXB = NOT HX, with an lvt pull-up: with an svt one (l=1) HXB lagged a fast
+  rise at ss_cold, HOK followed VRES up during the kick and RDY rose at VRES = 0.9 V (restart
+  bench)."
+- Level PMOS MLV: "w=8 l=1 (W/L 8, was 0.5): the trip must sit below the comparator's fall at
+  ss_cold (0.943 V) or it cuts the hysteresis; W/L 8 against two sinks puts it near 0.90 V
+  there (H12)"
+- Level sinks MLQ, MLQ2: "Two, not one: a wider PMOS against one unit trips too low to hold PG
+  down on a 0.5 V/us fall."
+- LVB inverter MILP: "LVB = NOT LV: an lvt pull-up, as an svt one gave 2 nA at VRES = 0.7 V and
+  LVB never rose in a 0.25 V/us fall; small gates, since LV moves on nanoamperes."
+- VREF discharge MVE1, MVE2: "Both svt, as an lvt device at VGS = 0 leaked about 1 nA out of VREF
+  at ff_hot."
+- Fall detector: "The comparator alone, at 20 nA, left PG high through a fall at 1.2 V/us
+  (rf_drop bench, tt)."
+- EN gate MIE1P to MIE2N: "EN = NOR(DLB, PD), so that PD closes the latch before anything else
+  moves (with EN = NOT DLB, PD forcing O2 low reached RN first and cleared STATE: pd_toggle
+  bench, no PG after the pulse at 1.1 V)."
