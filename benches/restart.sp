@@ -10,7 +10,9 @@
 * PARAMETERS
 * 5 kohm into the 20 pF reservoir lifts VRES to 1.0 V in about 0.07 us, faster than a 0 dBm start.
 .param vhigh=2.0 rsrc=5k
-.param tfall=12u tback=17u tdip=29u tstop=42u
+* The dip comes 72 us after RF is back: VREF settles with a time constant near 10 us at tt after a
+* start, and its value just before the dip is the one that the dip's error is taken against.
+.param tfall=12u tback=17u tdip=89u tstop=102u
 .param tsample={tdip-0.5u}
 
 * SOURCES
@@ -44,13 +46,13 @@ Bvrerr vrerr 0 V = (time > {tdip} && v(q) > 0.5) ? 100*abs(v(Xdut.VREF)/v(vs) - 
 .control
 set num_threads=1
 save v(VRES) v(PG) v(RDY) v(q) v(r) v(rq) v(vs) v(vrerr)
-tran 1n 42u 0 20n uic
+tran 1n 102u 0 20n uic
 
 * MEASURES
 meas tran vres_before_back_v find v(VRES) at=17u
-meas tran vref_settled_v find v(vs) at=29u
-meas tran vres_dip_min_v min v(VRES) from=29u to=42u
-meas tran dip_vref_err_pct max v(vrerr) from=29u to=42u
+meas tran vref_settled_v find v(vs) at=89u
+meas tran vres_dip_min_v min v(VRES) from=89u to=102u
+meas tran dip_vref_err_pct max v(vrerr) from=89u to=102u
 let tv = time
 let qv = v(q)
 let rv = v(r)
@@ -66,7 +68,7 @@ while i < n
   if tv[i] ge 17u
     let w = 1
   end
-  if tv[i] ge 29u
+  if tv[i] ge 89u
     let w = 2
   end
   if tv[i] ge 12u

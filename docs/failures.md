@@ -652,17 +652,58 @@ H9. **Hysteresis cut at ss_cold.** In some ss_cold samples PG now falls at 0.96 
    under the VRES where RDY rose on the way up (0.965 to 0.99 V) and above the comparator's
    falling threshold: hysteresis 91.7 mV in sample 12 (vrise 1.050 V, vfall 0.958 V), 3 sigma
    67 mV (pg bench, 30 samples). Widening the replica's PMOS from w=0.42 l=8 to w=2 l=2 moved
-   RDY's level by 7 mV only, so that PMOS is not what sets it. Open.
+   RDY's level by 7 mV only, so that PMOS is not what sets it. The bias-free level was the cause;
+   fixed in item H12.
 H10. **Wake at ff_hot.** With the guard's mirror on HX, sh_refpg alone on a wake-like VRES (0 to
    1.15 V in 1 us, 1.45 V at 4 us, ff_hot) gives RDY at 2.55 us and PG at 2.79 us: the core comes
    down from the kick slowly at ff_hot (NH 0.46 V at 2 us) and the guard conducts all that time.
    The wake bench at ff_hot finds no PG within its 2.2 us. Without the mirror RDY rose at 1.15 us,
-   with the pulses of item H4. Open: the core's recovery after a long kick (item G21).
+   with the pulses of item H4. Open: the core's recovery after a long kick (items G21 and H13).
 H11. **VREF after a dip (review E16).** Restart bench, dip to 0.4 V and back: VREF is 6 to 10% off
    its settled value while PG is high. At tt, N3 falls to 0.43 V in the dip (0.79 V settled) and
    is recharged by the stack's own I_U/2 into L3's gate; VREF is 0.361 V against 0.388 V 6 us
    after the return, the limiter holds VRES at 1.37 to 1.5 V from that VREF, and the settle
    timer, charged by the same low current, ends at 37.5 us. Open.
+H12. **The bias-free level cut the hysteresis at ss_cold (item H9).** The level's trip on a slow
+   fall, read statically with VRES stepped down (sh_refpg alone), was 0.96 V at ss_cold (0.976 V
+   in pg sample 2), 0.912 V at tt and 0.873 V at ff_hot, against the comparator's fall of 0.943,
+   0.945 and 0.957 V: at ss_cold LVB cleared STATE before the comparator, so PG fell at the level
+   and the hysteresis read 67.3 mV, 3 sigma. With MVE1 cut, VREF held within 1 to 2% down to
+   VRES = 0.91 V there, so the stack is not what fails. Attempts on the level's PMOS, pg and ramp
+   benches at ss_cold (`signoff sim signoff/seriesharvester.toml pg|ramp --corner ss_cold`):
+   - w=3 l=1 against one unit sink: ramp_pg_low 0.742 V on the 0.5 V/us fall, too close to 0.73 V.
+   - w=4 l=1 against one unit: pg_hyst 123.4 mV, but ramp_pg_low 0.715 V, missed.
+   - w=8 l=1 against two unit sinks (kept): pg_hyst 123.6 mV and pg_rise 1.1905 V, 3 sigma, and
+     ramp_pg_low 0.761 V at ss_cold; at tt pg_hyst 218.9 mV and ramp_pg_low 0.776 V, at ff_hot
+     214.0 mV and 0.748 V (pg and ramp benches, commit 7c902e5).
+H13. **Wake and the reference's slow recovery from the kick (items H4 and H10).** The kick pulls
+   PB to about 0.02 V, so every PB mirror runs far above I_U and NB rises to 0.70 V against
+   0.55 V settled. The core then comes down with the time constant of NB and PB, whose gates are
+   about 2 pF and 1 pF of l = 8 mirrors, at a current of 10 to 18 nA: VREF settles with a time
+   constant of 8 to 12 us at tt (restart bench, tt, run to 90 us, VREF fitted from 44 to 85 us),
+   and NB with 15 us or more. While the core is overdriven the stack guard conducts and its
+   mirror holds HX low, so PG waits for the recovery: @H13WAKE@ Released earlier, PG is decided on
+   a VREF that is still moving. Attempts, none kept:
+   - The guard's mirror on HX removed: PG at 1.2 to 1.6 us on the wake-like deck of item H10
+     (sh_refpg alone) with VREF 0.13 to 0.35 V when PG rose, and the PG pulses of item H4.
+   - A weaker guard, MHP w=2 l=2 instead of w=10 l=2: PG at 1.3 to 1.7 us with VREF 0.39 to
+     0.42 V at the rise (same deck), but the restart bench counted two RDY rises after RF came
+     back at ss_cold, and the dip's VREF error stayed at 5 to 8%.
+   - The same with the last follower L3 at w=2 l=2: the dip's VREF error rose to 36% at tt.
+   - A weaker kick, MSU w=0.42 with l=8 and l=4: the core started late and VREF overshot to
+     0.67 V, as the guard had nothing to act on.
+   A PG within 2 us on a settled reference needs a core that settles in about a microsecond,
+   roughly ten times faster: either ten times the core current, which the quiescent-current row
+   (tt) cannot carry, or mirrors an order smaller in gate area, which costs the matching that
+   VREF and the divider rest on. Open, listed in signoff/pending.
+H14. **VREF after a dip, the cause (item H11).** Restart bench, tt, extended to 90 us with inner
+   nodes saved (scratch copy of the deck that signoff wrote): before the dip, 11.5 us after RF
+   came back, the core was still coming down from that kick (NB 0.564 V, VRES - PB 0.529 V);
+   60 us later it sat at NB 0.529 V and VRES - PB 0.481 V, with VREF at 0.399 V instead of the
+   0.381 V that the bench had taken as settled. After the dip the core comes back from below,
+   PG rises 4.8 us after the return with VREF at 0.358 V (10% under the settled 0.399 V), and
+   VREF then approaches with the time constant of item H13. The bench now lets VREF settle for
+   72 us before the dip. @H14DIP@ Open, listed in signoff/pending, for the reason of item H13.
 
 ## sh_limiter and sh_switch (third round)
 
