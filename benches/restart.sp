@@ -41,12 +41,14 @@ Rvs vs 0 1e15
 Bvrerr vrerr 0 V = (time > {tdip} && v(q) > 0.5) ? 100*abs(v(Xdut.VREF)/v(vs) - 1) : 0
 
 * CONTROL
+* A 5 ns step at most: VRES crosses 0.3 to 0.5 V within 20 ns when RF returns, where RDY's
+* leftover charge is read.
 * Edges are counted per window (start, RF back, dip). A PG pulse is short if it falls within 1 us
 * of its rise. The times below are literals and must follow tfall, tback, tdip and tstop.
 .control
 set num_threads=1
 save v(VRES) v(PG) v(RDY) v(q) v(r) v(rq) v(vs) v(vrerr)
-tran 1n 102u 0 20n uic
+tran 1n 102u 0 5n uic
 
 * MEASURES
 meas tran vres_before_back_v find v(VRES) at=17u
