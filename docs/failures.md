@@ -682,8 +682,9 @@ H13. **Wake and the reference's slow recovery from the kick (items H4 and H10).*
    about 2 pF and 1 pF of l = 8 mirrors, at a current of 10 to 18 nA: VREF settles with a time
    constant of 8 to 12 us at tt (restart bench, tt, run to 90 us, VREF fitted from 44 to 85 us),
    and NB with 15 us or more. While the core is overdriven the stack guard conducts and its
-   mirror holds HX low, so PG waits for the recovery: @H13WAKE@ Released earlier, PG is decided on
-   a VREF that is still moving. Attempts, none kept:
+   mirror holds HX low, so PG waits for the recovery: the wake bench reads PG at 2.72 us at
+   tt, 3.25 us at ss_cold and 2.07 us at ff_hot (commit 7c902e5, its window run on to 6 us).
+   Released earlier, PG is decided on a VREF that is still moving. Attempts, none kept:
    - The guard's mirror on HX removed: PG at 1.2 to 1.6 us on the wake-like deck of item H10
      (sh_refpg alone) with VREF 0.13 to 0.35 V when PG rose, and the PG pulses of item H4.
    - A weaker guard, MHP w=2 l=2 instead of w=10 l=2: PG at 1.3 to 1.7 us with VREF 0.39 to
@@ -695,7 +696,7 @@ H13. **Wake and the reference's slow recovery from the kick (items H4 and H10).*
    A PG within 2 us on a settled reference needs a core that settles in about a microsecond,
    roughly ten times faster: either ten times the core current, which the quiescent-current row
    (tt) cannot carry, or mirrors an order smaller in gate area, which costs the matching that
-   VREF and the divider rest on. Open, listed in signoff/pending.
+   VREF and the divider rest on. More attempts in item H15. Open, listed in signoff/pending.
 H14. **VREF after a dip, the cause (item H11).** Restart bench, tt, extended to 90 us with inner
    nodes saved (scratch copy of the deck that signoff wrote): before the dip, 11.5 us after RF
    came back, the core was still coming down from that kick (NB 0.564 V, VRES - PB 0.529 V);
@@ -703,7 +704,35 @@ H14. **VREF after a dip, the cause (item H11).** Restart bench, tt, extended to 
    0.381 V that the bench had taken as settled. After the dip the core comes back from below,
    PG rises 4.8 us after the return with VREF at 0.358 V (10% under the settled 0.399 V), and
    VREF then approaches with the time constant of item H13. The bench now lets VREF settle for
-   72 us before the dip. @H14DIP@ Open, listed in signoff/pending, for the reason of item H13.
+   72 us before the dip. With VREF settled (tt, 89 us run), the dip is worse: on the return the core
+   is moderately overdriven (VRES - PB 0.67 to 0.83 V), too little for the svt guard, whose NH
+   had decayed to 0.32 V, and the PB-fed sources of the stack ran ahead of its NB-fed sinks: N3
+   rose to 1.12 V, VREF to 0.61 V, the settle timer (a PB copy) ended in 0.2 us and PG rose 1 us
+   after the return with VREF 52% high. The restart bench reads 53.7% at tt, 48.2% at ss_cold
+   and 5.4% at ff_hot (`signoff sim ... restart`, commit b806420 without its 5 ns step). Open, listed in signoff/pending, for the reason of item H13.
+H15. **Attempts on the dip and the wake (items H13 and H14).** Each a copy of the restart
+   bench's deck at tt with the dip 72 us after the start (dip error against the settled VREF),
+   and of the wake bench or a deck with sh_limiter, sh_refpg and sh_switch on a resistive
+   source, none kept:
+   - The stack biased from PB alone (a PB copy into its own unit diode NP carries D1 and every
+     sink), guard kept: dip error 19.6%. The same without the guard's sinks: 16.3%.
+   - That stack with a weak kick (MSU w=0.42 l=4): dip error 5.4% at tt, the worst of it in the
+     fall before the fall detector drops PG (2.3% when PG rises after the return), 6.5% at
+     ss_cold, 5.6% at ff_hot. But the core then starts late: at ff_hot the wake bench found no
+     PG in 6 us, with VRES held at 0.91 V by the limiter's start-up clamp, whose release waits
+     on the limiter's own PB bias (ENB 0.17 V 3 us after EN fell, with an lvt ENB pull-up as
+     well), and the startup bench from VRES = 0 at ss_cold peaked at 2.39 V. With MSU l=2 or
+     l=1 the dip error was 7.9% and 13.4%.
+   - The same stack with the strong kick and the kick's discharge MZ on NP: 33.6%, the core
+     overdriven on the return as before.
+   - The strong kick suppressed while NB is up (an lvt w=4 l=1 NB device on Z): no kick on the
+     return, but N3 then recharges at I_U/2 into L3's gate, and PG rose 3.5 us after the return
+     with VREF 12% low.
+   - A 0.5 pF or 0.2 pF capacitor from PB to VRES (weak kick): 7.0% and 5.6%. CVREF four times
+     larger: 23.8%.
+   The kick must be strong for a start at ss_cold and ff_hot and weak for a return, and the
+   stack's recovery is bound by the core's time constant (item H13). Kept: the design of
+   commit 7c902e5. restart_dip_vref stays listed.
 
 ## sh_limiter and sh_switch (third round)
 
