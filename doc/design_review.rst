@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit (findings R1 to R11), a second review of the plan added
-three cases, and the landed first cut was reviewed from its netlists and waveforms (D1 to D15).
+three cases, the landed first cut was reviewed from its netlists and waveforms (D1 to D15), and
+the third round from its netlists and single-corner runs with inner nodes saved (E1 to E17).
 Each finding is listed below with its severity, the fix or the reason for none, and the test or
 run that covers it. "Met" and "missed" are the sign-off tool's words for a row against its limit;
 the figures behind them are in the README's table of results, from the run that it names.
@@ -35,27 +36,27 @@ Plan review
      - current-limited soft start; opening stays fast
      - wake_on bench run 5 us past the switch closing (startup_switch, wake_no_pg_fall,
        wake_vres_hold)
-     - met at every corner (switch closed 0.19 to 0.55 us after PG, no PG fall, VRES at least 1.455 V)
+     - @R2@
    * - R3
      - The limiter cannot catch a fast rise at 0 dBm
      - critical
      - level-steered tail boost through CT, level-released start-up hold, 16 um shunt
      - startup bench from VRES = 0, 1.0, 1.5 and 1.54 V (startup_peak, startup_device)
-     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 at ff_hot only (1.964 V in the CI of 9c3baa5, 1.967 V in that of a3f3dee; 1.627 V tt, 1.887 V ss_cold) after the stack guard removed the VREF overshoot (docs/failures.md, G21 and L9); listed
+     - @STARTUP@
    * - R4
      - Limiter loop too slow to compensate or to simulate
      - serious
      - the reservoir pole dominates; the clamp bench covers the settling (2 us, drift printed)
      - limiter_loop bench (Tian probe, 1 to 500 uA, 2 kohm to 10 Mohm, VREF and NB from
        sh_refpg); clamp_settled
-     - limiter_pm 48.6 to 51.8 deg, met (signoff notes that the loop bench's operating point converged only by its transient fallback); clamp 1.75 to 1.79 V, met
+     - @PM@
    * - R5
      - PG undefined while the reference starts, collapses or re-biases
      - critical
-     - PG and RDY held low without bias from VRES = 0; RDY gated on VREF's own level; a settle
-       timer after RDY and after PD
+     - PG and RDY held low without bias from VRES = 0; RDY and a settle timer wait for a replica
+       of the reference stack's top branch (E14); the timer runs again after PD
      - ramp bench at 1 V/ms and 10 V/us (startup_ramp, ramp_pg_low, ramp_rdy); pd_toggle bench
-     - startup_ramp (1.10 to 1.13 V at 1 V/ms), ramp_pg_low (at least 0.875 V), ramp_rdy and the pd_toggle rows met at every corner
+     - @RAMP@
    * - R6
      - PD's driver has no reset
      - serious
@@ -88,26 +89,26 @@ Plan review
      - critical
      - comparator boosted while the settle timer runs; divider ratio set by speed-up capacitors
      - wake bench at every corner (wake, startup_wake_pg)
-     - met at every corner (1.22 / 1.30 / 1.56 us at tt / ss_cold / ff_hot, CI of a3f3dee) since the stack guard (docs/failures.md, G21)
+     - @WAKE@
    * - R11
      - The power-good error stack has no margin
      - critical
      - VREF from three stacked nfet_01v8 / nfet_01v8_lvt threshold differences; taps of one
        17-unit chain (6/17 rising, 7/17 falling)
      - vref bench (vref_clamp, vref_pg); pg bench, 30 samples at each corner (pg_rise, pg_hyst)
-     - vref rows met (0.386 to 0.404 V); pg_rise and pg_hyst met at tt and ff_hot, missed at ss_cold by one sample of 30 (docs/failures.md, G20); listed
+     - @R11@
    * - case 1
      - No bench sees the load switch close, and the soft start outlasts the run-on
      - serious
      - wake_on runs until VOUT is within 50 mV of VRES plus 5 us, with 10 pF and 1 Mohm
      - wake_on bench (startup_switch, wake_close_tail)
-     - met at every corner
+     - @CASE1@
    * - case 2
      - A capacitor fast path passes both presets but lets VRES exceed 1.95 V from 1.5 V
      - critical
      - startup bench from 1.5 V and 1.54 V as well
      - startup bench (startup_peak, startup_device)
-     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 at ff_hot only (1.964 V in the CI of 9c3baa5, 1.967 V in that of a3f3dee; 1.627 V tt, 1.887 V ss_cold) after the stack guard removed the VREF overshoot (docs/failures.md, G21 and L9); listed
+     - @STARTUP@
    * - case 3
      - Well capacitance on the split nodes removed once the core is drawn
      - serious
@@ -139,7 +140,7 @@ Review of the first cut
      - volt budgets read from the waveforms; seven recorded attempts, both matches retuned each
        time (docs/failures.md, item 3); attempt 4 kept
      - twin bench at every corner (twin_gain)
-     - missed: -4.58% at ss_cold, +3.69% at tt, +1.72% at ff_hot (first cut -11.5% settled at ss_cold); listed with its best figure
+     - @TWIN@
    * - D2
      - Twin bench not settled at ss_cold
      - serious
@@ -151,25 +152,26 @@ Review of the first cut
      - critical
      - three stacked threshold differences of nfet_01v8 against nfet_01v8_lvt
      - vref bench (vref_clamp at 1.75 V, vref_pg at 1.1 V, 0.388 to 0.412 V)
-     - met: 0.386 to 0.391 V at 1.1 V and 0.399 to 0.404 V at 1.75 V over the corners
+     - @VREF@
    * - D4
      - Hysteresis lost without mismatch (nA divider re-settling, boosted VREF)
      - critical
      - taps of one chain, switched by a latched decision; the core is never boosted
      - pg bench, 30 samples (pg_hyst)
-     - met at tt and ff_hot without and with mismatch; one sample of 30 at ss_cold rises early (G20)
+     - @D4@
    * - D5
      - Early PG from undriven logic at ss_cold
      - critical
-     - natives at VGS = 0 and 50 fF hold PG and RDY low from VRES = 0; RDY gated on VREF
+     - natives at VGS = 0 and 50 fF hold PG and RDY low from VRES = 0; RDY waits for the
+       headroom replica
      - wake bench (startup_wake_pg); ramp and wake_on benches, PG judged against VRES/2
-     - met: PG first rises at VRES 1.56 to 1.71 V in the wake run
+     - @D5@
    * - D6
      - PG high through a fast fall
      - critical
      - bias-free fall detector clears the decision and empties PG
      - ramp bench at 10 V/us (ramp_pg_low); rf_drop bench (rf_drop_pg_fall)
-     - met: PG low above 0.875 V on the 10 V/us fall and at 0.91 V or more in the RF interruption
+     - @D6@
    * - D7
      - PG lost after PD at ff_hot
      - critical
@@ -181,26 +183,26 @@ Review of the first cut
      - critical
      - MTD, a diode from the shunt gate into the OTA tail, takes the fall's charge from the gate
      - lockup bench at every corner (lockup_recover)
-     - met at every corner (VRES back at 1.67 V or more at ss_cold); the tail recovers slowly (L4)
+     - @LOCKUP@
    * - D9
      - Start-up overshoot at ff_hot; capacitive divider off its ratio
      - critical
      - ramp-driven hold MLK removed; CDB resized so the fast tap is 3/13 with its loads
      - startup bench (startup_peak, startup_device); AC run of the tap recorded in
        docs/failures.md (L2)
-     - met from the presets 1.0, 1.5 and 1.54 V at every corner; missed from VRES = 0 at ff_hot only (1.964 V in the CI of 9c3baa5, 1.967 V in that of a3f3dee; 1.627 V tt, 1.887 V ss_cold) after the stack guard removed the VREF overshoot (docs/failures.md, G21 and L9); listed
+     - @STARTUP@
    * - D10
      - Loop margin judged at an ideal reference
      - serious
      - the loop bench biases the limiter from an sh_refpg instance at each corner
      - limiter_loop bench (limiter_pm)
-     - limiter_pm 48.6 to 51.8 deg, met (signoff notes that the loop bench's operating point converged only by its transient fallback); clamp 1.75 to 1.79 V, met
+     - @PM@
    * - D11
      - A bench floor hides PG
      - serious
      - ramp, wake and wake_on judge PG against VRES/2 from VRES = 0
      - ramp bench (startup_ramp, ramp_pg_low)
-     - fixed in the benches; startup_ramp (1.10 to 1.13 V at 1 V/ms), ramp_pg_low (at least 0.875 V), ramp_rdy and the pd_toggle rows met at every corner
+     - fixed in the benches; @RAMP@
    * - D12
      - No faults, no rebuilt views; a test claims more than it checks
      - serious
@@ -213,17 +215,18 @@ Review of the first cut
      - Text contradicts the runs
      - minor
      - README, failure notes and bench headers made true: the fast path is the level-steered
-       tail boost (it needs NB), the clamp is stated per corner, RDY follows VREF's level, PD's
-       leaker is a pair of diodes, the loop bench names no CFF, match.inc notes its 81.5%
+       tail boost (it needs NB), the clamp is stated per corner, RDY follows VREF's level, the
+       loop bench names no CFF, match.inc notes its 81.5%
      - reading of the files named
-     - fixed
+     - fixed then; RDY's check of VREF's level was replaced in the third round (E14), and the
+       texts were made true again from the CI run (E12)
    * - D14
      - Currents and junctions not judged
      - serious
      - currents given at every corner in the README; the divider's p-wells modelled as level-1
        diodes balanced by dummy wells
      - iq bench (tt); pg bench prints the block's current with PD asserted and not
-     - iq 150 nA at tt (met); the currents at every corner are in the README
+     - @IQ@
    * - D15
      - An RF interruption after PG
      - critical
@@ -232,7 +235,139 @@ Review of the first cut
      - rf_drop bench (rf_drop_pg_fall, rf_drop_rdy_once, rf_drop_switch_gate, rf_drop_pg_back,
        rf_drop_pg_back_level, rf_drop_vres_max); switch bench (switch_gate_fall,
        switch_no_pump)
-     - met at every corner: PG falls at 0.91 V or more, RDY once, switch gate at -19 mV at the lowest, PG back within 0.26 us, VRES at most 1.80 V
+     - @D15@
+
+Review of the third round
+-------------------------
+
+The third round was reviewed from its netlists and from single-corner runs of the benches with
+inner nodes saved (E1 to E17). E2 to E5 concern the drawn core and are taken up with the drawing
+of the rest of the macro, the next round of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 22 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - status
+   * - E1
+     - The split multiplier cannot reach its gain over the twin at ss_cold
+     - critical
+     - none: out of reach, from the twin bench's power budget and the what-ifs run again (Cp
+       3 pF at every corner, PMOS gates one stage down at ss_cold)
+     - twin bench (twin_gain); the three records under docs/attempts
+     - @E1@
+   * - E2
+     - The drawn core couples each split node to the opposite phase's pump node (48 to 58 fF)
+     - serious
+     - next round, with the drawing of the rest of the macro
+     - core bench on the extraction with and without the four couplings
+     - open
+   * - E3
+     - The drawing folds the PMOS differently from the sizing, so ad, as, pd and ps describe
+       fingers that are not drawn
+     - serious
+     - next round
+     - LVS of the drawn core with its parameters compared
+     - open
+   * - E4
+     - The metal2 track order breaks the mirror symmetry of the core
+     - minor
+     - next round; harmless for the rows today
+     - extraction, coupling per net pair
+     - open
+   * - E5
+     - The schematic's n-well junction uses the ps2dn values, and the extraction drops 26 to
+       30 fF of well junction a split node
+     - serious
+     - next round
+     - core bench with the kit's ps2nw values
+     - open
+   * - E6
+     - Start-up from VRES = 0 at ff_hot overshoots because every clamp path needs VREF
+     - critical
+     - tail boost only on a valid reference (full-rail latch), a bias-free clamp through the
+       start-up hold, no capacitively lifted enable
+     - startup bench from VRES = 0, 1.0, 1.5 and 1.54 V (startup_peak, startup_device);
+       pd_start bench (PD through the start)
+     - @E6@
+   * - E7
+     - pg_rise and pg_hyst at ss_cold: PG decided on a sagging VREF
+     - critical
+     - RDY and the comparator's settle wait for a replica of the stack's top branch; a
+       bias-free VRES level, placed under the comparator's fall (docs/failures.md, H12)
+     - pg bench, 30 samples at every corner (pg_rise, pg_hyst); ramp bench
+     - @E7@
+   * - E8
+     - The switch stays closed about 5 us after PG falls at low VRES
+     - critical
+     - the done latch's keepers are cut while it is reset, so the reset acts uncontested down to
+       0.6 V (docs/failures.md, S1)
+     - switch bench (switch_open_073, switch_open_060)
+     - @E8@
+   * - E9
+     - Probe sources, no wire loads and hand-typed junctions in the schematics
+     - serious
+     - probe sources moved to a bench copy of sh_limiter; estimated wire loads on every node of
+       sh_limiter, sh_refpg and sh_switch, with their basis
+     - limiter_loop bench on the copy; reading of the three cells
+     - fixed; the divider's well junctions stay level-1 copies of the kit's pw2dn at tt, because
+       the kit's model stalls the transient (docs/failures.md, H7)
+   * - E10
+     - The model is judged only on the clamp
+     - serious
+     - own row at -10 dBm and 39 kohm; the threshold spread from 30 samples
+     - model bench (model_error_39k)
+     - @E10@
+   * - E11
+     - Measurements without known-answer tests; two mutations pass the suite
+     - serious
+     - known-answer, either-order and bad-input tests for each named measurement
+     - make unit (tests/test_tools.py, tests/test_model_bench.py)
+     - fixed; both mutations fail a test
+   * - E12
+     - Documents contradict the runs
+     - minor
+     - this review, the README and the datasheet rewritten from the clean-clone run
+     - reading of the files named against that run
+     - fixed
+   * - E13
+     - Project rules broken in scripts and headers
+     - minor
+     - machine path and silent skips removed; the divider of sh_refpg typed out between markers
+       and compared as a rebuilt view
+     - make rebuilt; unit tests on short and missing inputs
+     - fixed
+   * - E14
+     - RDY pulses twice and PG glitches on a fast rise from near 0 V
+     - critical
+     - RDY waits for the headroom replica with the kick over; VREF's level check removed
+     - restart bench (restart_start_*, restart_back_*)
+     - @E14@
+   * - E15
+     - PG stays high below 0.73 V on falls of 0.1 to 0.7 V/us; rf_drop read its figure after
+       RF had returned
+     - critical
+     - bias-free VRES level that clears PG; rf_drop reads before RF returns
+     - ramp bench at 0.1, 0.25 and 0.5 V/us (ramp_pg_low); rf_drop bench
+     - @E15@
+   * - E16
+     - VREF comes back low after a dip to 0.4 V while PG is high
+     - critical
+     - VREF emptied without bias below the level, PG's settle re-armed on lost headroom
+     - restart bench (restart_dip_vref)
+     - @E16@
+   * - E17
+     - The switch gate goes under VSS in a long dip to 0 V
+     - serious
+     - an lvt PMOS from VOUT to the gate, gated by VRES, ties the gate to VOUT once VRES is
+       below it (docs/failures.md, S2)
+     - switch bench (switch_gate_dip)
+     - @E17@
 
 Crossings
 ---------
@@ -320,3 +455,68 @@ guard, and sh_switch with its new PD keeper.
      - PD 0.03 uV; 0.886 V
      - PD 1.5 uV; 0.946 V
      - met, every row
+
+The third round's netlists of sh_refpg, sh_limiter and sh_switch (commit 7c902e5) were run at the
+same four crossings with `signoff sim` from an uncommitted configuration that adds them (ss_70,
+ff_0, ss_rclow and ff_rchigh, the last at vdd 1.0 V), the pg bench with its nominal sample
+alone. The restart bench still had its dip 12 us after RF came back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block and bench
+     - ss, 70 C
+     - ff, 0 C
+     - ss, rc low
+     - ff, rc high
+     - result
+   * - sh_refpg, vref (VRES = 1.1 V / 1.75 V)
+     - 0.385 / 0.399 V
+     - 0.390 / 0.403 V
+     - 0.385 / 0.399 V
+     - 0.391 / 0.404 V
+     - met (0.39 V and 0.40 V within 3%), and 0.388 V at ff_rchigh with VRES = 1.0 V
+   * - sh_refpg, pg (rise / hysteresis, no mismatch)
+     - 1.115 V / 198 mV
+     - 1.124 V / 185 mV
+     - 1.123 V / 182 mV
+     - 1.130 V / 187 mV
+     - met (0.98 to 1.22 V, 100 to 250 mV), judged by hand because ``--samples 0`` leaves the
+       pg rows out
+   * - sh_switch, switch (open by PD / by PG at 0.73 V / at 0.6 V, gate minimum)
+     - 16.1 / 32.9 / 67.7 ns, -9.0 mV
+     - 16.9 / 23.8 / 42.2 ns, -3.9 mV
+     - 20.7 / 50.7 / 168.6 ns, -4.9 mV
+     - 11.9 / 18.9 / 28.3 ns, -8.8 mV
+     - met, every row, and every row at ff_rchigh with VRES = 1.0 V (gate -9.4 mV)
+   * - macro, ramp (lowest VRES with PG high / VRES at RDY release)
+     - **0.704 V** / 0.290 V
+     - 0.819 V / **0.866 V**
+     - **0.715 V** / 0.303 V
+     - 0.750 V / 0.338 V
+     - ramp_pg_low missed at ss_70 and ss_rclow, ramp_rdy_release missed at ff_0, the other rows
+       met
+   * - macro, restart (RDY / PG rising edges at start and on RF back, dip VREF error)
+     - 1 / 1, 1 / 1, **8.65%**
+     - 1 / 1, 1 / 1, **6.36%**
+     - 1 / 1, 1 / 1, **12.7%**
+     - 1 / 1, 1 / 1, **6.00%**
+     - restart_dip_vref missed at every crossing, the other rows met (dip 12 us after RF back)
+   * - sh_limiter, limiter_loop (phase margin)
+     - 46.4 deg
+     - 53.5 deg (4 of 18 cases off the clamp)
+     - 49.4 deg (5 of 18 off)
+     - 48.5 deg (7 of 18 off)
+     - met (at least 45 deg) on the cases that reached the clamp
+
+Misses at the crossings, each listed in signoff/pending:
+
+- ramp_pg_low: PG stays high down to 0.704 V at ss_70 (10 V/us fall) and to 0.715 V at
+  ss_rclow (0.5 V/us).
+- ramp_rdy_release: RDY falls at VRES = 0.866 V at ff_0 on the 1 V/ms fall, so a dip to between
+  0.73 and 0.866 V resets the tag there.
+- restart_dip_vref: 6.0 to 12.7%, as at the three sign-off corners.
+- limiter_loop: at ff_0, ss_rclow and ff_rchigh, 4, 5 and 7 of the 18 cases settle off the clamp
+  (VRES 0.08 to 1.0 V with the reference unstarted, mostly from ngspice's transient operating
+  point after gmin and source stepping failed). Those cases read 180 deg or a margin at the
+  wrong operating point, so the figures above cover the other cases only.

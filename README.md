@@ -6,22 +6,27 @@ VRES, with a power-good flag, PG, a ready signal, RDY, for the tag's always-on l
 switched supply, VOUT, for the rest of the tag.
 
 - Three-stage cross-coupled differential-drive rectifier with split storage capacitors
-  (sh_mult), charging a 20 pF reservoir (cap_mim_m3_1). Its core is drawn with gdstk and every
-  row below is judged on its Magic extraction, except the twin comparison.
+  (sh_mult), charging a 20 pF reservoir (cap_mim_m3_1). Its core is drawn with gdstk. Every
+  bench that holds the multiplier simulates its Magic extraction; the pg, vref, switch and
+  limiter_loop benches hold no multiplier, and the twin comparison is two schematics.
 - Shunt limiter (sh_limiter): a subthreshold five-transistor OTA compares 3/13 of VRES with VREF
   and drives a 16 um nfet_01v8 shunt. A capacitor from VRES into the OTA tail boosts it on a fast
-  rise, steered by the level of the tap against VREF, and the shunt gate is held low until a
-  bias-free stack sees VRES above about 1.4 V.
+  rise once the reference is valid. Until then a latch holds the shunt gate low, and a bias-free
+  start-up clamp (a diode stack mirrored into a 200 um shunt) holds VRES from about 1.1 V
+  (ff_hot) to 1.8 V (ss_cold).
 - MOS-only reference (sh_refpg): three stacked threshold differences of nfet_01v8 against
-  nfet_01v8_lvt give VREF (0.386 to 0.391 V at VRES = 1.1 V, 0.399 to 0.404 V at the clamp),
+  nfet_01v8_lvt give VREF (@VREF11@ at VRES = 1.1 V, @VREF175@ at the clamp),
   shared with a hysteretic power-good comparator on two taps of one 17-unit divider, and a ready
-  detector.
+  detector. RDY and the comparator's settle wait for a replica of the reference stack's top
+  branch, and a bias-free VRES level clears PG on falls of any rate.
 - PMOS load switch with soft start (sh_switch), gate OR(PGB, PD) driven from VRES.
 
-Status: third round. The core is drawn, DRC and LVS clean, and extracted; the Python model is
-fitted at every corner from block runs and held to the transistors; the datasheet
-([docs/datasheet.md](docs/datasheet.md)) gives the curves and figures with their sources. What
-is not met or not built is listed in `signoff/pending`, which `make test` prints.
+Status: the core is drawn, DRC and LVS clean, and extracted; the other blocks are schematics.
+The Python model is fitted at every corner from block runs and held to the transistors; the
+datasheet ([docs/datasheet.md](docs/datasheet.md)) gives the curves and figures with their
+sources. Every mode change (cold start, slow and fast falls, a dip and return, PD) has a bench
+that counts PG and RDY edges at every corner. What is not met or not built is listed in
+`signoff/pending`, which `make test` prints.
 
 ![Layout of the sh_mult core](docs/sh_mult_layout.png)
 
@@ -53,8 +58,8 @@ island in one deep n-well at VRES. Made by `make gds`; the picture by
 | RFP, RFN | in | differential RF from the off-macro L-match; no DC path inside but junctions; the balun holds them at 0 V DC |
 | VRES | out | harvested supply, 1.0 to 1.5 V working; clamps at 1.75 to 1.79 V at 0 dBm in steady state; 20 pF inside |
 | VOUT | out | VRES switched to the tag once PG = 1 and PD = 0; tested with 10 pF and 1 Mohm, the largest VOUT capacitance it is specified for |
-| PG | out | power good: rises at 1.111 / 1.083 / 1.130 V and falls at 0.927 / 0.920 / 0.941 V at tt / ss_cold / ff_hot, means of 30 mismatch samples (pg bench, commit a3f3dee; spread in the datasheet) |
-| RDY | out | rises once VRES passes about 0.8 V and VREF has passed its check level; then held until VREF collapses or VRES falls to about 0.5 V; the reset of the tag's always-on logic; PD cannot force it |
+| PG | out | power good: rises at @PGRISE@ and falls at @PGFALL@ at tt / ss_cold / ff_hot, means of 30 mismatch samples (pg bench, @CI@; spread in the datasheet) |
+| RDY | out | the reset of the tag's always-on logic: rises once VRES passes about 0.8 V and the reference's headroom replica passes with its start-up kick over; then held until VRES falls to @RDYREL@ (1 V/ms fall, ramp bench, @CI@); PD cannot force it |
 | PD | in | power down: opens the switch and drops the comparator to its leakage floor, holding its decision; undriven, a keeper pulls it to VSS |
 | VSS | ground | |
 
@@ -154,6 +159,18 @@ rvout=1e15` for PD = 0; the row iq is judged at tt alone):
 | PD asserted (row iq) | 150 nA | 127 nA | 429 nA |
 | PD = 0, PG high, switch closed, VOUT unloaded | 224 nA | 164 nA | 685 nA |
 
+## Getting started
+
+```
+bash .ci/run             # installs make and python3-numpy (apt) and gdstk (PyPI), then make test
+make model sweep-power   # the model fitted at every corner, then its power sweep and 1 nF charge
+```
+
+`bash .ci/run` needs root for apt. On a clean clone of @CI@ it took @CITIME@ minutes on 8
+cores, and its last lines are each configuration's verdict and the list signoff/pending.
+`make model sweep-power` needs nothing more than CI installed and took @MODELTIME@ on the same
+machine (the model bench at the three corners side by side, then the sweeps).
+
 ## Commands
 
 The project needs the sign-off tool `signoff` (on this machine's PATH), ngspice, Magic, Netgen,
@@ -171,8 +188,7 @@ in `signoff/pending`.
   sh_mult_sch with the drawn wells), `make match` (the benches' L-match, benches/match.inc),
   `make gds` (build/gds/sh_mult.gds and its well record), `make extract`
   (build/extracted/sh_mult.spice), `make rebuilt`.
-- `make model`: the model bench at the three corners, side by side (238 s for the three in the
-  planted-fault run of the CI of 9c3baa5), which writes the fitted parameters to
+- `make model`: the model bench at the three corners, side by side, which writes the fitted parameters to
   build/model/params_CORNER.json. `make sweep-power`: the
   model from -20 to 0 dBm at 10k, 39k, 100k and 1 Mohm and the charge of a 1 nF reservoir, into
   docs/sweep_power.csv and docs/charge_1nf.csv. `make plots`: the datasheet's plots from them

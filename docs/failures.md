@@ -733,6 +733,17 @@ H15. **Attempts on the dip and the wake (items H13 and H14).** Each a copy of th
    The kick must be strong for a start at ss_cold and ff_hot and weak for a return, and the
    stack's recovery is bound by the core's time constant (item H13). Kept: the design of
    commit 7c902e5. restart_dip_vref stays listed.
+H16. **RDY left charged near 0.2 V with VRES at 0 V (ss_cold).** Restart bench with a 5 ns step
+   at most, ss_cold: after the 3 us fall and 2 us at 0 V, RDY still held 0.198 V, and when RF
+   returned VRES crossed 0.3 V with RDY/VRES at 0.63, so the bench counted two RDY rises
+   (restart_back_rdy 2, restart_back_rdy_low 0.63). With the bench's former 20 ns step no sample
+   fell in that crossing. During the fall RDY sits above VRES once its drivers starve, and only
+   the PMOS drain junctions into the n-well at VRES and the natives at VGS = 0 discharge it.
+   Attempts (the bench's deck at ss_cold): twelve natives cut to six, 0.190 V; to three,
+   0.172 V, both still two rises. Fix: CRL from 50 fF to 8 fF (w=2 l=2), so the junctions
+   carry RDY down with VRES: restart_back_rdy_low 0.318 and one rise at ss_cold (scratch deck),
+   and every row of the restart bench but restart_dip_vref met at the three corners, with the
+   pd_start bench's RDY rows met at ss_cold and ff_hot (`signoff sim`, branch of this change).
 
 ## sh_limiter and sh_switch (third round)
 
