@@ -343,8 +343,9 @@ XMI7N RDYB RDYI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 XMI8P RDY RDYB VRES VRES sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI8N RDY RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Bias-free hold: below about 0.5 V natives at VGS = 0 keep RDY low, and CRL outweighs
-* the drain junctions that lift it on a fast rise from 0 V.
-XCRL RDY VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* the drain junctions that lift it on a fast rise from 0 V. CRL is only 8 fF so that RDY follows
+* VRES down through those junctions on a fall; a larger one is left charged near 0.2 V (H16).
+XCRL RDY VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XMRL1 RDY VSS RL1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRL2 RL1 VSS RL2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRL3 RL2 VSS RL3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
