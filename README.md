@@ -66,98 +66,46 @@ island in one deep n-well at VRES. Made by `make gds`; the picture by
 ## Table of results
 
 The specification's rows and the project's own, worst over the three corners (tt 27 C, ss_cold,
-ff_hot), from `bash .ci/run` (which runs `make test`) on a clean clone of commit 9c3baa5, with the
-locked folder beside it: 27.2 minutes on 8 cores, exit 0. The macro's configuration ended in
-SIGNOFF OPEN (every row missed is in signoff/pending), the drawn core's in SIGNOFF PASS. In the
-macro's rows the multiplier is its Magic extraction and the other blocks are schematics, which
-signoff reports as "on the schematic"; the twin row compares two schematics. The planted fault
-of the model (the limiter's reference input wired to NB in sh_top) was caught. Run times of each
-bench: docs/runtimes.md, from the same run. Per-corner figures are in the datasheet.
+ff_hot), from `bash .ci/run` (which runs `make test`) on a clean clone of @CI@, with the
+locked folder beside it: @CITIME@ minutes on 8 cores, exit 0. The macro's configuration ended in
+SIGNOFF OPEN (every row missed is in signoff/pending), the drawn core's in SIGNOFF PASS. Where a
+bench holds the multiplier it is the core's Magic extraction, and the other blocks are
+schematics, which signoff reports as "on the schematic"; the twin row compares two schematics.
+The planted fault of the model (the limiter's reference input wired to NB in sh_top) was caught
+by model_error, and the core's two by LVS. Run times of each bench: docs/runtimes.md, from the
+same run. Per-corner figures are in the datasheet.
 
 The drawn core alone (signoff/sh_mult.toml; DRC clean, LVS match, both planted faults caught):
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| The multiplier core alone, extracted: output at -10 dBm delivered, 100 kohm and the 20 pF reservoir, no limiter | at least 0.9 | 1.7875 | V | ss_cold | 1.7875 | 2.0413 | met |
-| Core bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.14322 | % | ss_cold | 0.0092912 | 0.14322 | met |
-| Core bench: power delivered into the match within 0.1 dB of -10 dBm | at least -0.1, at most 0.1 | 0.0012104 | dB | ss_cold | 0.00090246 | 0.0012104 | met |
+@CORETABLE@
 
 The macro (signoff/seriesharvester.toml):
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| PCE at -6 dBm, 39 kohm at the reservoir | at least 18 | 30.44 | % | ss_cold | 30.44 | 31.46 | met on the schematic |
-| Output at -10 dBm, 100 kohm | at least 0.9 | 1.7155 | V | ss_cold | 1.7155 | 1.7555 | met on the schematic |
-| Output at -10 dBm, 100 kohm, over the conventional twin of equal capacitor area (both schematic) | at least 10 | -4.5808 | % | ss_cold | -4.5808 | 3.6858 | missed on the schematic |
-| Output at 0 dBm with no load | at most 1.95 | 1.7859 | V | ff_hot | 1.7523 | 1.7859 | met on the schematic |
-| Limiter loop phase margin, worst over its clamp currents and source resistances (the loop is stable) | at least 45 | 48.74 | deg | ff_hot | 48.74 | 51.945 | met on the schematic |
-| Power-good rising threshold, untrimmed, mean +- 3 sigma of mismatch at each corner | at least 0.98, at most 1.22 | 0.87902 | V | ss_cold, 3sigma of 30 samples | 0.87902 | 1.2862 | missed on the schematic |
-| Power-good hysteresis, mean +- 3 sigma of mismatch at each corner | at least 100, at most 250 | -7.248 | mV | ss_cold, 3sigma of 30 samples | -7.248 | 331.55 | missed on the schematic |
-| Current from the reservoir held at 1.5 V, RF off, PD asserted: multiplier leakage, limiter, reference and comparator | at most 400 | 150.45 | nA | tt | 150.45 | 150.45 | met on the schematic |
-| RF on at -6 dBm (39 kohm at the reservoir) to power-good | at most 2 | 1.5707 | us | ff_hot | 1.2397 | 1.5707 | met on the schematic |
-| Switched output before power-good rises: the switch stays open until then | at most 100 | 49.797 | mV | ss_cold | 35.767 | 49.797 | met on the schematic |
-| Start-up of the reference and comparator in the RF wake-up run: VRES where power-good first rises, no lower than the lowest rising threshold allowed | at least 0.98 | 1.1865 | V | ff_hot | 1.1865 | 1.3173 | met on the schematic |
-| Start-up of the reference and comparator with VRES ramped at 1 V/ms and 10 V/us, RF off: power-good rises, and no lower than the lowest rising threshold allowed | at least 0.98 | 1.0994 | V | ss_cold rate=1000.0 | 1.0994 | 1.5 | met on the schematic |
-| Start-up of the switch's bias and soft start: power-good rising to VOUT within 50 mV of VRES, with 10 pF and 1 Mohm on VOUT | at most 5 | 1.0013 | us | ss_cold | 0.63046 | 1.0013 | met on the schematic |
-| Model against the transistors: output at -10 dBm, 100 kohm | at most 8 | 0.72959 | % | ss_cold | 0.037068 | 0.72959 | met on the schematic |
-| Power-good at -14 dBm with a 1 Mohm load, on the model: output less the highest rising threshold | at least 0 | 507.17 | mV | ss_cold | 507.17 | 548.59 | met on the schematic (stretch) |
-| PCE of 25% at -6 dBm, 39 kohm, typical | at least 25 | 31.123 | % | tt | 31.123 | 31.123 | met on the schematic (stretch) |
-| PCE bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.16978 | % | ff_hot | 0.12126 | 0.16978 | met on the schematic |
-| PCE bench: power delivered into the match within 0.1 dB of -6 dBm | at least -0.1, at most 0.1 | 0.0035841 | dB | ff_hot | 0.0024744 | 0.0035841 | met on the schematic |
-| -10 dBm bench: VRES settled to 0.2% over the last 200 RF cycles | at most 0.2 | 0.16166 | % | ss_cold | 0.0094792 | 0.16166 | met on the schematic |
-| -10 dBm bench: delivered power within 0.1 dB | at least -0.1, at most 0.1 | -0.00080361 | dB | ss_cold | -0.00080361 | -0.00066855 | met on the schematic |
-| Twin bench: both outputs settled to 0.2% | at most 0.2 | 0.027462 | % | ss_cold | 0.0070507 | 0.027462 | met on the schematic |
-| Twin bench: both delivered powers within 0.1 dB of -10 dBm (the larger error) | at most 0.1 | 0.00043862 | dB | tt | 0.00034308 | 0.00043862 | met on the schematic |
-| Clamp bench: VRES settled to 0.2% (the run covers the limiter's settling) | at most 0.2 | 0.17084 | % | ff_hot | 0.0065077 | 0.17084 | met on the schematic |
-| Clamp bench: delivered power within 0.1 dB of 0 dBm | at least -0.1, at most 0.1 | 0.0027567 | dB | ff_hot | 0.0015114 | 0.0027567 | met on the schematic |
-| RF on at 0 dBm, no load, from VRES preset at 0, 1.0, 1.5 and 1.54 V: highest VRES | at most 1.95 | 1.964 | V | ff_hot vpre=0.0 | 1.6267 | 1.964 | missed on the schematic |
-| The same runs: largest voltage across any multiplier device or well | at most 1.95 | 1.964 | V | ff_hot vpre=0.0 | 1.6267 | 1.964 | missed on the schematic |
-| The run goes on at least 5 us after the switch has closed | at least 5 | 5.7 | us | ss_cold | 5.7 | 6.0003 | met on the schematic |
-| PG never falls after it first rose (1 if it did) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Lowest VRES after PG, while the switch closes: within the 1.0 to 1.5 V working range | at least 1 | 1.1946 | V | ff_hot | 1.1946 | 1.3193 | met on the schematic |
-| PG never high below 0.73 V, the lowest falling threshold the specification allows (0.98 V less 250 mV) | at least 0.73 | 0.87078 | V | ss_cold rate=10000000.0 | 0.87078 | 1.1667 | met on the schematic |
-| RDY high (over 0.9 VRES) at 1.5 V | at least 0.9 | 0.99995 |  | ff_hot rate=10000000.0 | 0.99995 | 1 | met on the schematic |
-| Undriven PD held low by the leaker | at most 0.2 | 4.0844e-07 | V | ss_cold rate=10000000.0 | -5.9725e-06 | 4.0844e-07 | met on the schematic |
-| PG/VRES while PD is high | at least -0.1, at most 0.1 | 1.9249e-05 |  | ff_hot | 3.9199e-06 | 1.9249e-05 | met on the schematic |
-| PG/VRES in the first 0.5 us after PD falls: held low while the comparator settles | at least -0.1, at most 0.1 | 0.00010043 |  | ff_hot | 4.8137e-06 | 0.00010043 | met on the schematic |
-| PG/VRES back high before each next event (1.4 V and 1.1 V, both above the falling threshold) | at least 0.9 | 0.99973 |  | ff_hot | 0.99973 | 0.99999 | met on the schematic |
-| RDY/VRES through both PD pulses | at least 0.9 | 0.99987 |  | ff_hot | 0.99987 | 1 | met on the schematic |
-| VOUT/VRES at the end of each 20 us PD pulse (10 pF and 1 Mohm: the switch opened) | at least -0.1, at most 0.5 | 0.14856 |  | ff_hot | 0.14856 | 0.15174 | met on the schematic |
-| Switch bench, VRES held at 1.1 V: PG rising to VOUT within 50 mV of VRES (10 pF, 1 Mohm) | at most 5 | 2.9537 | us | ss_cold | 1.4651 | 2.9537 | met on the schematic |
-| Switch bench: PD rising to the switch open | at most 100 | 28.92 | ns | ss_cold | 10.13 | 28.92 | met on the schematic |
-| Switch bench: the cell's current at 1.5 V, closed, VOUT unloaded (budget: switch driver and PD leaker 15 nA) | at least -1, at most 15 | 0.069409 | nA | ss_cold | 0.069409 | 3.2207 | met on the schematic |
-| VRES released from 1.75 V at -10 dBm, 100 kohm: back in the working range (no shunt lock-up) | at least 1 | 1.6688 | V | ss_cold | 1.6688 | 1.7558 | met on the schematic |
-| Switch bench, RF interruption after power-good (VRES falling at 0.8 V/us): lowest gate voltage | at least -20 | -8.3214 | mV | ff_hot | -8.3214 | -6.1151 | met on the schematic |
-| Switch bench: VOUT lift while VRES returns with PG low | at most 100 | 10.23 | mV | ss_cold | 0 | 10.23 | met on the schematic |
-| VREF at VRES = 1.75 V, the limiter's clamp: 0.40 V within 3% | at least 0.388, at most 0.412 | 0.40398 | V | ff_hot | 0.3985 | 0.40398 | met on the schematic |
-| VREF at VRES = 1.1 V, the rising threshold: 0.39 V within 3% | at least 0.378, at most 0.402 | 0.38529 | V | ss_cold | 0.38529 | 0.3906 | met on the schematic |
-| RF interrupted after PG: VRES where PG falls, no lower than the lowest falling threshold allowed | at least 0.73 | 0.8831 | V | ss_cold | 0.8831 | 1.0747 | met on the schematic |
-| RF interrupted: RDY never falls once it has risen (1 if it did), so the tag is reset once | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| RF interrupted: the load switch's gate never below VSS (its pass device must open) | at least -0.05 | -0.019114 | V | ff_hot | -0.019114 | -0.018214 | met on the schematic |
-| RF back after the interruption to PG high again | at most 2 | 0.24753 | us | ff_hot | 0.074544 | 0.24753 | met on the schematic |
-| RF interrupted and back: highest VRES | at most 1.95 | 1.7629 | V | ff_hot | 1.676 | 1.7629 | met on the schematic |
-| RF back after the interruption: VRES where PG rises again, no lower than the lowest rising threshold allowed | at least 0.98 | 1.1834 | V | ss_cold | 1.1834 | 1.5292 | met on the schematic |
+@MACROTABLE@
 
 Open, each listed in signoff/pending with its cause:
 
-- twin_gain: -4.58% at ss_cold (+3.69% tt, +1.72% ff_hot) against +10%, after seven recorded
-  attempts; the split's PMOS lose more forward drop than the twin's at ss_cold.
-- startup_peak and startup_device: from VRES = 0 at 0 dBm, VRES reaches 1.964 V at ff_hot
-  (1.627 V tt). The reference's stack guard removed the VREF overshoot that took it to 2.35 to
-  2.62 V; what is left at ff_hot is the limiter's level release letting go of its hold at
-  VRES = 0.81 V on the fast rise, before VREF is up.
-- pg_rise and pg_hyst at ss_cold: two of 30 mismatch samples set PG at 0.855 V, where VREF sags
-  for lack of headroom in its stack.
-- switch_open_low: the switch opens about 5 us after PG falls at VRES = 0.63 V (no row).
+- twin_gain: @TWIN@ against +10%, out of reach after seven recorded sizing attempts and the
+  what-ifs of the third review; the split's PMOS lose more forward drop than the twin's at
+  ss_cold.
+- wake: PG @WAKE@ after RF on, against 2 us. After its start-up kick the reference core runs far
+  above its current and settles with a time constant of about 10 us, and PG waits for the stack
+  guard to let go, and even then PG rises on a VREF still 12% low at tt. Every recorded attempt
+  to shorten this broke another start or return case, or decided PG on a VREF further off.
+- restart_dip_vref: after a dip of VRES to 0.4 V and back, VREF is up to @DIP@ off its settled
+  value while PG is high, for the same reason.
+- At the crossings run outside CI (doc/design_review.rst), PG stays high down to 0.704 V at ss,
+  70 C, RDY falls at 0.866 V at ff, 0 C on a slow fall, and some limiter loop cases settle off
+  the clamp, so their margins are not read.
 
 Currents from the reservoir held at 1.5 V, RF off (iq bench at each corner, `signoff sim
-signoff/seriesharvester.toml iq --corner C` at commit 83ff9fc, with `--at pd_on=0 --at
+signoff/seriesharvester.toml iq --corner C` at @IQCOMMIT@, with `--at pd_on=0 --at
 rvout=1e15` for PD = 0; the row iq is judged at tt alone):
 
 | condition | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PD asserted (row iq) | 150 nA | 127 nA | 429 nA |
-| PD = 0, PG high, switch closed, VOUT unloaded | 224 nA | 164 nA | 685 nA |
+| PD asserted (row iq) | @IQ_PD@ |
+| PD = 0, PG high, switch closed, VOUT unloaded | @IQ_ON@ |
 
 ## Getting started
 
@@ -211,4 +159,5 @@ in `signoff/pending`.
 - doc/design_review.rst: every review finding with its test or run and status.
 - docs/: datasheet.md with its plots, sweep_power.csv and charge_1nf.csv (generated by make
   sweep-power), sizing.md (generated), failures.md (each design failure: cause and fix),
-  runtimes.md.
+  runtimes.md (generated by tools/runtimes.py), attempts/ (the records of the twin row's
+  attempts).

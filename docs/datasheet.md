@@ -28,7 +28,7 @@ resistors and capacitors low). Input power is the power delivered into the off-m
 | VRES | out | harvested supply, 20 pF inside; clamped near 1.75 V |
 | VOUT | out | VRES switched to the tag while PG = 1 and PD = 0 (tested with 10 pF and 1 Mohm) |
 | PG | out | power good, from the hysteretic comparator |
-| RDY | out | reset of the tag's always-on logic; high once VRES and VREF are up, held until VRES collapses |
+| RDY | out | reset of the tag's always-on logic; high once VRES and the reference's headroom are up, held until VRES collapses |
 | PD | in | power down: opens the switch and drops the comparator to its leakage floor; an undriven PD is pulled to VSS |
 | VSS | ground | |
 
@@ -45,26 +45,25 @@ resistors and capacitors low). Input power is the power delivered into the off-m
 ## Key figures
 
 From `bash .ci/run` (which runs `make test`, the whole `signoff run` at every corner) on a clean
-clone of commit a3f3dee. The multiplier core is its extraction (marked extracted) and the other
-blocks are schematics. The CI of 9c3baa5 ran the RF benches at a 100 ps step limit in place of
-50 ps; its figures are in the README's table, and the checks of that step (docs/failures.md, 3c)
-moved each figure by under 0.4%.
+clone of @CI@. The multiplier core is its extraction (marked extracted) and the other blocks are
+schematics.
 
 | Figure | Condition | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| PCE | -6 dBm, 39 kohm | 31.1% | 30.5% | 31.5% | extracted |
-| VRES | -10 dBm, 100 kohm | 1.750 V | 1.714 V | 1.756 V | extracted |
-| Clamp (highest VRES over the last 100 cycles) | 0 dBm, no load | 1.773 V | 1.753 V | 1.786 V | extracted |
-| Wake-up, RF on to PG | -6 dBm, 39 kohm, from 0 V | 1.22 us | 1.30 us | 1.56 us | extracted |
-| VOUT before PG | the same run | 44 mV | 50 mV | 36 mV | extracted |
-| Limiter loop phase margin (worst) | over clamp currents and source resistances | 51.0 deg | 51.9 deg | 48.7 deg | schematic |
-| PG rising threshold, mean / sigma | 30 mismatch samples, slow ramp | 1.111 V / 29 mV | 1.083 V / 68 mV | 1.130 V / 28 mV | schematic |
-| PG falling threshold, mean / sigma | the same samples | 0.927 V / 31 mV | 0.920 V / 35 mV | 0.941 V / 22 mV | schematic |
+@KEYROWS@
 
-At ss_cold two of the 30 samples set PG at 0.855 V, early, which is what widens the sigma there.
-The rising threshold of the other 88 samples is 1.035 to 1.175 V over the corners (listed as open in
-signoff/pending with its cause). On a 0 dBm start from VRES = 0 at ff_hot, VRES peaks at
-1.967 V, over the 1.95 V allowed for the devices (also open).
+@KEYNOTES@
+
+## Mode changes
+
+Every start, fall, dip and PD case runs at every corner and counts PG and RDY edges, not only
+levels. Same CI run.
+
+| Case | Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+@MODEROWS@
+
+@MODENOTES@
 
 Area: the multiplier core is drawn at 146.9 x 243.9 um (35,828 um2, extracted layout, signoff's
 figure sh_mult.area_um2). The other blocks are not drawn. Their cap_mim_m3_1 capacitors cover
@@ -119,30 +118,24 @@ charge of the pump capacitors themselves is not in these times.
 ## Quiescent current
 
 Current from VRES held at 1.5 V, RF off (iq bench, extracted core, `signoff sim
-signoff/seriesharvester.toml iq --corner C` at commit 83ff9fc; with PD low also `--at pd_on=0
+signoff/seriesharvester.toml iq --corner C` at @IQCOMMIT@; with PD low also `--at pd_on=0
 --at rvout=1e15`, VOUT unloaded so that the switched load's current is left out). The
 specification's limit, 400 nA, applies at tt with PD asserted.
 
 | Corner | PD asserted (nA) | PD low, PG high (nA) |
 |---|---|---|
-| tt | 150 | 224 |
-| ss_cold | 127 | 164 |
-| ff_hot | 429 | 685 |
+@IQROWS@
 
 ## Model agreement
 
-The model is held to the transistors on VRES at -10 dBm into 100 kohm (row model_error, at most
-8%). At that point both sit on the limiter's clamp at every corner, so the row mostly checks the
-limiter and the clamp level. The multiplier's own fit leaves 10 to 27 mV rms over its 13 block
-records, and at -6 dBm into 39 kohm the model's PCE at tt (31.7%) is within one point of the
-transistors' (31.1%, pce bench, extracted, the same CI run).
+The model is held to the transistors on VRES at -10 dBm, on the limiter's clamp (100 kohm, row
+model_error) and below it (39 kohm, row model_error_39k), each within 8%. At 100 kohm the
+transistors sit on the clamp at tt and ff_hot and just below it at ss_cold. The multiplier's
+own fit leaves 10 to 27 mV rms over its 13 block records. The model's threshold spread comes
+from 30 mismatch samples of the comparator, as many as the pg row uses.
 
-| Corner | Model VRES (V) | Transistors VRES (V) | Error (%) |
-|---|---|---|---|
-| tt | 1.7515 | 1.7505 | 0.07 |
-| ss_cold | 1.7281 | 1.7137 | 0.84 |
-| ff_hot | 1.7562 | 1.7560 | 0.02 |
+| Corner | 100 kohm: model / transistors (V) | Error (%) | 39 kohm: model / transistors (V) | Error (%) |
+|---|---|---|---|---|
+@MODELROWS@
 
-Model bench, `make model` at commit 83ff9fc. The threshold spread in the model comes from 5
-mismatch samples of the comparator run inside that bench; the pg bench's 30 samples below are
-the specification's figure.
+Model bench in the same CI run (`signoff run`, bench model).

@@ -684,7 +684,10 @@ H13. **Wake and the reference's slow recovery from the kick (items H4 and H10).*
    and NB with 15 us or more. While the core is overdriven the stack guard conducts and its
    mirror holds HX low, so PG waits for the recovery: the wake bench reads PG at 2.72 us at
    tt, 3.25 us at ss_cold and 2.07 us at ff_hot (commit 7c902e5, its window run on to 6 us).
-   Released earlier, PG is decided on a VREF that is still moving. Attempts, none kept:
+   Released earlier, PG is decided on a VREF that is still moving, and even so the hold ends
+   first: in the wake bench at tt (inner nodes saved, commit 7c902e5) NB is 0.75 V at 1.25 us,
+   NH falls from 0.93 V to 0.52 V by 2.3 us, RDY rises at 2.45 us and PG at 2.7 us with VREF at
+   0.343 V, still 12% under its settled value. Attempts, none kept:
    - The guard's mirror on HX removed: PG at 1.2 to 1.6 us on the wake-like deck of item H10
      (sh_refpg alone) with VREF 0.13 to 0.35 V when PG rose, and the PG pulses of item H4.
    - A weaker guard, MHP w=2 l=2 instead of w=10 l=2: PG at 1.3 to 1.7 us with VREF 0.39 to
