@@ -36,27 +36,28 @@ Plan review
      - current-limited soft start; opening stays fast
      - wake_on bench run 5 us past the switch closing (startup_switch, wake_no_pg_fall,
        wake_vres_hold)
-     - @R2@
+     - met at every corner (switch closed 0.52 to 0.64 us after PG, no PG fall, VRES at least 1.270 V, run on 7.1 us or more after the closing)
    * - R3
      - The limiter cannot catch a fast rise at 0 dBm
      - critical
-     - level-steered tail boost through CT, level-released start-up hold, 16 um shunt
+     - tail boost through CT once the reference is valid, a reference-valid latch on the shunt
+       gate and a bias-free start-up clamp (E6), 16 um shunt
      - startup bench from VRES = 0, 1.0, 1.5 and 1.54 V (startup_peak, startup_device)
-     - @STARTUP@
+     - met from every preset (0, 1.0, 1.5 and 1.54 V) at every corner: highest VRES 1.672 to 1.920 V over the runs, and from VRES = 0 1.674 / 1.880 / 1.672 V at tt / ss_cold / ff_hot since the reference-valid latch and the bias-free start-up clamp (E6)
    * - R4
      - Limiter loop too slow to compensate or to simulate
      - serious
      - the reservoir pole dominates; the clamp bench covers the settling (2 us, drift printed)
      - limiter_loop bench (Tian probe, 1 to 500 uA, 2 kohm to 10 Mohm, VREF and NB from
        sh_refpg); clamp_settled
-     - @PM@
+     - limiter_pm 48.8 to 52.6 deg, met (signoff notes that the loop bench's operating point converged only by its transient fallback); clamp 1.773 to 1.807 V, met
    * - R5
      - PG undefined while the reference starts, collapses or re-biases
      - critical
      - PG and RDY held low without bias from VRES = 0; RDY and a settle timer wait for a replica
        of the reference stack's top branch (E14); the timer runs again after PD
      - ramp bench at 1 V/ms and 10 V/us (startup_ramp, ramp_pg_low, ramp_rdy); pd_toggle bench
-     - @RAMP@
+     - met at every corner: startup_ramp 1.11 to 1.13 V at 1 V/ms, ramp_pg_low at least 0.748 V over falls of 0.1 to 10 V/us, ramp_rdy, ramp_pd_leaker and the pd_toggle rows
    * - R6
      - PD's driver has no reset
      - serious
@@ -89,26 +90,26 @@ Plan review
      - critical
      - comparator boosted while the settle timer runs; divider ratio set by speed-up capacitors
      - wake bench at every corner (wake, startup_wake_pg)
-     - @WAKE@
+     - missed at every corner (2.72 / 3.25 / 2.06 us at tt / ss_cold / ff_hot) since PG waits for the reference to come back from its start-up kick (E14, docs/failures.md, H13); listed after the recorded attempts of H13 and H15
    * - R11
      - The power-good error stack has no margin
      - critical
      - VREF from three stacked nfet_01v8 / nfet_01v8_lvt threshold differences; taps of one
        17-unit chain (6/17 rising, 7/17 falling)
      - vref bench (vref_clamp, vref_pg); pg bench, 30 samples at each corner (pg_rise, pg_hyst)
-     - @R11@
+     - vref rows met (0.385 to 0.391 V at 1.1 V, 0.399 to 0.404 V at 1.75 V); pg_rise (1.013 to 1.211 V, mean +- 3 sigma) and pg_hyst (124 to 226 mV) met at every corner over 30 samples
    * - case 1
      - No bench sees the load switch close, and the soft start outlasts the run-on
      - serious
      - wake_on runs until VOUT is within 50 mV of VRES plus 5 us, with 10 pF and 1 Mohm
      - wake_on bench (startup_switch, wake_close_tail)
-     - @CASE1@
+     - met at every corner: closed 0.52 to 0.64 us after PG, the run going on 7.1 us or more beyond
    * - case 2
      - A capacitor fast path passes both presets but lets VRES exceed 1.95 V from 1.5 V
      - critical
      - startup bench from 1.5 V and 1.54 V as well
      - startup bench (startup_peak, startup_device)
-     - @STARTUP@
+     - met from every preset (0, 1.0, 1.5 and 1.54 V) at every corner: highest VRES 1.672 to 1.920 V over the runs, and from VRES = 0 1.674 / 1.880 / 1.672 V at tt / ss_cold / ff_hot since the reference-valid latch and the bias-free start-up clamp (E6)
    * - case 3
      - Well capacitance on the split nodes removed once the core is drawn
      - serious
@@ -140,7 +141,7 @@ Review of the first cut
      - volt budgets read from the waveforms; seven recorded attempts, both matches retuned each
        time (docs/failures.md, item 3); attempt 4 kept
      - twin bench at every corner (twin_gain)
-     - @TWIN@
+     - missed: -4.58% at ss_cold (+3.69% tt, +1.72% ff_hot); listed as out of reach with its records (E1)
    * - D2
      - Twin bench not settled at ss_cold
      - serious
@@ -152,26 +153,26 @@ Review of the first cut
      - critical
      - three stacked threshold differences of nfet_01v8 against nfet_01v8_lvt
      - vref bench (vref_clamp at 1.75 V, vref_pg at 1.1 V, 0.388 to 0.412 V)
-     - @VREF@
+     - met: 0.385 to 0.391 V at 1.1 V and 0.399 to 0.404 V at 1.75 V over the corners
    * - D4
      - Hysteresis lost without mismatch (nA divider re-settling, boosted VREF)
      - critical
      - taps of one chain, switched by a latched decision; the core is never boosted
      - pg bench, 30 samples (pg_hyst)
-     - @D4@
+     - met at every corner with 30 samples: hysteresis 124 to 226 mV (mean +- 3 sigma), 124 mV at ss_cold at the lowest since the bias-free level was placed under the comparator's fall (E7)
    * - D5
      - Early PG from undriven logic at ss_cold
      - critical
      - natives at VGS = 0 and 50 fF hold PG and RDY low from VRES = 0; RDY waits for the
        headroom replica
      - wake bench (startup_wake_pg); ramp and wake_on benches, PG judged against VRES/2
-     - @D5@
+     - met: PG first rises at VRES 1.260 to 1.537 V in the wake run
    * - D6
      - PG high through a fast fall
      - critical
      - bias-free fall detector clears the decision and empties PG
      - ramp bench at 10 V/us (ramp_pg_low); rf_drop bench (rf_drop_pg_fall)
-     - @D6@
+     - met: PG low above 0.748 V over falls of 0.1 to 10 V/us and at 0.881 V or more in the RF interruption
    * - D7
      - PG lost after PD at ff_hot
      - critical
@@ -183,26 +184,26 @@ Review of the first cut
      - critical
      - MTD, a diode from the shunt gate into the OTA tail, takes the fall's charge from the gate
      - lockup bench at every corner (lockup_recover)
-     - @LOCKUP@
+     - met at every corner (VRES back at 1.648 V or more); the tail recovers slowly (L4)
    * - D9
      - Start-up overshoot at ff_hot; capacitive divider off its ratio
      - critical
      - ramp-driven hold MLK removed; CDB resized so the fast tap is 3/13 with its loads
      - startup bench (startup_peak, startup_device); AC run of the tap recorded in
        docs/failures.md (L2)
-     - @STARTUP@
+     - met from every preset (0, 1.0, 1.5 and 1.54 V) at every corner: highest VRES 1.672 to 1.920 V over the runs, and from VRES = 0 1.674 / 1.880 / 1.672 V at tt / ss_cold / ff_hot since the reference-valid latch and the bias-free start-up clamp (E6)
    * - D10
      - Loop margin judged at an ideal reference
      - serious
      - the loop bench biases the limiter from an sh_refpg instance at each corner
      - limiter_loop bench (limiter_pm)
-     - @PM@
+     - limiter_pm 48.8 to 52.6 deg, met (signoff notes that the loop bench's operating point converged only by its transient fallback); clamp 1.773 to 1.807 V, met
    * - D11
      - A bench floor hides PG
      - serious
      - ramp, wake and wake_on judge PG against VRES/2 from VRES = 0
      - ramp bench (startup_ramp, ramp_pg_low)
-     - fixed in the benches; @RAMP@
+     - fixed in the benches; met at every corner: startup_ramp 1.11 to 1.13 V at 1 V/ms, ramp_pg_low at least 0.748 V over falls of 0.1 to 10 V/us, ramp_rdy, ramp_pd_leaker and the pd_toggle rows
    * - D12
      - No faults, no rebuilt views; a test claims more than it checks
      - serious
@@ -226,7 +227,7 @@ Review of the first cut
      - currents given at every corner in the README; the divider's p-wells modelled as level-1
        diodes balanced by dummy wells
      - iq bench (tt); pg bench prints the block's current with PD asserted and not
-     - @IQ@
+     - iq 157 nA at tt (met); the currents at every corner are in the README
    * - D15
      - An RF interruption after PG
      - critical
@@ -235,7 +236,7 @@ Review of the first cut
      - rf_drop bench (rf_drop_pg_fall, rf_drop_rdy_once, rf_drop_switch_gate, rf_drop_pg_back,
        rf_drop_pg_back_level, rf_drop_vres_max); switch bench (switch_gate_fall,
        switch_no_pump)
-     - @D15@
+     - met at every corner: PG falls at 0.881 V or more, RDY once, switch gate at -19 mV at the lowest, PG back within 1.82 us, VRES at most 1.79 V
 
 Review of the third round
 -------------------------
@@ -260,7 +261,7 @@ of the rest of the macro, the next round of work.
      - none: out of reach, from the twin bench's power budget and the what-ifs run again (Cp
        3 pF at every corner, PMOS gates one stage down at ss_cold)
      - twin bench (twin_gain); the three records under docs/attempts
-     - @E1@
+     - missed, listed as out of reach: -4.58% at ss_cold (+3.69% tt, +1.72% ff_hot)
    * - E2
      - The drawn core couples each split node to the opposite phase's pump node (48 to 58 fF)
      - serious
@@ -294,26 +295,26 @@ of the rest of the macro, the next round of work.
        start-up hold, no capacitively lifted enable
      - startup bench from VRES = 0, 1.0, 1.5 and 1.54 V (startup_peak, startup_device);
        pd_start bench (PD through the start)
-     - @E6@
+     - met: startup_peak 1.672 to 1.920 V over every preset and corner; the pd_start rows met at every corner
    * - E7
      - pg_rise and pg_hyst at ss_cold: PG decided on a sagging VREF
      - critical
      - RDY and the comparator's settle wait for a replica of the stack's top branch; a
        bias-free VRES level, placed under the comparator's fall (docs/failures.md, H12)
      - pg bench, 30 samples at every corner (pg_rise, pg_hyst); ramp bench
-     - @E7@
+     - met; vref rows (0.385 to 0.391 V at 1.1 V, 0.399 to 0.404 V at 1.75 V); pg_rise (1.013 to 1.211 V, mean +- 3 sigma) and pg_hyst (124 to 226 mV) met at every corner over 30 samples
    * - E8
      - The switch stays closed about 5 us after PG falls at low VRES
      - critical
      - the done latch's keepers are cut while it is reset, so the reset acts uncontested down to
        0.6 V (docs/failures.md, S1)
      - switch bench (switch_open_073, switch_open_060)
-     - @E8@
+     - met: the switch opens 17 to 87 ns after PG falls at 0.73 V and 25 to 420 ns at 0.6 V
    * - E9
      - Probe sources, no wire loads and hand-typed junctions in the schematics
      - serious
-     - probe sources moved to a bench copy of sh_limiter; estimated wire loads on every node of
-       sh_limiter, sh_refpg and sh_switch, with their basis
+     - probe sources moved to a bench copy of sh_limiter; estimated wire loads on the routed
+       nodes of sh_limiter, sh_refpg and sh_switch, grouped by route length, with their basis
      - limiter_loop bench on the copy; reading of the three cells
      - fixed; the divider's well junctions stay level-1 copies of the kit's pw2dn at tt, because
        the kit's model stalls the transient (docs/failures.md, H7)
@@ -322,13 +323,13 @@ of the rest of the macro, the next round of work.
      - serious
      - own row at -10 dBm and 39 kohm; the threshold spread from 30 samples
      - model bench (model_error_39k)
-     - @E10@
+     - met: model_error_39k 0.24 to 0.67% and model_error 0.13 to 1.28%
    * - E11
      - Measurements without known-answer tests; two mutations pass the suite
      - serious
      - known-answer, either-order and bad-input tests for each named measurement
      - make unit (tests/test_tools.py, tests/test_model_bench.py)
-     - fixed; both mutations fail a test
+     - fixed; each of the two mutations, applied to a copy, fails unit tests (3 and 4 failures)
    * - E12
      - Documents contradict the runs
      - minor
@@ -347,27 +348,27 @@ of the rest of the macro, the next round of work.
      - critical
      - RDY waits for the headroom replica with the kick over; VREF's level check removed
      - restart bench (restart_start_*, restart_back_*)
-     - @E14@
+     - met at every corner: one RDY and one PG rise, no PG pulse under 1 us, at the start and on RF back
    * - E15
      - PG stays high below 0.73 V on falls of 0.1 to 0.7 V/us; rf_drop read its figure after
        RF had returned
      - critical
      - bias-free VRES level that clears PG; rf_drop reads before RF returns
      - ramp bench at 0.1, 0.25 and 0.5 V/us (ramp_pg_low); rf_drop bench
-     - @E15@
+     - met: ramp_pg_low at least 0.748 V; rf_drop reads PG's fall at 0.881 V or more before RF returns; missed at two crossings (Crossings below)
    * - E16
      - VREF comes back low after a dip to 0.4 V while PG is high
      - critical
      - VREF emptied without bias below the level, PG's settle re-armed on lost headroom
      - restart bench (restart_dip_vref)
-     - @E16@
+     - missed: 51.3% at tt (51.3 / 48.6 / 5.5% at tt / ss_cold / ff_hot) with VREF settled before the dip; listed after the attempts of docs/failures.md, H14 and H15
    * - E17
      - The switch gate goes under VSS in a long dip to 0 V
      - serious
      - an lvt PMOS from VOUT to the gate, gated by VRES, ties the gate to VOUT once VRES is
        below it (docs/failures.md, S2)
      - switch bench (switch_gate_dip)
-     - @E17@
+     - met: gate at -2.1 to -1.8 mV at the lowest
 
 Crossings
 ---------

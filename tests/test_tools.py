@@ -218,6 +218,15 @@ class RunTimes(unittest.TestCase):
         self.assertEqual(missing, {("twin", "tt")})
         self.assertNotIn(("twin", "tt"), longest)
 
+    def test_whole_run_in_minutes(self):
+        self.assertAlmostEqual(runtimes.whole_minutes("44m16.807s"), 44.280, places=3)
+        self.assertAlmostEqual(runtimes.whole_minutes("0m30s"), 0.5)
+
+    def test_garbled_whole_run_fails(self):
+        for text in ("44:16", "16.8s", "", "m12s"):
+            with self.subTest(text=text), self.assertRaisesRegex(SystemExit, "not a time"):
+                runtimes.whole_minutes(text)
+
     def test_unknown_corner_fails(self):
         with self.assertRaisesRegex(SystemExit, "no corner"):
             runtimes.longest_runs(self.spec({("twin", "typical"): [1.0]}))

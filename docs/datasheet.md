@@ -45,14 +45,26 @@ resistors and capacitors low). Input power is the power delivered into the off-m
 ## Key figures
 
 From `bash .ci/run` (which runs `make test`, the whole `signoff run` at every corner) on a clean
-clone of @CI@. The multiplier core is its extraction (marked extracted) and the other blocks are
+clone of commit 15f3208. The multiplier core is its extraction (marked extracted) and the other blocks are
 schematics.
 
 | Figure | Condition | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-@KEYROWS@
+| PCE | -6 dBm, 39 kohm | 31.9% | 31.0% | 32.1% | extracted |
+| VRES | -10 dBm, 100 kohm | 1.754 V | 1.713 V | 1.759 V | extracted |
+| Clamp (highest VRES over the last 100 cycles) | 0 dBm, no load | 1.797 V | 1.773 V | 1.807 V | extracted |
+| Highest VRES from VRES = 0 | 0 dBm, no load | 1.674 V | 1.880 V | 1.672 V | extracted |
+| Wake-up, RF on to PG (limit 2 us, missed) | -6 dBm, 39 kohm, from 0 V | 2.72 us | 3.25 us | 2.06 us | extracted |
+| VOUT before PG | the same run | 49 mV | 53 mV | 37 mV | extracted |
+| Limiter loop phase margin (worst) | over clamp currents and source resistances | 50.0 deg | 52.6 deg | 48.8 deg | schematic |
+| PG rising threshold, mean / sigma | 30 mismatch samples, slow ramp | 1.116 V / 29 mV | 1.102 V / 30 mV | 1.129 V / 27 mV | schematic |
+| PG falling threshold, mean / sigma | the same samples | 0.926 V / 32 mV | 0.927 V / 34 mV | 0.939 V / 23 mV | schematic |
+| VREF | VRES = 1.1 V | 0.388 V | 0.385 V | 0.391 V | schematic |
+| VREF | VRES = 1.75 V | 0.402 V | 0.399 V | 0.404 V | schematic |
 
-@KEYNOTES@
+The wake-up misses its 2 us at every corner: after its start-up kick the reference core runs far
+above its current and settles slowly, and PG waits for it (listed in signoff/pending, with the cause
+in docs/failures.md, H13).
 
 ## Mode changes
 
@@ -61,9 +73,21 @@ levels. Same CI run.
 
 | Case | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-@MODEROWS@
+| Slow fall, 1 V/ms | VRES where RDY falls | 0.36 V | 0.33 V | 0.34 V | extracted |
+| Falls of 0.1 to 10 V/us | lowest VRES with PG high | 0.776 V | 0.761 V | 0.748 V | extracted |
+| RF interrupted after PG | VRES where PG falls | 1.011 V | 0.881 V | 1.062 V | extracted |
+| RF back | RF to PG high again | 1.46 us | 1.82 us | 1.52 us | extracted |
+| PG falling at 0.73 V | PG to the switch open | 29 ns | 87 ns | 17 ns | schematic |
+| PG falling at 0.6 V | PG to the switch open | 59 ns | 420 ns | 25 ns | schematic |
+| VRES to 0 V, VOUT left on 10 pF | lowest switch gate | -2.1 mV | -1.9 mV | -1.8 mV | schematic |
+| RF back after VRES fell to 0 V | RDY rises | 1 | 1 | 1 | extracted |
+| The same | PG rises | 1 | 1 | 1 | extracted |
+| Dip to 0.4 V and back (limit 3%, missed) | VREF error while PG is high | 51.3% | 48.6% | 5.5% | extracted |
+| PD asserted during a 0 dBm start | highest VRES | 1.798 V | 1.886 V | 1.719 V | extracted |
 
-@MODENOTES@
+RDY is released where its logic stops driving it, so a dip that leaves VRES above about 0.4 V takes
+PG down and leaves RDY, the tag's reset, alone. After a dip the reference comes back slowly, and PG
+rises while VREF is still off its value (listed in signoff/pending, docs/failures.md, H14).
 
 Area: the multiplier core is drawn at 146.9 x 243.9 um (35,828 um2, extracted layout, signoff's
 figure sh_mult.area_um2). The other blocks are not drawn. Their cap_mim_m3_1 capacitors cover
@@ -75,9 +99,8 @@ and routing): an estimate from the schematics, not a drawn figure.
 
 ## Output and PCE against power and load
 
-The curves come from the model (`make model` at commit 83ff9fc, then `make sweep-power` and
-`make plots`; data in docs/sweep_power.csv; `make model` and `make sweep-power` on a clean clone
-of a3f3dee wrote the same two CSV files byte for byte). The output is clamped near 1.75 V wherever the
+The curves come from the model (`make model sweep-power` on the clean clone of commit 15f3208, then
+`make plots`; data in docs/sweep_power.csv). The output is clamped near 1.75 V wherever the
 multiplier could give more, so PCE peaks where the load just reaches the clamp. Below the
 lowest swing that the block runs record (0.4 V differential peak, about -19 dBm) the model
 extrapolates: -20 dBm at every corner and -19 dBm at ff_hot are outside the records.
@@ -90,15 +113,15 @@ extrapolates: -20 dBm at every corner and -19 dBm at ff_hot are outside the reco
 
 | Power (dBm) | Load | VRES tt / ss_cold / ff_hot (V) | PCE tt / ss_cold / ff_hot (%) |
 |---|---|---|---|
-| -14 | 39 kohm | 0.266 / 0.128 / 0.411 | 4.6 / 1.1 / 10.9 |
-| -14 | 100 kohm | 0.634 / 0.330 / 0.884 | 10.1 / 2.7 / 19.6 |
-| -14 | 1 Mohm | 1.745 / 1.697 / 1.745 | 7.6 / 7.2 / 7.7 |
-| -10 | 39 kohm | 1.059 / 0.858 / 1.188 | 28.8 / 18.9 / 36.2 |
-| -10 | 100 kohm | 1.752 / 1.728 / 1.756 | 30.7 / 29.9 / 30.8 |
-| -6 | 39 kohm | 1.762 / 1.746 / 1.769 | 31.7 / 31.1 / 31.9 |
-| 0 | 39 kohm | 1.780 / 1.765 / 1.787 | 8.1 / 8.0 / 8.2 |
+| -14 | 39 kohm | 0.265 / 0.128 / 0.404 | 4.5 / 1.1 / 10.5 |
+| -14 | 100 kohm | 0.631 / 0.327 / 0.853 | 10.0 / 2.7 / 18.3 |
+| -14 | 1 Mohm | 1.745 / 1.706 / 1.739 | 7.6 / 7.3 / 7.6 |
+| -10 | 39 kohm | 1.058 / 0.856 / 1.170 | 28.7 / 18.8 / 35.1 |
+| -10 | 100 kohm | 1.752 / 1.736 / 1.755 | 30.7 / 30.1 / 30.8 |
+| -6 | 39 kohm | 1.762 / 1.753 / 1.768 | 31.7 / 31.4 / 31.9 |
+| 0 | 39 kohm | 1.780 / 1.772 / 1.786 | 8.1 / 8.1 / 8.2 |
 
-All model. At -14 dBm into 1 Mohm the model's VRES is 507 to 549 mV above the highest rising
+All model. At -14 dBm into 1 Mohm the model's VRES is 516 to 543 mV above the highest rising
 power-good threshold it holds (the stretch row pg_14dbm_model).
 
 ## Charging a 1 nF reservoir
@@ -110,21 +133,23 @@ charge of the pump capacitors themselves is not in these times.
 
 | Power (dBm) | Load | Time to PG, tt / ss_cold / ff_hot (us) |
 |---|---|---|
-| -6 | 39 kohm | 18.0 / 22.2 / 16.2 |
-| -6 | 1 Mohm | 14.5 / 17.1 / 13.2 |
-| -10 | 1 Mohm | 43.9 / 56.1 / 36.6 |
-| -10 | 39 kohm | never (VRES settles at 1.059 / 0.858 / 1.188 V) |
+| -6 | 39 kohm | 18.1 / 22.2 / 16.0 |
+| -6 | 1 Mohm | 14.5 / 17.1 / 13.1 |
+| -10 | 1 Mohm | 44.1 / 56.1 / 36.5 |
+| -10 | 39 kohm | never (VRES settles at 1.058 / 0.856 / 1.170 V) |
 
 ## Quiescent current
 
 Current from VRES held at 1.5 V, RF off (iq bench, extracted core, `signoff sim
-signoff/seriesharvester.toml iq --corner C` at @IQCOMMIT@; with PD low also `--at pd_on=0
+signoff/seriesharvester.toml iq --corner C` at commit 15f3208; with PD low also `--at pd_on=0
 --at rvout=1e15`, VOUT unloaded so that the switched load's current is left out). The
 specification's limit, 400 nA, applies at tt with PD asserted.
 
 | Corner | PD asserted (nA) | PD low, PG high (nA) |
 |---|---|---|
-@IQROWS@
+| tt | 157 | 276 |
+| ss_cold | 128 | 201 |
+| ff_hot | 977 | 1332 |
 
 ## Model agreement
 
@@ -136,6 +161,8 @@ from 30 mismatch samples of the comparator, as many as the pg row uses.
 
 | Corner | 100 kohm: model / transistors (V) | Error (%) | 39 kohm: model / transistors (V) | Error (%) |
 |---|---|---|---|---|
-@MODELROWS@
+| tt | 1.7516 / 1.7540 | 0.13 | 1.0577 / 1.0520 | 0.55 |
+| ss_cold | 1.7355 / 1.7135 | 1.28 | 0.8557 / 0.8578 | 0.24 |
+| ff_hot | 1.7551 / 1.7588 | 0.21 | 1.1703 / 1.1782 | 0.67 |
 
 Model bench in the same CI run (`signoff run`, bench model).

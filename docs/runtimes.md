@@ -2,23 +2,27 @@
 # Bench run times
 
 Longest ngspice run of each bench at each corner (seconds of wall time, one ngspice thread,
-runs sharing the machine's cores), from `make test` at commit 9c3baa5.
+runs sharing the machine's cores), from `make test` at commit 15f3208.
+
+The whole `bash .ci/run` on a clean clone took 44.3 minutes of wall time on this machine's 8 cores.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| clamp | 151 | 144 | 147 | 3 |
+| clamp | 166 | 163 | 165 | 3 |
 | iq | 8 | not run | not run | 1 |
 | limiter_loop | not printed | not printed | not printed | 3 |
-| lockup | 130 | 120 | 124 | 3 |
-| pce | 127 | 133 | 142 | 3 |
-| pd_toggle | 31 | 28 | 35 | 3 |
+| lockup | 172 | 173 | 168 | 3 |
+| pce | 154 | 152 | 152 | 3 |
+| pd_start | not printed | not printed | not printed | 3 |
+| pd_toggle | 47 | 42 | 47 | 3 |
 | pg | not printed | not printed | not printed | 90 |
-| ramp | 20 | 21 | 27 | 6 |
-| rf_drop | 309 | 336 | 347 | 3 |
-| sens | 275 | 257 | 274 | 3 |
-| startup | 173 | 99 | 92 | 12 |
+| ramp | 24 | 24 | 28 | 15 |
+| restart | not printed | not printed | not printed | 3 |
+| rf_drop | 534 | 533 | 502 | 3 |
+| sens | 314 | 335 | 330 | 3 |
+| startup | 292 | 208 | 195 | 12 |
 | switch | not printed | not printed | not printed | 3 |
 | twin | not printed | not printed | not printed | 3 |
 | vref | not printed | not printed | not printed | 3 |
-| wake | 142 | 137 | 144 | 3 |
-| wake_on | 458 | 453 | 447 | 3 |
+| wake | 251 | 244 | 283 | 3 |
+| wake_on | 754 | 764 | 727 | 3 |
