@@ -173,12 +173,10 @@ XCU2 D2 D1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCU1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * ISOLATED P-WELLS TO THE DEEP N-WELL AT VRES, THAT DEEP N-WELL TO THE SUBSTRATE
 * Junctions are level-1 copies of the kit's pw2dn at tt (bottom by area in um2, sidewall by
-* perimeter in um). The kit's model carries a series resistance that, with the p-well on a
-* floating node, held the time step near 1 ns: a 6 us ramp took 42 s instead of 6 s, and the
-* vref bench over 5 minutes. Its resistor-free variant is a .model that the sign-off netlister
-* cannot take inside the cell. The dummies must use the same model as the wells: with the
-* kit's corner-following pw2dn on the dummies alone the taps lagged at ss_cold and PG rose
-* at 1.11 to 1.24 V (pg bench, 30 samples).
+* perimeter in um). The kit's model carries a series resistance that holds the time step near
+* 1 ns on these floating nodes, and its resistor-free variant is a .model that the sign-off
+* netlister cannot take inside the cell. The dummies use the same model as the wells so that
+* the taps keep their ratio at every corner (H7, H8).
 .model sh_refpg_pw d (level=1 is=1.47e-17 n=1.08 cjo=0.382e-15 m=0.344 vj=0.6)
 .model sh_refpg_pw_sw d (level=1 is=7.4e-18 n=1.08 cjo=0.374e-15 m=0.25 vj=0.6)
 DW17 D16 VRES sh_refpg_pw area=65
