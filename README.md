@@ -58,16 +58,16 @@ island in one deep n-well at VRES. Made by `make gds`; the picture by
 | RFP, RFN | in | differential RF from the off-macro L-match; no DC path inside but junctions; the balun holds them at 0 V DC |
 | VRES | out | harvested supply, 1.0 to 1.5 V working; clamps at 1.75 to 1.79 V at 0 dBm in steady state; 20 pF inside |
 | VOUT | out | VRES switched to the tag once PG = 1 and PD = 0; tested with 10 pF and 1 Mohm, the largest VOUT capacitance it is specified for |
-| PG | out | power good: rises at 1.116 / 1.102 / 1.129 V and falls at 0.926 / 0.927 / 0.939 V at tt / ss_cold / ff_hot, means of 30 mismatch samples (pg bench, commit 15f3208; spread in the datasheet) |
-| RDY | out | the reset of the tag's always-on logic: rises once VRES passes about 0.8 V and the reference's headroom replica passes with its start-up kick over; then held until VRES falls to 0.33 to 0.36 V (1 V/ms fall, ramp bench, commit 15f3208); PD cannot force it |
+| PG | out | power good: rises at 1.116 / 1.102 / 1.129 V and falls at 0.926 / 0.927 / 0.939 V at tt / ss_cold / ff_hot, means of 30 mismatch samples (pg bench, commit 3ad8837; spread in the datasheet) |
+| RDY | out | the reset of the tag's always-on logic: rises once VRES passes about 0.8 V and the reference's headroom replica passes with its start-up kick over; then held until VRES falls to 0.33 to 0.36 V (1 V/ms fall, ramp bench, commit 3ad8837); PD cannot force it |
 | PD | in | power down: opens the switch and drops the comparator to its leakage floor, holding its decision; undriven, a keeper pulls it to VSS |
 | VSS | ground | |
 
 ## Table of results
 
 The specification's rows and the project's own, worst over the three corners (tt 27 C, ss_cold,
-ff_hot), from `bash .ci/run` (which runs `make test`) on a clean clone of commit 15f3208, with the
-locked folder beside it: 44.3 minutes on 8 cores, exit 0. The macro's configuration ended in
+ff_hot), from `bash .ci/run` (which runs `make test`) on a clean clone of commit 3ad8837, with the
+locked folder beside it: 42.0 minutes on 8 cores, exit 0. The macro's configuration ended in
 SIGNOFF OPEN (every row missed is in signoff/pending), the drawn core's in SIGNOFF PASS. Where a
 bench holds the multiplier it is the core's Magic extraction, and the other blocks are
 schematics, which signoff reports as "on the schematic"; the twin row compares two schematics.
@@ -176,7 +176,7 @@ Open, each listed in signoff/pending with its cause:
 - At the crossings run outside CI (doc/design_review.rst), PG stays high down to 0.704 V at ss,
   70 C, RDY falls at 0.866 V at ff, 0 C on a slow fall, and some limiter loop cases settle off
   the clamp, so their margins are not read.
-- CI time: 44.3 minutes on 8 cores against the 30 that CI aims at (docs/runtimes.md).
+- CI time: 42.0 minutes on 8 cores against the 30 that CI aims at (docs/runtimes.md).
 
 Currents from the reservoir held at 1.5 V, RF off (iq bench at each corner, `signoff sim
 signoff/seriesharvester.toml iq --corner C` at commit 15f3208, with `--at pd_on=0 --at
@@ -194,12 +194,13 @@ bash .ci/run             # installs make and python3-numpy (apt) and gdstk (PyPI
 make model sweep-power   # the model fitted at every corner, then its power sweep and 1 nF charge
 ```
 
-`bash .ci/run` needs root for apt. On a clean clone of commit 15f3208 it took 44.3 minutes on 8
+`bash .ci/run` needs root for apt. On a clean clone of commit 3ad8837 it took 42.0 minutes on 8
 cores, over the 30 minutes that CI aims at (listed in signoff/pending; the longest runs are in
 docs/runtimes.md), and its last lines are each configuration's verdict and the list
 signoff/pending.
 `make model sweep-power` needs nothing more than CI installed and took 7.4 minutes on the same
-machine (the model bench at the three corners side by side, then the sweeps).
+machine (a clone of commit 15f3208: the model bench at the three corners side by side, then the
+sweeps).
 
 ## Commands
 

@@ -45,7 +45,7 @@ resistors and capacitors low). Input power is the power delivered into the off-m
 ## Key figures
 
 From `bash .ci/run` (which runs `make test`, the whole `signoff run` at every corner) on a clean
-clone of commit 15f3208. The multiplier core is its extraction (marked extracted) and the other blocks are
+clone of commit 3ad8837. The multiplier core is its extraction (marked extracted) and the other blocks are
 schematics.
 
 | Figure | Condition | tt | ss_cold | ff_hot | Source |
@@ -99,8 +99,8 @@ and routing): an estimate from the schematics, not a drawn figure.
 
 ## Output and PCE against power and load
 
-The curves come from the model (`make model sweep-power` on the clean clone of commit 15f3208, then
-`make plots`; data in docs/sweep_power.csv). The output is clamped near 1.75 V wherever the
+The curves come from the model (`make model sweep-power` on the clean clone of commit 15f3208,
+whose netlists the later commits keep, then `make plots`; data in docs/sweep_power.csv). The output is clamped near 1.75 V wherever the
 multiplier could give more, so PCE peaks where the load just reaches the clamp. Below the
 lowest swing that the block runs record (0.4 V differential peak, about -19 dBm) the model
 extrapolates: -20 dBm at every corner and -19 dBm at ff_hot are outside the records.

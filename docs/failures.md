@@ -734,7 +734,7 @@ H15. **Attempts on the dip and the wake (items H13 and H14).** Each a copy of th
    - A 0.5 pF or 0.2 pF capacitor from PB to VRES (weak kick): 7.0% and 5.6%. CVREF four times
      larger: 23.8%.
    The kick must be strong for a start at ss_cold and ff_hot and weak for a return, and the
-   stack's recovery is bound by the core's time constant (item H13). Kept: the design of
+   stack's recovery is bound by the core's time constant (item H13). Kept: the reference of
    commit 7c902e5. restart_dip_vref stays listed.
 H16. **RDY left charged near 0.2 V with VRES at 0 V (ss_cold).** Restart bench with a 5 ns step
    at most, ss_cold: after the 3 us fall and 2 us at 0 V, RDY still held 0.198 V, and when RF

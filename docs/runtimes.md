@@ -2,27 +2,27 @@
 # Bench run times
 
 Longest ngspice run of each bench at each corner (seconds of wall time, one ngspice thread,
-runs sharing the machine's cores), from `make test` at commit 15f3208.
+runs sharing the machine's cores), from `make test` at commit 3ad8837.
 
-The whole `bash .ci/run` on a clean clone took 44.3 minutes of wall time on this machine's 8 cores.
+The whole `bash .ci/run` on a clean clone took 42.0 minutes of wall time on this machine's 8 cores.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| clamp | 166 | 163 | 165 | 3 |
-| iq | 8 | not run | not run | 1 |
+| clamp | 144 | 133 | 150 | 3 |
+| iq | 11 | not run | not run | 1 |
 | limiter_loop | not printed | not printed | not printed | 3 |
-| lockup | 172 | 173 | 168 | 3 |
-| pce | 154 | 152 | 152 | 3 |
+| lockup | 168 | 179 | 175 | 3 |
+| pce | 145 | 132 | 123 | 3 |
 | pd_start | not printed | not printed | not printed | 3 |
-| pd_toggle | 47 | 42 | 47 | 3 |
+| pd_toggle | 56 | 44 | 38 | 3 |
 | pg | not printed | not printed | not printed | 90 |
-| ramp | 24 | 24 | 28 | 15 |
+| ramp | 24 | 29 | 25 | 15 |
 | restart | not printed | not printed | not printed | 3 |
-| rf_drop | 534 | 533 | 502 | 3 |
-| sens | 314 | 335 | 330 | 3 |
-| startup | 292 | 208 | 195 | 12 |
+| rf_drop | 497 | 528 | 500 | 3 |
+| sens | 268 | 268 | 265 | 3 |
+| startup | 260 | 211 | 189 | 12 |
 | switch | not printed | not printed | not printed | 3 |
 | twin | not printed | not printed | not printed | 3 |
 | vref | not printed | not printed | not printed | 3 |
-| wake | 251 | 244 | 283 | 3 |
-| wake_on | 754 | 764 | 727 | 3 |
+| wake | 252 | 239 | 233 | 3 |
+| wake_on | 799 | 775 | 798 | 3 |
