@@ -30,9 +30,27 @@ Bpghi pghi 0 V = (v(PG) > 0.5*v(VRES) && v(VRES) > 1m) ? v(VRES) : 5
 * PG and RDY against VRES/2
 Bpgr pgr 0 V = v(VRES) > 1m ? v(PG) - 0.5*v(VRES) : -1
 Brdr rdr 0 V = v(VRES) > 1m ? v(RDY) - 0.5*v(VRES) : -1
+* A second rise of PG or RDY, read from VRES = 0.3 V as in the restart bench: each latch ramps
+* once its signal has been high, the next once it has fallen after that
+Bq q 0 V = (v(VRES) > 0.3 && v(PG) > 0.5*v(VRES)) ? 1 : 0
+Br r 0 V = (v(VRES) > 0.3 && v(RDY) > 0.5*v(VRES)) ? 1 : 0
+Bqs 0 qs I = v(q) > 0.5 ? 1e-6 : 0
+Cqs qs 0 1p
+Rqs qs 0 1e15
+Bqf 0 qf I = (v(qs) > 0.01 && v(q) < 0.5) ? 1e-6 : 0
+Cqf qf 0 1p
+Rqf qf 0 1e15
+Bqa qa 0 V = (v(qf) > 0.01 && v(q) > 0.5) ? 1 : 0
+Brs 0 rs I = v(r) > 0.5 ? 1e-6 : 0
+Crs rs 0 1p
+Rrs rs 0 1e15
+Brf 0 rf I = (v(rs) > 0.01 && v(r) < 0.5) ? 1e-6 : 0
+Crf rf 0 1p
+Rrf rf 0 1e15
+Bra ra 0 V = (v(rf) > 0.01 && v(r) > 0.5) ? 1 : 0
 
 * CONTROL
-.save v(VRES) v(PG) v(RDY) v(PD) v(pghi) v(pgr) v(rdr)
+.save v(VRES) v(PG) v(RDY) v(PD) v(pghi) v(pgr) v(rdr) v(qs) v(rs) v(qa) v(ra)
 .tran {tstop/20000} {tstop} 0 {tstop/4000}
 
 * MEASURES
@@ -42,4 +60,6 @@ Brdr rdr 0 V = v(VRES) > 1m ? v(RDY) - 0.5*v(VRES) : -1
 .meas tran rdy_hold_ratio find par('v(RDY)/v(VRES)') at={t2}
 .meas tran pd_hold_v find v(PD) at={t2}
 .meas tran rdy_release_v find v(VRES) when v(rdr)=0 fall=1 td={t2}
+.meas tran pg_again max v(qa) from=0 to={tstop}
+.meas tran rdy_again max v(ra) from=0 to={tstop}
 .end

@@ -64,6 +64,7 @@ let back_rdy_low = 1
 let n = length(tv)
 let edges = vector(9)*0
 let trise = vector(3)*0
+let dip_rdy_falls = 0
 let i = 1
 while i < n
   let w = 0
@@ -84,6 +85,13 @@ while i < n
         if rqv[i] lt back_rdy_low
           let back_rdy_low = rqv[i]
         end
+      end
+    end
+  end
+  if w eq 2
+    if rv[i] lt 0.5
+      if rv[i-1] gt 0.5
+        let dip_rdy_falls = dip_rdy_falls + 1
       end
     end
   end
@@ -116,6 +124,7 @@ let back_rdy_rises = edges[3]
 let back_pg_rises = edges[4]
 let back_pg_short = edges[5]
 let dip_pg_rises = edges[7]
+let dip_pg_short = edges[8]
 echo "start_rdy_rises = $&start_rdy_rises"
 echo "start_pg_rises = $&start_pg_rises"
 echo "start_pg_short = $&start_pg_short"
@@ -124,5 +133,7 @@ echo "back_rdy_rises = $&back_rdy_rises"
 echo "back_pg_rises = $&back_pg_rises"
 echo "back_pg_short = $&back_pg_short"
 echo "dip_pg_rises = $&dip_pg_rises"
+echo "dip_pg_short = $&dip_pg_short"
+echo "dip_rdy_falls = $&dip_rdy_falls"
 .endc
 .end

@@ -11,8 +11,8 @@
 
 * PARAMETERS
 * tstop covers a PG as late as 4 us (3.25 us at ss_cold, docs/failures.md H13), the closing
-* (1 us) and 5 us beyond. tmax is 120 ps, not 100 ps, because
-* this bench judges PG and the sag of VRES, not the conversion efficiency.
+* (1 us) and 5 us beyond. tmax is 120 ps, not 100 ps, because this bench judges PG and the sag
+* of VRES, not the conversion efficiency.
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param tstop=11u tmax=120p

@@ -348,7 +348,9 @@ of the rest of the macro, the next round of work.
      - critical
      - RDY waits for the headroom replica with the kick over; VREF's level check removed
      - restart bench (restart_start_*, restart_back_*)
-     - met at every corner: one RDY and one PG rise, no PG pulse under 1 us, at the start and on RF back
+     - met at every corner: one RDY and one PG rise, no PG pulse under 1 us, at the start and on RF back;
+       in the dip to 0.4 V and back one PG rise, no short pulse and no RDY fall (restart_dip_pg,
+       restart_dip_pg_short, restart_dip_rdy, single-corner runs after the CI run)
    * - E15
      - PG stays high below 0.73 V on falls of 0.1 to 0.7 V/us; rf_drop read its figure after
        RF had returned

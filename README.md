@@ -161,6 +161,11 @@ The macro (signoff/seriesharvester.toml):
 | Switch bench: the same down to 0.6 V, PG falling there (the done latch resets) | at most 1000 | 420.05 | ns | ss_cold | 25.04 | 420.05 | met on the schematic |
 | Switch bench: VRES falls at 0.25 V/us to 0 V and stays there, VOUT left on its 10 pF; lowest gate voltage | at least -50 | -2.1156 | mV | tt | -2.1156 | -1.7912 | met on the schematic |
 
+The rows ramp_pg_once, ramp_rdy_once (no second PG or RDY rise on the ramps), restart_dip_pg,
+restart_dip_pg_short and restart_dip_rdy (one PG rise, no short pulse and no RDY fall in the dip
+and return) came after that run. They are met at every corner, 0 / 0 / 1 / 0 / 0 at each, in
+`signoff sim signoff/seriesharvester.toml ramp|restart --corner C` at @NEWC@.
+
 Open, each listed in signoff/pending with its cause:
 
 - twin_gain: -4.58% at ss_cold (+3.69% tt, +1.72% ff_hot) against +10%, out of reach after seven recorded sizing attempts and the

@@ -678,10 +678,10 @@ H12. **The bias-free level cut the hysteresis at ss_cold (item H9).** The level'
      214.0 mV and 0.748 V (pg and ramp benches, commit 7c902e5).
 H13. **Wake and the reference's slow recovery from the kick (items H4 and H10).** The kick pulls
    PB to about 0.02 V, so every PB mirror runs far above I_U and NB rises to 0.70 V against
-   0.55 V settled. The core then comes down with the time constant of NB and PB, whose gates are
-   about 2 pF and 1 pF of l = 8 mirrors, at a current of 10 to 18 nA: VREF settles with a time
-   constant of 8 to 12 us at tt (restart bench, tt, run to 90 us, VREF fitted from 44 to 85 us),
-   and NB with 15 us or more. While the core is overdriven the stack guard conducts and its
+   0.55 V settled. The core then comes down slowly: VREF settles with a time constant of 8 to
+   12 us at tt (restart bench, tt, run to 90 us, VREF fitted from 44 to 85 us), and NB with 15 us
+   or more. The gates on NB and PB, some 30 and 12 l = 8 mirror units (estimated from their
+   area, not read from a run, at about 2 pF and 1 pF), are charged by 10 to 18 nA. While the core is overdriven the stack guard conducts and its
    mirror holds HX low, so PG waits for the recovery: the wake bench reads PG at 2.72 us at
    tt, 3.25 us at ss_cold and 2.07 us at ff_hot (commit 7c902e5, its window run on to 6 us).
    Released earlier, PG is decided on a VREF that is still moving, and even so the hold ends
@@ -696,7 +696,7 @@ H13. **Wake and the reference's slow recovery from the kick (items H4 and H10).*
    - The same with the last follower L3 at w=2 l=2: the dip's VREF error rose to 36% at tt.
    - A weaker kick, MSU w=0.42 with l=8 and l=4: the core started late and VREF overshot to
      0.67 V, as the guard had nothing to act on.
-   A PG within 2 us on a settled reference needs a core that settles in about a microsecond,
+   By estimate, a PG within 2 us on a settled reference needs a core that settles in about 1 us,
    roughly ten times faster: either ten times the core current, which the quiescent-current row
    (tt) cannot carry, or mirrors an order smaller in gate area, which costs the matching that
    VREF and the divider rest on. More attempts in item H15. Open, listed in signoff/pending.
