@@ -164,7 +164,7 @@ The macro (signoff/seriesharvester.toml):
 The rows ramp_pg_once, ramp_rdy_once (no second PG or RDY rise on the ramps), restart_dip_pg,
 restart_dip_pg_short and restart_dip_rdy (one PG rise, no short pulse and no RDY fall in the dip
 and return) came after that run. They are met at every corner, 0 / 0 / 1 / 0 / 0 at each, in
-`signoff sim signoff/seriesharvester.toml ramp|restart --corner C` at @NEWC@.
+`signoff sim signoff/seriesharvester.toml ramp|restart --corner C` at commit f84e83a.
 
 Open, each listed in signoff/pending with its cause:
 
