@@ -63,22 +63,29 @@ XMHOLD G HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 * Bias-free. The diode stack conducts from about 1.1 V (ff_hot) to 1.8 V (ss_cold) and MSU mirrors
 * MRN about 1500 times. On release R2 keeps its charge until MRF or MRG empty it, so the OTA takes
 * the load over without a step.
+* Whenever EN is low, ENX turns MRD on and the native MRL drains R2 with its zero-gate current
+* (about 15 nA at ss_cold, 0.8 uA at ff_hot), far above MRT's leakage. This needs no bias, so a
+* latch that comes up released on a slow rise cannot leave MSU on.
 XMRT R0 ENB VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR1 R1 R1 R0 R0 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2 R2 R2 R1 R1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRS R2 HOLD RD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN RD R2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRF R2 NB RF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRD RF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRL R2 VSS RF VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRD RF ENX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ENX = NOT EN, full rail
+XMXP ENX EN VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMXN ENX EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRG R2 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSU VRES R2 VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* SHUNT
+* W = 16 um sinks the 170 uA that the multiplier gives at most (0 dBm, ff_hot).
 * ---- LOOP-GAIN PROBE ------------------------------------------------------------------------
 VLG G GS dc 0 ac {lgv}
 ILG VSS G dc 0 ac {lgi}
 
-* SHUNT
-* W = 16 um sinks the 170 uA that the multiplier gives at most (0 dBm, ff_hot).
 XMS VRES GS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * WIRE LOADS AND WELLS
@@ -97,6 +104,7 @@ Cw_RF RF VSS 0.255f         $ 3 um
 Cw_R0 R0 VSS 0.255f         $ 3 um
 Cw_R1 R1 VSS 0.255f         $ 3 um
 Cw_KS KS VSS 0.255f         $ 3 um
+Cw_ENX ENX VSS 0.85f        $ 10 um
 Cw_KT KT VSS 0.255f         $ 3 um
 Cw_IQ IQ VSS 0.255f         $ 3 um
 Cw_VV VV VSS 0.425f         $ 5 um
