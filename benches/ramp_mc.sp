@@ -9,15 +9,14 @@
 .include "spice/sh_switch.spice"
 
 * OPTIONS
-* trtol 1 and chgtol 0.01 fC: with the defaults a step of several us, taken where nothing moves,
-* can switch the logic's fF nodes all at once and land a latch in either state.
-* gmin 10 fS: the divider's units carry about 7 pA at 0 C, and the default 1 pS across every
-* junction draws enough at each tap to move its quasi-static ratio by up to 4% (docs/failures.md, H17).
-.options method=gear trtol=1 chgtol=1e-17 gmin=1e-14 klu
+* trtol 1 and chgtol 0.01 fC: with the defaults a step of a few hundred ns, taken where nothing
+* moves, can switch the logic's fF nodes all at once and land a latch in either state.
+.options method=gear trtol=1 chgtol=1e-17 klu
 
 * PARAMETERS
 * rate in V/s. The ramp stops at 1.3 V, below the limiter's clamp, holds, and falls to 0.6 V,
-* below the lowest falling threshold allowed and above RDY's release.
+* below the lowest falling threshold allowed and above RDY's release. The step limit is 1 mV of
+* the ramp.
 .param rate=1e3 rsrc=100 vtop=1.3 vlow=0.6 thold=50u
 .param t1={vtop/rate} t2={t1+thold} t3={t2+(vtop-vlow)/rate} tstop={t3+thold}
 
@@ -61,7 +60,10 @@ let rv = v(r)
 let n = length(qv)
 let qd = qv[1,n-1] - qv[0,n-2]
 let rd = rv[1,n-1] - rv[0,n-2]
+let upv = v(top)
+let upd = upv[1,n-1]
 let pg_rises = mean(qd gt 0.5)*(n-1)
+let pg_rises_up = mean((qd gt 0.5)*(upd gt 0.5))*(n-1)
 let pg_falls = mean(qd lt -0.5)*(n-1)
 let rdy_rises = mean(rd gt 0.5)*(n-1)
 let rdy_falls = mean(rd lt -0.5)*(n-1)
@@ -70,6 +72,7 @@ echo "vrise_v = $&vrise_v"
 echo "vfall_v = $&vfall_v"
 echo "hyst_mv = $&hyst_mv"
 echo "pg_rises = $&pg_rises"
+echo "pg_rises_up = $&pg_rises_up"
 echo "pg_falls = $&pg_falls"
 echo "rdy_rises = $&rdy_rises"
 echo "rdy_falls = $&rdy_falls"

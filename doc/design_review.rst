@@ -372,6 +372,45 @@ of the rest of the macro, the next round of work.
      - switch bench (switch_gate_dip)
      - met: gate at -2.1 to -1.8 mV at the lowest
 
+Findings after the third round
+------------------------------
+
+Raised against the third round from runs of the whole macro on slow ramps through 100 ohm under
+mismatch, and from reading the documents against the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 22 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - status
+   * - F1
+     - Slow rise at ff_hot: the latch releases before the bias, the start-up clamp's gate floats
+       up, and a mismatch sample holds VRES at 0.96 V without PG
+     - critical
+     - the clamp's gate drained without bias while EN is low (docs/failures.md, L16)
+     - ramp_mc bench, 30 samples (ramp_mc_clamp_off, ramp_mc_pg_rise_once, ramp_mc_pg_rise)
+     - F1_STATUS
+   * - F2
+     - On slow ramps PG rises before a decision on a valid reference, or again just after it
+       falls
+     - critical
+     - comparator output through a Schmitt trigger (H19); level, replica, latch and core start
+       open (H18, H20 to H22)
+     - ramp_mc bench at 1 V/ms (ramp_mc_pg_once); a 1 V/s bench is not built
+     - F2_STATUS
+   * - F3
+     - The documents overstate the 0 dBm start-up peak, VOUT before PG and the single PG and RDY
+       edges
+     - minor
+     - the documents name the window, the load and the starts that the runs cover
+     - reading against the startup, wake, ramp and restart runs
+     - fixed
+
 Crossings
 ---------
 

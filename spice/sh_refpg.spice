@@ -303,8 +303,8 @@ XMOL4 OL3 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as
 * O2 held low while RSTS
 XMO3 O2 RSTS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * O3 = NOT O2, Schmitt trigger
-* O2 crosses slowly at I_U/4, and the switch's gate drive dents VRES just after PG falls. The
-* trigger's hysteresis keeps that kick on O2 from setting STATE again.
+* O2 crosses slowly at I_U/4, and the switch's gate drive dents VRES just after PG moves. The
+* trigger's hysteresis keeps that kick on O2 from turning the decision back.
 XMI3P1 O3P O2 VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3P2 O3 O2 O3P VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N1 O3N O2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -387,47 +387,9 @@ XMHG3 HG2 NH HG3 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.5
 XMHG4 HG3 NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * HX low below the level
 XMHV HX LVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* HX low while the core is off (NV)
-XMHC HX NV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Another I_U/8 while HXB is high, so the replica passes at 1.5 times the current that it
-* fails at. MHH sits above the sink, as MLH does on LV.
-XMHH HX HXB HH1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHK1 HH1 NB HH2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHK2 HH2 NB HH3 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHK3 HH3 NB HH4 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHK4 HH4 NB HH5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHK5 HH5 NB HH6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHK6 HH6 NB HH7 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHK7 HH7 NB HH8 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHK8 HH8 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* HXI = NOT HX, lvt pull-up
-XMIHP HXI HX VRES VRES sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIHN HXI HX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* HXS = NOT HXI, Schmitt trigger, as on the level
-XMHSP1 HXP HXI VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHSP2 HXS HXI HXP VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHSN1 HXN HXI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHSN2 HXS HXI HXN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHSPF HXP HXS VSS VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHSNF HXN HXS VRES VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* HXB = NOT HXS
-XMHBP HXB HXS VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHBN HXB HXS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ==== CORE RUNNING ====
-* NV is high while the core carries far less than I_U. On a slow rise the core can sit in a
-* low-current state with VREF far under its value, which the ratiometric replica does not see.
-* Pull-up, eight natives at VGS = 0 or less: 8 nA at tt, 0.6 nA at ss_cold, 58 nA at ff_hot
-XMNV1 VRES NV NV1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNV2 NV1 NV NV2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNV3 NV2 NV NV3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNV4 NV3 NV NV4 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNV5 NV4 NV NV5 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNV6 NV5 NV NV6 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNV7 NV6 NV NV7 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNV8 NV7 NV NV VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Sink, eight NB units
-XMNVS NV NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* HXB = NOT HX, lvt pull-up
+XMIHP HXB HX VRES VRES sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIHN HXB HX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * HOK = NOR(HXB, LVB)
 XMIK1P HK1 HXB VRES VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIK2P HOK LVB HK1 VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -444,11 +406,6 @@ XMLV LV VSS VRES VRES sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.
 * Sink, two NB units
 XMLQ LV NB LS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLQ2 LV NB LS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Two more units while LVB is high, so the level rises about 30 mV above its fall. MLH sits above
-* them: on the trip LH (near VSS) shares charge with LV and LS is not disturbed.
-XMLH LV LVB LH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMLQ3 LH NB LS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLQ4 LH NB LS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Natives, for when the core is off
 XMLK1 LV VSS LK1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLK2 LK1 VSS LK2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -462,21 +419,9 @@ XMLK9 LK8 VSS LK9 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as
 XMLK10 LK9 VSS LS VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Sink cut by PD
 XMLS LS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* LVI = NOT LV, lvt pull-up, small gates
-XMILP LVI LV VRES VRES sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMILN LVI LV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* LVS = NOT LVI, Schmitt trigger
-* LV hangs at its trip on a slow ramp. A trigger on LV itself kicks LV back through its gates, so
-* it follows the plain inverter.
-XMISP1 LVP LVI VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMISP2 LVS LVI LVP VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMISN1 LVN LVI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMISN2 LVS LVI LVN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMISPF LVP LVS VSS VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMISNF LVN LVS VRES VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* LVB = NOT LVS
-XMLBP LVB LVS VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMLBN LVB LVS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* LVB = NOT LV, lvt pull-up, small gates
+XMILP LVB LV VRES VRES sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMILN LVB LV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VREF discharge, svt for low leakage
 XMVE1 VREF LVB VE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMVE2 VE RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -543,17 +488,6 @@ XMC2P BSTC PD BC1 VRES sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 XMC1N BSTC EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC2N BSTC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ENDS = NOT EN, delayed on EN's rise
-* EN lets STATE follow CMP before ENDS lets PG follow STATE, so PG rises only on a decision
-* taken while EN is up. ENDL falls through a two-unit NB sink, about 0.1 us.
-XMED1 ENDL EN VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMED2 ENDL EN EDX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMED3 EDX NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMEI1P ENX ENDL VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMEI1N ENX ENDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMEI2P ENDS ENX VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMEI2N ENDS ENX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * ==== DECISION LATCH ====
 * STATE follows CMP while EN and holds otherwise, through PD as well, so the tap is kept.
 * SN = NAND(EN, CMP)
@@ -579,13 +513,13 @@ XMLR1N STATEB RN LRX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 XMLR2N LRX STATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ==== PG ====
-* PGI = NOR(STATEB, ENDS, PD, LVB)
+* PGI = NOR(STATEB, DLB, PD, LVB)
 XMQ1P Q1 STATEB VRES VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQ2P Q2 ENDS Q1 VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ2P Q2 DLB Q1 VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ3P Q3 PD Q2 VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ4P PGI LVB Q3 VRES sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ1N PGI STATEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMQ2N PGI ENDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQ2N PGI DLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQ3N PGI PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQ4N PGI LVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PG buffer
@@ -669,20 +603,6 @@ CwRN RN VSS 0.9f
 CwPGI PGI VSS 0.9f
 CwPGB PGB VSS 0.9f
 CwVE VE VSS 0.9f
-CwENDL ENDL VSS 0.9f
-CwENX ENX VSS 0.9f
-CwENDS ENDS VSS 0.9f
-CwEDX EDX VSS 0.9f
 CwO3P O3P VSS 0.9f
 CwO3N O3N VSS 0.9f
-CwLVI LVI VSS 0.9f
-CwLVS LVS VSS 0.9f
-CwLVP LVP VSS 0.9f
-CwLVN LVN VSS 0.9f
-CwLH LH VSS 0.9f
-CwHXI HXI VSS 0.9f
-CwHXS HXS VSS 0.9f
-CwHXP HXP VSS 0.9f
-CwHXN HXN VSS 0.9f
-CwNV NV VSS 1.8f
 .ends sh_refpg

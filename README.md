@@ -13,20 +13,27 @@ switched supply, VOUT, for the rest of the tag.
   and drives a 16 um nfet_01v8 shunt. A capacitor from VRES into the OTA tail boosts it on a fast
   rise once the reference is valid. Until then a latch holds the shunt gate low, and a bias-free
   start-up clamp (a diode stack mirrored into a 200 um shunt) holds VRES from about 1.1 V
-  (ff_hot) to 1.8 V (ss_cold).
+  (ff_hot) to 1.8 V (ss_cold). While the latch is released the clamp's gate is drained without
+  bias, so a slow rise cannot leave the clamp on.
 - MOS-only reference (sh_refpg): three stacked threshold differences of nfet_01v8 against
   nfet_01v8_lvt give VREF (0.385 to 0.391 V at VRES = 1.1 V, 0.399 to 0.404 V at the clamp),
   shared with a hysteretic power-good comparator on two taps of one 17-unit divider, and a ready
   detector. RDY and the comparator's settle wait for a replica of the reference stack's top
-  branch, and a bias-free VRES level clears PG on falls of any rate.
+  branch, a bias-free VRES level clears PG on falls of any rate, and the comparator's output
+  stage is a Schmitt trigger, so that a dent in VRES as the switch moves cannot turn a decision
+  back.
 - PMOS load switch with soft start (sh_switch), gate OR(PGB, PD) driven from VRES.
 
 Status: the core is drawn, DRC and LVS clean, and extracted; the other blocks are schematics.
 The Python model is fitted at every corner from block runs and held to the transistors; the
 datasheet ([docs/datasheet.md](docs/datasheet.md)) gives the curves and figures with their
 sources. Every mode change (cold start, slow and fast falls, a dip and return, PD) has a bench
-that counts PG and RDY edges at every corner. What is not met or not built is listed in
-`signoff/pending`, which `make test` prints.
+that counts PG and RDY edges at every corner. Those runs step RF on at the powers that they
+name, or ramp VRES from a stiff source: an ideal source, or 100 ohm at 1 V/ms with 30 mismatch
+samples a corner. A slow rise from a weak source, such as the multiplier at low power as a tag
+moves into the field, can give several PG pulses and make RDY fall, because closing the switch
+takes charge from the reservoir faster than the source refills it. What is not met or not built
+is listed in `signoff/pending`, which `make test` prints.
 
 ![Layout of the sh_mult core](docs/sh_mult_layout.png)
 
@@ -57,9 +64,9 @@ island in one deep n-well at VRES. Made by `make gds`; the picture by
 |---|---|---|
 | RFP, RFN | in | differential RF from the off-macro L-match; no DC path inside but junctions; the balun holds them at 0 V DC |
 | VRES | out | harvested supply, 1.0 to 1.5 V working; clamps at 1.75 to 1.79 V at 0 dBm in steady state; 20 pF inside |
-| VOUT | out | VRES switched to the tag once PG = 1 and PD = 0; tested with 10 pF and 1 Mohm, the largest VOUT capacitance it is specified for |
+| VOUT | out | VRES switched to the tag once PG = 1 and PD = 0; tested with 10 pF and 1 Mohm, the largest VOUT capacitance it is specified for. It stays under 100 mV before PG with that load; with less capacitance on VOUT the switch's gate lifts it well above 100 mV before PG, although the switch stays open |
 | PG | out | power good: rises at 1.116 / 1.102 / 1.129 V and falls at 0.926 / 0.927 / 0.939 V at tt / ss_cold / ff_hot, means of 30 mismatch samples (pg bench, commit 3ad8837; spread in the datasheet) |
-| RDY | out | the reset of the tag's always-on logic: rises once VRES passes about 0.8 V and the reference's headroom replica passes with its start-up kick over; then held until VRES falls to 0.33 to 0.36 V (1 V/ms fall, ramp bench, commit 3ad8837); PD cannot force it |
+| RDY | out | the reset of the tag's always-on logic: rises once VRES passes about 0.8 V and the reference's headroom replica passes with its start-up kick over; then held until VRES falls to 0.33 to 0.36 V (1 V/ms fall, ramp bench, commit 3ad8837); PD cannot force it. One rise and no fall are shown for RF stepping on and for ramps from a stiff source; a slow rise from a weak source can make RDY fall and rise again |
 | PD | in | power down: opens the switch and drops the comparator to its leakage floor, holding its decision; undriven, a keeper pulls it to VSS |
 | VSS | ground | |
 

@@ -919,6 +919,95 @@ M6. **Run time of the model bench.** With the second macro run and 30 samples th
    shared: tt 333 s (197 s before), ss_cold 372 s, ff_hot 321 s. The planted fault reruns the
    bench at every corner, so CI pays this twice.
 
+## Slow ramps through a source resistance (fourth round)
+
+The whole macro with VRES ramped from 0 to 1.3 V through 100 ohm and back to 0.6 V, RF off,
+under the kit's mismatch (the ramp_mc bench: `signoff sim signoff/seriesharvester.toml ramp_mc
+--corner C --samples 30`, at 1 V/ms and, in scratch runs, at 1 V/s, or a scratch copy of a run's
+deck with more nodes saved). Unless a note says otherwise the "before" figures are at commit
+aa4a0a7 with the bench added. Items L16 and H19 are in the netlists. The other sh_refpg changes
+of items H18 to H22 were made and run on a branch of this round and are not in the netlists:
+together they were not yet run through the other benches, and a fast ramp found one of them
+wrong (item H21).
+
+L16. **The start-up clamp holds VRES down after a release that came before the bias.** ff_hot,
+   1 V/ms, sample 1 of 40: PG never rose, VRES stopped at 0.96 V with 3.4 mA through the 100 ohm,
+   R2 at 0.72 V, EN at 0 V and ENB at VRES, NB 0.33 V. Below about 0.6 V the latch is undecided
+   (EN 0.04 to 0.16 V, ENB near 0 V), so MRT and MRS conduct and R2 follows MRN to 0.39 V; once
+   ENB rises, R2 floats and MRT's leakage (about 2 nA at ff_hot) lifts it, while MRF, on an NB of
+   0.29 to 0.33 V, sinks far less. MSU then holds VRES below the level at which NB would come up.
+   With the nominal device R2 reached 0.51 V and fell only once NB passed 0.45 V. From 100 kohm
+   to 2.2 V the same sample stopped at 0.42 to 0.47 V with R2 at 0.40 to 0.44 V. Fix: MRD's gate
+   on ENX, a full-rail inverter of EN, and a native MRL from R2 into RF, so R2 is drained at the
+   native's zero-gate current (15 nA at ss_cold, 0.8 uA at ff_hot, one operating point each)
+   whenever EN is low. The same seed then raises PG at 1.096 V with R2 at 0.6 mV at 1.3 V, and
+   from 100 kohm VRES rises to the clamp (the new devices shift the draws of the later ones).
+H17. **The quasi-static taps at ss_cold are gmin's.** On the 1 V/s ramp the nominal device at
+   ss_cold (with the sh_refpg of items H18 to H20) raised PG at 1.058 V and dropped it at 0.942 V
+   (116.6 mV), against 1.105 and 0.930 V at 1 V/ms. An operating point of sh_refpg alone at VRES = 1.0 V, ss, 0 C, put the taps at
+   6.23/17 (D6) and 6.99/17 (D7) and D1 at 1.44/17: each unit carries 1 to 7 pA there, and each
+   well junction carried 0.63 pA, which is ngspice's 1 pS gmin times its 0.63 V of reverse bias.
+   The kit's junctions leak a few fA at that corner. With gmin at 10 fS the same run reads
+   1.097 / 0.920 V (177 mV), so a quasi-static bench needs that setting. At about 1 V/ms (the pg
+   and ramp_mc benches) the speed-up capacitors set the taps.
+H18. **The level hangs at its trip on a slow ramp.** ff_hot, nominal, 1 V/s: near 0.752 V LV sat at
+   the inverter's threshold with LVB at 0.25 to 0.6 V, VREF was emptied and refilled, HX and RDY
+   followed, RDY rose 52 times, and the run spent 8552 of its 14755 time points there. Issue 20's
+   PG pulses at 0.73 to 0.76 V came from the same mid-level LVB. Attempts, in order:
+   - One more NB unit on LV while LVB is high, plain inverter kept: at ss_cold, 1 V/s, LV settled
+     at 0.552 V with LVB at 0.51 V on the fall.
+   - Two more units and a Schmitt trigger on LV itself: as LVB rose its feedback devices lifted
+     the trigger's inner nodes, and their gates lifted LV by 40 mV and more; LVB fell back, two to
+     five pulses on each fall at 1 V/ms (tt, ff_hot).
+   - The plain inverter, then the trigger, with the extra units' switch at their foot: when the
+     switch closed it emptied the units' source node into LS, which rose 18 mV, the main sinks
+     weakened and LV rose back: three or four LVB pulses on each fall at every corner.
+   - The switch above the extra units, so their node (near VSS) shares its charge with LV on
+     the trip: one LVB edge each way at the three corners at 1 V/ms. Without the extra
+     units, the VREF emptying that LVB starts pulled NB 15 mV down through the NB devices whose
+     drains follow VREF, and that alone took LV back over its trip.
+H19. **PG rises again just after it falls.** ff_hot, nominal, 1 V/ms: PG fell at 0.943 V and rose
+   35 ns later for 40 ns. The opening switch's gate drive dented VRES by 5 mV; O2, just past the
+   inverter's threshold and moving at I_U/4, was lifted 58 mV by MS2A, CMP rose and, with EN high,
+   set STATE. Eighteen of forty mismatch samples gave two or three PG rises. With item L16 in and
+   the bench's tighter step control, 26 of 30 samples at ff_hot gave more than one rise, three of
+   them before the top of the ramp. Fix: O3 is a Schmitt trigger on O2. Every one of the 30
+   samples at ff_hot then gives one PG rise and one fall.
+H20. **PG on a latch that no decision set.** Issue 20's ff_hot sample: STATE went high while EN
+   was low, with LVB at mid-level, and PG rose as DLB fell, some 50 ns before EN let the
+   comparator clear STATE. Tried: PG on ENDS, EN delayed on its rise by a two-unit NB sink
+   (about 0.1 us), in place of DLB, so that PG waits for STATE to have followed CMP.
+H21. **The headroom replica hangs at its trip.** ss_cold, 1 V/s, with items H18 to H20 in: sample
+   10 dropped PG at 0.936 V on lost headroom and raised it eight more times within 0.1 ms. HX sat
+   at its trip with HXB at 0.55 V, and each HXB pulse emptied the settle timer. An extra I_U/4 while
+   HXB is high kept the replica from ever passing at tt and ss_cold (it carries about I_U/2, item
+   H2). I_U/8 more while HXB is high, with the switch above it and a Schmitt trigger after the
+   plain inverter, gave samples 4 and 10 one PG rise each (1.080 and 1.079 V), but after a
+   10 V/us ramp to 1.5 V at tt the overdriven NB sinks held HX at 0.27 V or less for 20 us, and the
+   ramp bench found neither RDY nor PG. With the trigger alone the fast ramp gave RDY and PG
+   again (PG at the top of the ramp); the slow samples were not run to their end.
+H22. **PG decided on a core that has not started.** ss_cold, 1 V/s, sample 5: from 0.6 to 1.0 V
+   the core sat at NB 0.19 to 0.27 V and PB 0.18 to 0.26 V under VRES (0.49 to 0.55 V and 0.55 to
+   0.6 V settled), with VREF at 0.23 to 0.27 V, then jumped to its settled state near 1.03 V. The
+   replica compares two copies of the same core current, and the level's sinks are NB units, so
+   both passed, and PG rose at 0.761 V with IN at 0.265 V over VREF at 0.237 V. The kick (CSU)
+   does nothing on a slow rise. Fix: NV, eight natives at VGS = 0 or less (8 nA at tt, 0.6 nA at ss_cold, 58 nA at
+   ff_hot, one operating point each) against eight NB units, holding HX low while the core carries
+   far less than I_U. A first NV with four lvt PMOS (gate at VSS) as its pull-up outgrew the
+   sink above 1.2 V at tt (NV 1.02 V at VRES = 1.29 V), and RDY never rose. With the natives,
+   sample 5 rose at 1.053 V, after the core's jump; with the trigger alone on HX (item H21) at
+   1.002 V, with 103 mV of hysteresis, on a VREF still coming up. The core's low state itself is
+   untouched: a start-up that acts on a slow rise is still needed.
+H23. **Latches switched by the simulator's step, not by the circuit.** With the default chgtol
+   (10 fC), a step of 0.8 us at ff_hot, 1 V/s, moved every node of the RDY loop at once, and RDY
+   fell with no path that could pull it down (HOK low, RDY holding HNR low). With trtol 1 and
+   chgtol 0.01 fC the 1 V/ms ramp keeps RDY high where chgtol 0.1 fC alone dropped it (ff_hot,
+   sample 9, its deck rerun). On the 1 V/s ramp, steps of 0.1 to 0.4 ms still flip RDY in some
+   runs: with 0.1 us steps forced across the level's trip RDY held there and fell 30 ms later,
+   right after a 0.4 ms step, and with 10 us steps forced from 1.8 s to the end RDY held (ff_hot,
+   nominal). The ramp_mc bench keeps trtol 1 and chgtol 0.01 fC at 1 V/ms; a 1 V/s row needs a
+   step limit that holds the latches, or must leave RDY out.
+
 ## Notes moved out of the netlists
 
 The comments of the benches and of sh_top, sh_switch and sh_limiter carried some design history.
