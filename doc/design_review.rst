@@ -394,7 +394,8 @@ mismatch, and from reading the documents against the runs.
      - critical
      - the clamp's gate drained without bias while EN is low (docs/failures.md, L16)
      - ramp_mc bench, 30 samples (ramp_mc_clamp_off, ramp_mc_pg_rise_once, ramp_mc_pg_rise)
-     - F1_STATUS
+     - met at every corner: R2 under 0.1 mV at 1.3 V and one PG rise, at 1.062 to 1.193 V, in
+       each of 30 samples
    * - F2
      - On slow ramps PG rises before a decision on a valid reference, or again just after it
        falls
@@ -402,7 +403,8 @@ mismatch, and from reading the documents against the runs.
      - comparator output through a Schmitt trigger (H19); level, replica, latch and core start
        open (H18, H20 to H22)
      - ramp_mc bench at 1 V/ms (ramp_mc_pg_once); a 1 V/s bench is not built
-     - F2_STATUS
+     - the 1 V/ms rows met at every corner; the rest open, listed in signoff/pending
+       (slow_ramp_1vs)
    * - F3
      - The documents overstate the 0 dBm start-up peak, VOUT before PG and the single PG and RDY
        edges
