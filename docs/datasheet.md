@@ -26,9 +26,9 @@ resistors and capacitors low). Input power is the power delivered into the off-m
 |---|---|---|
 | RFP, RFN | in | differential RF from the L-match; no DC path inside except junctions |
 | VRES | out | harvested supply, 20 pF inside; clamped near 1.75 V |
-| VOUT | out | VRES switched to the tag while PG = 1 and PD = 0 (tested with 10 pF and 1 Mohm) |
+| VOUT | out | VRES switched to the tag while PG = 1 and PD = 0 (tested with 10 pF and 1 Mohm); with less capacitance it can rise well above 100 mV before PG, with the switch open |
 | PG | out | power good, from the hysteretic comparator |
-| RDY | out | reset of the tag's always-on logic; high once VRES and the reference's headroom are up, held until VRES collapses |
+| RDY | out | reset of the tag's always-on logic; high once VRES and the reference's headroom are up, then held until VRES falls to about 0.35 V on RF steps and stiff ramps; a slow rise from a weak source can make it fall |
 | PD | in | power down: opens the switch and drops the comparator to its leakage floor; an undriven PD is pulled to VSS |
 | VSS | ground | |
 
@@ -53,14 +53,23 @@ schematics.
 | PCE | -6 dBm, 39 kohm | 31.9% | 31.0% | 32.1% | extracted |
 | VRES | -10 dBm, 100 kohm | 1.754 V | 1.713 V | 1.759 V | extracted |
 | Clamp (highest VRES over the last 100 cycles) | 0 dBm, no load | 1.797 V | 1.773 V | 1.807 V | extracted |
-| Highest VRES from VRES = 0 | 0 dBm, no load | 1.674 V | 1.880 V | 1.672 V | extracted |
+| Highest VRES within 2.5 us of RF on, from VRES = 0 | 0 dBm, no load | 1.674 V | 1.880 V | 1.672 V | extracted |
 | Wake-up, RF on to PG (limit 2 us, missed) | -6 dBm, 39 kohm, from 0 V | 2.72 us | 3.25 us | 2.06 us | extracted |
-| VOUT before PG | the same run | 49 mV | 53 mV | 37 mV | extracted |
+| VOUT before PG | the same run, 10 pF and 1 Mohm on VOUT | 49 mV | 53 mV | 37 mV | extracted |
 | Limiter loop phase margin (worst) | over clamp currents and source resistances | 50.0 deg | 52.6 deg | 48.8 deg | schematic |
 | PG rising threshold, mean / sigma | 30 mismatch samples, slow ramp | 1.116 V / 29 mV | 1.102 V / 30 mV | 1.129 V / 27 mV | schematic |
 | PG falling threshold, mean / sigma | the same samples | 0.926 V / 32 mV | 0.927 V / 34 mV | 0.939 V / 23 mV | schematic |
 | VREF | VRES = 1.1 V | 0.388 V | 0.385 V | 0.391 V | schematic |
 | VREF | VRES = 1.75 V | 0.402 V | 0.399 V | 0.404 V | schematic |
+
+VOUT before PG holds for 10 pF and 1 Mohm on VOUT. With less capacitance on VOUT the switch's
+gate, which its pull-ups take to VRES, couples VOUT well above 100 mV before PG, although the
+switch stays open.
+
+The start-up peaks are read within 1.5 us of RF on (2.5 us from VRES = 0). From VRES = 1.0 V at
+ff_hot VRES is still rising at 1.5 us and peaks later, above 1.95 V: a copy of that run's deck
+taken on to 5 us gives 1.920 V at 1.5 us and 1.967 V at 2.43 us (outside CI, commit 0b2d9bb).
+The specification's 0 dBm row, read over the final 100 RF cycles, is the clamp row above.
 
 The wake-up misses its 2 us at every corner: after its start-up kick the reference core runs far
 above its current and settles slowly, and PG waits for it (listed in signoff/pending, with the cause
@@ -69,7 +78,10 @@ in docs/failures.md, H13).
 ## Mode changes
 
 Every start, fall, dip and PD case runs at every corner and counts PG and RDY edges, not only
-levels. Same CI run.
+levels. RF steps on at the powers named, or VRES is ramped from a stiff source (an ideal one, or
+100 ohm at 1 V/ms with 30 mismatch samples a corner). A slow rise from a weak source, such as the
+multiplier at low power, can give several PG pulses and make RDY fall, because closing the switch
+takes charge from the reservoir faster than the source refills it. Same CI run.
 
 | Case | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
