@@ -9,6 +9,10 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
+* OPTIONS
+* KLU: the default solver's figures, 11 to 16% faster on 1.5 us of the wake_on and rf_drop decks
+.options klu
+
 * PARAMETERS
 * RF stops at toff, once PG is up at every corner (with toff = 4 us the bench cut RF before PG
 * rose at ff_hot, docs/failures.md H13), and comes back 2 ns after VRES has fallen to vback.

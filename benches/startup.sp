@@ -9,6 +9,10 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
+* OPTIONS
+* KLU: the default solver's figures, 11 to 16% faster on 1.5 us of the wake_on and rf_drop decks
+.options klu
+
 * PARAMETERS
 .param f=433e6 pin_dbm=0 vpre=0
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}

@@ -9,6 +9,10 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
+* OPTIONS
+* KLU: the default solver's figures, 11 to 16% faster on 1.5 us of the wake_on and rf_drop decks
+.options klu
+
 * PARAMETERS
 * tstop runs past the 2 us limit so that a late PG is read as a figure (it rose at 3.25 us at
 * ss_cold, docs/failures.md H13); a PG later than tstop finds no measure and fails.
