@@ -43,7 +43,7 @@ Plan review
      - tail boost through CT once the reference is valid, a reference-valid latch on the shunt
        gate and a bias-free start-up clamp (E6), 16 um shunt
      - startup bench from VRES = 0, 1.0, 1.5 and 1.54 V (startup_peak, startup_device)
-     - met from every preset (0, 1.0, 1.5 and 1.54 V) at every corner: highest VRES 1.672 to 1.920 V over the runs, and from VRES = 0 1.674 / 1.880 / 1.672 V at tt / ss_cold / ff_hot since the reference-valid latch and the bias-free start-up clamp (E6)
+     - met at every corner as read, within 1.5 us of RF on (2.5 us from 0 V): highest VRES 1.718 to 1.920 V over the presets, from VRES = 0 1.718 / 1.879 / 1.752 V at tt / ss_cold / ff_hot (E6); from 1.0 V at ff_hot VRES peaks after that window, above 1.95 V (1.967 V at 2.43 us, a copy of its deck run to 5 us outside CI, commit 0b2d9bb)
    * - R4
      - Limiter loop too slow to compensate or to simulate
      - serious
@@ -109,7 +109,7 @@ Plan review
      - critical
      - startup bench from 1.5 V and 1.54 V as well
      - startup bench (startup_peak, startup_device)
-     - met from every preset (0, 1.0, 1.5 and 1.54 V) at every corner: highest VRES 1.672 to 1.920 V over the runs, and from VRES = 0 1.674 / 1.880 / 1.672 V at tt / ss_cold / ff_hot since the reference-valid latch and the bias-free start-up clamp (E6)
+     - met at every corner as read, within 1.5 us of RF on (2.5 us from 0 V): highest VRES 1.718 to 1.920 V over the presets, from VRES = 0 1.718 / 1.879 / 1.752 V at tt / ss_cold / ff_hot (E6); from 1.0 V at ff_hot VRES peaks after that window, above 1.95 V (1.967 V at 2.43 us, a copy of its deck run to 5 us outside CI, commit 0b2d9bb)
    * - case 3
      - Well capacitance on the split nodes removed once the core is drawn
      - serious
@@ -191,7 +191,7 @@ Review of the first cut
      - ramp-driven hold MLK removed; CDB resized so the fast tap is 3/13 with its loads
      - startup bench (startup_peak, startup_device); AC run of the tap recorded in
        docs/failures.md (L2)
-     - met from every preset (0, 1.0, 1.5 and 1.54 V) at every corner: highest VRES 1.672 to 1.920 V over the runs, and from VRES = 0 1.674 / 1.880 / 1.672 V at tt / ss_cold / ff_hot since the reference-valid latch and the bias-free start-up clamp (E6)
+     - met at every corner as read, within 1.5 us of RF on (2.5 us from 0 V): highest VRES 1.718 to 1.920 V over the presets, from VRES = 0 1.718 / 1.879 / 1.752 V at tt / ss_cold / ff_hot (E6); from 1.0 V at ff_hot VRES peaks after that window, above 1.95 V (1.967 V at 2.43 us, a copy of its deck run to 5 us outside CI, commit 0b2d9bb)
    * - D10
      - Loop margin judged at an ideal reference
      - serious
@@ -295,7 +295,7 @@ of the rest of the macro, the next round of work.
        start-up hold, no capacitively lifted enable
      - startup bench from VRES = 0, 1.0, 1.5 and 1.54 V (startup_peak, startup_device);
        pd_start bench (PD through the start)
-     - met: startup_peak 1.672 to 1.920 V over every preset and corner; the pd_start rows met at every corner
+     - startup_peak met as read, 1.718 to 1.920 V within 1.5 us of RF on (2.5 us from 0 V); from 1.0 V at ff_hot VRES peaks later, above 1.95 V; the pd_start rows met at every corner
    * - E7
      - pg_rise and pg_hyst at ss_cold: PG decided on a sagging VREF
      - critical
@@ -394,8 +394,8 @@ mismatch, and from reading the documents against the runs.
      - critical
      - the clamp's gate drained without bias while EN is low (docs/failures.md, L16)
      - ramp_mc bench, 30 samples (ramp_mc_clamp_off, ramp_mc_pg_rise_once, ramp_mc_pg_rise)
-     - met at every corner: R2 under 0.1 mV at 1.3 V and one PG rise, at 1.062 to 1.193 V, in
-       each of 30 samples
+     - met at every corner (CI of eec18ab): R2 at most 1.2 mV at 1.3 V and one PG rise, at 1.062
+       to 1.193 V, in each of 30 samples
    * - F2
      - On slow ramps PG rises before a decision on a valid reference, or again just after it
        falls

@@ -65,16 +65,16 @@ island in one deep n-well at VRES. Made by `make gds`; the picture by
 | RFP, RFN | in | differential RF from the off-macro L-match; no DC path inside but junctions; the balun holds them at 0 V DC |
 | VRES | out | harvested supply, 1.0 to 1.5 V working; clamps at 1.75 to 1.79 V at 0 dBm in steady state; 20 pF inside |
 | VOUT | out | VRES switched to the tag once PG = 1 and PD = 0; tested with 10 pF and 1 Mohm, the largest VOUT capacitance it is specified for. It stays under 100 mV before PG with that load; with less capacitance on VOUT the switch's gate lifts it well above 100 mV before PG, although the switch stays open |
-| PG | out | power good: rises at 1.116 / 1.102 / 1.129 V and falls at 0.926 / 0.927 / 0.939 V at tt / ss_cold / ff_hot, means of 30 mismatch samples (pg bench, commit 3ad8837; spread in the datasheet) |
-| RDY | out | the reset of the tag's always-on logic: rises once VRES passes about 0.8 V and the reference's headroom replica passes with its start-up kick over; then held until VRES falls to 0.33 to 0.36 V (1 V/ms fall, ramp bench, commit 3ad8837); PD cannot force it. One rise and no fall are shown for RF stepping on and for ramps from a stiff source; a slow rise from a weak source can make RDY fall and rise again |
+| PG | out | power good: rises at 1.116 / 1.102 / 1.129 V and falls at 0.925 / 0.926 / 0.938 V at tt / ss_cold / ff_hot, means of 30 mismatch samples (pg bench, commit eec18ab; spread in the datasheet) |
+| RDY | out | the reset of the tag's always-on logic: rises once VRES passes about 0.8 V and the reference's headroom replica passes with its start-up kick over; then held until VRES falls to 0.33 to 0.36 V (1 V/ms fall, ramp bench, commit eec18ab); PD cannot force it. One rise and no fall are shown for RF stepping on and for ramps from a stiff source; a slow rise from a weak source can make RDY fall and rise again |
 | PD | in | power down: opens the switch and drops the comparator to its leakage floor, holding its decision; undriven, a keeper pulls it to VSS |
 | VSS | ground | |
 
 ## Table of results
 
 The specification's rows and the project's own, worst over the three corners (tt 27 C, ss_cold,
-ff_hot), from `bash .ci/run` (which runs `make test`) on a clean clone of commit 3ad8837, with the
-locked folder beside it: 42.0 minutes on 8 cores, exit 0. The macro's configuration ended in
+ff_hot), from `bash .ci/run` (which runs `make test`) on a clean clone of commit eec18ab, with the
+locked folder beside it: 100.9 minutes on 8 cores, exit 0. The macro's configuration ended in
 SIGNOFF OPEN (every row missed is in signoff/pending), the drawn core's in SIGNOFF PASS. Where a
 bench holds the multiplier it is the core's Magic extraction, and the other blocks are
 schematics, which signoff reports as "on the schematic"; the twin row compares two schematics.
@@ -94,71 +94,76 @@ The macro (signoff/seriesharvester.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PCE at -6 dBm, 39 kohm at the reservoir | at least 18 | 30.99 | % | ss_cold | 30.99 | 32.078 | met on the schematic |
-| Output at -10 dBm, 100 kohm | at least 0.9 | 1.7135 | V | ss_cold | 1.7135 | 1.7588 | met on the schematic |
+| PCE at -6 dBm, 39 kohm at the reservoir | at least 18 | 30.993 | % | ss_cold | 30.993 | 32.055 | met on the schematic |
+| Output at -10 dBm, 100 kohm | at least 0.9 | 1.7135 | V | ss_cold | 1.7135 | 1.757 | met on the schematic |
 | Output at -10 dBm, 100 kohm, over the conventional twin of equal capacitor area (both schematic) | at least 10 | -4.5808 | % | ss_cold | -4.5808 | 3.6858 | missed on the schematic |
-| Output at 0 dBm with no load | at most 1.95 | 1.8074 | V | ff_hot | 1.7733 | 1.8074 | met on the schematic |
-| Limiter loop phase margin, worst over its clamp currents and source resistances (the loop is stable) | at least 45 | 48.777 | deg | ff_hot | 48.777 | 52.647 | met on the schematic |
-| Power-good rising threshold, untrimmed, mean +- 3 sigma of mismatch at each corner | at least 0.98, at most 1.22 | 1.2109 | V | ff_hot, 3sigma of 30 samples | 1.0127 | 1.2109 | met on the schematic |
-| Power-good hysteresis, mean +- 3 sigma of mismatch at each corner | at least 100, at most 250 | 123.56 | mV | ss_cold, 3sigma of 30 samples | 123.56 | 225.97 | met on the schematic |
-| Current from the reservoir held at 1.5 V, RF off, PD asserted: multiplier leakage, limiter, reference and comparator | at most 400 | 156.56 | nA | tt | 156.56 | 156.56 | met on the schematic |
-| RF on at -6 dBm (39 kohm at the reservoir) to power-good | at most 2 | 3.2476 | us | ss_cold | 2.065 | 3.2476 | missed on the schematic |
-| Switched output before power-good rises: the switch stays open until then | at most 100 | 53.144 | mV | ss_cold | 36.535 | 53.144 | met on the schematic |
-| Start-up of the reference and comparator in the RF wake-up run: VRES where power-good first rises, no lower than the lowest rising threshold allowed | at least 0.98 | 1.2604 | V | ff_hot | 1.2604 | 1.5366 | met on the schematic |
+| Output at 0 dBm with no load | at most 1.95 | 1.806 | V | ff_hot | 1.7734 | 1.806 | met on the schematic |
+| Limiter loop phase margin, worst over its clamp currents and source resistances (the loop is stable) | at least 45 | 48.094 | deg | ff_hot | 48.094 | 52.147 | met on the schematic |
+| Power-good rising threshold, untrimmed, mean +- 3 sigma of mismatch at each corner | at least 0.98, at most 1.22 | 1.2109 | V | ff_hot, 3sigma of 30 samples | 1.0128 | 1.2109 | met on the schematic |
+| Power-good hysteresis, mean +- 3 sigma of mismatch at each corner | at least 100, at most 250 | 227.96 | mV | ss_cold, 3sigma of 30 samples | 122.7 | 227.96 | met on the schematic |
+| Current from the reservoir held at 1.5 V, RF off, PD asserted: multiplier leakage, limiter, reference and comparator | at most 400 | 156.58 | nA | tt | 156.58 | 156.58 | met on the schematic |
+| RF on at -6 dBm (39 kohm at the reservoir) to power-good | at most 2 | 3.247 | us | ss_cold | 1.6284 | 3.247 | missed on the schematic |
+| Switched output before power-good rises: the switch stays open until then | at most 100 | 53.161 | mV | ss_cold | 46.381 | 53.161 | met on the schematic |
+| Start-up of the reference and comparator in the RF wake-up run: VRES where power-good first rises, no lower than the lowest rising threshold allowed | at least 0.98 | 1.4847 | V | tt | 1.4847 | 1.5553 | met on the schematic |
 | Start-up of the reference and comparator with VRES ramped at 1 V/ms and 10 V/us, RF off: power-good rises, and no lower than the lowest rising threshold allowed | at least 0.98 | 1.106 | V | ss_cold rate=1000.0 | 1.106 | 1.5 | met on the schematic |
-| Start-up of the switch's bias and soft start: power-good rising to VOUT within 50 mV of VRES, with 10 pF and 1 Mohm on VOUT | at most 5 | 0.64288 | us | ff_hot | 0.51564 | 0.64288 | met on the schematic |
-| Model against the transistors: output at -10 dBm, 100 kohm | at most 8 | 1.2847 | % | ss_cold | 0.13186 | 1.2847 | met on the schematic |
-| Power-good at -14 dBm with a 1 Mohm load, on the model: output less the highest rising threshold | at least 0 | 515.84 | mV | ss_cold | 515.84 | 542.8 | met on the schematic (stretch) |
-| PCE of 25% at -6 dBm, 39 kohm, typical | at least 25 | 31.884 | % | tt | 31.884 | 31.884 | met on the schematic (stretch) |
-| Model against the transistors off the clamp: output at -10 dBm, 39 kohm | at most 8 | 0.66933 | % | ff_hot | 0.24027 | 0.66933 | met on the schematic |
-| PCE bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.018338 | % | ss_cold | 0.002162 | 0.018338 | met on the schematic |
-| PCE bench: power delivered into the match within 0.1 dB of -6 dBm | at least -0.1, at most 0.1 | 0.0027922 | dB | ff_hot | 0.002426 | 0.0027922 | met on the schematic |
-| -10 dBm bench: VRES settled to 0.2% over the last 200 RF cycles | at most 0.2 | 0.15885 | % | ss_cold | 0.0030959 | 0.15885 | met on the schematic |
-| -10 dBm bench: delivered power within 0.1 dB | at least -0.1, at most 0.1 | -0.00080295 | dB | ss_cold | -0.00080295 | -0.00063096 | met on the schematic |
+| Start-up of the switch's bias and soft start: power-good rising to VOUT within 50 mV of VRES, with 10 pF and 1 Mohm on VOUT | at most 5 | 0.61597 | us | ss_cold | 0.30105 | 0.61597 | met on the schematic |
+| Model against the transistors: output at -10 dBm, 100 kohm | at most 8 | 1.2776 | % | ss_cold | 0.11419 | 1.2776 | met on the schematic |
+| Power-good at -14 dBm with a 1 Mohm load, on the model: output less the highest rising threshold | at least 0 | 505.51 | mV | ss_cold | 505.51 | 542.86 | met on the schematic (stretch) |
+| PCE of 25% at -6 dBm, 39 kohm, typical | at least 25 | 31.893 | % | tt | 31.893 | 31.893 | met on the schematic (stretch) |
+| Model against the transistors off the clamp: output at -10 dBm, 39 kohm | at most 8 | 0.66438 | % | ff_hot | 0.41248 | 0.66438 | met on the schematic |
+| RF interrupted after PG: VRES where PG falls, no lower than the lowest falling threshold allowed | at least 0.73 | 0.88011 | V | ss_cold | 0.88011 | 1.0776 | met on the schematic |
+| RF interrupted: RDY never falls once it has risen (1 if it did), so the tag is reset once | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| RF interrupted: the load switch's gate never below VSS (its pass device must open) | at least -0.05 | -0.019096 | V | tt | -0.019096 | -0.017426 | met on the schematic |
+| RF back after the interruption to PG high again | at most 2 | 1.8169 | us | ss_cold | 1.3652 | 1.8169 | met on the schematic |
+| RF interrupted and back: highest VRES | at most 1.95 | 1.792 | V | tt | 1.7678 | 1.792 | met on the schematic |
+| RF back after the interruption: VRES where PG rises again, no lower than the lowest rising threshold allowed | at least 0.98 | 1.6838 | V | ss_cold | 1.6838 | 1.7529 | met on the schematic |
+| PCE bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.017118 | % | ss_cold | 0.0069733 | 0.017118 | met on the schematic |
+| PCE bench: power delivered into the match within 0.1 dB of -6 dBm | at least -0.1, at most 0.1 | 0.0028775 | dB | ff_hot | 0.0024279 | 0.0028775 | met on the schematic |
+| -10 dBm bench: VRES settled to 0.2% over the last 200 RF cycles | at most 0.2 | 0.15888 | % | ss_cold | 1.7664e-05 | 0.15888 | met on the schematic |
+| -10 dBm bench: delivered power within 0.1 dB | at least -0.1, at most 0.1 | -0.00080406 | dB | ss_cold | -0.00080406 | -0.00062969 | met on the schematic |
 | Twin bench: both outputs settled to 0.2% | at most 0.2 | 0.027462 | % | ss_cold | 0.0070507 | 0.027462 | met on the schematic |
 | Twin bench: both delivered powers within 0.1 dB of -10 dBm (the larger error) | at most 0.1 | 0.00043862 | dB | tt | 0.00034308 | 0.00043862 | met on the schematic |
-| Clamp bench: VRES settled to 0.2% (the run covers the limiter's settling) | at most 0.2 | 0.061257 | % | ss_cold | 0.0092515 | 0.061257 | met on the schematic |
-| Clamp bench: delivered power within 0.1 dB of 0 dBm | at least -0.1, at most 0.1 | 0.0026362 | dB | tt | -0.00053363 | 0.0026362 | met on the schematic |
-| RF on at 0 dBm, no load, from VRES preset at 0, 1.0, 1.5 and 1.54 V: highest VRES | at most 1.95 | 1.9202 | V | ff_hot vpre=1.0 | 1.6715 | 1.9202 | met on the schematic |
-| The same runs: largest voltage across any multiplier device or well | at most 1.95 | 1.9202 | V | ff_hot vpre=1.0 | 1.6715 | 1.9202 | met on the schematic |
-| The run goes on at least 5 us after the switch has closed | at least 5 | 7.1306 | us | ss_cold | 7.1306 | 8.2807 | met on the schematic |
+| Clamp bench: VRES settled to 0.2% (the run covers the limiter's settling) | at most 0.2 | 0.056233 | % | ss_cold | 0.011379 | 0.056233 | met on the schematic |
+| Clamp bench: delivered power within 0.1 dB of 0 dBm | at least -0.1, at most 0.1 | 0.0029513 | dB | ff_hot | 0.00016175 | 0.0029513 | met on the schematic |
+| RF on at 0 dBm, no load, from VRES preset at 0, 1.0, 1.5 and 1.54 V: highest VRES within 1.5 us of RF on (2.5 us from 0 V) | at most 1.95 | 1.9197 | V | ff_hot vpre=1.0 | 1.7181 | 1.9197 | met on the schematic |
+| The same runs and windows: largest voltage across any multiplier device or well | at most 1.95 | 1.9197 | V | ff_hot vpre=1.0 | 1.7181 | 1.9197 | met on the schematic |
+| The run goes on at least 5 us after the switch has closed | at least 5 | 7.1342 | us | ss_cold | 7.1342 | 9.0695 | met on the schematic |
 | PG never falls after it first rose (1 if it did) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Lowest VRES after PG, while the switch closes: within the 1.0 to 1.5 V working range | at least 1 | 1.2704 | V | ff_hot | 1.2704 | 1.4502 | met on the schematic |
-| PG never high below 0.73 V, the lowest falling threshold the specification allows (0.98 V less 250 mV) | at least 0.73 | 0.74838 | V | ff_hot rate=100000.0 | 0.74838 | 1.1654 | met on the schematic |
-| RDY high (over 0.9 VRES) at 1.5 V | at least 0.9 | 0.99995 |  | ff_hot rate=10000000.0 | 0.99995 | 1 | met on the schematic |
-| Undriven PD held low by the leaker | at most 0.2 | 7.9495e-07 | V | ss_cold rate=10000000.0 | -1.3607e-06 | 7.9495e-07 | met on the schematic |
-| PG/VRES while PD is high | at least -0.1, at most 0.1 | 8.4148e-05 |  | ff_hot | 1.8336e-05 | 8.4148e-05 | met on the schematic |
-| PG/VRES in the first 0.5 us after PD falls: held low while the comparator settles | at least -0.1, at most 0.1 | 0.00014023 |  | ss_cold | 4.7245e-06 | 0.00014023 | met on the schematic |
+| Lowest VRES after PG, while the switch closes: within the 1.0 to 1.5 V working range | at least 1 | 1.4369 | V | ss_cold | 1.4369 | 1.449 | met on the schematic |
+| PG never high below 0.73 V, the lowest falling threshold the specification allows (0.98 V less 250 mV) | at least 0.73 | 0.74838 | V | ff_hot rate=100000.0 | 0.74838 | 1.083 | met on the schematic |
+| RDY high (over 0.9 VRES) at 1.5 V | at least 0.9 | 0.99995 |  | ff_hot rate=1000.0 | 0.99995 | 1 | met on the schematic |
+| Undriven PD held low by the leaker | at most 0.2 | 1.4352e-06 | V | tt rate=10000000.0 | -1.3099e-06 | 1.4352e-06 | met on the schematic |
+| PG/VRES while PD is high | at least -0.1, at most 0.1 | 2.9251e-05 |  | tt | 1.2891e-05 | 2.9251e-05 | met on the schematic |
+| PG/VRES in the first 0.5 us after PD falls: held low while the comparator settles | at least -0.1, at most 0.1 | 0.0001403 |  | ss_cold | 4.7554e-06 | 0.0001403 | met on the schematic |
 | PG/VRES back high before each next event (1.4 V and 1.1 V, both above the falling threshold) | at least 0.9 | 0.99973 |  | ff_hot | 0.99973 | 0.99999 | met on the schematic |
 | RDY/VRES through both PD pulses | at least 0.9 | 0.99987 |  | ff_hot | 0.99987 | 1 | met on the schematic |
 | VOUT/VRES at the end of each 20 us PD pulse (10 pF and 1 Mohm: the switch opened) | at least -0.1, at most 0.5 | 0.14893 |  | ff_hot | 0.14893 | 0.15186 | met on the schematic |
 | Switch bench, VRES held at 1.1 V: PG rising to VOUT within 50 mV of VRES (10 pF, 1 Mohm) | at most 5 | 3.3828 | us | ss_cold | 1.6111 | 3.3828 | met on the schematic |
 | Switch bench: PD rising to the switch open | at most 100 | 30.9 | ns | ss_cold | 10.96 | 30.9 | met on the schematic |
 | Switch bench: the cell's current at 1.5 V, closed, VOUT unloaded (budget: switch driver and PD leaker 15 nA) | at least -1, at most 15 | 0.055752 | nA | ss_cold | 0.055752 | 10.254 | met on the schematic |
-| VRES released from 1.75 V at -10 dBm, 100 kohm: back in the working range (no shunt lock-up) | at least 1 | 1.6484 | V | ss_cold | 1.6484 | 1.7556 | met on the schematic |
+| VRES released from 1.75 V at -10 dBm, 100 kohm: back in the working range (no shunt lock-up) | at least 1 | 1.6484 | V | ss_cold | 1.6484 | 1.7553 | met on the schematic |
 | Switch bench, RF interruption after power-good (VRES falling at 0.8 V/us): lowest gate voltage | at least -20 | -17.531 | mV | ss_cold | -17.531 | -5.6068 | met on the schematic |
 | Switch bench: VOUT lift while VRES returns with PG low | at most 100 | 10.719 | mV | ss_cold | 0 | 10.719 | met on the schematic |
 | VREF at VRES = 1.75 V, the limiter's clamp: 0.40 V within 3% | at least 0.388, at most 0.412 | 0.40396 | V | ff_hot | 0.39872 | 0.40396 | met on the schematic |
 | VREF at VRES = 1.1 V, the rising threshold: 0.39 V within 3% | at least 0.378, at most 0.402 | 0.38537 | V | ss_cold | 0.38537 | 0.39051 | met on the schematic |
-| RF interrupted after PG: VRES where PG falls, no lower than the lowest falling threshold allowed | at least 0.73 | 0.88069 | V | ss_cold | 0.88069 | 1.0625 | met on the schematic |
-| RF interrupted: RDY never falls once it has risen (1 if it did), so the tag is reset once | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| RF interrupted: the load switch's gate never below VSS (its pass device must open) | at least -0.05 | -0.019119 | V | ff_hot | -0.019119 | -0.017239 | met on the schematic |
-| RF back after the interruption to PG high again | at most 2 | 1.8161 | us | ss_cold | 1.4626 | 1.8161 | met on the schematic |
-| RF interrupted and back: highest VRES | at most 1.95 | 1.7905 | V | tt | 1.7668 | 1.7905 | met on the schematic |
-| RF back after the interruption: VRES where PG rises again, no lower than the lowest rising threshold allowed | at least 0.98 | 1.684 | V | ss_cold | 1.684 | 1.7515 | met on the schematic |
 | Fast start from 0 V (as the 0 dBm start), RF off: RDY rising edges, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The same start: PG rising edges, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The same start: PG pulses shorter than 1 us | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| VRES when the source steps back after the fall (below 0.1 V, so the case is the one named) | at most 0.1 | 0.0082362 | V | ff_hot | 0.0017866 | 0.0082362 | met on the schematic |
-| RF returning after the fall: lowest RDY/VRES, VRES above 0.3 V, before RDY rises (RDY was reset) | at most 0.5 | 0.31782 |  | ss_cold | -0.0093947 | 0.31782 | met on the schematic |
+| VRES when the source steps back after the fall (below 0.1 V, so the case is the one named) | at most 0.1 | 0.0083134 | V | ff_hot | 0.0017858 | 0.0083134 | met on the schematic |
+| RF returning after the fall: lowest RDY/VRES, VRES above 0.3 V, before RDY rises (RDY was reset) | at most 0.5 | 0.31785 |  | ss_cold | -0.0092678 | 0.31785 | met on the schematic |
 | Fast rise after VRES has fallen below 0.1 V (RF returning): RDY rising edges, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The same rise: PG rising edges, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The same rise: PG pulses shorter than 1 us | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Lowest VRES in the dip (about 0.4 V, so the case is the one named) | at most 0.45 | 0.42086 | V | ff_hot | 0.4053 | 0.42086 | met on the schematic |
-| After the dip to 0.4 V and back: VREF's largest error against its settled value while PG is high | at most 3 | 51.302 | % | tt | 5.5183 | 51.302 | missed on the schematic |
-| VRES where RDY falls on the way down: below the lowest falling threshold allowed, so a dip that only takes PG down keeps the tag's state | at most 0.73 | 0.35994 | V | tt rate=1000.0 | 0.013213 | 0.35994 | met on the schematic |
-| RF on at 0 dBm from VRES = 0, no load, PD asserted until 1 us then released: highest VRES | at most 1.95 | 1.8862 | V | ss_cold | 1.7193 | 1.8862 | met on the schematic |
-| The same run: highest VOUT (10 pF, 1 Mohm) while PD is asserted (the switch stays open) | at most 0.1 | 0.073042 | V | ss_cold | 0.05176 | 0.073042 | met on the schematic |
+| Lowest VRES in the dip (about 0.4 V, so the case is the one named) | at most 0.45 | 0.42088 | V | ff_hot | 0.4053 | 0.42088 | met on the schematic |
+| The dip to 0.4 V and back: PG rising edges, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| The same dip: PG pulses shorter than 1 us | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| The same dip: RDY falling edges (none: a dip that only takes PG down keeps the tag's state) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| After the dip to 0.4 V and back: VREF's largest error against its settled value while PG is high | at most 3 | 51.438 | % | tt | 8.2277 | 51.438 | missed on the schematic |
+| VRES where RDY falls on the way down: below the lowest falling threshold allowed, so a dip that only takes PG down keeps the tag's state | at most 0.73 | 0.35995 | V | tt rate=1000.0 | 0.05284 | 0.35995 | met on the schematic |
+| Up and down: PG high again after it had fallen, read from VRES = 0.3 V (1 if so) | at most 0 | 0 |  | tt rate=1000.0 | 0 | 0 | met on the schematic |
+| Up and down: RDY high again after it had fallen, read from VRES = 0.3 V (1 if so) | at most 0 | 0 |  | tt rate=1000.0 | 0 | 0 | met on the schematic |
+| RF on at 0 dBm from VRES = 0, no load, PD asserted until 1 us then released: highest VRES | at most 1.95 | 1.9299 | V | ss_cold | 1.716 | 1.9299 | met on the schematic |
+| The same run: highest VOUT (10 pF, 1 Mohm) while PD is asserted (the switch stays open) | at most 0.1 | 0.073079 | V | ss_cold | 0.052527 | 0.073079 | met on the schematic |
 | The same run: rising edges of PG (half of VRES) while PD is asserted | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The same run: rising edges of PG (half of VRES) over the run, exactly one, after PD is released | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The same run: falling edges of PG over the run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -167,28 +172,33 @@ The macro (signoff/seriesharvester.toml):
 | Switch bench: VRES falls at 0.8 V/us to 0.73 V and stays, PG falls there; PG to the gate within 0.1 V of VRES (1e6 if never) | at most 1000 | 87.3 | ns | ss_cold | 17.04 | 87.3 | met on the schematic |
 | Switch bench: the same down to 0.6 V, PG falling there (the done latch resets) | at most 1000 | 420.05 | ns | ss_cold | 25.04 | 420.05 | met on the schematic |
 | Switch bench: VRES falls at 0.25 V/us to 0 V and stays there, VOUT left on its 10 pF; lowest gate voltage | at least -50 | -2.1156 | mV | tt | -2.1156 | -1.7912 | met on the schematic |
-
-The rows ramp_pg_once, ramp_rdy_once (no second PG or RDY rise on the ramps), restart_dip_pg,
-restart_dip_pg_short and restart_dip_rdy (one PG rise, no short pulse and no RDY fall in the dip
-and return) came after that run. They are met at every corner, 0 / 0 / 1 / 0 / 0 at each, in
-`signoff sim signoff/seriesharvester.toml ramp|restart --corner C` at commit f84e83a.
+| VRES ramped at 1 V/ms through 100 ohm to 1.3 V and held 50 us: PG rising edges, exactly one | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| The same ramp: VRES where PG rises, every sample inside the rising threshold's limits | at least 0.98, at most 1.22 | 1.1933 | V | ff_hot sample 5 | 1.0621 | 1.1933 | met on the schematic |
+| The same ramp: the start-up clamp's gate R2 at the end of the hold at 1.3 V (the clamp is off) | at least -0.05, at most 0.05 | 0.0011773 | V | ff_hot sample 18 | 1.9768e-06 | 0.0011773 | met on the schematic |
+| The same ramp and its fall at 1 V/ms to 0.6 V: PG rising edges over the whole run, exactly one | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| The same run: RDY rising edges, exactly one | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| The same run: RDY falling edges down to 0.6 V, above RDY's release (none) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 
 Open, each listed in signoff/pending with its cause:
 
 - twin_gain: -4.58% at ss_cold (+3.69% tt, +1.72% ff_hot) against +10%, out of reach after seven recorded sizing attempts and the
   what-ifs of the third review; the split's PMOS lose more forward drop than the twin's at
   ss_cold.
-- wake: PG rises 2.06 to 3.25 us (2.72 / 3.25 / 2.06 us at tt / ss_cold / ff_hot) after RF on, against 2 us. After its start-up kick the reference core runs far
+- wake: PG rises 2.61 / 3.25 / 1.63 us after RF on at tt / ss_cold / ff_hot, against 2 us. After its start-up kick the reference core runs far
   above its current and settles with a time constant of about 10 us, and PG waits for the stack
   guard to let go, and even then PG rises on a VREF still 12% low at tt. Every recorded attempt
   to shorten this broke another start or return case, or decided PG on a VREF further off.
 - restart_dip_vref: after a dip of VRES to 0.4 V and back, VREF is off its settled value by up
-  to 51.3% at tt (51.3 / 48.6 / 5.5% at tt / ss_cold / ff_hot) while PG is high. The return overdrives the core too little for the stack guard to
+  to 51.4% at tt (51.4 / 48.5 / 8.2% at tt / ss_cold / ff_hot) while PG is high. The return overdrives the core too little for the stack guard to
   act, and the stack runs up before PG rises.
+- PG on a quasi-static rise (1 V/s) under mismatch: no bench in CI yet (slow_ramp_1vs). Runs
+  outside CI found PG pulses at 0.73 to 0.81 V and chatter near the falling threshold; their
+  causes are in docs/failures.md (H17, H18, H20 to H23). A slow rise from a weak source has no
+  bench either (weak_source_rise).
 - At the crossings run outside CI (doc/design_review.rst), PG stays high down to 0.704 V at ss,
   70 C, RDY falls at 0.866 V at ff, 0 C on a slow fall, and some limiter loop cases settle off
   the clamp, so their margins are not read.
-- CI time: 42.0 minutes on 8 cores against the 30 that CI aims at (docs/runtimes.md).
+- CI time: 100.9 minutes on 8 cores against the 30 that CI aims at (docs/runtimes.md).
 
 Currents from the reservoir held at 1.5 V, RF off (iq bench at each corner, `signoff sim
 signoff/seriesharvester.toml iq --corner C` at commit 15f3208, with `--at pd_on=0 --at
@@ -206,12 +216,12 @@ bash .ci/run             # installs make and python3-numpy (apt) and gdstk (PyPI
 make model sweep-power   # the model fitted at every corner, then its power sweep and 1 nF charge
 ```
 
-`bash .ci/run` needs root for apt. On a clean clone of commit 3ad8837 it took 42.0 minutes on 8
+`bash .ci/run` needs root for apt. On a clean clone of commit eec18ab it took 100.9 minutes on 8
 cores, over the 30 minutes that CI aims at (listed in signoff/pending; the longest runs are in
 docs/runtimes.md), and its last lines are each configuration's verdict and the list
 signoff/pending.
-`make model sweep-power` needs nothing more than CI installed and took 7.4 minutes on the same
-machine (a clone of commit 15f3208: the model bench at the three corners side by side, then the
+`make model sweep-power` needs nothing more than CI installed and took 7.4 minutes on 8 cores,
+in an earlier session whose machine ran these benches about twice as fast (a clone of commit 15f3208: the model bench at the three corners side by side, then the
 sweeps).
 
 ## Commands

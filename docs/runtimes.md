@@ -2,27 +2,28 @@
 # Bench run times
 
 Longest ngspice run of each bench at each corner (seconds of wall time, one ngspice thread,
-runs sharing the machine's cores), from `make test` at commit 3ad8837.
+runs sharing the machine's cores), from `make test` at commit eec18ab.
 
-The whole `bash .ci/run` on a clean clone took 42.0 minutes of wall time on this machine's 8 cores.
+The whole `bash .ci/run` on a clean clone took 100.9 minutes of wall time on this machine's 8 cores.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| clamp | 144 | 133 | 150 | 3 |
-| iq | 11 | not run | not run | 1 |
+| clamp | 452 | 392 | 401 | 3 |
+| iq | 27 | not run | not run | 1 |
 | limiter_loop | not printed | not printed | not printed | 3 |
-| lockup | 168 | 179 | 175 | 3 |
-| pce | 145 | 132 | 123 | 3 |
+| lockup | 426 | 419 | 418 | 3 |
+| pce | 403 | 392 | 404 | 3 |
 | pd_start | not printed | not printed | not printed | 3 |
-| pd_toggle | 56 | 44 | 38 | 3 |
+| pd_toggle | 102 | 93 | 96 | 3 |
 | pg | not printed | not printed | not printed | 90 |
-| ramp | 24 | 29 | 25 | 15 |
+| ramp | 59 | 68 | 58 | 15 |
+| ramp_mc | not printed | not printed | not printed | 90 |
 | restart | not printed | not printed | not printed | 3 |
-| rf_drop | 497 | 528 | 500 | 3 |
-| sens | 268 | 268 | 265 | 3 |
-| startup | 260 | 211 | 189 | 12 |
+| rf_drop | 1623 | 1111 | 1054 | 3 |
+| sens | 780 | 750 | 787 | 3 |
+| startup | 336 | 307 | 380 | 12 |
 | switch | not printed | not printed | not printed | 3 |
 | twin | not printed | not printed | not printed | 3 |
 | vref | not printed | not printed | not printed | 3 |
-| wake | 252 | 239 | 233 | 3 |
-| wake_on | 799 | 775 | 798 | 3 |
+| wake | 543 | 533 | 570 | 3 |
+| wake_on | 1773 | 1738 | 1744 | 3 |
