@@ -193,7 +193,7 @@ Open, each listed in signoff/pending with its cause:
   act, and the stack runs up before PG rises.
 - PG on a quasi-static rise (1 V/s) under mismatch: no bench in CI yet (slow_ramp_1vs). Runs
   outside CI found PG pulses at 0.73 to 0.81 V and chatter near the falling threshold; their
-  causes are in docs/failures.md (H17, H18, H20 to H23). A slow rise from a weak source has no
+  causes are in docs/failures.md (H17, H18, H20 to H24). A slow rise from a weak source has no
   bench either (weak_source_rise).
 - At the crossings run outside CI (doc/design_review.rst), PG stays high down to 0.704 V at ss,
   70 C, RDY falls at 0.866 V at ff, 0 C on a slow fall, and some limiter loop cases settle off

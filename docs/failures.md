@@ -1007,6 +1007,15 @@ H23. **Latches switched by the simulator's step, not by the circuit.** With the 
    right after a 0.4 ms step, and with 10 us steps forced from 1.8 s to the end RDY held (ff_hot,
    nominal). The ramp_mc bench keeps trtol 1 and chgtol 0.01 fC at 1 V/ms; a 1 V/s row needs a
    step limit that holds the latches, or must leave RDY out.
+H24. **RDY falls at the level's trip on a slow fall.** ff_hot, 1 V/s, the landed netlists of
+   commit eec18ab, a copy of ramp_mc's run folder with rate=1 and more nodes saved (signoff's
+   mismatch samples 5 and 6): on the way down RDY fell at VRES = 0.7216 and 0.7285 V, with LVB
+   high (the level tripped) and EN low, where the 1 V/ms fall releases it at 0.34 V. Sample 5
+   also gave RDY a second rise at 0.730 V on the way up, 1.2 ms after the first, while LVB sat
+   at 0.03 to 0.41 V (item H18). Both raised PG once (1.113 and 1.127 V) and dropped it once
+   (0.950 and 0.970 V). Not yet read further: whether a path drops RDY there or the steps do it
+   (item H23). Sample 8 was clean: PG rose at 1.159 V and fell at 0.988 V, RDY rose once and held
+   to 0.6 V. Samples 1 to 4 and 7 ran more than 40 minutes each and were stopped.
 
 ## Notes moved out of the netlists
 
