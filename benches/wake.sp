@@ -10,7 +10,8 @@
 .include "spice/sh_switch.spice"
 
 * OPTIONS
-* KLU: the default solver's figures, 11 to 16% faster on 1.5 us of the wake_on and rf_drop decks
+* KLU, as in wake_on and rf_drop; the CI of commit eec18ab gave the same t_pg as the default
+* solver's run of 012d018 at every corner
 .options klu
 
 * PARAMETERS

@@ -10,7 +10,7 @@
 .include "spice/sh_switch.spice"
 
 * OPTIONS
-* KLU: the default solver's figures, 11 to 16% faster on 1.5 us of the wake_on and rf_drop decks
+* KLU: the first 1.5 us at tt gave the default solver's highest VRES to seven digits, 16% faster
 .options klu
 
 * PARAMETERS

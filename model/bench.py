@@ -68,7 +68,8 @@ PD_LOW, PD_HIGH = "Vpd PD 0 0", "Vpd PD VRES 0"
 TAIL_SPACING = 0.5e-6
 TAIL_LIMIT = 0.05               # largest extrapolated tail, share of VRES
 TAIL_STILL = 2e-4               # a last step under this share of VRES is taken as settled
-LANES = 3                       # ngspice processes at once: three corners side by side fill eight cores
+LANES = 3                       # ngspice processes at once; with three corners side by side the
+                                # planted fault's rerun keeps eight cores busy
 
 NGSPICE_FAULT = re.compile(
     r"(?im)^\s*(error|fatal)\b(?!\s*=)|^\s*error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
