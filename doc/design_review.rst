@@ -397,14 +397,11 @@ mismatch, and from reading the documents against the runs.
      - met at every corner (CI of eec18ab): R2 at most 1.2 mV at 1.3 V and one PG rise, at 1.062
        to 1.193 V, in each of 30 samples
    * - F2
-     - On slow ramps PG rises before a decision on a valid reference, or again just after it
-       falls
+     - PG on slow ramps before a valid decision, or again after it falls
      - critical
-     - comparator output through a Schmitt trigger (H19); level, replica, latch and core start
-       open (H18, H20 to H22)
-     - ramp_mc bench at 1 V/ms (ramp_mc_pg_once); a 1 V/s bench is not built
-     - the 1 V/ms rows met at every corner; the rest open, listed in signoff/pending
-       (slow_ramp_1vs)
+     - triggers on level, replica and comparator; PG after EN; core check (H18 to H22, H25 to H27)
+     - ramp_slow at 1 V/s, ramp_mc at 1 V/ms, 30 samples a corner
+     - open: one PG rise in every sample; slow_pg_hyst and ramp_mc_pg_rise missed (H26, H27)
    * - F3
      - The documents overstate the 0 dBm start-up peak, VOUT before PG and the single PG and RDY
        edges

@@ -19,9 +19,11 @@ switched supply, VOUT, for the rest of the tag.
   nfet_01v8_lvt give VREF (0.385 to 0.391 V at VRES = 1.1 V, 0.399 to 0.404 V at the clamp),
   shared with a hysteretic power-good comparator on two taps of one 17-unit divider, and a ready
   detector. RDY and the comparator's settle wait for a replica of the reference stack's top
-  branch, a bias-free VRES level clears PG on falls of any rate, and the comparator's output
-  stage is a Schmitt trigger, so that a dent in VRES as the switch moves cannot turn a decision
-  back.
+  branch and for a check that the core carries its current, a bias-free VRES level with
+  hysteresis clears PG on falls of any rate, and PG follows the comparator's latch only once the
+  latch has been enabled for about 0.1 us. The level, the replica and the comparator's output each
+  drive the logic through a Schmitt trigger, so that neither a quasi-static ramp nor a dent in
+  VRES as the switch moves leaves a logic input at mid-rail.
 - PMOS load switch with soft start (sh_switch), gate OR(PGB, PD) driven from VRES.
 
 Status: the core is drawn, DRC and LVS clean, and extracted; the other blocks are schematics.
@@ -29,8 +31,8 @@ The Python model is fitted at every corner from block runs and held to the trans
 datasheet ([docs/datasheet.md](docs/datasheet.md)) gives the curves and figures with their
 sources. Every mode change (cold start, slow and fast falls, a dip and return, PD) has a bench
 that counts PG and RDY edges at every corner. Those runs step RF on at the powers that they
-name, or ramp VRES from a stiff source: an ideal source, or 100 ohm at 1 V/ms with 30 mismatch
-samples a corner. A slow rise from a weak source, such as the multiplier at low power as a tag
+name, or ramp VRES from a stiff source: an ideal source, or 100 ohm at 1 V/ms and at 1 V/s with 30
+mismatch samples a corner. A slow rise from a weak source, such as the multiplier at low power as a tag
 moves into the field, can give several PG pulses and make RDY fall, because closing the switch
 takes charge from the reservoir faster than the source refills it. What is not met or not built
 is listed in `signoff/pending`, which `make test` prints.
@@ -191,10 +193,12 @@ Open, each listed in signoff/pending with its cause:
 - restart_dip_vref: after a dip of VRES to 0.4 V and back, VREF is off its settled value by up
   to 51.4% at tt (51.4 / 48.5 / 8.2% at tt / ss_cold / ff_hot) while PG is high. The return overdrives the core too little for the stack guard to
   act, and the stack runs up before PG rises.
-- PG on a quasi-static rise (1 V/s) under mismatch: no bench in CI yet (slow_ramp_1vs). Runs
-  outside CI found PG pulses at 0.73 to 0.81 V and chatter near the falling threshold; their
-  causes are in docs/failures.md (H17, H18, H20 to H24). A slow rise from a weak source has no
-  bench either (weak_source_rise).
+- PG on a quasi-static rise (ramp_slow: 1 V/s through 100 ohm, 30 mismatch samples a corner):
+  every sample gives one PG rise and one fall, but at ss_cold one sample's headroom replica
+  trips at 0.951 V on the fall, before its comparator does, for 97.7 mV of hysteresis against
+  100 (docs/failures.md, H26). On the 1 V/ms ramp one ff_hot sample's PG rises at 1.236 V
+  against 1.22: the core starts slowly there and PG now waits for it (H27). A slow rise from a
+  weak source has no bench (weak_source_rise).
 - At the crossings run outside CI (doc/design_review.rst), PG stays high down to 0.704 V at ss,
   70 C, RDY falls at 0.866 V at ff, 0 C on a slow fall, and some limiter loop cases settle off
   the clamp, so their margins are not read.

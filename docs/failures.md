@@ -925,10 +925,10 @@ The whole macro with VRES ramped from 0 to 1.3 V through 100 ohm and back to 0.6
 under the kit's mismatch (the ramp_mc bench: `signoff sim signoff/seriesharvester.toml ramp_mc
 --corner C --samples 30`, at 1 V/ms and, in scratch runs, at 1 V/s, or a scratch copy of a run's
 deck with more nodes saved). Unless a note says otherwise the "before" figures are at commit
-aa4a0a7 with the bench added. Items L16 and H19 are in the netlists. The other sh_refpg changes
-of items H18 to H22 were made and run on a branch of this round and are not in the netlists:
-together they were not yet run through the other benches, and a fast ramp found one of them
-wrong (item H21).
+aa4a0a7 with the bench added. Items L16 and H19 went into the netlists first (commit 0b2d9bb).
+The level's last form in item H18, PG on ENDS (H20), the trigger alone on HX (H21), the core
+check NV (H22) and the boost switches of item H26 went in together with the ramp_slow bench
+(items H25 and H26); the replica's extra I_U/8 of item H21 did not.
 
 L16. **The start-up clamp holds VRES down after a release that came before the bias.** ff_hot,
    1 V/ms, sample 1 of 40: PG never rose, VRES stopped at 0.96 V with 3.4 mA through the 100 ohm,
@@ -1016,6 +1016,51 @@ H24. **RDY falls at the level's trip on a slow fall.** ff_hot, 1 V/s, the landed
    (0.950 and 0.970 V). Not yet read further: whether a path drops RDY there or the steps do it
    (item H23). Sample 8 was clean: PG rose at 1.159 V and fell at 0.988 V, RDY rose once and held
    to 0.6 V. Samples 1 to 4 and 7 ran more than 40 minutes each and were stopped.
+
+H25. **A bench for the quasi-static rise (ramp_slow).** The same stimulus at 1 V/s from 0 V, with
+   gmin 10 fS (item H17), as the rows slow_pg_once, slow_pg_rise, slow_pg_fall_once and
+   slow_pg_hyst (30 samples a corner). With the landed sh_refpg of commit 88ddf68 it does not
+   finish: at ff_hot only samples 6 and 8 of the ten started ended (117 and 133 s, one PG edge
+   each, 1.129 and 1.157 V); samples 1 to 5 and 7 ran 15 minutes and were stopped, where a run of
+   the mended netlist took 1 to 5 minutes on the same loaded machine, and with ramp_mc's step
+   control (trtol 1, chgtol 0.01 fC) eight tt samples ran 27 minutes each without ending. The level
+   hangs at its trip there (item H18). With the sh_refpg of items H18 and H20 to H22, the ramp_mc
+   step control took 8 900 to 22 500 points and 7 to 30 minutes a run at ff_hot, spent in bursts of
+   thousands of 40 ps steps around the level's trip; the kit's default trtol and chgtol with a 4 ms
+   step limit took 980 to 2 150 points, and PG's rising edge in samples 1 and 3 to 8 moved by 3.3
+   mV at most (1.0955 to 1.1824 V against 1.0964 to 1.1823 V). RDY's edges did not agree between
+   the two settings (sample 6: two rises under the tight control, one under the default; samples 5,
+   7 and 8: two or three under the default, one under the tight), so the bench does not count RDY
+   (items H23 and H24). Result with those netlists (`signoff sim signoff/seriesharvester.toml
+   ramp_slow --corner C --samples 30`): ff_hot and tt, one PG rise and one fall in every sample,
+   rising at 1.077 to 1.191 V (ff_hot) and 1.059 to 1.175 V (tt), 153 to 181 mV of hysteresis;
+   ss_cold, sample 14 gave two rises and two falls (item H26), the other 29 one each.
+H26. **The headroom replica toggles with the settle timer.** ss_cold, 1 V/s, sample 14, PG high and
+   VRES falling through 0.950 V: HX sat at its trigger's threshold (0.588 V). As HXB rose, EN fell
+   and BSTC switched on the comparator's boost units, whose switches sat at their foot: the units'
+   sources fell and their channels drew charge from NB, which dipped from 0.592 to 0.582 V for some
+   microseconds, the replica's sink weakened, HX rose to 0.82 V and HXB fell. The timer ran out 1.2
+   us later while O2 was still coming down from the release (IN had not yet followed the tap change
+   to D6 at that current), STATE was set, PG rose at 0.9501 V for 0.3 us, and HXB rose again 37
+   times over the next 0.1 ms. Fix: each boost switch above its units, as MLH sits above the
+   level's extra units. The same sample then gives one PG rise (1.048 V) and one fall, but the fall
+   comes from the replica at 0.9506 V, before the comparator's own falling threshold, so its
+   hysteresis is 97.7 mV against at least 100 (row slow_pg_hyst). The replica's trip sits within a
+   few millivolts of the falling threshold in this sample; moving it down trades against VREF's
+   validity below the trip.
+
+H27. **PG waits for a core that starts late on a 1 V/ms rise (ff_hot).** ramp_mc, ff_hot, sample 5,
+   with the sh_refpg of items H18, H20 to H22 and H26: from 0.8 to 1.2 V the core ran at NB 0.30 to
+   0.37 V, far under I_U (NB about 0.47 V on the 1 V/s ramp). With the netlists of commit 88ddf68
+   the replica, which compares two copies of that current, passed from 0.8 V, EN was up, and PG
+   rose at 1.193 V on a VREF of 0.369 V, 5% under its settled value. With the core check NV (item
+   H22) HX stays low until the core has come up, and PG rises at 1.236 V, against at most 1.22 V
+   (row ramp_mc_pg_rise; 1.237 V in the 30-sample run made before item H26's switch move, whose
+   other 29 samples rose at 1.085 to 1.201 V). Three what-ifs on the same
+   sample: NV taken out, 1.223 V; NV left in but not driving HX, 1.251 V; NV's sink, the level's
+   extra units and the ENDS sink on smaller gates (about 90 um2 less gate on NB), 1.297 V. The late
+   rise is the core's slow start, which the kick CSU does not help on a slow rise; a start-up that
+   acts on slow rises is the open fix.
 
 ## Notes moved out of the netlists
 
