@@ -186,13 +186,19 @@ Open, each listed in signoff/pending with its cause:
 - twin_gain: -4.58% at ss_cold (+3.69% tt, +1.72% ff_hot) against +10%, out of reach after seven recorded sizing attempts and the
   what-ifs of the third review; the split's PMOS lose more forward drop than the twin's at
   ss_cold.
-- wake: PG rises 2.61 / 3.25 / 1.63 us after RF on at tt / ss_cold / ff_hot, against 2 us. After its start-up kick the reference core runs far
-  above its current and settles with a time constant of about 10 us, and PG waits for the stack
-  guard to let go, and even then PG rises on a VREF still 12% low at tt. Every recorded attempt
-  to shorten this broke another start or return case, or decided PG on a VREF further off.
+- wake: PG rises 1.68 / 3.45 / 1.27 us after RF on at tt / ss_cold / ff_hot, against 2 us, missed
+  at ss_cold. After its start-up kick the reference core runs far above its current and settles
+  with a time constant of about 10 us, and PG waits for the stack guard to let go. Every recorded
+  attempt to shorten this broke another start or return case, or decided PG on a VREF further off.
 - restart_dip_vref: after a dip of VRES to 0.4 V and back, VREF is off its settled value by up
-  to 51.4% at tt (51.4 / 48.5 / 8.2% at tt / ss_cold / ff_hot) while PG is high. The return overdrives the core too little for the stack guard to
-  act, and the stack runs up before PG rises.
+  to 9.5% at ff_hot (6.9 / 6.6 / 9.5% at tt / ss_cold / ff_hot) while PG is high, against 3%. The
+  return overdrives the core too little for the stack guard to act, and the stack runs up before
+  PG rises.
+- rf_drop_pg_back and ramp_rdy_release, lost with the slow-ramp mend: RF back after an
+  interruption, PG returns in 2.155 us at ss_cold against 2 us; on the 1 V/ms fall at tt the ramp
+  bench's default step control switches the RDY latch at the level's trip, at 0.809 V against
+  0.73 V, where the same deck under a tighter step control holds RDY to 0.360 V
+  (docs/failures.md, H28).
 - PG on a quasi-static rise (ramp_slow: 1 V/s through 100 ohm, 30 mismatch samples a corner):
   every sample gives one PG rise and one fall, but at ss_cold one sample's headroom replica
   trips at 0.951 V on the fall, before its comparator does, for 97.7 mV of hysteresis against

@@ -1062,6 +1062,19 @@ H27. **PG waits for a core that starts late on a 1 V/ms rise (ff_hot).** ramp_mc
    rise is the core's slow start, which the kick CSU does not help on a slow rise; a start-up that
    acts on slow rises is the open fix.
 
+H28. **Two rows lost with the mended sh_refpg, read from one-corner runs before CI.** (1) rf_drop,
+   ss_cold: RF back after the interruption, PG rises 2.155 us after RF returns against at most 2 us
+   (1.817 us with the sh_refpg of commit 88ddf68); the wake at ss_cold moved the same way (3.45 us
+   against 3.25 us), while at tt it came down to 1.68 us (2.61 us before). ENDS holds PG about 0.1
+   us after EN at I_U, longer at ss_cold, and the replica now passes through a trigger; the share
+   of each is not yet read from the waveforms. (2) ramp, tt, 1 V/ms fall: RDY falls at 0.809 V
+   against at most 0.73 V (0.36 V before). The same deck with ramp_mc's step control (gear, trtol
+   1, chgtol 0.01 fC) releases RDY at 0.360 V, and without the kit's compatibility mode at 0.360 V
+   too: with the default step control a step at the level's trip switches the RDY latch, as in item
+   H23. The ramp bench needs the tighter control; until then the row stands missed. The
+   dip-and-return error (restart_dip_vref) fell to 6.9% at tt, 6.6% at ss_cold and 9.5% at ff_hot
+   (51.4 / 48.5 / 8.2% before), still above 3%.
+
 ## Notes moved out of the netlists
 
 The comments of the benches and of sh_top, sh_switch and sh_limiter carried some design history.
