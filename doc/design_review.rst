@@ -394,8 +394,8 @@ mismatch, and from reading the documents against the runs.
      - critical
      - the clamp's gate drained without bias while EN is low (docs/failures.md, L16)
      - ramp_mc bench, 30 samples (ramp_mc_clamp_off, ramp_mc_pg_rise_once, ramp_mc_pg_rise)
-     - met at every corner (CI of eec18ab): R2 at most 1.2 mV at 1.3 V and one PG rise, at 1.062
-       to 1.193 V, in each of 30 samples
+     - R2 at most 1.2 mV at 1.3 V and one PG rise in each of 30 samples at every corner; the rise
+       at ff_hot sample 5 is 1.236 V since the core check of F2, missed (H27)
    * - F2
      - PG on slow ramps before a valid decision, or again after it falls
      - critical
