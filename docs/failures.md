@@ -1075,6 +1075,12 @@ H28. **Two rows lost with the mended sh_refpg, read from one-corner runs before 
    dip-and-return error (restart_dip_vref) fell to 6.9% at tt, 6.6% at ss_cold and 9.5% at ff_hot
    (51.4 / 48.5 / 8.2% before), still above 3%.
 
+H29. **CI of commit 7aaa691 ends in ERROR.** `bash .ci/run` on a clean clone, 8 cores: the spec
+   check took 7499 s and two errors came from the mended sh_refpg at ss_cold: the limiter_loop run
+   had not finished after 60 minutes (about 2300 s before), and the model bench stopped with
+   "limiter ramp does not rise steadily over 0.9 to 2.0 V". Not yet read: which change bends the
+   limiter's ramp there and slows the loop run. Until then this sh_refpg cannot land.
+
 ## Notes moved out of the netlists
 
 The comments of the benches and of sh_top, sh_switch and sh_limiter carried some design history.
