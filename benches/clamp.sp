@@ -9,6 +9,11 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
+* OPTIONS
+* KLU: on the sens deck at tt (its first 0.6 us) the same iterations and figures to seven
+* digits as the default solver, in a third of its factor time.
+.options klu
+
 * PARAMETERS
 * rload = 1 Tohm stands for no load
 .param f=433e6 pin_dbm=0 rload=1e12 vpre=1.5

@@ -9,6 +9,11 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
+* OPTIONS
+* KLU: on the sens deck at tt (its first 0.6 us) the same iterations and figures to seven
+* digits as the default solver, in a third of its factor time.
+.options klu
+
 * PARAMETERS
 * vpre = 1.75 V lies above the clamp level at ss_cold, so the shunt gate starts charged.
 .param f=433e6 pin_dbm=-10 rload=100k vpre=1.75

@@ -7,6 +7,13 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
+* OPTIONS
+* Gear, trtol 1 and chgtol 0.01 fC, as in ramp_mc: with the default step control a long step
+* across the level's trip on the 1 V/ms fall switched the RDY latch at tt (RDY released at
+* 0.809 V; with this control 0.360 V; docs/failures.md, H23, H28). KLU: on the sens deck at tt
+* (its first 0.6 us) the same iterations and figures to seven digits as the default solver.
+.options method=gear trtol=1 chgtol=1e-17 klu
+
 * PARAMETERS
 * rate in V/s
 .param rate=1e3 vtop=1.5 thold=20u

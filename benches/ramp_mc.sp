@@ -15,8 +15,8 @@
 
 * PARAMETERS
 * rate in V/s. The ramp stops at 1.3 V, below the limiter's clamp, holds, and falls to 0.6 V,
-* below the lowest falling threshold allowed and above RDY's release. The step limit is 1 mV of
-* the ramp.
+* below the lowest falling threshold allowed and above RDY's release. The step limit is 2 mV of
+* the ramp: against 1 mV, tt sample 1 took 13% less time and PG's edges moved by 0.1 mV at most.
 .param rate=1e3 rsrc=100 vtop=1.3 vlow=0.6 thold=50u
 .param t1={vtop/rate} t2={t1+thold} t3={t2+(vtop-vlow)/rate} tstop={t3+thold}
 
@@ -42,7 +42,7 @@ Br r 0 V = (v(VRES) > 0.3 && v(RDY) > 0.5*v(VRES)) ? 1 : 0
 Btop top 0 V = time < {t2} ? 1 : 0
 
 * CONTROL
-.tran {tstop/1e6} {tstop} 0 {tstop/2000} uic
+.tran {tstop/1e6} {tstop} 0 {tstop/1000} uic
 .control
 set num_threads=1
 save v(VRES) v(q) v(r) v(top) v(Xdut.Xlim.R2)

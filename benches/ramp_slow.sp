@@ -18,8 +18,10 @@
 * PARAMETERS
 * rate in V/s: quasi-static, a thousand times slower than ramp_mc. The ramp stops at 1.3 V,
 * below the limiter's clamp, holds, and falls to 0.6 V, below the lowest falling threshold
-* allowed and above RDY's release. The step limit is 4 mV of the ramp; the circuit's own edges
-* set shorter steps where PG moves.
+* allowed and above RDY's release. The step limit is 2 mV of the ramp; the circuit's own edges
+* set shorter steps where PG moves. Against 4 mV, tt sample 1 took a third fewer Newton iterations
+* (large steps needed 12 a point) and PG's edges moved by 0.7 mV (ss_cold sample 14: 1.9 mV);
+* against 0.4 mV, by 1.8 mV (tt sample 1).
 .param rate=1 rsrc=100 vtop=1.3 vlow=0.6 thold=1m
 .param t1={vtop/rate} t2={t1+thold} t3={t2+(vtop-vlow)/rate} tstop={t3+thold}
 
@@ -43,7 +45,7 @@ Rvout VOUT 0 1meg
 Bq q 0 V = (v(VRES) > 0.3 && v(PG) > 0.5*v(VRES)) ? 1 : 0
 
 * CONTROL
-.tran {tstop/1e6} {tstop} 0 {tstop/500} uic
+.tran {tstop/1e6} {tstop} 0 {tstop/1000} uic
 .control
 set num_threads=1
 save v(VRES) v(q)

@@ -17,9 +17,11 @@
 * RF stops at toff, once PG is up at every corner (with toff = 4 us the bench cut RF before PG
 * rose at ff_hot, docs/failures.md H13), and comes back 2 ns after VRES has fallen to vback.
 * vback lies below the lowest falling threshold allowed (0.73 V) and above RDY's release.
+* tmax is 120 ps, as in wake_on, because this bench judges PG and VRES, not the conversion
+* efficiency.
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param toff=6u vback=0.7 tstop=10u tmax=100p
+.param toff=6u vback=0.7 tstop=10u tmax=120p
 
 * SOURCES
 * sh_rf of frontend.inc with its amplitude scaled by gate. The AGC integrator is held while the

@@ -7,6 +7,11 @@
 .include "spice/sh_mult_sch.spice"
 .include "spice/sh_mult_conv.spice"
 
+* OPTIONS
+* KLU: on the sens deck at tt (its first 0.6 us) the same iterations and figures to seven
+* digits as the default solver, in a third of its factor time.
+.options klu
+
 * PARAMETERS
 .param f=433e6 pin_dbm=-10 rload=100k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}

@@ -16,10 +16,12 @@
 
 * PARAMETERS
 * tstop runs past the 2 us limit so that a late PG is read as a figure (it rose at 3.25 us at
-* ss_cold, docs/failures.md H13); a PG later than tstop finds no measure and fails.
+* ss_cold, docs/failures.md H13); a PG later than tstop finds no measure and fails. tmax is
+* 120 ps, as in wake_on, because this bench judges PG and VOUT before it, not the conversion
+* efficiency.
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param tstop=4u tmax=100p
+.param tstop=4u tmax=120p
 
 * SOURCES
 Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}

@@ -4,6 +4,11 @@
 .include "${header}"
 .include "${netlist}"
 
+* Options
+* Gear: with the trapezoidal rule the source current rang at power-good's rise at ss_cold
+* (+-5 uA from step to step, VRES stepping back by up to 9 uV through the 1 ohm source).
+.options method=gear
+
 * Sources
 * From 0 V with every node at 0 (uic), as at power-up: 0.9 V in 10 us, held 40 us while the
 * reference starts, then up at 0.125 V/ms. The reference's divider settles over hundreds of

@@ -1071,15 +1071,36 @@ H28. **Two rows lost with the mended sh_refpg, read from one-corner runs before 
    against at most 0.73 V (0.36 V before). The same deck with ramp_mc's step control (gear, trtol
    1, chgtol 0.01 fC) releases RDY at 0.360 V, and without the kit's compatibility mode at 0.360 V
    too: with the default step control a step at the level's trip switches the RDY latch, as in item
-   H23. The ramp bench needs the tighter control; until then the row stands missed. The
+   H23. Fix: the ramp bench now takes that control; RDY is released at 0.360 / 0.333 / 0.338 V
+   at tt / ss_cold / ff_hot on the 1 V/ms fall, and its other rows read as before (`signoff sim
+   signoff/seriesharvester.toml ramp --corner C`, runs of up to 2 minutes). The
    dip-and-return error (restart_dip_vref) fell to 6.9% at tt, 6.6% at ss_cold and 9.5% at ff_hot
    (51.4 / 48.5 / 8.2% before), still above 3%.
 
-H29. **CI of commit 7aaa691 ends in ERROR.** `bash .ci/run` on a clean clone, 8 cores: the spec
-   check took 7499 s and two errors came from the mended sh_refpg at ss_cold: the limiter_loop run
-   had not finished after 60 minutes (about 2300 s before), and the model bench stopped with
-   "limiter ramp does not rise steadily over 0.9 to 2.0 V". Not yet read: which change bends the
-   limiter's ramp there and slows the loop run. Until then this sh_refpg cannot land.
+H29. **CI of commit 7aaa691 ends in ERROR: two bench faults, read at ss_cold.** `bash .ci/run` on
+   a clean clone, 8 cores: the spec check took 7499 s; the limiter_loop run had not finished after
+   60 minutes, and the model bench stopped with "limiter ramp does not rise steadily over 0.9 to
+   2.0 V".
+   (1) limiter_loop found each case's operating point with a current source into VRES, the
+   clamp's high-gain node. At ss_cold (rn 2 kohm, 100 uA, one operating point of the CI's deck)
+   Newton's method found no solution even from nodesets of every node at the tt solution; dynamic
+   gmin, true gmin and source stepping failed, and ngspice's transient fallback settled at VRES =
+   0.200 V with the reference unstarted, 31 s an operating point. With VRES held by a voltage
+   source the same netlists solved directly in 1.6 s, and through 1 kohm or 20 kohm from a voltage
+   in 5 to 7 s (200 kohm failed as the current source did). The CI of 7aaa691 took 52 such
+   fallbacks at ss_cold; that of eec18ab took 37 and left 4 of 18 cases off the clamp (VRES 0.1 to
+   1.0 V), which read PM = 180 and so dropped out of the minimum. Fix: VRES is fed from a voltage
+   through 20 mV worth of resistance at the case's current and a 1 GH choke, in five passes, each
+   current's operating point is found once for its three RN (RN is AC-coupled), and a case that
+   settles off the clamp voids pm_deg. At ss_cold all 18 cases sit on the clamp (VRES 1.728 to
+   1.779 V), PM 51.2 deg, 353 s for the run (`signoff sim signoff/seriesharvester.toml
+   limiter_loop --corner ss_cold`).
+   (2) The model bench's limiter deck ran with the trapezoidal rule. At power-good's rise at
+   ss_cold (VRES 1.0988 V, 1.64 ms) the source current rang by +-5 uA from step to step, and VRES,
+   fed through 1 ohm, stepped back by up to 9 uV four times. With Gear the ramp rises steadily, and
+   the drawn current at 1.5 and 1.7 V reads 200 and 214 nA where the trapezoidal run read 270 and
+   264 nA. At ss_cold model_error is 1.28% and model_error_39k 0.26% (`signoff sim
+   signoff/seriesharvester.toml model --corner ss_cold`, 14 minutes).
 
 ## Notes moved out of the netlists
 
