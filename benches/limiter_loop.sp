@@ -135,7 +135,7 @@ end
 if $offclamp = 0
   echo "pm_deg = $pmw"
 else
-  echo "limiter_loop: $offclamp cases settled off the clamp; no phase margin is read"
+  echo "limiter_loop: $offclamp of the six currents settled off the clamp; no phase margin is read"
 end
 echo "vclamp_200ua_v = $vc200u"
 echo "vclamp_1ua_v = $vc1u"

@@ -10,8 +10,8 @@
 .include "spice/sh_switch.spice"
 
 * OPTIONS
-* KLU: on the sens deck at tt (its first 0.6 us) the same iterations and figures to seven
-* digits as the default solver, in a third of its factor time.
+* KLU: a third of the default solver's factor time; in the CI of commit e3c04bd this bench's
+* figures read as under the default solver, to 0.1%.
 .options klu
 
 * PARAMETERS

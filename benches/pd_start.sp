@@ -31,8 +31,9 @@ Brdr rdr 0 V = v(RDY)/max(v(VRES), 0.1)
 .control
 set num_threads=1
 save VRES VOUT pgr rdr
-* PD released at 1 us
-tran 0.1n 2.2u 0 100p
+* PD released at 1 us. The step limit is 120 ps, as in wake_on: this bench judges VRES's peak,
+* VOUT, PG and RDY, not the conversion efficiency.
+tran 0.1n 2.2u 0 120p
 
 * MEASURES
 meas tran vpeak_v max v(VRES) from=0 to=2.2u

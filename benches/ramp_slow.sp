@@ -20,8 +20,8 @@
 * below the limiter's clamp, holds, and falls to 0.6 V, below the lowest falling threshold
 * allowed and above RDY's release. The step limit is 2 mV of the ramp; the circuit's own edges
 * set shorter steps where PG moves. Against 4 mV, tt sample 1 took a third fewer Newton iterations
-* (large steps needed 12 a point) and PG's edges moved by 0.7 mV (ss_cold sample 14: 1.9 mV);
-* against 0.4 mV, by 1.8 mV (tt sample 1).
+* (large steps needed 12 a point), and PG's edges moved by up to 7 mV over the 90 samples (the CIs
+* of commits 7aaa691 and e3c04bd): the figures carry that much of the simulator's step.
 .param rate=1 rsrc=100 vtop=1.3 vlow=0.6 thold=1m
 .param t1={vtop/rate} t2={t1+thold} t3={t2+(vtop-vlow)/rate} tstop={t3+thold}
 

@@ -9,11 +9,6 @@
 .include "spice/sh_refpg.spice"
 .include "spice/sh_switch.spice"
 
-* OPTIONS
-* KLU: on the sens deck at tt (its first 0.6 us) the same iterations and figures to seven
-* digits as the default solver, in a third of its factor time.
-.options klu
-
 * PARAMETERS
 * VRES and the stage nodes start near their settled level (1.70 V), because at ss_cold the output
 * settles with a time constant of about 4 us. The preset stays below the limiter's target of

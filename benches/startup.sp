@@ -18,7 +18,8 @@
 .param f=433e6 pin_dbm=0 vpre=0
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 * From VRES = 0 the run covers the start-up clamp handing over to the OTA (1.6 us at ss_cold).
-.param tstop={vpre < 0.5 ? 2.5u : 1.5u} tmax=100p
+* tmax is 120 ps, as in wake_on: this bench judges the peak of VRES, not the conversion efficiency.
+.param tstop={vpre < 0.5 ? 2.5u : 1.5u} tmax=120p
 
 * SOURCES
 Xrf RFP RFN 0 sh_rf pin_w={pin_w} lser={lser_split} csh={csh_split} f={f}

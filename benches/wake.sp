@@ -38,12 +38,28 @@ Bpgr pgr 0 V = v(VRES) > 1m ? v(PG) - 0.5*v(VRES) : -1
 Bvpre vpre 0 V = v(pgr) < 0 ? v(VOUT) : 0
 
 * CONTROL
-.save v(VRES) v(PG) v(RDY) v(VOUT) v(vpre) v(pgr)
+* The run stops 50 ns after PG first rises, where every figure below has been read; a PG later
+* than tstop leaves the run at tstop, finds no measure and fails.
 .tran 0.1n {tstop} 0 {tmax} uic
+.control
+save v(VRES) v(PG) v(RDY) v(VOUT) v(vpre) v(pgr)
+stop when v(pgr) > 0
+run
+let np = length(time)
+if v(pgr)[np-1] > 0
+  let tlast = time[np-1] + 50n
+  delete all
+  stop when time > $&tlast
+  resume
+end
 
 * MEASURES
-.meas tran tpg when v(pgr)=0 rise=1
-.meas tran t_pg_us param='tpg*1e6'
-.meas tran vres_at_pg_v find v(VRES) when v(pgr)=0 rise=1
-.meas tran vout_pre_pg_mv max par('v(vpre)*1000') from=0 to={tstop}
+meas tran tpg when v(pgr)=0 rise=1
+meas tran vres_at_pg_v find v(VRES) when v(pgr)=0 rise=1
+meas tran vpre_max max v(vpre)
+let t_pg_us = tpg*1e6
+let vout_pre_pg_mv = vpre_max*1000
+echo "t_pg_us = $&t_pg_us"
+echo "vout_pre_pg_mv = $&vout_pre_pg_mv"
+.endc
 .end

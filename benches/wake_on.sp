@@ -14,9 +14,9 @@
 .options klu
 
 * PARAMETERS
-* tstop covers a PG as late as 4 us (3.25 us at ss_cold, docs/failures.md H13), the closing
-* (1 us) and 5 us beyond. tmax is 120 ps, not 100 ps, because this bench judges PG and the sag
-* of VRES, not the conversion efficiency.
+* tstop covers a PG as late as 4 us (3.46 us at ss_cold, docs/failures.md H13), the closing
+* (1 us) and 5 us beyond; the run stops earlier, 5.05 us after the closing. tmax is 120 ps,
+* not 100 ps, because this bench judges PG and the sag of VRES, not the conversion efficiency.
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
 .param tstop=11u tmax=120p
@@ -45,15 +45,33 @@ Bfallen fallen 0 V = (v(seen) > 0.01 && v(pgr) < 0) ? 1 : 0
 Bvafter vafter 0 V = v(seen) > 0.01 ? v(VRES) : 5
 
 * CONTROL
-.save v(VRES) v(PG) v(VOUT) v(closed) v(fallen) v(vafter) v(pgr)
+* The run stops 5.05 us after the switch has closed, or at tstop if it never closes (then the
+* closing finds no measure and fails).
 .tran 0.1n {tstop} 0 {tmax} uic
+.control
+save v(VRES) v(PG) v(VOUT) v(closed) v(fallen) v(vafter) v(pgr)
+stop when v(closed) > 0.5
+run
+let np = length(time)
+if v(closed)[np-1] > 0.5
+  let tlast = time[np-1] + 5.05u
+  delete all
+  stop when time > $&tlast
+  resume
+end
 
 * MEASURES
-.meas tran tpg when v(pgr)=0 rise=1
-.meas tran tclosed when v(closed)=0.5 rise=1
-.meas tran t_close_us param='(tclosed-tpg)*1e6'
-.meas tran tail_us param='(tstop-tclosed)*1e6'
-.meas tran pg_falls max v(fallen) from=0 to={tstop}
-.meas tran vres_min_after_pg_v min v(vafter) from=0 to={tstop}
-.meas tran vout_gap_end_mv find par('(v(VRES)-v(VOUT))*1000') at={tstop}
+let np = length(time)
+let tend = time[np-1]
+meas tran tpg when v(pgr)=0 rise=1
+meas tran tclosed when v(closed)=0.5 rise=1
+meas tran pg_falls max v(fallen)
+meas tran vres_min_after_pg_v min v(vafter)
+let t_close_us = (tclosed-tpg)*1e6
+let tail_us = (tend-tclosed)*1e6
+let vout_gap_end_mv = (v(VRES)[np-1]-v(VOUT)[np-1])*1000
+echo "t_close_us = $&t_close_us"
+echo "tail_us = $&tail_us"
+echo "vout_gap_end_mv = $&vout_gap_end_mv"
+.endc
 .end

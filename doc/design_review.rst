@@ -50,7 +50,7 @@ Plan review
      - the reservoir pole dominates; the clamp bench covers the settling (2 us, drift printed)
      - limiter_loop bench (Tian probe, 1 to 500 uA, 2 kohm to 10 Mohm, VREF and NB from
        sh_refpg); clamp_settled
-     - limiter_pm 48.8 to 52.6 deg, met (signoff notes that the loop bench's operating point converged only by its transient fallback); clamp 1.773 to 1.807 V, met
+     - limiter_pm 48.1 / 49.7 / 51.2 deg at ff_hot / tt / ss_cold, met, every case on the clamp (clean-clone CI of commit e3c04bd; before it some cases settled off the clamp, docs/failures.md, H29); clamp 1.773 to 1.807 V, met
    * - R5
      - PG undefined while the reference starts, collapses or re-biases
      - critical
@@ -197,7 +197,7 @@ Review of the first cut
      - serious
      - the loop bench biases the limiter from an sh_refpg instance at each corner
      - limiter_loop bench (limiter_pm)
-     - limiter_pm 48.8 to 52.6 deg, met (signoff notes that the loop bench's operating point converged only by its transient fallback); clamp 1.773 to 1.807 V, met
+     - limiter_pm 48.1 / 49.7 / 51.2 deg at ff_hot / tt / ss_cold, met, every case on the clamp (clean-clone CI of commit e3c04bd; before it some cases settled off the clamp, docs/failures.md, H29); clamp 1.773 to 1.807 V, met
    * - D11
      - A bench floor hides PG
      - serious
@@ -236,7 +236,7 @@ Review of the first cut
      - rf_drop bench (rf_drop_pg_fall, rf_drop_rdy_once, rf_drop_switch_gate, rf_drop_pg_back,
        rf_drop_pg_back_level, rf_drop_vres_max); switch bench (switch_gate_fall,
        switch_no_pump)
-     - met at every corner: PG falls at 0.881 V or more, RDY once, switch gate at -19 mV at the lowest, PG back within 1.82 us, VRES at most 1.79 V
+     - PG falls at 0.868 V or more, RDY once, switch gate at -18 mV at the lowest, VRES at most 1.76 V, met; PG back in 1.93 / 2.15 / 1.84 us at tt / ss_cold / ff_hot, missed at ss_cold since the slow-rise mend (H28; CI of commit e3c04bd)
 
 Review of the third round
 -------------------------
@@ -395,7 +395,7 @@ mismatch, and from reading the documents against the runs.
      - the clamp's gate drained without bias while EN is low (docs/failures.md, L16)
      - ramp_mc bench, 30 samples (ramp_mc_clamp_off, ramp_mc_pg_rise_once, ramp_mc_pg_rise)
      - R2 at most 1.2 mV at 1.3 V and one PG rise in each of 30 samples at every corner; the rise
-       at ff_hot sample 5 is 1.236 V since the core check of F2, missed (H27)
+       at ff_hot sample 5 is 1.237 V since the core check of F2, missed (H27)
    * - F2
      - PG on slow ramps before a valid decision, or again after it falls
      - critical
@@ -561,3 +561,7 @@ Misses at the crossings, each listed in signoff/pending:
   (VRES 0.08 to 1.0 V with the reference unstarted, mostly from ngspice's transient operating
   point after gmin and source stepping failed). Those cases read 180 deg or a margin at the
   wrong operating point, so the figures above cover the other cases only.
+  Run again with the mended loop bench (docs/failures.md, H29) on the netlists of the slow-rise
+  mend (commit e3c04bd): 46.2 / 51.5 / 47.7 deg at ss_70 / ss_rclow /
+  ff_rchigh with every case on the clamp; at ff_0 the 100 uA operating point settles off the
+  clamp, so the bench reads no margin there (53.1 deg at the lowest over the other currents).

@@ -21,6 +21,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CORNERS = {"tt": 27.0, "ss": 0.0, "ff": 70.0}
@@ -90,11 +91,14 @@ def parse_sweep(text, name):
     return rows
 
 
-def sweep(device, kind, process, temp, model_lib, vds, folder):
+def sweep(device, kind, process, temp, model_lib, vds, scratch):
+    """One ngspice run in a folder of its own under scratch, so that the runs can go side by side."""
+    folder = scratch / f"{device}_{process}_{vds}"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     path = folder / f"{device}_{process}_{vds}.sp"
     path.write_text(deck(device, kind, process, temp, model_lib, vds))
     out = folder / "out.txt"
-    out.unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
     if done.returncode != 0 or not out.exists() or "rror" in done.stdout:
         fail(f"ngspice failed on {path.name}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
@@ -134,22 +138,25 @@ def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/tables")
     out.mkdir(parents=True, exist_ok=True)
     thresholds = []
+    cases = [(device, kind, process, temp) for device, kind in DEVICES.items() for process, temp in CORNERS.items()]
     with tempfile.TemporaryDirectory(prefix="tables") as scratch:
-        folder = Path(scratch)
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-        for device, kind in DEVICES.items():
-            for process, temp in CORNERS.items():
-                lin = sweep(device, kind, process, temp, model_lib, VLIN, folder)
-                sat = sweep(device, kind, process, temp, model_lib, VSAT, folder)
-                name = f"{device}_{CORNER_NAMES[process]}.csv"
-                with open(out / name, "w", newline="") as handle:
-                    table = csv.writer(handle)
-                    table.writerow(["vgs", "id_lin", "ron", "id_sat", "gm_id", "cgg", "cdd"])
-                    for vgs, id_lin, ron, id_sat, gm_id, cgg, cdd in table_rows(lin, sat):
-                        table.writerow([f"{vgs:.3f}", f"{id_lin:.6g}", f"{ron:.6g}", f"{id_sat:.6g}", f"{gm_id:.5g}",
-                                        f"{cgg:.6g}", f"{cdd:.6g}"])
-                vth = threshold(lin)
-                thresholds.append([device, CORNER_NAMES[process], f"{temp:g}", f"{vth:.4f}"])
+        # The twelve sweeps are independent: one single-threaded ngspice each, as many at once
+        # as the machine has cores.
+        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+            runs = {(device, process, vds): pool.submit(sweep, device, kind, process, temp, model_lib, vds, Path(scratch))
+                    for device, kind, process, temp in cases for vds in (VLIN, VSAT)}
+            sweeps = {key: run.result() for key, run in runs.items()}
+        for device, kind, process, temp in cases:
+            lin, sat = sweeps[(device, process, VLIN)], sweeps[(device, process, VSAT)]
+            name = f"{device}_{CORNER_NAMES[process]}.csv"
+            with open(out / name, "w", newline="") as handle:
+                table = csv.writer(handle)
+                table.writerow(["vgs", "id_lin", "ron", "id_sat", "gm_id", "cgg", "cdd"])
+                for vgs, id_lin, ron, id_sat, gm_id, cgg, cdd in table_rows(lin, sat):
+                    table.writerow([f"{vgs:.3f}", f"{id_lin:.6g}", f"{ron:.6g}", f"{id_sat:.6g}", f"{gm_id:.5g}",
+                                    f"{cgg:.6g}", f"{cdd:.6g}"])
+            vth = threshold(lin)
+            thresholds.append([device, CORNER_NAMES[process], f"{temp:g}", f"{vth:.4f}"])
     with open(out / "thresholds.csv", "w", newline="") as handle:
         table = csv.writer(handle)
         table.writerow(["device", "corner", "temp_c", "vth_v"])

@@ -82,7 +82,9 @@ bench holds the multiplier it is the core's Magic extraction, and the other bloc
 schematics, which signoff reports as "on the schematic"; the twin row compares two schematics.
 The planted fault of the model (the limiter's reference input wired to NB in sh_top) was caught
 by model_error, and the core's two by LVS. Run times of each bench: docs/runtimes.md, from the
-same run. Per-corner figures are in the datasheet.
+same run. Per-corner figures are in the datasheet. sh_refpg has changed since (the slow-rise mend of
+issue 20): the rows that moved are under Open below, from the CI of commit e3c04bd, whose own
+table is not copied here because its sens bench ran under a solver since withdrawn (H30).
 
 The drawn core alone (signoff/sh_mult.toml; DRC clean, LVS match, both planted faults caught):
 
@@ -186,7 +188,7 @@ Open, each listed in signoff/pending with its cause:
 - twin_gain: -4.58% at ss_cold (+3.69% tt, +1.72% ff_hot) against +10%, out of reach after seven recorded sizing attempts and the
   what-ifs of the third review; the split's PMOS lose more forward drop than the twin's at
   ss_cold.
-- wake: PG rises 1.68 / 3.45 / 1.27 us after RF on at tt / ss_cold / ff_hot, against 2 us, missed
+- wake: PG rises 1.70 / 3.46 / 1.27 us after RF on at tt / ss_cold / ff_hot, against 2 us, missed
   at ss_cold. After its start-up kick the reference core runs far above its current and settles
   with a time constant of about 10 us, and PG waits for the stack guard to let go. Every recorded
   attempt to shorten this broke another start or return case, or decided PG on a VREF further off.
@@ -194,21 +196,23 @@ Open, each listed in signoff/pending with its cause:
   to 9.5% at ff_hot (6.9 / 6.6 / 9.5% at tt / ss_cold / ff_hot) while PG is high, against 3%. The
   return overdrives the core too little for the stack guard to act, and the stack runs up before
   PG rises.
-- rf_drop_pg_back and ramp_rdy_release, lost with the slow-ramp mend: RF back after an
-  interruption, PG returns in 2.155 us at ss_cold against 2 us; on the 1 V/ms fall at tt the ramp
-  bench's default step control switches the RDY latch at the level's trip, at 0.809 V against
-  0.73 V, where the same deck under a tighter step control holds RDY to 0.360 V
-  (docs/failures.md, H28).
+- rf_drop_pg_back, lost with the slow-ramp mend: RF back after an interruption, PG returns in
+  2.15 us at ss_cold against 2 us (docs/failures.md, H28).
 - PG on a quasi-static rise (ramp_slow: 1 V/s through 100 ohm, 30 mismatch samples a corner):
   every sample gives one PG rise and one fall, but at ss_cold one sample's headroom replica
-  trips at 0.951 V on the fall, before its comparator does, for 97.7 mV of hysteresis against
-  100 (docs/failures.md, H26). On the 1 V/ms ramp one ff_hot sample's PG rises at 1.236 V
-  against 1.22: the core starts slowly there and PG now waits for it (H27). A slow rise from a
-  weak source has no bench (weak_source_rise).
+  trips on the fall before its comparator does, and PG falls at 0.949 V, for 99.8 mV of
+  hysteresis against 100 (docs/failures.md, H26). On the 1 V/ms ramp one ff_hot sample's PG
+  rises at 1.237 V against 1.22: the core starts slowly there and PG now waits for it (H27). A
+  slow rise from a weak source has no bench (weak_source_rise).
 - At the crossings run outside CI (doc/design_review.rst), PG stays high down to 0.704 V at ss,
-  70 C, RDY falls at 0.866 V at ff, 0 C on a slow fall, and some limiter loop cases settle off
-  the clamp, so their margins are not read.
-- CI time: 100.9 minutes on 8 cores against the 30 that CI aims at (docs/runtimes.md).
+  70 C, and RDY falls at 0.866 V at ff, 0 C on a slow fall. The limiter loop, run again there
+  with the mended loop bench (docs/failures.md, H29), keeps 46.2 deg or more at three crossings;
+  at ff, 0 C its 100 uA operating point settles off the clamp, so no margin is read there.
+- CI time: 121 minutes on 8 cores for commit e3c04bd, against the 30 that CI aims at; the cuts
+  made since are estimated to bring it near 114 minutes, not measured (signoff/pending,
+  docs/failures.md H30).
+- A start of the sens bench from ngspice's fallback operating point at ss_cold settled at
+  VRES = 0.781 V (sens_start_state): not yet read.
 
 Currents from the reservoir held at 1.5 V, RF off (iq bench at each corner, `signoff sim
 signoff/seriesharvester.toml iq --corner C` at commit 15f3208, with `--at pd_on=0 --at
@@ -226,9 +230,10 @@ bash .ci/run             # installs make and python3-numpy (apt) and gdstk (PyPI
 make model sweep-power   # the model fitted at every corner, then its power sweep and 1 nF charge
 ```
 
-`bash .ci/run` needs root for apt. On a clean clone of commit eec18ab it took 100.9 minutes on 8
-cores, over the 30 minutes that CI aims at (listed in signoff/pending; the longest runs are in
-docs/runtimes.md), and its last lines are each configuration's verdict and the list
+`bash .ci/run` needs root for apt when make or numpy is missing. On a clean clone of commit
+eec18ab it took 100.9 minutes on 8 cores, and on one of e3c04bd 121 minutes, over the 30 minutes
+that CI aims at (listed in signoff/pending with the cuts made since; the longest runs of e3c04bd
+are in docs/runtimes.md). Its last lines are each configuration's verdict and the list
 signoff/pending.
 `make model sweep-power` needs nothing more than CI installed and took 7.4 minutes on 8 cores,
 in an earlier session whose machine ran these benches about twice as fast (a clone of commit 15f3208: the model bench at the three corners side by side, then the

@@ -1102,6 +1102,36 @@ H29. **CI of commit 7aaa691 ends in ERROR: two bench faults, read at ss_cold.** 
    264 nA. At ss_cold model_error is 1.28% and model_error_39k 0.26% (`signoff sim
    signoff/seriesharvester.toml model --corner ss_cold`, 14 minutes).
 
+H30. **CI time with the mended sh_refpg.** In the CI of commit 7aaa691 the macro benches ran 14 to
+   57% longer than in the CI of eec18ab (wall time of each run on the loaded machine: pg 57%,
+   startup 53%, rf_drop 41%, ramp_mc 25%, sens 23%, wake_on 14%), and ramp_slow added 90 runs.
+   sh_refpg holds 341 of the macro's 607 transistors; at tt sample 1 of the pg bench the mended
+   netlist took 14 430 Newton iterations at 1.87 ms each, against 13 291 at 1.57 ms for the
+   netlist of commit 88ddf68 (50 more devices, 8 of them natives); device evaluation is most of
+   each iteration (27.0 of 34.8 s). The clean-clone CI of e3c04bd, with the fixes of item H29, KLU
+   on five RF benches and longer step limits, took 121 minutes (spec check 6360 s, the planted
+   fault's rerun 610 s, the steps before them 295 s), still over the 120 that landing allows; its
+   only new misses came from KLU on the sens bench: at ss_cold its operating point failed (gmin and
+   source stepping) and from ngspice's transient fallback VRES peaked at 0.905 V at 1.49 us and
+   stayed at 0.781 V to the end of the 4.6 us run (drift 0.04%), so vres_10dbm read 0.781 V and
+   model_error 122%, and the planted fault could no longer be told apart. Which block holds VRES
+   there is not yet read (pending sens_start_state); sens keeps the default solver. Then, each
+   checked with `signoff sim` at every corner: wake stopping 50 ns after PG rises and wake_on
+   5.05 us after the switch has closed, not at fixed ends of 4 and 11 us; startup and pd_start at
+   a 120 ps step limit, as wake_on; the twelve device sweeps of make tables side by side (the same
+   tables); no apt package lists fetched when the packages are there. Tried and not used: the
+   rf_drop rows read from the wake_on run, with RF off 5.05 us after the switch has closed, so
+   that one cold start serves both: tt and ss_cold ran (PG back in 1.94 and 2.33 us), but at
+   ff_hot the run made no progress for 20 minutes after RF went off (cause not read); the kit's default trtol on ramp_mc
+   (with chgtol 0.01 fC): 40 s against 110 s for tt sample 1, but RDY fell in ff_hot samples 2, 6,
+   15, 18 and 23, as in item H23; pg at the default reltol: its 3-sigma rows within 2 mV, but one
+   sample's falling threshold moved by 6.5 mV and RDY's rise point by up to 143 mV; KLU on pg,
+   which moved sample 1's falling threshold by 3 mV; Newton's vntol at 10 uV, which halved
+   ramp_slow's iterations but moved PG's rise by 1.6 mV there and 3.7 mV on ramp_mc; device
+   bypass, which changed the sens deck's VRES from 1.715 to 1.032 V in its first 0.6 us. On
+   ramp_slow, PG's edges move by up to 7 mV between the step limits of 4 and 2 mV (the CIs of
+   7aaa691 and e3c04bd, 90 samples), so its figures carry that much of the simulator's step.
+
 ## Notes moved out of the netlists
 
 The comments of the benches and of sh_top, sh_switch and sh_limiter carried some design history.

@@ -2,28 +2,29 @@
 # Bench run times
 
 Longest ngspice run of each bench at each corner (seconds of wall time, one ngspice thread,
-runs sharing the machine's cores), from `make test` at commit eec18ab.
+runs sharing the machine's cores), from `make test` at commit e3c04bd.
 
-The whole `bash .ci/run` on a clean clone took 100.9 minutes of wall time on this machine's 8 cores.
+The whole `bash .ci/run` on a clean clone took 121.1 minutes of wall time on this machine's 8 cores.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| clamp | 452 | 392 | 401 | 3 |
+| clamp | 402 | 368 | 380 | 3 |
 | iq | 27 | not run | not run | 1 |
 | limiter_loop | not printed | not printed | not printed | 3 |
-| lockup | 426 | 419 | 418 | 3 |
-| pce | 403 | 392 | 404 | 3 |
+| lockup | 445 | 445 | 409 | 3 |
+| pce | 377 | 387 | 382 | 3 |
 | pd_start | not printed | not printed | not printed | 3 |
-| pd_toggle | 102 | 93 | 96 | 3 |
+| pd_toggle | 168 | 172 | 176 | 3 |
 | pg | not printed | not printed | not printed | 90 |
-| ramp | 59 | 68 | 58 | 15 |
+| ramp | 136 | 127 | 134 | 15 |
 | ramp_mc | not printed | not printed | not printed | 90 |
+| ramp_slow | not printed | not printed | not printed | 90 |
 | restart | not printed | not printed | not printed | 3 |
-| rf_drop | 1623 | 1111 | 1054 | 3 |
-| sens | 780 | 750 | 787 | 3 |
-| startup | 336 | 307 | 380 | 12 |
+| rf_drop | 1652 | 1636 | 1413 | 3 |
+| sens | 736 | 757 | 721 | 3 |
+| startup | 513 | 445 | 519 | 12 |
 | switch | not printed | not printed | not printed | 3 |
 | twin | not printed | not printed | not printed | 3 |
 | vref | not printed | not printed | not printed | 3 |
-| wake | 543 | 533 | 570 | 3 |
-| wake_on | 1773 | 1738 | 1744 | 3 |
+| wake | 692 | 687 | 692 | 3 |
+| wake_on | 2018 | 1931 | 2025 | 3 |
