@@ -212,7 +212,9 @@ Open, each listed in signoff/pending with its cause:
   made since are estimated to bring it near 114 minutes, not measured (signoff/pending,
   docs/failures.md H30).
 - A start of the sens bench from ngspice's fallback operating point at ss_cold settled at
-  VRES = 0.781 V (sens_start_state): not yet read.
+  VRES = 0.781 V (sens_start_state): the released limiter's shunt holds VRES under the level's
+  trip while the level, with RDY up, keeps VREF emptied (docs/failures.md, H31); whether a
+  power-up from 0 V can reach that state is not yet read.
 
 Currents from the reservoir held at 1.5 V, RF off (iq bench at each corner, `signoff sim
 signoff/seriesharvester.toml iq --corner C` at commit 15f3208, with `--at pd_on=0 --at

@@ -1132,6 +1132,19 @@ H30. **CI time with the mended sh_refpg.** In the CI of commit 7aaa691 the macro
    ramp_slow, PG's edges move by up to 7 mV between the step limits of 4 and 2 mV (the CIs of
    7aaa691 and e3c04bd, 90 samples), so its figures carry that much of the simulator's step.
 
+H31. **A lock-up held by the limiter with VREF emptied (sens_start_state).** The sens deck at
+   ss_cold with KLU, rerun with more nodes saved (a copy of the run folder of the CI of e3c04bd):
+   ngspice's fallback operating point starts VRES at 0.085 V with VOUT at 0.598 V and RDY at
+   0.114 V. RDY follows VRES up from about 0.76 V (1.0 us), VRES peaks at 0.905 V at 1.49 us, and
+   from 2 us to the end of the 4.6 us run VRES holds at 0.775 to 0.781 V with RDY high, PG low,
+   the limiter's latch released (EN -0.001 V, R2 0 V) and its shunt gate G at 0.677 V, while VREF
+   stays at 0.004 to 0.057 V and NB at 0.43 to 0.44 V. Read as: below the level's trip (about
+   0.85 V) with RDY up, LVB empties VREF; the released limiter then sees its tap far above VREF
+   and turns the shunt on, which holds VRES under the level, so LVB stays high. Not yet read:
+   whether a power-up from 0 V can set RDY below the level's trip with the limiter released, and
+   so reach this state; the benches that start from 0 V (wake, wake_on, startup, ramp, ramp_mc,
+   ramp_slow) have not shown it.
+
 ## Notes moved out of the netlists
 
 The comments of the benches and of sh_top, sh_switch and sh_limiter carried some design history.
