@@ -1114,8 +1114,8 @@ H30. **CI time with the mended sh_refpg.** In the CI of commit 7aaa691 the macro
    only new misses came from KLU on the sens bench: at ss_cold its operating point failed (gmin and
    source stepping) and from ngspice's transient fallback VRES peaked at 0.905 V at 1.49 us and
    stayed at 0.781 V to the end of the 4.6 us run (drift 0.04%), so vres_10dbm read 0.781 V and
-   model_error 122%, and the planted fault could no longer be told apart. Which block holds VRES
-   there is not yet read (pending sens_start_state); sens keeps the default solver. Then, each
+   model_error 122%, and the planted fault could no longer be told apart. What holds VRES there
+   is read in item H31 (pending sens_start_state); sens keeps the default solver. Then, each
    checked with `signoff sim` at every corner: wake stopping 50 ns after PG rises and wake_on
    5.05 us after the switch has closed, not at fixed ends of 4 and 11 us; startup and pd_start at
    a 120 ps step limit, as wake_on; the twelve device sweeps of make tables side by side (the same
