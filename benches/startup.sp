@@ -10,7 +10,7 @@
 .include "spice/sh_switch.spice"
 
 * OPTIONS
-* KLU, as in wake_on and rf_drop; the CI of commit eec18ab gave peaks within 1 mV of the default
+* KLU, as in wake_on; the CI of commit eec18ab gave peaks within 1 mV of the default
 * solver's run of 012d018
 .options klu
 
