@@ -34,9 +34,9 @@ Plan review
      - Closing the switch onto 10 pF collapses VRES and PG chatters
      - critical
      - current-limited soft start; opening stays fast
-     - wake_on bench run 5 us past the switch closing (startup_switch, wake_no_pg_fall,
+     - wake_on bench, RF on 5.05 us past the switch closing (startup_switch, wake_no_pg_fall,
        wake_vres_hold)
-     - met at every corner (switch closed 0.52 to 0.64 us after PG, no PG fall, VRES at least 1.270 V, run on 7.1 us or more after the closing)
+     - met at every corner (switch closed 0.45 to 0.72 us after PG, no PG fall, VRES at least 1.280 V, RF on 5.05 us after the closing; CI of commit ce1e717)
    * - R3
      - The limiter cannot catch a fast rise at 0 dBm
      - critical
@@ -103,7 +103,7 @@ Plan review
      - serious
      - wake_on runs until VOUT is within 50 mV of VRES plus 5 us, with 10 pF and 1 Mohm
      - wake_on bench (startup_switch, wake_close_tail)
-     - met at every corner: closed 0.52 to 0.64 us after PG, the run going on 7.1 us or more beyond
+     - met at every corner: closed 0.45 to 0.72 us after PG, RF on 5.05 us beyond (CI of commit ce1e717)
    * - case 2
      - A capacitor fast path passes both presets but lets VRES exceed 1.95 V from 1.5 V
      - critical
@@ -171,7 +171,7 @@ Review of the first cut
      - PG high through a fast fall
      - critical
      - bias-free fall detector clears the decision and empties PG
-     - ramp bench at 10 V/us (ramp_pg_low); rf_drop bench (rf_drop_pg_fall)
+     - ramp bench at 10 V/us (ramp_pg_low); wake_on bench, RF interrupted (rf_drop_pg_fall)
      - met: PG low above 0.748 V over falls of 0.1 to 10 V/us and at 0.881 V or more in the RF interruption
    * - D7
      - PG lost after PD at ff_hot
@@ -233,10 +233,10 @@ Review of the first cut
      - critical
      - fall detector clears PG; RDY latched once up; switch gate held at VSS once closed and its
        hold-up capacitor coupled only while PG is low
-     - rf_drop bench (rf_drop_pg_fall, rf_drop_rdy_once, rf_drop_switch_gate, rf_drop_pg_back,
-       rf_drop_pg_back_level, rf_drop_vres_max); switch bench (switch_gate_fall,
-       switch_no_pump)
-     - PG falls at 0.868 V or more, RDY once, switch gate at -18 mV at the lowest, VRES at most 1.76 V, met; PG back in 1.93 / 2.15 / 1.84 us at tt / ss_cold / ff_hot, missed at ss_cold since the slow-rise mend (H28; CI of commit e3c04bd)
+     - wake_on bench, RF stopped 5.05 us after the switch has closed and back once VRES is at
+       0.7 V (rf_drop_pg_fall, rf_drop_rdy_once, rf_drop_switch_gate, rf_drop_pg_back,
+       rf_drop_pg_back_level, rf_drop_vres_max); switch bench (switch_gate_fall, switch_no_pump)
+     - PG falls at 0.904 V or more, RDY once, switch gate at -19 mV at the lowest, VRES at most 1.74 V, met; PG back in 1.94 / 2.33 / 1.83 us at tt / ss_cold / ff_hot, missed at ss_cold since the slow-rise mend (H28, H32; CI of commit ce1e717)
 
 Review of the third round
 -------------------------
@@ -352,12 +352,13 @@ of the rest of the macro, the next round of work.
        in the dip to 0.4 V and back one PG rise, no short pulse and no RDY fall (restart_dip_pg,
        restart_dip_pg_short, restart_dip_rdy, single-corner runs after the CI run)
    * - E15
-     - PG stays high below 0.73 V on falls of 0.1 to 0.7 V/us; rf_drop read its figure after
-       RF had returned
+     - PG stays high below 0.73 V on falls of 0.1 to 0.7 V/us; the RF interruption bench read its
+       figure after RF had returned
      - critical
-     - bias-free VRES level that clears PG; rf_drop reads before RF returns
-     - ramp bench at 0.1, 0.25 and 0.5 V/us (ramp_pg_low); rf_drop bench
-     - met: ramp_pg_low at least 0.748 V; rf_drop reads PG's fall at 0.881 V or more before RF returns; missed at two crossings (Crossings below)
+     - bias-free VRES level that clears PG; rf_drop_pg_fall reads before RF returns
+     - ramp bench at 0.1, 0.25 and 0.5 V/us (ramp_pg_low); wake_on bench, RF interrupted
+       (rf_drop_pg_fall)
+     - met: ramp_pg_low at least 0.748 V; PG falls at 0.904 V or more before RF returns; missed at two crossings (Crossings below)
    * - E16
      - VREF comes back low after a dip to 0.4 V while PG is high
      - critical

@@ -231,6 +231,30 @@ class RunTimes(unittest.TestCase):
         with self.assertRaisesRegex(SystemExit, "no corner"):
             runtimes.longest_runs(self.spec({("twin", "typical"): [1.0]}))
 
+    def test_spans_from_file_times(self):
+        folder = scratch(self)
+        for bench, run, log, start, end in (("pg", "tt_sample_1", "run.log", 100, 130), ("pg", "tt_sample_2", "run.log", 100, 150),
+                                            ("model", "tt", "command.log", 200, 1200)):
+            path = folder / bench / run / log
+            path.parent.mkdir(parents=True)
+            path.write_text("done\n")
+            cmd = path.with_name(log + ".cmd")
+            cmd.write_text("ngspice\n")
+            os.utime(cmd, (start, start))
+            os.utime(path, (end, end))
+        total, runs, longest = runtimes.spans(folder)
+        self.assertEqual((total["pg"], runs["pg"]), (80.0, 2))
+        self.assertEqual((total["model"], runs["model"]), (1000.0, 1))
+        self.assertEqual(longest[("pg", "tt")], 50.0)
+
+    def test_span_without_its_start_fails(self):
+        folder = scratch(self)
+        path = folder / "pg" / "tt_sample_1" / "run.log"
+        path.parent.mkdir(parents=True)
+        path.write_text("done\n")
+        with self.assertRaisesRegex(SystemExit, "start is unknown"):
+            runtimes.spans(folder)
+
 
 # ---- PLOTS ---------------------------------------------------------------------------------------
 class PlotSweep(unittest.TestCase):

@@ -2,7 +2,9 @@
 """Tabulates the wall time of each bench run of the last `signoff run` (ngspice's own "Total
 elapsed time" in each run.log under build/signoff/seriesharvester/spec/), the longest run of each
 bench at each corner, and writes docs/runtimes.md. A run whose log has no such line (ngspice prints none after an .ac
-analysis) is shown as "not printed", never as a time."""
+analysis, or a deck run from its control section) is shown as "not printed", never as a time.
+Beside it, each bench's runs added up, from the file times of each run folder: the log's
+last write less the time its command file was written, for every run, the model bench's too."""
 
 import os
 import re
@@ -35,6 +37,33 @@ def longest_runs(spec):
     return longest, missing, count
 
 
+def spans(spec):
+    """Per bench: the sum of its runs' wall times in seconds and the number of runs, and per
+    (bench, corner) the longest run, each run from its folder's file times: the log (run.log, or
+    command.log for a command bench) last written, less the time its .cmd file, written as the run
+    started, was written."""
+    total = defaultdict(float)
+    runs = defaultdict(int)
+    longest = defaultdict(float)
+    for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
+        logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+        if len(logs) != 1:
+            sys.exit(f"runtimes: {folder} holds {len(logs)} of run.log and command.log, not one")
+        started = logs[0].with_name(logs[0].name + ".cmd")
+        if not started.is_file():
+            sys.exit(f"runtimes: {started} is missing, so the run's start is unknown")
+        span = logs[0].stat().st_mtime - started.stat().st_mtime
+        if span < 0:
+            sys.exit(f"runtimes: {logs[0]} was last written before its command file")
+        corner = next((c for c in CORNERS if folder.name == c or folder.name.startswith(f"{c}_")), None)
+        if corner is None:
+            sys.exit(f"runtimes: {folder} is a run folder of no corner")
+        total[folder.parent.name] += span
+        runs[folder.parent.name] += 1
+        longest[(folder.parent.name, corner)] = max(longest[(folder.parent.name, corner)], span)
+    return total, runs, longest
+
+
 def whole_minutes(text):
     """Minutes of the real time that bash's `time` prints, such as 44m16.807s."""
     match = re.fullmatch(r"(\d+)m(\d+(?:\.\d+)?)s", text)
@@ -63,15 +92,22 @@ def main():
     if len(sys.argv) == 3:
         lines += [f"The whole `bash .ci/run` on a clean clone took {whole_minutes(sys.argv[2]):.1f} minutes of wall "
                   f"time on this machine's {os.cpu_count()} cores.", ""]
+    total, runs, spanned = spans(SPEC)
     lines += [
-        "| bench | tt | ss_cold | ff_hot | runs |",
-        "|---|---|---|---|---|",
+        "A time marked * is read from the run folder's file times, where ngspice printed none (a deck",
+        "run from its control section, or a command bench). The column 'all runs' adds up the wall",
+        "time of every run of the bench, from those file times (the model bench's runs each keep three",
+        "ngspice processes busy).",
+        "",
+        "| bench | tt | ss_cold | ff_hot | runs | all runs (s) |",
+        "|---|---|---|---|---|---|",
     ]
-    for bench in sorted({b for b, _ in count}):
+    for bench in sorted(set(runs) | {b for b, _ in count}):
         cells = [f"{longest[(bench, c)]:.0f}" if (bench, c) in longest
-                 else ("not printed" if (bench, c) in missing else "not run") for c in CORNERS]
-        runs = sum(count[(bench, c)] for c in CORNERS)
-        lines.append(f"| {bench} | {' | '.join(cells)} | {runs} |")
+                 else f"{spanned[(bench, c)]:.0f} *" if (bench, c) in spanned
+                 else "not printed" if (bench, c) in missing else "not run" for c in CORNERS]
+        lines.append(f"| {bench} | {' | '.join(cells)} | {runs[bench]} | {total[bench]:.0f} |")
+    lines += ["", f"All benches: {sum(total.values()):.0f} s of runs."]
     Path("docs/runtimes.md").write_text("\n".join(lines) + "\n")
     print("runtimes: wrote docs/runtimes.md")
 

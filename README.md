@@ -16,7 +16,7 @@ switched supply, VOUT, for the rest of the tag.
   (ff_hot) to 1.8 V (ss_cold). While the latch is released the clamp's gate is drained without
   bias, so a slow rise cannot leave the clamp on.
 - MOS-only reference (sh_refpg): three stacked threshold differences of nfet_01v8 against
-  nfet_01v8_lvt give VREF (0.385 to 0.391 V at VRES = 1.1 V, 0.399 to 0.404 V at the clamp),
+  nfet_01v8_lvt give VREF (0.384 to 0.390 V at VRES = 1.1 V, 0.398 to 0.404 V at the clamp),
   shared with a hysteretic power-good comparator on two taps of one 17-unit divider, and a ready
   detector. RDY and the comparator's settle wait for a replica of the reference stack's top
   branch and for a check that the core carries its current, a bias-free VRES level with
@@ -67,24 +67,23 @@ island in one deep n-well at VRES. Made by `make gds`; the picture by
 | RFP, RFN | in | differential RF from the off-macro L-match; no DC path inside but junctions; the balun holds them at 0 V DC |
 | VRES | out | harvested supply, 1.0 to 1.5 V working; clamps at 1.75 to 1.79 V at 0 dBm in steady state; 20 pF inside |
 | VOUT | out | VRES switched to the tag once PG = 1 and PD = 0; tested with 10 pF and 1 Mohm, the largest VOUT capacitance it is specified for. It stays under 100 mV before PG with that load; with less capacitance on VOUT the switch's gate lifts it well above 100 mV before PG, although the switch stays open |
-| PG | out | power good: rises at 1.116 / 1.102 / 1.129 V and falls at 0.925 / 0.926 / 0.938 V at tt / ss_cold / ff_hot, means of 30 mismatch samples (pg bench, commit eec18ab; spread in the datasheet) |
-| RDY | out | the reset of the tag's always-on logic: rises once VRES passes about 0.8 V and the reference's headroom replica passes with its start-up kick over; then held until VRES falls to 0.33 to 0.36 V (1 V/ms fall, ramp bench, commit eec18ab); PD cannot force it. One rise and no fall are shown for RF stepping on and for ramps from a stiff source; a slow rise from a weak source can make RDY fall and rise again |
+| PG | out | power good: rises at 1.117 / 1.103 / 1.132 V and falls at 0.925 / 0.926 / 0.938 V at tt / ss_cold / ff_hot, means of 30 mismatch samples (pg bench, CI of commit ce1e717; spread in the datasheet) |
+| RDY | out | the reset of the tag's always-on logic: rises once VRES passes about 0.8 V and the reference's headroom replica passes with its start-up kick over; then held until VRES falls to 0.33 to 0.36 V (1 V/ms fall, ramp bench, CI of commit ce1e717); PD cannot force it. One rise and no fall are shown for RF stepping on and for ramps from a stiff source; a slow rise from a weak source can make RDY fall and rise again |
 | PD | in | power down: opens the switch and drops the comparator to its leakage floor, holding its decision; undriven, a keeper pulls it to VSS |
 | VSS | ground | |
 
 ## Table of results
 
 The specification's rows and the project's own, worst over the three corners (tt 27 C, ss_cold,
-ff_hot), from `bash .ci/run` (which runs `make test`) on a clean clone of commit eec18ab, with the
-locked folder beside it: 100.9 minutes on 8 cores, exit 0. The macro's configuration ended in
-SIGNOFF OPEN (every row missed is in signoff/pending), the drawn core's in SIGNOFF PASS. Where a
-bench holds the multiplier it is the core's Magic extraction, and the other blocks are
-schematics, which signoff reports as "on the schematic"; the twin row compares two schematics.
-The planted fault of the model (the limiter's reference input wired to NB in sh_top) was caught
-by model_error, and the core's two by LVS. Run times of each bench: docs/runtimes.md, from the
-same run. Per-corner figures are in the datasheet. sh_refpg has changed since (the slow-rise mend of
-issue 20): the rows that moved are under Open below, from the CI of commit e3c04bd, whose own
-table is not copied here because its sens bench ran under a solver since withdrawn (H30).
+ff_hot), from `bash .ci/run` (which runs `make test`) on a clean clone of commit ce1e717, with the
+locked folder beside it: 123.2 minutes on 8 cores, exit 0, with two scratch ngspice runs of
+docs/failures.md (H32) beside it for its first 90 minutes (about 45 minutes of processor time).
+The macro's configuration ended in SIGNOFF OPEN (every row missed is in signoff/pending), the
+drawn core's in SIGNOFF PASS. Where a bench holds the multiplier it is the core's Magic
+extraction, and the other blocks are schematics, which signoff reports as "on the schematic";
+the twin row compares two schematics. The planted fault of the model (the limiter's reference
+input wired to NB in sh_top) was caught by model_error, and the core's two by LVS. Run times of
+each bench: docs/runtimes.md, from the same run. Per-corner figures are in the datasheet.
 
 The drawn core alone (signoff/sh_mult.toml; DRC clean, LVS match, both planted faults caught):
 
@@ -98,76 +97,76 @@ The macro (signoff/seriesharvester.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PCE at -6 dBm, 39 kohm at the reservoir | at least 18 | 30.993 | % | ss_cold | 30.993 | 32.055 | met on the schematic |
-| Output at -10 dBm, 100 kohm | at least 0.9 | 1.7135 | V | ss_cold | 1.7135 | 1.757 | met on the schematic |
+| PCE at -6 dBm, 39 kohm at the reservoir | at least 18 | 31.588 | % | ss_cold | 31.588 | 32.498 | met on the schematic |
+| Output at -10 dBm, 100 kohm | at least 0.9 | 1.7134 | V | ss_cold | 1.7134 | 1.7601 | met on the schematic |
 | Output at -10 dBm, 100 kohm, over the conventional twin of equal capacitor area (both schematic) | at least 10 | -4.5808 | % | ss_cold | -4.5808 | 3.6858 | missed on the schematic |
-| Output at 0 dBm with no load | at most 1.95 | 1.806 | V | ff_hot | 1.7734 | 1.806 | met on the schematic |
-| Limiter loop phase margin, worst over its clamp currents and source resistances (the loop is stable) | at least 45 | 48.094 | deg | ff_hot | 48.094 | 52.147 | met on the schematic |
-| Power-good rising threshold, untrimmed, mean +- 3 sigma of mismatch at each corner | at least 0.98, at most 1.22 | 1.2109 | V | ff_hot, 3sigma of 30 samples | 1.0128 | 1.2109 | met on the schematic |
-| Power-good hysteresis, mean +- 3 sigma of mismatch at each corner | at least 100, at most 250 | 227.96 | mV | ss_cold, 3sigma of 30 samples | 122.7 | 227.96 | met on the schematic |
-| Current from the reservoir held at 1.5 V, RF off, PD asserted: multiplier leakage, limiter, reference and comparator | at most 400 | 156.58 | nA | tt | 156.58 | 156.58 | met on the schematic |
-| RF on at -6 dBm (39 kohm at the reservoir) to power-good | at most 2 | 3.247 | us | ss_cold | 1.6284 | 3.247 | missed on the schematic |
-| Switched output before power-good rises: the switch stays open until then | at most 100 | 53.161 | mV | ss_cold | 46.381 | 53.161 | met on the schematic |
-| Start-up of the reference and comparator in the RF wake-up run: VRES where power-good first rises, no lower than the lowest rising threshold allowed | at least 0.98 | 1.4847 | V | tt | 1.4847 | 1.5553 | met on the schematic |
-| Start-up of the reference and comparator with VRES ramped at 1 V/ms and 10 V/us, RF off: power-good rises, and no lower than the lowest rising threshold allowed | at least 0.98 | 1.106 | V | ss_cold rate=1000.0 | 1.106 | 1.5 | met on the schematic |
-| Start-up of the switch's bias and soft start: power-good rising to VOUT within 50 mV of VRES, with 10 pF and 1 Mohm on VOUT | at most 5 | 0.61597 | us | ss_cold | 0.30105 | 0.61597 | met on the schematic |
-| Model against the transistors: output at -10 dBm, 100 kohm | at most 8 | 1.2776 | % | ss_cold | 0.11419 | 1.2776 | met on the schematic |
-| Power-good at -14 dBm with a 1 Mohm load, on the model: output less the highest rising threshold | at least 0 | 505.51 | mV | ss_cold | 505.51 | 542.86 | met on the schematic (stretch) |
-| PCE of 25% at -6 dBm, 39 kohm, typical | at least 25 | 31.893 | % | tt | 31.893 | 31.893 | met on the schematic (stretch) |
-| Model against the transistors off the clamp: output at -10 dBm, 39 kohm | at most 8 | 0.66438 | % | ff_hot | 0.41248 | 0.66438 | met on the schematic |
-| RF interrupted after PG: VRES where PG falls, no lower than the lowest falling threshold allowed | at least 0.73 | 0.88011 | V | ss_cold | 0.88011 | 1.0776 | met on the schematic |
+| Output at 0 dBm with no load | at most 1.95 | 1.8205 | V | ff_hot | 1.7926 | 1.8205 | met on the schematic |
+| Limiter loop phase margin, worst over its clamp currents and source resistances (the loop is stable) | at least 45 | 48.056 | deg | ff_hot | 48.056 | 51.248 | met on the schematic |
+| Power-good rising threshold, untrimmed, mean +- 3 sigma of mismatch at each corner | at least 0.98, at most 1.22 | 1.2157 | V | ff_hot, 3sigma of 30 samples | 1.0117 | 1.2157 | met on the schematic |
+| Power-good hysteresis, mean +- 3 sigma of mismatch at each corner | at least 100, at most 250 | 228.73 | mV | ss_cold, 3sigma of 30 samples | 125.26 | 228.73 | met on the schematic |
+| Current from the reservoir held at 1.5 V, RF off, PD asserted: multiplier leakage, limiter, reference and comparator | at most 400 | 165.87 | nA | tt | 165.87 | 165.87 | met on the schematic |
+| RF on at -6 dBm (39 kohm at the reservoir) to power-good | at most 2 | 3.4641 | us | ss_cold | 1.269 | 3.4641 | missed on the schematic |
+| Switched output before power-good rises: the switch stays open until then | at most 100 | 52.739 | mV | ss_cold | 39.114 | 52.739 | met on the schematic |
+| Start-up of the reference and comparator in the RF wake-up run: VRES where power-good first rises, no lower than the lowest rising threshold allowed | at least 0.98 | 1.277 | V | ff_hot | 1.277 | 1.5357 | met on the schematic |
+| Start-up of the reference and comparator with VRES ramped at 1 V/ms and 10 V/us, RF off: power-good rises, and no lower than the lowest rising threshold allowed | at least 0.98 | 1.1072 | V | ss_cold rate=1000.0 | 1.1072 | 1.5 | met on the schematic |
+| Start-up of the switch's bias and soft start: power-good rising to VOUT within 50 mV of VRES, with 10 pF and 1 Mohm on VOUT | at most 5 | 0.71806 | us | ff_hot | 0.44886 | 0.71806 | met on the schematic |
+| Model against the transistors: output at -10 dBm, 100 kohm | at most 8 | 1.2847 | % | ss_cold | 0.29457 | 1.2847 | met on the schematic |
+| Power-good at -14 dBm with a 1 Mohm load, on the model: output less the highest rising threshold | at least 0 | 496.26 | mV | ss_cold | 496.26 | 539.24 | met on the schematic (stretch) |
+| PCE of 25% at -6 dBm, 39 kohm, typical | at least 25 | 32.462 | % | tt | 32.462 | 32.462 | met on the schematic (stretch) |
+| Model against the transistors off the clamp: output at -10 dBm, 39 kohm | at most 8 | 0.54377 | % | tt | 0.26172 | 0.54377 | met on the schematic |
+| RF interrupted after PG: VRES where PG falls, no lower than the lowest falling threshold allowed | at least 0.73 | 0.9041 | V | ss_cold | 0.9041 | 1.0738 | met on the schematic |
 | RF interrupted: RDY never falls once it has risen (1 if it did), so the tag is reset once | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| RF interrupted: the load switch's gate never below VSS (its pass device must open) | at least -0.05 | -0.019096 | V | tt | -0.019096 | -0.017426 | met on the schematic |
-| RF back after the interruption to PG high again | at most 2 | 1.8169 | us | ss_cold | 1.3652 | 1.8169 | met on the schematic |
-| RF interrupted and back: highest VRES | at most 1.95 | 1.792 | V | tt | 1.7678 | 1.792 | met on the schematic |
-| RF back after the interruption: VRES where PG rises again, no lower than the lowest rising threshold allowed | at least 0.98 | 1.6838 | V | ss_cold | 1.6838 | 1.7529 | met on the schematic |
-| PCE bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.017118 | % | ss_cold | 0.0069733 | 0.017118 | met on the schematic |
-| PCE bench: power delivered into the match within 0.1 dB of -6 dBm | at least -0.1, at most 0.1 | 0.0028775 | dB | ff_hot | 0.0024279 | 0.0028775 | met on the schematic |
-| -10 dBm bench: VRES settled to 0.2% over the last 200 RF cycles | at most 0.2 | 0.15888 | % | ss_cold | 1.7664e-05 | 0.15888 | met on the schematic |
-| -10 dBm bench: delivered power within 0.1 dB | at least -0.1, at most 0.1 | -0.00080406 | dB | ss_cold | -0.00080406 | -0.00062969 | met on the schematic |
+| RF interrupted: the load switch's gate never below VSS (its pass device must open) | at least -0.05 | -0.018543 | V | ff_hot | -0.018543 | -0.017311 | met on the schematic |
+| RF back after the interruption to PG high again | at most 2 | 2.3346 | us | ss_cold | 1.8259 | 2.3346 | missed on the schematic |
+| RF interrupted and back: highest VRES | at most 1.95 | 1.7379 | V | tt | 1.6746 | 1.7379 | met on the schematic |
+| RF back after the interruption: VRES where PG rises again, no lower than the lowest rising threshold allowed | at least 0.98 | 1.6438 | V | ss_cold | 1.6438 | 1.6781 | met on the schematic |
+| PCE bench: mean VRES of the last 100 RF cycles within 0.2% of the 100 before | at most 0.2 | 0.030881 | % | ss_cold | 0.0077753 | 0.030881 | met on the schematic |
+| PCE bench: power delivered into the match within 0.1 dB of -6 dBm | at least -0.1, at most 0.1 | 0.0028207 | dB | ff_hot | 0.0024253 | 0.0028207 | met on the schematic |
+| -10 dBm bench: VRES settled to 0.2% over the last 200 RF cycles | at most 0.2 | 0.15886 | % | ss_cold | 0.0073667 | 0.15886 | met on the schematic |
+| -10 dBm bench: delivered power within 0.1 dB | at least -0.1, at most 0.1 | -0.00080342 | dB | ss_cold | -0.00080342 | -0.00063573 | met on the schematic |
 | Twin bench: both outputs settled to 0.2% | at most 0.2 | 0.027462 | % | ss_cold | 0.0070507 | 0.027462 | met on the schematic |
 | Twin bench: both delivered powers within 0.1 dB of -10 dBm (the larger error) | at most 0.1 | 0.00043862 | dB | tt | 0.00034308 | 0.00043862 | met on the schematic |
-| Clamp bench: VRES settled to 0.2% (the run covers the limiter's settling) | at most 0.2 | 0.056233 | % | ss_cold | 0.011379 | 0.056233 | met on the schematic |
-| Clamp bench: delivered power within 0.1 dB of 0 dBm | at least -0.1, at most 0.1 | 0.0029513 | dB | ff_hot | 0.00016175 | 0.0029513 | met on the schematic |
-| RF on at 0 dBm, no load, from VRES preset at 0, 1.0, 1.5 and 1.54 V: highest VRES within 1.5 us of RF on (2.5 us from 0 V) | at most 1.95 | 1.9197 | V | ff_hot vpre=1.0 | 1.7181 | 1.9197 | met on the schematic |
-| The same runs and windows: largest voltage across any multiplier device or well | at most 1.95 | 1.9197 | V | ff_hot vpre=1.0 | 1.7181 | 1.9197 | met on the schematic |
-| The run goes on at least 5 us after the switch has closed | at least 5 | 7.1342 | us | ss_cold | 7.1342 | 9.0695 | met on the schematic |
-| PG never falls after it first rose (1 if it did) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Lowest VRES after PG, while the switch closes: within the 1.0 to 1.5 V working range | at least 1 | 1.4369 | V | ss_cold | 1.4369 | 1.449 | met on the schematic |
-| PG never high below 0.73 V, the lowest falling threshold the specification allows (0.98 V less 250 mV) | at least 0.73 | 0.74838 | V | ff_hot rate=100000.0 | 0.74838 | 1.083 | met on the schematic |
+| Clamp bench: VRES settled to 0.2% (the run covers the limiter's settling) | at most 0.2 | 0.033925 | % | ss_cold | 0.005575 | 0.033925 | met on the schematic |
+| Clamp bench: delivered power within 0.1 dB of 0 dBm | at least -0.1, at most 0.1 | 0.0047211 | dB | ff_hot | 0.0017995 | 0.0047211 | met on the schematic |
+| RF on at 0 dBm, no load, from VRES preset at 0, 1.0, 1.5 and 1.54 V: highest VRES within 1.5 us of RF on (2.5 us from 0 V) | at most 1.95 | 1.8917 | V | tt vpre=1.54 | 1.7353 | 1.8917 | met on the schematic |
+| The same runs and windows: largest voltage across any multiplier device or well | at most 1.95 | 1.8917 | V | tt vpre=1.54 | 1.7353 | 1.8917 | met on the schematic |
+| RF stays on at least 5 us after the switch has closed: the window of the wake-up rows | at least 5 | 5.05 | us | tt | 5.05 | 5.0506 | met on the schematic |
+| PG never falls after it first rose, with RF on (1 if it did) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Lowest VRES after PG with RF on, while the switch closes and after: within the 1.0 to 1.5 V working range | at least 1 | 1.2796 | V | ff_hot | 1.2796 | 1.4253 | met on the schematic |
+| PG never high below 0.73 V, the lowest falling threshold the specification allows (0.98 V less 250 mV) | at least 0.73 | 0.74526 | V | ss_cold rate=500000.0 | 0.74526 | 1.0462 | met on the schematic |
 | RDY high (over 0.9 VRES) at 1.5 V | at least 0.9 | 0.99995 |  | ff_hot rate=1000.0 | 0.99995 | 1 | met on the schematic |
-| Undriven PD held low by the leaker | at most 0.2 | 1.4352e-06 | V | tt rate=10000000.0 | -1.3099e-06 | 1.4352e-06 | met on the schematic |
-| PG/VRES while PD is high | at least -0.1, at most 0.1 | 2.9251e-05 |  | tt | 1.2891e-05 | 2.9251e-05 | met on the schematic |
-| PG/VRES in the first 0.5 us after PD falls: held low while the comparator settles | at least -0.1, at most 0.1 | 0.0001403 |  | ss_cold | 4.7554e-06 | 0.0001403 | met on the schematic |
+| Undriven PD held low by the leaker | at most 0.2 | -5.0329e-14 | V | tt rate=1000.0 | -6.2578e-09 | -5.0329e-14 | met on the schematic |
+| PG/VRES while PD is high | at least -0.1, at most 0.1 | 3.2139e-05 |  | ff_hot | 1.9312e-05 | 3.2139e-05 | met on the schematic |
+| PG/VRES in the first 0.5 us after PD falls: held low while the comparator settles | at least -0.1, at most 0.1 | 5.7577e-05 |  | ss_cold | 4.807e-06 | 5.7577e-05 | met on the schematic |
 | PG/VRES back high before each next event (1.4 V and 1.1 V, both above the falling threshold) | at least 0.9 | 0.99973 |  | ff_hot | 0.99973 | 0.99999 | met on the schematic |
 | RDY/VRES through both PD pulses | at least 0.9 | 0.99987 |  | ff_hot | 0.99987 | 1 | met on the schematic |
 | VOUT/VRES at the end of each 20 us PD pulse (10 pF and 1 Mohm: the switch opened) | at least -0.1, at most 0.5 | 0.14893 |  | ff_hot | 0.14893 | 0.15186 | met on the schematic |
 | Switch bench, VRES held at 1.1 V: PG rising to VOUT within 50 mV of VRES (10 pF, 1 Mohm) | at most 5 | 3.3828 | us | ss_cold | 1.6111 | 3.3828 | met on the schematic |
 | Switch bench: PD rising to the switch open | at most 100 | 30.9 | ns | ss_cold | 10.96 | 30.9 | met on the schematic |
 | Switch bench: the cell's current at 1.5 V, closed, VOUT unloaded (budget: switch driver and PD leaker 15 nA) | at least -1, at most 15 | 0.055752 | nA | ss_cold | 0.055752 | 10.254 | met on the schematic |
-| VRES released from 1.75 V at -10 dBm, 100 kohm: back in the working range (no shunt lock-up) | at least 1 | 1.6484 | V | ss_cold | 1.6484 | 1.7553 | met on the schematic |
+| VRES released from 1.75 V at -10 dBm, 100 kohm: back in the working range (no shunt lock-up) | at least 1 | 1.6479 | V | ss_cold | 1.6479 | 1.7556 | met on the schematic |
 | Switch bench, RF interruption after power-good (VRES falling at 0.8 V/us): lowest gate voltage | at least -20 | -17.531 | mV | ss_cold | -17.531 | -5.6068 | met on the schematic |
 | Switch bench: VOUT lift while VRES returns with PG low | at most 100 | 10.719 | mV | ss_cold | 0 | 10.719 | met on the schematic |
-| VREF at VRES = 1.75 V, the limiter's clamp: 0.40 V within 3% | at least 0.388, at most 0.412 | 0.40396 | V | ff_hot | 0.39872 | 0.40396 | met on the schematic |
-| VREF at VRES = 1.1 V, the rising threshold: 0.39 V within 3% | at least 0.378, at most 0.402 | 0.38537 | V | ss_cold | 0.38537 | 0.39051 | met on the schematic |
+| VREF at VRES = 1.75 V, the limiter's clamp: 0.40 V within 3% | at least 0.388, at most 0.412 | 0.4036 | V | ff_hot | 0.39802 | 0.4036 | met on the schematic |
+| VREF at VRES = 1.1 V, the rising threshold: 0.39 V within 3% | at least 0.378, at most 0.402 | 0.38383 | V | ss_cold | 0.38383 | 0.38962 | met on the schematic |
 | Fast start from 0 V (as the 0 dBm start), RF off: RDY rising edges, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The same start: PG rising edges, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The same start: PG pulses shorter than 1 us | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| VRES when the source steps back after the fall (below 0.1 V, so the case is the one named) | at most 0.1 | 0.0083134 | V | ff_hot | 0.0017858 | 0.0083134 | met on the schematic |
-| RF returning after the fall: lowest RDY/VRES, VRES above 0.3 V, before RDY rises (RDY was reset) | at most 0.5 | 0.31785 |  | ss_cold | -0.0092678 | 0.31785 | met on the schematic |
+| VRES when the source steps back after the fall (below 0.1 V, so the case is the one named) | at most 0.1 | 0.0082972 | V | ff_hot | 0.0019177 | 0.0082972 | met on the schematic |
+| RF returning after the fall: lowest RDY/VRES, VRES above 0.3 V, before RDY rises (RDY was reset) | at most 0.5 | 0.31694 |  | ss_cold | -0.012831 | 0.31694 | met on the schematic |
 | Fast rise after VRES has fallen below 0.1 V (RF returning): RDY rising edges, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The same rise: PG rising edges, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The same rise: PG pulses shorter than 1 us | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Lowest VRES in the dip (about 0.4 V, so the case is the one named) | at most 0.45 | 0.42088 | V | ff_hot | 0.4053 | 0.42088 | met on the schematic |
+| Lowest VRES in the dip (about 0.4 V, so the case is the one named) | at most 0.45 | 0.42039 | V | ff_hot | 0.4053 | 0.42039 | met on the schematic |
 | The dip to 0.4 V and back: PG rising edges, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The same dip: PG pulses shorter than 1 us | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The same dip: RDY falling edges (none: a dip that only takes PG down keeps the tag's state) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| After the dip to 0.4 V and back: VREF's largest error against its settled value while PG is high | at most 3 | 51.438 | % | tt | 8.2277 | 51.438 | missed on the schematic |
-| VRES where RDY falls on the way down: below the lowest falling threshold allowed, so a dip that only takes PG down keeps the tag's state | at most 0.73 | 0.35995 | V | tt rate=1000.0 | 0.05284 | 0.35995 | met on the schematic |
+| After the dip to 0.4 V and back: VREF's largest error against its settled value while PG is high | at most 3 | 9.5466 | % | ff_hot | 6.64 | 9.5466 | missed on the schematic |
+| VRES where RDY falls on the way down: below the lowest falling threshold allowed, so a dip that only takes PG down keeps the tag's state | at most 0.73 | 0.35994 | V | tt rate=1000.0 | 0.0052054 | 0.35994 | met on the schematic |
 | Up and down: PG high again after it had fallen, read from VRES = 0.3 V (1 if so) | at most 0 | 0 |  | tt rate=1000.0 | 0 | 0 | met on the schematic |
 | Up and down: RDY high again after it had fallen, read from VRES = 0.3 V (1 if so) | at most 0 | 0 |  | tt rate=1000.0 | 0 | 0 | met on the schematic |
-| RF on at 0 dBm from VRES = 0, no load, PD asserted until 1 us then released: highest VRES | at most 1.95 | 1.9299 | V | ss_cold | 1.716 | 1.9299 | met on the schematic |
-| The same run: highest VOUT (10 pF, 1 Mohm) while PD is asserted (the switch stays open) | at most 0.1 | 0.073079 | V | ss_cold | 0.052527 | 0.073079 | met on the schematic |
+| RF on at 0 dBm from VRES = 0, no load, PD asserted until 1 us then released: highest VRES | at most 1.95 | 1.8827 | V | ff_hot | 1.7691 | 1.8827 | met on the schematic |
+| The same run: highest VOUT (10 pF, 1 Mohm) while PD is asserted (the switch stays open) | at most 0.1 | 0.073131 | V | ss_cold | 0.056628 | 0.073131 | met on the schematic |
 | The same run: rising edges of PG (half of VRES) while PD is asserted | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The same run: rising edges of PG (half of VRES) over the run, exactly one, after PD is released | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The same run: falling edges of PG over the run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -177,11 +176,15 @@ The macro (signoff/seriesharvester.toml):
 | Switch bench: the same down to 0.6 V, PG falling there (the done latch resets) | at most 1000 | 420.05 | ns | ss_cold | 25.04 | 420.05 | met on the schematic |
 | Switch bench: VRES falls at 0.25 V/us to 0 V and stays there, VOUT left on its 10 pF; lowest gate voltage | at least -50 | -2.1156 | mV | tt | -2.1156 | -1.7912 | met on the schematic |
 | VRES ramped at 1 V/ms through 100 ohm to 1.3 V and held 50 us: PG rising edges, exactly one | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| The same ramp: VRES where PG rises, every sample inside the rising threshold's limits | at least 0.98, at most 1.22 | 1.1933 | V | ff_hot sample 5 | 1.0621 | 1.1933 | met on the schematic |
-| The same ramp: the start-up clamp's gate R2 at the end of the hold at 1.3 V (the clamp is off) | at least -0.05, at most 0.05 | 0.0011773 | V | ff_hot sample 18 | 1.9768e-06 | 0.0011773 | met on the schematic |
+| The same ramp: VRES where PG rises, every sample inside the rising threshold's limits | at least 0.98, at most 1.22 | 1.2372 | V | ff_hot sample 5 | 1.0634 | 1.2372 | missed on the schematic |
+| The same ramp: the start-up clamp's gate R2 at the end of the hold at 1.3 V (the clamp is off) | at least -0.05, at most 0.05 | 0.0011774 | V | ff_hot sample 18 | 1.9782e-06 | 0.0011774 | met on the schematic |
 | The same ramp and its fall at 1 V/ms to 0.6 V: PG rising edges over the whole run, exactly one | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | The same run: RDY rising edges, exactly one | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | The same run: RDY falling edges down to 0.6 V, above RDY's release (none) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| VRES ramped at 1 V/s from 0 V through 100 ohm to 1.3 V, held 1 ms and ramped down to 0.6 V: PG rising edges, exactly one | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| The same ramp: VRES where PG first rises, the specification's rising threshold | at least 0.98, at most 1.22 | 0.9998 | V | ss_cold sample 5 | 0.9998 | 1.1892 | met on the schematic |
+| The same run: PG falling edges, exactly one | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| The same run: VRES at PG's first rise less VRES at its first fall, the specification's hysteresis | at least 100, at most 250 | 99.785 | mV | ss_cold sample 14 | 99.785 | 192.83 | missed on the schematic |
 
 Open, each listed in signoff/pending with its cause:
 
@@ -197,7 +200,9 @@ Open, each listed in signoff/pending with its cause:
   return overdrives the core too little for the stack guard to act, and the stack runs up before
   PG rises.
 - rf_drop_pg_back, lost with the slow-ramp mend: RF back after an interruption, PG returns in
-  2.15 us at ss_cold against 2 us (docs/failures.md, H28).
+  2.33 us at ss_cold against 2 us, with RF stopped 5.05 us after the switch has closed (2.15 us
+  with RF stopped at 6 us): the headroom replica takes 1.20 us to pass after the dip, and the
+  settle timer runs 1.03 us after it (docs/failures.md, H28 and H32).
 - PG on a quasi-static rise (ramp_slow: 1 V/s through 100 ohm, 30 mismatch samples a corner):
   every sample gives one PG rise and one fall, but at ss_cold one sample's headroom replica
   trips on the fall before its comparator does, and PG falls at 0.949 V, for 99.8 mV of
@@ -208,13 +213,14 @@ Open, each listed in signoff/pending with its cause:
   70 C, and RDY falls at 0.866 V at ff, 0 C on a slow fall. The limiter loop, run again there
   with the mended loop bench (docs/failures.md, H29), keeps 46.2 deg or more at three crossings;
   at ff, 0 C its 100 uA operating point settles off the clamp, so no margin is read there.
-- CI time: 121 minutes on 8 cores for commit e3c04bd, against the 30 that CI aims at; the cuts
-  made since are estimated to bring it near 114 minutes, not measured (signoff/pending,
-  docs/failures.md H30).
+- CI time: 123.2 minutes on 8 cores for commit ce1e717 (spec check 6344 s, the planted fault's
+  rerun 870 s), over the 120 that landing allows and far over the 30 that CI aims at
+  (signoff/pending, docs/failures.md H30 and H32).
 - A start of the sens bench from ngspice's fallback operating point at ss_cold settled at
   VRES = 0.781 V (sens_start_state): the released limiter's shunt holds VRES under the level's
-  trip while the level, with RDY up, keeps VREF emptied (docs/failures.md, H31); whether a
-  power-up from 0 V can reach that state is not yet read.
+  trip while the level, with RDY up, keeps VREF emptied (docs/failures.md, H31); an RF dip at
+  -10 dBm into 100 kohm to VRES = 0.6 V and back did not reach it at ss_cold (H32); whether a
+  power-up from 0 V can reach it is not yet read.
 
 Currents from the reservoir held at 1.5 V, RF off (iq bench at each corner, `signoff sim
 signoff/seriesharvester.toml iq --corner C` at commit 15f3208, with `--at pd_on=0 --at
@@ -233,10 +239,9 @@ make model sweep-power   # the model fitted at every corner, then its power swee
 ```
 
 `bash .ci/run` needs root for apt when make or numpy is missing. On a clean clone of commit
-eec18ab it took 100.9 minutes on 8 cores, and on one of e3c04bd 121 minutes, over the 30 minutes
-that CI aims at (listed in signoff/pending with the cuts made since; the longest runs of e3c04bd
-are in docs/runtimes.md). Its last lines are each configuration's verdict and the list
-signoff/pending.
+ce1e717 it took 123.2 minutes on 8 cores, over the 30 minutes that CI aims at (listed in
+signoff/pending; the runs of that CI are in docs/runtimes.md). Its last lines are each
+configuration's verdict and the list signoff/pending.
 `make model sweep-power` needs nothing more than CI installed and took 7.4 minutes on 8 cores,
 in an earlier session whose machine ran these benches about twice as fast (a clone of commit 15f3208: the model bench at the three corners side by side, then the
 sweeps).

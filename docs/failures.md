@@ -1145,6 +1145,83 @@ H31. **A lock-up held by the limiter with VREF emptied (sens_start_state).** The
    so reach this state; the benches that start from 0 V (wake, wake_on, startup, ramp, ramp_mc,
    ramp_slow) have not shown it.
 
+H32. **CI time, third round: one cold start for the wake-up and the interruption rows.** The CI
+   of commit 16b0bf4 did not end within the 120 minutes that landing allows; its log ends with the
+   macro's sign-off report printed up to its goals check, so it was stopped during the planted
+   fault's rerun (610 s in the CI of e3c04bd), against the 114 minutes estimated here (item H30). What a run costs, read this session (one ngspice
+   thread a run; `rusage` added to copies of signoff's run decks):
+   - ramp_mc, tt, sample 1, alone on the machine: 77 s, 21 654 Newton iterations over 7 875 time
+     points (2 259 rejected), device evaluation 56 of the 76 s. About 4 500 of its 5 615 points
+     lie in five windows of about 5 us where the logic switches on nA currents: the replica, the
+     settle timer and the boost at VRES = 0.876 V on the rise (850 points, median step 121 ps),
+     RDY's and PG's rise at 1.09 to 1.10 V (about 1 300), PG's fall at 0.91 V (640) and the
+     replica and timer again at 0.865 V on the fall (1 383, median step 80 ps).
+   - Cheaper step controls for ramp_mc, each run over the 30 ff_hot samples (`signoff sim
+     signoff/seriesharvester.toml ramp_mc --corner ff_hot` from an uncommitted copy): trtol 3
+     with chgtol 0.01 fC (42 s a run) let RDY fall in samples 4, 5, 11, 14 and 27; the kit's trtol
+     with a 0.5 us step limit (61 s a run) in samples 21, 24, 26 and 27; trtol 1 with chgtol 1 fC
+     (24% fewer iterations at tt, sample 1) in sample 20. Sample 4 under trtol 3, rerun with the
+     logic's nodes saved: after steps of 2.1 us, a single step of 12.9 ns at VRES = 0.763 V took
+     LVB from 0 to 0.72 V and in the same step HOK, HNR, RDYB and RDY (0.763 to 0.019 V), where
+     no path in the circuit pulls RDY down while it is up (item H23). ramp_mc keeps trtol 1 and
+     chgtol 0.01 fC.
+   - ramp_slow, tt, sample 1, alone: 27 s, 7 981 iterations over 1 244 points.
+   - The model bench at tt (`signoff sim signoff/seriesharvester.toml model --corner tt`, the
+     machine loaded by other runs): 950 s, 2 020 s of processor time; its run at 100 kohm, the sens
+     deck, ended last (15.8 minutes), after the 30 comparator samples of the third lane (13 minutes),
+     so that run bounds the planted fault's rerun.
+   - `make rebuilt`: 166 s, of which the L-match tuning took 131 s (two ngspice runs side by side)
+     and the device tables 19 s.
+   Fix: the rf_drop bench repeated the wake_on bench's cold start (the same source, match, load,
+   VOUT load and step limit) before its interruption at 6 us. The wake_on run now stops RF 5.05 us
+   after the switch has closed (7.19 / 9.14 / 7.04 us at tt / ss_cold / ff_hot), brings it back 2
+   ns after VRES has fallen to 0.7 V, and runs 4 us on; the rf_drop_* rows read its figures, and
+   the wake-up rows read only while RF is on. `signoff sim signoff/seriesharvester.toml wake_on
+   --corner C`, the three corners side by side on a loaded machine, 17.5 / 20.3 / 17.7 minutes:
+   the wake-up rows met (switch closed 0.449 / 0.623 / 0.718 us after PG, lowest VRES after PG
+   1.402 / 1.425 / 1.280 V, no PG fall); PG falls at VRES = 1.010 / 0.904 / 1.074 V after RF stops,
+   RDY holds, VRES peaks at 1.738 V, the switch's gate goes no lower than -19 mV, and PG is back
+   1.936 / 2.335 / 1.826 us after RF returns. At ss_cold that is 0.18 us later than with RF
+   stopped at 6 us (2.154 us, CI of commit e3c04bd): row rf_drop_pg_back stays pending, now read
+   after the later interruption. The attempt of item H30, which made no progress at ff_hot after
+   RF stopped, is not kept, and what stalled it was not read; this deck stops RF on a clock of
+   bench logic started by the closing.
+   Where the 2.335 us at ss_cold go (the same deck rerun from its run folder with the logic's
+   nodes saved, commit ce1e717): RF returns with VRES at 0.699 V and the level high. The level
+   falls 0.07 us later, but it has emptied VREF, which is at 0.227 V on the return, 0.125 V 0.15
+   us later and back to 0.377 V at 1.2 us. The headroom replica's node HX climbs from 0.007 V to
+   its trigger over 1.20 us, when HXB falls, RSTS lets go and HOK rises; the comparator decides
+   at 1.32 us; the settle timer, which HXB had kept empty, then charges DLN for 1.03 us, and DLB
+   falls, EN and ENDS move and PG rises at 2.334 us. So the replica takes 1.20 us and the timer
+   1.03 us after it, the comparator's decision lying inside the timer's run; the core check NV
+   stays low throughout. A shorter return needs the replica to pass sooner after a dip (HX charged
+   at I_U) or a timer that does not start again from empty once it has run out with RDY up.
+   A lock-up as in item H31 from a real dip was looked for at ss_cold (a scratch deck outside
+   CI: -10 dBm into 100 kohm from the sens bench's preset, RF stopped at 2 us and back once VRES
+   had fallen to 0.6 V): VRES fell with the shunt gate down to -0.07 V, the level emptied VREF
+   down to 0.026 V, and after RF's return the gate stayed under 0.11 V and VRES rose to 1.52 V in
+   4.5 us, so no lock-up; PG had not yet risen again at the end of the run, 4.5 us after RF's
+   return, with VREF above 0.39 V from 3.1 us after it.
+   The CI of commit ce1e717 (`bash .ci/run` on a clean clone, 8 cores, with the two scratch runs
+   above beside it for its first 90 minutes, about 45 minutes of processor time): 123.2 minutes,
+   SIGNOFF OPEN for the macro (its misses all listed) and PASS for the drawn core; spec check 6344
+   s against 6360 s in the CI of e3c04bd, the planted fault's rerun 870 s against 610 s (its run at
+   100 kohm, ss_cold, went on alone for the last eight minutes). The runs of each bench added up
+   (docs/runtimes.md): ramp_mc 10 374 s, wake_on with the interruption rows 6 515 s (wake_on and
+   rf_drop took 5 974 and 4 700 s in the CI of e3c04bd), ramp_slow 6 037 s, startup 4 762 s, the
+   model 4 700 s (each of its runs keeping three ngspice processes busy), pg 3 811 s, sens 3 069 s.
+   Benches left as they were ran longer than in the CI of e3c04bd (pg 13%, ramp_mc 17%, the model
+   32%), and sens 39% on the default solver, so this machine with the scratch runs beside it ran
+   slower than that session's; with the landing machine 7% slower than the local one (commit
+   88ddf68), this figure does not land. Where the time is: the model bench takes about a quarter
+   of the processor time (its three lanes in the spec check, and all of them again in the planted
+   fault's rerun, whose 100 kohm run at ss_cold is the last to end), ramp_mc and ramp_slow a third
+   of the spec check, and sh_refpg's 341 devices most of each Newton iteration (item H30). Not
+   tried here: fewer devices in sh_refpg's stacks of natives; a shorter 100 kohm model run (under
+   the planted fault its drift at tt reads 0.32% at 4.6 us against the bench's 0.5% limit, so a
+   shorter run could void the fault's run rather than catch it); an RDY latch that keeps its state
+   under ramp_mc's larger steps.
+
 ## Notes moved out of the netlists
 
 The comments of the benches and of sh_top, sh_switch and sh_limiter carried some design history.

@@ -2,29 +2,36 @@
 # Bench run times
 
 Longest ngspice run of each bench at each corner (seconds of wall time, one ngspice thread,
-runs sharing the machine's cores), from `make test` at commit e3c04bd.
+runs sharing the machine's cores), from `make test` at commit ce1e717.
 
-The whole `bash .ci/run` on a clean clone took 121.1 minutes of wall time on this machine's 8 cores.
+The whole `bash .ci/run` on a clean clone took 123.2 minutes of wall time on this machine's 8 cores.
 
-| bench | tt | ss_cold | ff_hot | runs |
-|---|---|---|---|---|
-| clamp | 402 | 368 | 380 | 3 |
-| iq | 27 | not run | not run | 1 |
-| limiter_loop | not printed | not printed | not printed | 3 |
-| lockup | 445 | 445 | 409 | 3 |
-| pce | 377 | 387 | 382 | 3 |
-| pd_start | not printed | not printed | not printed | 3 |
-| pd_toggle | 168 | 172 | 176 | 3 |
-| pg | not printed | not printed | not printed | 90 |
-| ramp | 136 | 127 | 134 | 15 |
-| ramp_mc | not printed | not printed | not printed | 90 |
-| ramp_slow | not printed | not printed | not printed | 90 |
-| restart | not printed | not printed | not printed | 3 |
-| rf_drop | 1652 | 1636 | 1413 | 3 |
-| sens | 736 | 757 | 721 | 3 |
-| startup | 513 | 445 | 519 | 12 |
-| switch | not printed | not printed | not printed | 3 |
-| twin | not printed | not printed | not printed | 3 |
-| vref | not printed | not printed | not printed | 3 |
-| wake | 692 | 687 | 692 | 3 |
-| wake_on | 2018 | 1931 | 2025 | 3 |
+A time marked * is read from the run folder's file times, where ngspice printed none (a deck
+run from its control section, or a command bench). The column 'all runs' adds up the wall
+time of every run of the bench, from those file times (the model bench's runs each keep three
+ngspice processes busy).
+
+| bench | tt | ss_cold | ff_hot | runs | all runs (s) |
+|---|---|---|---|---|---|
+| clamp | 436 | 370 | 423 | 3 | 1229 |
+| iq | 35 | not run | not run | 1 | 35 |
+| limiter_loop | 334 * | 365 * | 264 * | 3 | 962 |
+| lockup | 421 | 443 | 418 | 3 | 1282 |
+| model | 1572 * | 1564 * | 1564 * | 3 | 4700 |
+| pce | 372 | 388 | 380 | 3 | 1140 |
+| pd_start | 455 * | 413 * | 487 * | 3 | 1354 |
+| pd_toggle | 165 | 141 | 154 | 3 | 460 |
+| pg | 52 * | 48 * | 51 * | 90 | 3811 |
+| ramp | 126 | 144 | 138 | 15 | 1768 |
+| ramp_mc | 139 * | 152 * | 174 * | 90 | 10374 |
+| ramp_slow | 52 * | 97 * | 275 * | 90 | 6037 |
+| restart | 295 * | 295 * | 282 * | 3 | 871 |
+| sens | 1038 | 984 | 1047 | 3 | 3069 |
+| startup | 775 | 433 | 455 | 12 | 4762 |
+| switch | 150 * | 135 * | 139 * | 3 | 424 |
+| twin | 148 * | 132 * | 122 * | 3 | 402 |
+| vref | 13 * | 12 * | 11 * | 3 | 36 |
+| wake | 280 * | 675 * | 166 * | 3 | 1122 |
+| wake_on | 2084 * | 2351 * | 2080 * | 3 | 6515 |
+
+All benches: 50354 s of runs.
