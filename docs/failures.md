@@ -1216,8 +1216,13 @@ H32. **CI time, third round: one cold start for the wake-up and the interruption
    88ddf68), this figure does not land. Where the time is: the model bench takes about a quarter
    of the processor time (its three lanes in the spec check, and all of them again in the planted
    fault's rerun, whose 100 kohm run at ss_cold is the last to end), ramp_mc and ramp_slow a third
-   of the spec check, and sh_refpg's 341 devices most of each Newton iteration (item H30). Not
-   tried here: fewer devices in sh_refpg's stacks of natives; a shorter 100 kohm model run (under
+   of the spec check, and sh_refpg's 341 devices most of each Newton iteration (item H30). One
+   what-if on fewer devices (a copy of the pg bench's run at tt, sample 1, not committed): the
+   divider's 68 lvt units written as 17 instances of four (m = 4, mult = 4, the kit's mismatch
+   scaling by mult) ran in 26.9 s against 31.0 s (14 514 against 14 430 iterations), PG rising
+   at 1.1305 against 1.1317 V, but the block's current with PD low read 375.9 against 331.8 nA,
+   so that form is not the same circuit as written and was not taken further. Not tried here:
+   fewer devices in sh_refpg's stacks of natives; a shorter 100 kohm model run (under
    the planted fault its drift at tt reads 0.32% at 4.6 us against the bench's 0.5% limit, so a
    shorter run could void the fault's run rather than catch it); an RDY latch that keeps its state
    under ramp_mc's larger steps.
