@@ -1218,10 +1218,14 @@ H32. **CI time, third round: one cold start for the wake-up and the interruption
    fault's rerun, whose 100 kohm run at ss_cold is the last to end), ramp_mc and ramp_slow a third
    of the spec check, and sh_refpg's 341 devices most of each Newton iteration (item H30). One
    what-if on fewer devices (a copy of the pg bench's run at tt, sample 1, not committed): the
-   divider's 68 lvt units written as 17 instances of four (m = 4, mult = 4, the kit's mismatch
-   scaling by mult) ran in 26.9 s against 31.0 s (14 514 against 14 430 iterations), PG rising
-   at 1.1305 against 1.1317 V, but the block's current with PD low read 375.9 against 331.8 nA,
-   so that form is not the same circuit as written and was not taken further. Not tried here:
+   divider's 68 lvt units written as 17 devices of four fingers (w = 28 um, nf = 4; or m = 4
+   with the kit's mismatch scaled by mult = 4) ran in 26.9 s against 31.0 s, but the sample's
+   figures moved (the block's current with PD low 375.9 against 331.8 nA), because every device's
+   mismatch draw after the divider changes with the count of devices drawn before it. Without
+   mismatch the two forms agree to the printed digits (PG rising at 1.12222 and 1.12221 V, VREF
+   0.390816 V, 246.807 nA; 32.0 s against 34.6 s, 13% less time an iteration). So the divider can
+   be written with fewer devices, at the cost of a new draw of every mismatch sample, which means
+   a whole CI run; not done in this commit. Not tried here:
    fewer devices in sh_refpg's stacks of natives; a shorter 100 kohm model run (under
    the planted fault its drift at tt reads 0.32% at 4.6 us against the bench's 0.5% limit, so a
    shorter run could void the fault's run rather than catch it); an RDY latch that keeps its state
