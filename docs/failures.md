@@ -1226,10 +1226,12 @@ H32. **CI time, third round: one cold start for the wake-up and the interruption
    0.390816 V, 246.807 nA; 32.0 s against 34.6 s, 13% less time an iteration). So the divider can
    be written with fewer devices, at the cost of a new draw of every mismatch sample, which means
    a whole CI run; not done in this commit. Not tried here:
-   fewer devices in sh_refpg's stacks of natives; a shorter 100 kohm model run (under
-   the planted fault its drift at tt reads 0.32% at 4.6 us against the bench's 0.5% limit, so a
-   shorter run could void the fault's run rather than catch it); an RDY latch that keeps its state
-   under ramp_mc's larger steps.
+   fewer devices in sh_refpg's stacks of natives; an RDY latch that keeps its state under
+   ramp_mc's larger steps. A shorter 100 kohm model run, 3.1 us in place of the sens bench's 4.6
+   us, was run on uncommitted copies (`signoff sim signoff/seriesharvester.toml model`): without
+   the fault model_error reads 0.20 to 2.60% (drift at most 0.26%), but with the planted fault's
+   patch applied the tt run stops at "VRES not settled, drift 0.600% against 0.5%" (VRES 1.916 V),
+   so the fault would void the bench rather than fail model_error; not used.
 
 ## Notes moved out of the netlists
 
