@@ -2,9 +2,9 @@
 """Tabulates the wall time of each bench run of the last `signoff run` (ngspice's own "Total
 elapsed time" in each run.log under build/signoff/seriesharvester/spec/), the longest run of each
 bench at each corner, and writes docs/runtimes.md. A run whose log has no such line (ngspice prints none after an .ac
-analysis, or a deck run from its control section) is shown as "not printed", never as a time.
-Beside it, each bench's runs added up, from the file times of each run folder: the log's
-last write less the time its command file was written, for every run, the model bench's too."""
+analysis, or a deck run from its control section) is shown with its time from the run folder's
+file times instead, marked *. Beside it, each bench's runs added up from those file times: the
+log's last write less the time its command file was written, for every run, the model's too."""
 
 import os
 import re
@@ -16,6 +16,14 @@ SPEC = Path("build/signoff/seriesharvester/spec")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
+def corner_of(folder):
+    """The corner of a run folder (tt, tt_sample_3, ss_cold_vpre_1.0 and so on)."""
+    corner = next((c for c in CORNERS if folder.name == c or folder.name.startswith(f"{c}_")), None)
+    if corner is None:
+        sys.exit(f"runtimes: {folder} is in a run folder of no corner")
+    return corner
+
+
 def longest_runs(spec):
     """Per (bench, corner): the longest run's wall time in seconds (the sum of a log's elapsed
     times), the keys whose logs print none, and the number of runs."""
@@ -23,10 +31,7 @@ def longest_runs(spec):
     missing = set()
     count = defaultdict(int)
     for log in sorted(spec.glob("*/*/run.log")):
-        bench, run = log.parent.parent.name, log.parent.name
-        corner = next((c for c in CORNERS if run == c or run.startswith(f"{c}_")), None)
-        if corner is None:
-            sys.exit(f"runtimes: {log} is in a run folder of no corner")
+        bench, corner = log.parent.parent.name, corner_of(log.parent)
         found = re.findall(r"Total elapsed time \(seconds\) = ([0-9.]+)", log.read_text(errors="replace"))
         key = (bench, corner)
         count[key] += 1
@@ -55,12 +60,10 @@ def spans(spec):
         span = logs[0].stat().st_mtime - started.stat().st_mtime
         if span < 0:
             sys.exit(f"runtimes: {logs[0]} was last written before its command file")
-        corner = next((c for c in CORNERS if folder.name == c or folder.name.startswith(f"{c}_")), None)
-        if corner is None:
-            sys.exit(f"runtimes: {folder} is a run folder of no corner")
-        total[folder.parent.name] += span
-        runs[folder.parent.name] += 1
-        longest[(folder.parent.name, corner)] = max(longest[(folder.parent.name, corner)], span)
+        bench, corner = folder.parent.name, corner_of(folder)
+        total[bench] += span
+        runs[bench] += 1
+        longest[(bench, corner)] = max(longest[(bench, corner)], span)
     return total, runs, longest
 
 
@@ -75,7 +78,7 @@ def whole_minutes(text):
 def main():
     if not SPEC.is_dir():
         sys.exit(f"runtimes: no {SPEC}: run `make signoff` first")
-    longest, missing, count = longest_runs(SPEC)
+    longest, _, count = longest_runs(SPEC)
     if not count:
         sys.exit(f"runtimes: no run.log under {SPEC}")
     if len(sys.argv) not in (2, 3) or not re.fullmatch(r"[0-9a-f]{7,40}", sys.argv[1]):
@@ -102,10 +105,10 @@ def main():
         "| bench | tt | ss_cold | ff_hot | runs | all runs (s) |",
         "|---|---|---|---|---|---|",
     ]
-    for bench in sorted(set(runs) | {b for b, _ in count}):
+    # Every run folder has a span (spans stops otherwise), so a corner without one was not run.
+    for bench in sorted(runs):
         cells = [f"{longest[(bench, c)]:.0f}" if (bench, c) in longest
-                 else f"{spanned[(bench, c)]:.0f} *" if (bench, c) in spanned
-                 else "not printed" if (bench, c) in missing else "not run" for c in CORNERS]
+                 else f"{spanned[(bench, c)]:.0f} *" if (bench, c) in spanned else "not run" for c in CORNERS]
         lines.append(f"| {bench} | {' | '.join(cells)} | {runs[bench]} | {total[bench]:.0f} |")
     lines += ["", f"All benches: {sum(total.values()):.0f} s of runs."]
     Path("docs/runtimes.md").write_text("\n".join(lines) + "\n")
