@@ -22,7 +22,7 @@
 * ps, because this bench judges PG and VRES, not the conversion efficiency.
 .param f=433e6 pin_dbm=-6 rload=39k
 .param pin_w={1e-3*pwr(10, pin_dbm/10)}
-.param vback=0.7 ton_us=5.05 tafter_us=4 tstop=16u tmax=120p
+.param vback=0.7 ton_us=5.05 tstop=16u tmax=120p
 
 * SOURCES
 * sh_rf of frontend.inc with its amplitude scaled by gate. The AGC integrator is held while the
@@ -90,13 +90,19 @@ Brseen 0 rseen I = v(rdr) > 0 ? 1e-6 : 0
 Crseen rseen 0 1p
 Rrseen rseen 0 1e15
 Bfell fell 0 V = (v(rseen) > 0.01 && v(rdr) < 0) ? 1 : 0
+* Edges: PG and RDY against VRES/2 from VRES = 0.3 V, below which no logic runs (as in ramp_mc),
+* and 1 while RF has not yet stopped
+Bq q 0 V = (v(VRES) > 0.3 && v(PG) > 0.5*v(VRES)) ? 1 : 0
+Br r 0 V = (v(VRES) > 0.3 && v(RDY) > 0.5*v(VRES)) ? 1 : 0
+Bon on 0 V = v(tc) < {ton_us} ? 1 : 0
 
 * CONTROL
-* The run stops tafter_us after RF has stopped, or at tstop if the switch never closes (then the
-* closing finds no measure and fails).
+* The run stops 4 us after RF has stopped, or at tstop if the switch never closes (then the
+* closing finds no measure and fails). The control section's 5.05 (toff on the clock tc) and 9.05
+* (4 us later) are literals and must follow ton_us.
 .tran 0.1n {tstop} 0 {tmax} uic
 .control
-save v(VRES) v(PG) v(RDY) v(VOUT) v(closed) v(fallen) v(vafter) v(pgr) v(tc) v(gate) v(fell) v(xdut.xsw.g)
+save v(VRES) v(PG) v(RDY) v(VOUT) v(closed) v(fallen) v(vafter) v(pgr) v(tc) v(gate) v(fell) v(xdut.xsw.g) v(q) v(r) v(on)
 stop when v(tc) > 9.05
 run
 
@@ -128,11 +134,27 @@ let pgfirst = tpgfall lt tback
 let vres_pg_fall_v = pgfirst*vres_fall_raw + (1-pgfirst)*vres_back_v
 let t_back_us = (tpgback-tback)*1e6
 let after_off_us = (tend-toff)*1e6
+* Edges, counted from step to step: PG's with RF on and after RF has stopped, RDY's rises over the
+* run (its falls are rdy_drops)
+let qv = v(q)
+let rv = v(r)
+let qd = qv[1,np-1] - qv[0,np-2]
+let rd = rv[1,np-1] - rv[0,np-2]
+let onv = v(on)
+let ond = onv[1,np-1]
+let pg_rises_on = mean((qd gt 0.5)*(ond gt 0.5))*(np-1)
+let pg_rises_off = mean((qd gt 0.5)*(ond lt 0.5))*(np-1)
+let pg_falls_off = mean((qd lt -0.5)*(ond lt 0.5))*(np-1)
+let rdy_rises = mean(rd gt 0.5)*(np-1)
 echo "t_close_us = $&t_close_us"
 echo "tail_us = $&tail_us"
 echo "vout_gap_end_mv = $&vout_gap_end_mv"
 echo "vres_pg_fall_v = $&vres_pg_fall_v"
 echo "t_back_us = $&t_back_us"
 echo "after_off_us = $&after_off_us"
+echo "pg_rises_on = $&pg_rises_on"
+echo "pg_rises_off = $&pg_rises_off"
+echo "pg_falls_off = $&pg_falls_off"
+echo "rdy_rises = $&rdy_rises"
 .endc
 .end

@@ -235,8 +235,9 @@ Review of the first cut
        hold-up capacitor coupled only while PG is low
      - wake_on bench, RF stopped 5.05 us after the switch has closed and back once VRES is at
        0.7 V (rf_drop_pg_fall, rf_drop_rdy_once, rf_drop_switch_gate, rf_drop_pg_back,
-       rf_drop_pg_back_level, rf_drop_vres_max); switch bench (switch_gate_fall, switch_no_pump)
-     - PG falls at 0.904 V or more, RDY once, switch gate at -19 mV at the lowest, VRES at most 1.74 V, met; PG back in 1.94 / 2.33 / 1.83 us at tt / ss_cold / ff_hot, missed at ss_cold since the slow-rise mend (H28, H32; CI of commit ce1e717)
+       rf_drop_pg_back_level, rf_drop_vres_max; edges: rf_drop_pg_fall_once, rf_drop_pg_back_once,
+       wake_pg_once, wake_rdy_once); switch bench (switch_gate_fall, switch_no_pump)
+     - PG falls at 0.904 V or more, RDY once, switch gate at -19 mV at the lowest, VRES at most 1.74 V, met; PG back in 1.94 / 2.33 / 1.83 us at tt / ss_cold / ff_hot, missed at ss_cold since the slow-rise mend (H28, H32; CI of commit ce1e717); one PG fall, one PG return and one RDY rise at every corner (edge rows added after that CI, `signoff sim` runs)
 
 Review of the third round
 -------------------------

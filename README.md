@@ -83,7 +83,11 @@ drawn core's in SIGNOFF PASS. Where a bench holds the multiplier it is the core'
 extraction, and the other blocks are schematics, which signoff reports as "on the schematic";
 the twin row compares two schematics. The planted fault of the model (the limiter's reference
 input wired to NB in sh_top) was caught by model_error, and the core's two by LVS. Run times of
-each bench: docs/runtimes.md, from the same run. Per-corner figures are in the datasheet.
+each bench: docs/runtimes.md, from the same run. Per-corner figures are in the datasheet. Four
+edge counts of the wake_on run were added as rows after that CI (wake_pg_once, wake_rdy_once,
+rf_drop_pg_fall_once, rf_drop_pg_back_once, each exactly one edge) and are not in the table: they
+read 1 at every corner in `signoff sim signoff/seriesharvester.toml wake_on --corner C` runs, with
+the run's other figures as in the table.
 
 The drawn core alone (signoff/sh_mult.toml; DRC clean, LVS match, both planted faults caught):
 
