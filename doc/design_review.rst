@@ -411,6 +411,13 @@ mismatch, and from reading the documents against the runs.
      - the documents name the window, the load and the starts that the runs cover
      - reading against the startup, wake, ramp and restart runs
      - fixed
+   * - F4
+     - The documents call the held state of sens_start_state not reached from 0 V, yet a slow
+       rise from a weak source reaches it at ss_cold
+     - minor
+     - the README, datasheet and pending list say so
+     - reading against the documents
+     - fixed in the text; the state itself is open (sens_start_state)
 
 Crossings
 ---------

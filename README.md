@@ -34,7 +34,9 @@ that counts PG and RDY edges at every corner. Those runs step RF on at the power
 name, or ramp VRES from a stiff source: an ideal source, or 100 ohm at 1 V/ms and at 1 V/s with 30
 mismatch samples a corner. A slow rise from a weak source, such as the multiplier at low power as a tag
 moves into the field, can give several PG pulses and make RDY fall, because closing the switch
-takes charge from the reservoir faster than the source refills it. What is not met or not built
+takes charge from the reservoir faster than the source refills it; it can also leave VRES held
+under the level's trip, with RDY up, PG low and VREF emptied, until the source gives far more
+current or RF reaches about -6 dBm (sens_start_state). What is not met or not built
 is listed in `signoff/pending`, which `make test` prints.
 
 ![Layout of the sh_mult core](docs/sh_mult_layout.png)
@@ -68,7 +70,7 @@ island in one deep n-well at VRES. Made by `make gds`; the picture by
 | VRES | out | harvested supply, 1.0 to 1.5 V working; clamps at 1.75 to 1.79 V at 0 dBm in steady state; 20 pF inside |
 | VOUT | out | VRES switched to the tag once PG = 1 and PD = 0; tested with 10 pF and 1 Mohm, the largest VOUT capacitance it is specified for. It stays under 100 mV before PG with that load; with less capacitance on VOUT the switch's gate lifts it well above 100 mV before PG, although the switch stays open |
 | PG | out | power good: rises at 1.117 / 1.103 / 1.132 V and falls at 0.925 / 0.926 / 0.938 V at tt / ss_cold / ff_hot, means of 30 mismatch samples (pg bench, CI of commit ce1e717; spread in the datasheet) |
-| RDY | out | the reset of the tag's always-on logic: rises once VRES passes about 0.8 V and the reference's headroom replica passes with its start-up kick over; then held until VRES falls to 0.33 to 0.36 V (1 V/ms fall, ramp bench, CI of commit ce1e717); PD cannot force it. One rise and no fall are shown for RF stepping on and for ramps from a stiff source; a slow rise from a weak source can make RDY fall and rise again |
+| RDY | out | the reset of the tag's always-on logic: rises once VRES passes about 0.8 V and the reference's headroom replica passes with its start-up kick over; then held until VRES falls to 0.33 to 0.36 V (1 V/ms fall, ramp bench, CI of commit ce1e717); PD cannot force it. One rise and no fall are shown for RF stepping on and for ramps from a stiff source; a slow rise from a weak source can make RDY fall and rise again, or leave VRES held under the level's trip with RDY up and PG low |
 | PD | in | power down: opens the switch and drops the comparator to its leakage floor, holding its decision; undriven, a keeper pulls it to VSS |
 | VSS | ground | |
 
@@ -217,14 +219,18 @@ Open, each listed in signoff/pending with its cause:
   70 C, and RDY falls at 0.866 V at ff, 0 C on a slow fall. The limiter loop, run again there
   with the mended loop bench (docs/failures.md, H29), keeps 46.2 deg or more at three crossings;
   at ff, 0 C its 100 uA operating point settles off the clamp, so no margin is read there.
-- CI time: 123.2 minutes on 8 cores for commit ce1e717 (spec check 6344 s, the planted fault's
-  rerun 870 s), over the 120 that landing allows and far over the 30 that CI aims at
-  (signoff/pending, docs/failures.md H30 and H32).
+- CI time: 110.5 minutes in the landing CI of commit f444830, 123.2 minutes on 8 cores here
+  for commit ce1e717 (spec check 6344 s, the planted fault's rerun 870 s), close to the 120 that
+  landing allows and far over the 30 that CI aims at (signoff/pending, docs/failures.md H30 and
+  H32).
 - A start of the sens bench from ngspice's fallback operating point at ss_cold settled at
   VRES = 0.781 V (sens_start_state): the released limiter's shunt holds VRES under the level's
   trip while the level, with RDY up, keeps VREF emptied (docs/failures.md, H31); an RF dip at
-  -10 dBm into 100 kohm to VRES = 0.6 V and back did not reach it at ss_cold (H32); whether a
-  power-up from 0 V can reach it is not yet read.
+  -10 dBm into 100 kohm to VRES = 0.6 V and back did not reach it at ss_cold (H32). A slow rise
+  from a weak source reaches it from 0 V at ss_cold: PG rises once, the switch's closing pulls
+  VRES down, PG falls, and VRES stays there with PG low. It holds until the source can give far
+  more current than a weak source does, or RF reaches about -6 dBm; VREF then comes back high and
+  PG is late.
 
 Currents from the reservoir held at 1.5 V, RF off (iq bench at each corner, `signoff sim
 signoff/seriesharvester.toml iq --corner C` at commit 15f3208, with `--at pd_on=0 --at

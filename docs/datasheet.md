@@ -81,7 +81,9 @@ Every start, fall, dip and PD case runs at every corner and counts PG and RDY ed
 levels. RF steps on at the powers named, or VRES is ramped from a stiff source (an ideal one, or
 100 ohm at 1 V/ms and at 1 V/s with 30 mismatch samples a corner). A slow rise from a weak source, such as the
 multiplier at low power, can give several PG pulses and make RDY fall, because closing the switch
-takes charge from the reservoir faster than the source refills it. Same CI run.
+takes charge from the reservoir faster than the source refills it; it can also leave VRES held
+under the level's trip, with PG low and VREF emptied, until the source gives far more current or
+RF reaches about -6 dBm. Same CI run.
 
 | Case | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
