@@ -51,10 +51,10 @@ run
 * MEASURES
 * Start-up clamp gate at the end of the hold at 1.3 V, where the reference-valid latch has long
 * released
-meas tran r2_top_v find v(Xdut.Xlim.R2) when v(top)=0.5 fall=1
-meas tran vrise_v find v(VRES) when v(q)=0.5 rise=1
-meas tran vfall_v find v(VRES) when v(q)=0.5 fall=1
-let hyst_mv = (vrise_v - vfall_v)*1000
+meas tran r2_top_m find v(Xdut.Xlim.R2) when v(top)=0.5 fall=1
+meas tran vrise_m find v(VRES) when v(q)=0.5 rise=1
+meas tran vfall_m find v(VRES) when v(q)=0.5 fall=1
+let hyst_mv = (vrise_m - vfall_m)*1000
 let qv = v(q)
 let rv = v(r)
 let n = length(qv)
@@ -67,9 +67,9 @@ let pg_rises_up = mean((qd gt 0.5)*(upd gt 0.5))*(n-1)
 let pg_falls = mean(qd lt -0.5)*(n-1)
 let rdy_rises = mean(rd gt 0.5)*(n-1)
 let rdy_falls = mean(rd lt -0.5)*(n-1)
-echo "r2_top_v = $&r2_top_v"
-echo "vrise_v = $&vrise_v"
-echo "vfall_v = $&vfall_v"
+echo "r2_top_v = $&r2_top_m"
+echo "vrise_v = $&vrise_m"
+echo "vfall_v = $&vfall_m"
 echo "hyst_mv = $&hyst_mv"
 echo "pg_rises = $&pg_rises"
 echo "pg_rises_up = $&pg_rises_up"

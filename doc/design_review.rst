@@ -396,14 +396,14 @@ mismatch, and from reading the documents against the runs.
      - critical
      - the clamp's gate drained without bias while EN is low (docs/failures.md, L16)
      - ramp_mc bench, 30 samples (ramp_mc_clamp_off, ramp_mc_pg_rise_once, ramp_mc_pg_rise)
-     - R2 at most 1.2 mV at 1.3 V and one PG rise in each of 30 samples at every corner; the rise
-       at ff_hot sample 5 is 1.237 V since the core check of F2, missed (H27)
+     - R2 at most 1.2 mV at 1.3 V and one PG rise in each of 30 samples at every corner, at 1.063
+       to 1.193 V (F5)
    * - F2
      - PG on slow ramps before a valid decision, or again after it falls
      - critical
      - triggers on level, replica and comparator; PG after EN; core check (H18 to H22, H25 to H27)
      - ramp_slow at 1 V/s, ramp_mc at 1 V/ms, 30 samples a corner
-     - open: one PG rise in every sample; slow_pg_hyst and ramp_mc_pg_rise missed (H26, H27)
+     - open: one PG rise in every sample; slow_pg_hyst missed (H26)
    * - F3
      - The documents overstate the 0 dBm start-up peak, VOUT before PG and the single PG and RDY
        edges
@@ -418,6 +418,12 @@ mismatch, and from reading the documents against the runs.
      - the README, datasheet and pending list say so
      - reading against the documents
      - fixed in the text; the state itself is open (sens_start_state)
+   * - F5
+     - 1 V/ms rise at ff_hot: the core starts late and PG rises late, mean + 3 sigma 1.250 V
+     - serious
+     - start device MSS on the core check NV (H27, H33)
+     - ramp_mc, 30 samples (ramp_mc_pg_rise_3s, ramp_mc_hyst_3s)
+     - met at every corner, at most 1.210 V
 
 Crossings
 ---------

@@ -34,7 +34,7 @@ XMD9 MDN8 GD MDN9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.121
 XMD10 MDN9 GD MDN10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD11 MDN10 GD MDN11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD12 MDN11 GD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Start-up kick, no static current
+* Start-up kick, no static current; on a slow rise MSS (SLOW-RISE START, below) starts the core
 * On a 1 V/us ramp CSU injects about twice what MZ sinks, so the kick lasts as long as the
 * ramp.
 XCSU Z VRES sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -408,6 +408,7 @@ XMHBN HXB HXS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 * ==== CORE RUNNING ====
 * NV is high while the core carries far less than I_U. On a slow rise the core can sit in a
 * low-current state with VREF far under its value, which the ratiometric replica does not see.
+* NV also turns on the slow-rise start MSS (below).
 * Pull-up, eight natives at VGS = 0 or less: 8 nA at tt, 0.6 nA at ss_cold, 58 nA at ff_hot
 XMNV1 VRES NV NV1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNV2 NV1 NV NV2 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -598,6 +599,17 @@ XMPL3 PL2 VSS PL3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as
 XMPL4 PL3 VSS PL4 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPL5 PL4 VSS PL5 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPL6 PL5 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ==== SLOW-RISE START ====
+* The kick CSU injects nothing on a slow rise, where the core's few nA take hundreds of us to
+* charge NB. While NV reads the core as starved, MSS draws from PB, so the mirror feeds NB until
+* the core passes NV's trip, and then MSS is off (NV near VSS): no static current. Four w=0.42
+* l=8 units in series, a weak pull that starts the core on a 1 V/ms rise at ff_hot (NV falls at
+* VRES = 0.71 V) without adding much to the kick on a fast one.
+XMSS1 PB NV SS1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSS2 SS1 NV SS2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSS3 SS2 NV SS3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSS4 SS3 NV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ==== WIRE LOADS ====
 * Estimated metal1 routing at 0.09 fF/um, until drawn
 * Bias lines, 150 um
@@ -675,5 +687,6 @@ CwHXI HXI VSS 0.9f
 CwHXS HXS VSS 0.9f
 CwHXP HXP VSS 0.9f
 CwHXN HXN VSS 0.9f
-CwNV NV VSS 1.8f
+* NV, 50 um: the core check by the logic, its start device MSS by the core
+CwNV NV VSS 4.5f
 .ends sh_refpg

@@ -19,7 +19,8 @@ switched supply, VOUT, for the rest of the tag.
   nfet_01v8_lvt give VREF (0.384 to 0.390 V at VRES = 1.1 V, 0.398 to 0.404 V at the clamp),
   shared with a hysteretic power-good comparator on two taps of one 17-unit divider, and a ready
   detector. RDY and the comparator's settle wait for a replica of the reference stack's top
-  branch and for a check that the core carries its current, a bias-free VRES level with
+  branch and for a check that the core carries its current, which also starts the core on a rise
+  too slow for the start-up kick; a bias-free VRES level with
   hysteresis clears PG on falls of any rate, and PG follows the comparator's latch only once the
   latch has been enabled for about 0.1 us. The level, the replica and the comparator's output each
   drive the logic through a Schmitt trigger, so that neither a quasi-static ramp nor a dent in
@@ -211,10 +212,9 @@ Open, each listed in signoff/pending with its cause:
   settle timer runs 1.03 us after it (docs/failures.md, H28 and H32).
 - PG on a quasi-static rise (ramp_slow: 1 V/s through 100 ohm, 30 mismatch samples a corner):
   every sample gives one PG rise and one fall, but at ss_cold one sample's headroom replica
-  trips on the fall before its comparator does, and PG falls at 0.949 V, for 99.8 mV of
-  hysteresis against 100 (docs/failures.md, H26). On the 1 V/ms ramp one ff_hot sample's PG
-  rises at 1.237 V against 1.22: the core starts slowly there and PG now waits for it (H27). A
-  slow rise from a weak source has no bench (weak_source_rise).
+  trips on the fall before its comparator does, and PG falls at 0.950 V, for 98.9 mV of
+  hysteresis against 100 (docs/failures.md, H26). A slow rise from a weak source has no bench
+  (weak_source_rise).
 - At the crossings run outside CI (doc/design_review.rst), PG stays high down to 0.704 V at ss,
   70 C, and RDY falls at 0.866 V at ff, 0 C on a slow fall. The limiter loop, run again there
   with the mended loop bench (docs/failures.md, H29), keeps 46.2 deg or more at three crossings;

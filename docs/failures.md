@@ -1233,6 +1233,46 @@ H32. **CI time, third round: one cold start for the wake-up and the interruption
    patch applied the tt run stops at "VRES not settled, drift 0.600% against 0.5%" (VRES 1.916 V),
    so the fault would void the bench rather than fail model_error; not used.
 
+H33. **The core's start on a 1 V/ms rise at ff_hot: a start device on the core check.** The
+   item H27 fault judged as the specification's row is judged, by mean plus and minus 3 sigma:
+   new rows ramp_mc_pg_rise_3s and ramp_mc_hyst_3s on the ramp_mc run (the deck now prints each
+   figure once, as a statistic needs one value a sample). With the netlists of commit f444830,
+   `signoff sim signoff/seriesharvester.toml ramp_mc --corner ff_hot --samples 30`: rising
+   threshold mean 1.144 V, sigma 35.2 mV, mean + 3 sigma 1.250 V against at most 1.22 V;
+   hysteresis 117.7 to 284.1 mV against at most 250 mV; sample 5 rises at 1.237 V and falls at
+   0.927 V (310 mV), and sample 35, run by hand from the same folder with its seed, rises at
+   1.253 V (293 mV). Read from sample 5 with NB, NV and VREF saved: NB is 0.314 V at VRES = 0.9 V
+   and 0.344 V at 1.1 V (about 0.43 V once up); NV, the core check, comes down through 0.2 V only
+   at VRES = 1.270 V, and PG rises at 1.237 V as NV lets HX go. The core's few nA charge NB's
+   gates for hundreds of microseconds, and the kick CSU (about 20 fF) injects about 20 pA at
+   1 V/ms.
+   Fix: MSS, four nfet_01v8 w=0.42 l=8 in series from PB to VSS, gated by NV. While the check
+   reads the core as starved, MSS draws from PB and the mirror feeds NB; once the core passes NV's
+   trip, NV is near VSS and MSS is off, so it adds no static current. Sample 5 with MSS: NV falls
+   at VRES = 0.713 V, NB is 0.408 V at 0.9 V, PG rises at 1.132 V with VREF at 0.3767 V (0.3807
+   V without MSS, at its late rise); one unit of w=0.42 l=8 in place of four gave 1.131 V, NV
+   falling at 0.680 V, and the four-unit stack was kept as the weaker pull on a fast start.
+   `signoff sim ... ramp_mc --samples 30` with MSS: rising threshold mean +- 3 sigma 1.048 to
+   1.202 / 1.028 to 1.192 / 1.059 to 1.210 V at tt / ss_cold / ff_hot, every sample 1.084 to
+   1.174 / 1.063 to 1.159 / 1.087 to 1.193 V, hysteresis mean +- 3 sigma 166.7 to 215.8 / 131.3
+   to 217.9 / 169.1 to 213.6 mV; one PG rise, one RDY rise and no RDY fall in every sample. At
+   ff_hot the ten samples 31 to 40, run by hand, rise at 1.077 to 1.165 V (sample 35 1.165 V);
+   over the 40 samples the rise is 1.133 V, sigma 26.0 mV, mean + 3 sigma 1.211 V, and the
+   hysteresis 169.9 to 212.7 mV. The listed misses, `signoff sim` at one corner each: wake 3.459
+   us at ss_cold (3.46 before), 1.690 us at tt, 1.267 us at ff_hot; restart_dip_vref 6.91 / 6.65
+   / 9.48% at tt / ss_cold / ff_hot (9.5% before); rf_drop_pg_back 2.325 us at ss_cold (2.335
+   before); startup at ff_hot peaks at 1.889 V over its presets, under 1.95 V; pg at ff_hot,
+   30 samples, 1.216 V mean + 3 sigma, as before.
+   The 1 V/s ramp at ss_cold (ramp_slow, 30 samples, before and after MSS, from a worktree of
+   commit 2e0ede7 and from this one): sample 5's PG rose at 0.9998 V before, just inside the
+   row, and rises at 1.073 V now (hysteresis 102.1 mV before, 175.1 mV now). Sample 5 rerun with
+   NB, NV and VREF saved: before, PG rose with VREF at 0.262 V and NB at 0.255 V, the core not
+   started, and NV came down through 0.2 V only at VRES = 1.055 V, after PG had risen, as NV's
+   pull-up (0.6 nA at ss_cold) left it between levels; with MSS, NV falls at VRES = 0.506 V and
+   VREF is 0.370 V at PG's rise. Sample 14's hysteresis moved from 99.8 to 98.9 mV (rise 1.0487 V,
+   fall 0.9498 V, still by the headroom replica, item H26); the other 29 samples read 128 to 193
+   mV.
+
 ## Notes moved out of the netlists
 
 The comments of the benches and of sh_top, sh_switch and sh_limiter carried some design history.
