@@ -36,7 +36,7 @@ Plan review
      - current-limited soft start; opening stays fast
      - wake_on bench, RF on 5.05 us past the switch closing (startup_switch, wake_no_pg_fall,
        wake_vres_hold)
-     - met at every corner (switch closed 0.45 to 0.72 us after PG, no PG fall, VRES at least 1.280 V, RF on 5.05 us after the closing; CI of commit ce1e717)
+     - met at every corner (switch closed 0.45 to 0.72 us after PG, no PG fall, VRES at least 1.280 V, RF on 5.05 us after the closing; CI of commit 4b59fde)
    * - R3
      - The limiter cannot catch a fast rise at 0 dBm
      - critical
@@ -103,7 +103,7 @@ Plan review
      - serious
      - wake_on runs until VOUT is within 50 mV of VRES plus 5 us, with 10 pF and 1 Mohm
      - wake_on bench (startup_switch, wake_close_tail)
-     - met at every corner: closed 0.45 to 0.72 us after PG, RF on 5.05 us beyond (CI of commit ce1e717)
+     - met at every corner: closed 0.45 to 0.72 us after PG, RF on 5.05 us beyond (CI of commit 4b59fde)
    * - case 2
      - A capacitor fast path passes both presets but lets VRES exceed 1.95 V from 1.5 V
      - critical
@@ -237,7 +237,7 @@ Review of the first cut
        0.7 V (rf_drop_pg_fall, rf_drop_rdy_once, rf_drop_switch_gate, rf_drop_pg_back,
        rf_drop_pg_back_level, rf_drop_vres_max; edges: rf_drop_pg_fall_once, rf_drop_pg_back_once,
        wake_pg_once, wake_rdy_once); switch bench (switch_gate_fall, switch_no_pump)
-     - PG falls at 0.904 V or more, RDY once, switch gate at -19 mV at the lowest, VRES at most 1.74 V, met; PG back in 1.94 / 2.33 / 1.83 us at tt / ss_cold / ff_hot, missed at ss_cold since the slow-rise mend (H28, H32; CI of commit ce1e717); one PG fall, one PG return and one RDY rise at every corner (edge rows added after that CI, `signoff sim` runs)
+     - PG falls at 0.904 V or more, RDY once, switch gate at -18.5 mV at the lowest, VRES at most 1.74 V, met; PG back in 1.93 / 2.32 / 1.81 us at tt / ss_cold / ff_hot, missed at ss_cold since the slow-rise mend (H28, H32; CI of commit 4b59fde); one PG fall, one PG return and one RDY rise at every corner
 
 Review of the third round
 -------------------------

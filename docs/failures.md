@@ -1272,6 +1272,14 @@ H33. **The core's start on a 1 V/ms rise at ff_hot: a start device on the core c
    VREF is 0.370 V at PG's rise. Sample 14's hysteresis moved from 99.8 to 98.9 mV (rise 1.0487 V,
    fall 0.9498 V, still by the headroom replica, item H26); the other 29 samples read 128 to 193
    mV.
+   The CI of commit 4b59fde (`bash .ci/run` on a clean clone, 8 cores, nothing else running):
+   52.8 minutes, exit 0; the macro SIGNOFF OPEN with 87 of 92 spec items passed and the five
+   misses listed (twin_gain, wake, restart_dip_vref, slow_pg_hyst, rf_drop_pg_back), the drawn
+   core SIGNOFF PASS, the planted faults caught; its figures are those above. Every bench's runs
+   added up took 2.0 to 3.2 times less than in the CI of commit ce1e717 (docs/runtimes.md): clamp
+   2.0, pce 2.0, sens 2.2 and twin 2.4 times, benches whose runs MSS cannot touch at their
+   operating points, so the machine made most of the difference; ramp_mc 2.4, ramp_slow 2.5 and
+   pg 3.2 times, where an earlier start of the core may add to it (not read).
 
 ## Notes moved out of the netlists
 

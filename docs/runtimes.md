@@ -2,9 +2,9 @@
 # Bench run times
 
 Longest ngspice run of each bench at each corner (seconds of wall time, one ngspice thread,
-runs sharing the machine's cores), from `make test` at commit ce1e717.
+runs sharing the machine's cores), from `make test` at commit 4b59fde.
 
-The whole `bash .ci/run` on a clean clone took 123.2 minutes of wall time on this machine's 8 cores.
+The whole `bash .ci/run` on a clean clone took 52.8 minutes of wall time on this machine's 8 cores.
 
 A time marked * is read from the run folder's file times, where ngspice printed none (a deck
 run from its control section, or a command bench). The column 'all runs' adds up the wall
@@ -13,25 +13,25 @@ ngspice processes busy).
 
 | bench | tt | ss_cold | ff_hot | runs | all runs (s) |
 |---|---|---|---|---|---|
-| clamp | 436 | 370 | 423 | 3 | 1229 |
-| iq | 35 | not run | not run | 1 | 35 |
-| limiter_loop | 334 * | 365 * | 264 * | 3 | 962 |
-| lockup | 421 | 443 | 418 | 3 | 1282 |
-| model | 1572 * | 1564 * | 1564 * | 3 | 4700 |
-| pce | 372 | 388 | 380 | 3 | 1140 |
-| pd_start | 455 * | 413 * | 487 * | 3 | 1354 |
-| pd_toggle | 165 | 141 | 154 | 3 | 460 |
-| pg | 52 * | 48 * | 51 * | 90 | 3811 |
-| ramp | 126 | 144 | 138 | 15 | 1768 |
-| ramp_mc | 139 * | 152 * | 174 * | 90 | 10374 |
-| ramp_slow | 52 * | 97 * | 275 * | 90 | 6037 |
-| restart | 295 * | 295 * | 282 * | 3 | 871 |
-| sens | 1038 | 984 | 1047 | 3 | 3069 |
-| startup | 775 | 433 | 455 | 12 | 4762 |
-| switch | 150 * | 135 * | 139 * | 3 | 424 |
-| twin | 148 * | 132 * | 122 * | 3 | 402 |
-| vref | 13 * | 12 * | 11 * | 3 | 36 |
-| wake | 280 * | 675 * | 166 * | 3 | 1122 |
-| wake_on | 2084 * | 2351 * | 2080 * | 3 | 6515 |
+| clamp | 211 | 172 | 218 | 3 | 601 |
+| iq | 15 | not run | not run | 1 | 15 |
+| limiter_loop | 156 * | 184 * | 172 * | 3 | 513 |
+| lockup | 200 | 204 | 184 | 3 | 589 |
+| model | 651 * | 658 * | 618 * | 3 | 1927 |
+| pce | 201 | 194 | 186 | 3 | 581 |
+| pd_start | 215 * | 175 * | 228 * | 3 | 618 |
+| pd_toggle | 64 | 56 | 61 | 3 | 181 |
+| pg | 17 * | 16 * | 18 * | 90 | 1182 |
+| ramp | 59 | 59 | 77 | 15 | 770 |
+| ramp_mc | 64 * | 67 * | 63 * | 90 | 4247 |
+| ramp_slow | 29 * | 27 * | 74 * | 90 | 2383 |
+| restart | 132 * | 134 * | 131 * | 3 | 398 |
+| sens | 494 | 430 | 483 | 3 | 1407 |
+| startup | 404 | 160 | 178 | 12 | 1896 |
+| switch | 77 * | 74 * | 67 * | 3 | 218 |
+| twin | 62 * | 64 * | 41 * | 3 | 166 |
+| vref | 6 * | 5 * | 6 * | 3 | 16 |
+| wake | 123 * | 398 * | 80 * | 3 | 601 |
+| wake_on | 920 * | 1041 * | 924 * | 3 | 2885 |
 
-All benches: 50354 s of runs.
+All benches: 21194 s of runs.
