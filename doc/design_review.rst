@@ -401,9 +401,11 @@ mismatch, and from reading the documents against the runs.
    * - F2
      - PG on slow ramps before a valid decision, or again after it falls
      - critical
-     - triggers on level, replica and comparator; PG after EN; core check (H18 to H22, H25 to H27)
+     - triggers on level, replica and comparator; PG after EN; core check and its start device;
+       a wider replica PMOS (H18 to H22, H25 to H27, H33, H34)
      - ramp_slow at 1 V/s, ramp_mc at 1 V/ms, 30 samples a corner
-     - open: one PG rise in every sample; slow_pg_hyst missed (H26)
+     - met: one PG rise and one fall in every sample, inside the rising threshold and hysteresis
+       at every corner (H26, H33, H34)
    * - F3
      - The documents overstate the 0 dBm start-up peak, VOUT before PG and the single PG and RDY
        edges

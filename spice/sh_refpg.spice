@@ -372,8 +372,10 @@ XMRL12 RL11 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 nf=1 ad=0.1218 
 * Copy of MF3A, MF3B
 XMHR1 HR1 PB VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHR2 HT PB HR1 VRES sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Replica PMOS, gate at VSS
-XMHL HX VSS HT HT sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Replica PMOS, gate at VSS. w=3: at w=2 the replica tripped on a 1 V/s fall at 0.950 V in an
+* ss_cold sample whose comparator falls at 0.941 V, which cut its hysteresis to 98.9 mV; w=3
+* passes the same current about 10 mV lower, with VREF 2.7% under its value at VRES = 1.3 V.
+XMHL HX VSS HT HT sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Sink, I_U/4
 XMHQ1 HX NB HS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHQ2 HS1 NB HS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -211,11 +211,7 @@ Open, each listed in signoff/pending with its cause:
   2.32 us at ss_cold against 2 us, with RF stopped 5.05 us after the switch has closed (2.15 us
   with RF stopped at 6 us): the headroom replica takes 1.20 us to pass after the dip, and the
   settle timer runs 1.03 us after it (docs/failures.md, H28 and H32).
-- PG on a quasi-static rise (ramp_slow: 1 V/s through 100 ohm, 30 mismatch samples a corner):
-  every sample gives one PG rise and one fall, but at ss_cold one sample's headroom replica
-  trips on the fall before its comparator does, and PG falls at 0.950 V, for 98.9 mV of
-  hysteresis against 100 (docs/failures.md, H26). A slow rise from a weak source has no bench
-  (weak_source_rise).
+- A slow rise from a weak source has no bench (weak_source_rise).
 - At the crossings run outside CI (doc/design_review.rst), PG stays high down to 0.704 V at ss,
   70 C, and RDY falls at 0.866 V at ff, 0 C on a slow fall. The limiter loop, run again there
   with the mended loop bench (docs/failures.md, H29), keeps 46.2 deg or more at three crossings;

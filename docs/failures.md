@@ -1281,6 +1281,36 @@ H33. **The core's start on a 1 V/ms rise at ff_hot: a start device on the core c
    operating points, so the machine made most of the difference; ramp_mc 2.4, ramp_slow 2.5 and
    pg 3.2 times, where an earlier start of the core may add to it (not read).
 
+H34. **The headroom replica trips before the comparator on a 1 V/s fall (slow_pg_hyst, ss_cold,
+   sample 14).** ramp_slow, ss_cold, sample 14, with the netlists of commit 4b59fde, rerun from its
+   run folder with the replica, comparator and reference nodes saved: PG rises at 1.0487 V and
+   falls at 0.9498 V (98.9 mV); on the fall HXB rises at VRES = 0.9502 V, O2 is pulled low by the
+   reset that it starts, and PG falls; VREF is then 0.3705 V against 0.3809 V at the top of the
+   ramp (2.7% low), and it is 1%, 2% and 5% low at VRES = 1.123, 0.995 and 0.909 V. The same run
+   with the replica PMOS MHL at w = 3 um in place of 2 um (same device count, so the same mismatch
+   draws): HXB rises at 0.9398 V, the comparator itself falls first, at 0.9411 V, with VREF 0.3705
+   V, and the hysteresis is 107.0 mV; at w = 4 um, 110.4 mV with the replica again first (0.9368
+   V). w = 3 um kept, the smaller move. `signoff sim` with it, one bench and one corner a run:
+   ramp_slow 30 samples, hysteresis 150.4 to 179.5 / 107.0 to 196.3 / 155.9 to 181.3 mV at tt /
+   ss_cold / ff_hot, one PG rise and one fall in each; ramp_mc at ff_hot as before (mean + 3 sigma
+   1.2105 V); wake 1.639 / 3.362 / 1.263 us (1.690 / 3.459 / 1.267 before); restart_dip_vref 6.55 /
+   6.68 / 9.33% at tt / ss_cold / ff_hot (6.91 / 6.65 / 9.48%); rf_drop_pg_back at ss_cold 2.394 us against 2.325
+   us: the wake-up now ends earlier, so RF stops 0.09 us and returns 0.09 us earlier, while PG
+   comes back at 12.457 us from the start against 12.480 us, so the return time counted from RF's
+   return grows by 3% (within the tenth allowed for a listed miss); at tt and ff_hot it is 1.976
+   and 1.957 us (1.930 and 1.807 us before), still met: the wider MHL loads HT, which only I_U
+   recharges after the dip. An attempt not kept: the replica's sink weakened in place of the wider
+   PMOS (MHQ1 to MHQ4 at w = 0.8 um, about I_U/5, MHL at 2 um). Sample 14 then trips at 0.925 V
+   (125.0 mV of hysteresis, VREF 3.2% low there); `signoff sim`: ramp_slow hysteresis at least
+   151.9 / 125.0 / 154.9 mV; rf_drop_pg_back 1.483 / 1.776 / 1.282 us, met at every corner; wake
+   at ss_cold 2.055 us, with VREF at 0.321 V when PG rises (0.339 V at 3.459 us before, the
+   reference not yet back in either); restart_dip_vref 9.95% at ff_hot. But ramp_mc at ff_hot lost
+   ramp_mc_rdy_held: RDY fell in samples 4, 5 and 18. Sample 4 rerun with the logic's nodes saved:
+   after steps of 2.1 us, one step at VRES = 0.753 V switches LVB, HXB, HOK, HNR and RDYI together,
+   the flip of item H32, now that the replica's trip lies on the level's. Not kept, as it loses a
+   row that holds; a replica trip apart from the level's, or an RDY latch that holds through such a
+   step, would let it be tried again.
+
 ## Notes moved out of the netlists
 
 The comments of the benches and of sh_top, sh_switch and sh_limiter carried some design history.
