@@ -36,7 +36,7 @@ Plan review
      - current-limited soft start; opening stays fast
      - wake_on bench, RF on 5.05 us past the switch closing (startup_switch, wake_no_pg_fall,
        wake_vres_hold)
-     - met at every corner (switch closed 0.45 to 0.72 us after PG, no PG fall, VRES at least 1.280 V, RF on 5.05 us after the closing; CI of commit 4b59fde)
+     - met at every corner (switch closed 0.50 to 0.72 us after PG, no PG fall, VRES at least 1.278 V, RF on 5.05 us after the closing; CI of commit 197fc0a)
    * - R3
      - The limiter cannot catch a fast rise at 0 dBm
      - critical
@@ -57,7 +57,7 @@ Plan review
      - PG and RDY held low without bias from VRES = 0; RDY and a settle timer wait for a replica
        of the reference stack's top branch (E14); the timer runs again after PD
      - ramp bench at 1 V/ms and 10 V/us (startup_ramp, ramp_pg_low, ramp_rdy); pd_toggle bench
-     - met at every corner: startup_ramp 1.11 to 1.13 V at 1 V/ms, ramp_pg_low at least 0.748 V over falls of 0.1 to 10 V/us, ramp_rdy, ramp_pd_leaker and the pd_toggle rows
+     - met at every corner: startup_ramp 1.11 to 1.13 V at 1 V/ms, ramp_pg_low at least 0.744 V over falls of 0.1 to 10 V/us, ramp_rdy, ramp_pd_leaker and the pd_toggle rows
    * - R6
      - PD's driver has no reset
      - serious
@@ -103,7 +103,7 @@ Plan review
      - serious
      - wake_on runs until VOUT is within 50 mV of VRES plus 5 us, with 10 pF and 1 Mohm
      - wake_on bench (startup_switch, wake_close_tail)
-     - met at every corner: closed 0.45 to 0.72 us after PG, RF on 5.05 us beyond (CI of commit 4b59fde)
+     - met at every corner: closed 0.50 to 0.72 us after PG, RF on 5.05 us beyond (CI of commit 197fc0a)
    * - case 2
      - A capacitor fast path passes both presets but lets VRES exceed 1.95 V from 1.5 V
      - critical
@@ -172,7 +172,7 @@ Review of the first cut
      - critical
      - bias-free fall detector clears the decision and empties PG
      - ramp bench at 10 V/us (ramp_pg_low); wake_on bench, RF interrupted (rf_drop_pg_fall)
-     - met: PG low above 0.748 V over falls of 0.1 to 10 V/us and at 0.881 V or more in the RF interruption
+     - met: PG low above 0.744 V over falls of 0.1 to 10 V/us and at 0.903 V or more in the RF interruption (CI of commit 197fc0a)
    * - D7
      - PG lost after PD at ff_hot
      - critical
@@ -203,7 +203,7 @@ Review of the first cut
      - serious
      - ramp, wake and wake_on judge PG against VRES/2 from VRES = 0
      - ramp bench (startup_ramp, ramp_pg_low)
-     - fixed in the benches; met at every corner: startup_ramp 1.11 to 1.13 V at 1 V/ms, ramp_pg_low at least 0.748 V over falls of 0.1 to 10 V/us, ramp_rdy, ramp_pd_leaker and the pd_toggle rows
+     - fixed in the benches; met at every corner: startup_ramp 1.11 to 1.13 V at 1 V/ms, ramp_pg_low at least 0.744 V over falls of 0.1 to 10 V/us, ramp_rdy, ramp_pd_leaker and the pd_toggle rows
    * - D12
      - No faults, no rebuilt views; a test claims more than it checks
      - serious
@@ -237,7 +237,7 @@ Review of the first cut
        0.7 V (rf_drop_pg_fall, rf_drop_rdy_once, rf_drop_switch_gate, rf_drop_pg_back,
        rf_drop_pg_back_level, rf_drop_vres_max; edges: rf_drop_pg_fall_once, rf_drop_pg_back_once,
        wake_pg_once, wake_rdy_once); switch bench (switch_gate_fall, switch_no_pump)
-     - PG falls at 0.904 V or more, RDY once, switch gate at -18.5 mV at the lowest, VRES at most 1.74 V, met; PG back in 1.93 / 2.32 / 1.81 us at tt / ss_cold / ff_hot, missed at ss_cold since the slow-rise mend (H28, H32; CI of commit 4b59fde); one PG fall, one PG return and one RDY rise at every corner
+     - PG falls at 0.903 V or more, RDY once, switch gate at -18.5 mV at the lowest, VRES at most 1.74 V, met; PG back in 1.98 / 2.39 / 1.96 us at tt / ss_cold / ff_hot, missed at ss_cold since the slow-rise mend (H28, H32, H34; CI of commit 197fc0a); one PG fall, one PG return and one RDY rise at every corner
 
 Review of the third round
 -------------------------
@@ -359,7 +359,7 @@ of the rest of the macro, the next round of work.
      - bias-free VRES level that clears PG; rf_drop_pg_fall reads before RF returns
      - ramp bench at 0.1, 0.25 and 0.5 V/us (ramp_pg_low); wake_on bench, RF interrupted
        (rf_drop_pg_fall)
-     - met: ramp_pg_low at least 0.748 V; PG falls at 0.904 V or more before RF returns; missed at two crossings (Crossings below)
+     - met: ramp_pg_low at least 0.744 V; PG falls at 0.903 V or more before RF returns; missed at two crossings (Crossings below)
    * - E16
      - VREF comes back low after a dip to 0.4 V while PG is high
      - critical

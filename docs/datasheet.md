@@ -45,7 +45,7 @@ resistors and capacitors low). Input power is the power delivered into the off-m
 ## Key figures
 
 From `bash .ci/run` (which runs `make test`, the whole `signoff run` at every corner) on a clean
-clone of commit 4b59fde. The multiplier core is its extraction (marked extracted) and the other blocks are
+clone of commit 197fc0a. The multiplier core is its extraction (marked extracted) and the other blocks are
 schematics.
 
 | Figure | Condition | tt | ss_cold | ff_hot | Source |
@@ -53,12 +53,12 @@ schematics.
 | PCE | -6 dBm, 39 kohm | 32.5% | 31.6% | 32.5% | extracted |
 | VRES | -10 dBm, 100 kohm | 1.757 V | 1.713 V | 1.760 V | extracted |
 | Clamp (highest VRES over the last 100 cycles) | 0 dBm, no load | 1.815 V | 1.793 V | 1.821 V | extracted |
-| Highest VRES within 2.5 us of RF on, from VRES = 0 | 0 dBm, no load | 1.735 V | 1.880 V | 1.760 V | extracted |
-| Wake-up, RF on to PG (limit 2 us, missed at ss_cold) | -6 dBm, 39 kohm, from 0 V | 1.69 us | 3.46 us | 1.27 us | extracted |
-| VOUT before PG | the same run, 10 pF and 1 Mohm on VOUT | 51 mV | 53 mV | 39 mV | extracted |
+| Highest VRES within 2.5 us of RF on, from VRES = 0 | 0 dBm, no load | 1.736 V | 1.880 V | 1.766 V | extracted |
+| Wake-up, RF on to PG (limit 2 us, missed at ss_cold) | -6 dBm, 39 kohm, from 0 V | 1.64 us | 3.36 us | 1.26 us | extracted |
+| VOUT before PG | the same run, 10 pF and 1 Mohm on VOUT | 50 mV | 53 mV | 39 mV | extracted |
 | Limiter loop phase margin (worst) | over clamp currents and source resistances | 49.7 deg | 51.2 deg | 48.1 deg | schematic |
 | PG rising threshold, mean / sigma | 30 mismatch samples, 1 V/ms ramp | 1.117 V / 29 mV | 1.103 V / 30 mV | 1.132 V / 28 mV | schematic |
-| PG falling threshold, mean / sigma | the same samples | 0.924 V / 33 mV | 0.925 V / 34 mV | 0.938 V / 23 mV | schematic |
+| PG falling threshold, mean / sigma | the same samples | 0.925 V / 33 mV | 0.925 V / 34 mV | 0.938 V / 23 mV | schematic |
 | VREF | VRES = 1.1 V | 0.388 V | 0.384 V | 0.390 V | schematic |
 | VREF | VRES = 1.75 V | 0.401 V | 0.398 V | 0.404 V | schematic |
 
@@ -88,21 +88,21 @@ RF reaches about -6 dBm. Same CI run.
 | Case | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Rise at 1 V/ms through 100 ohm, RF off, 30 mismatch samples | VRES where PG rises, lowest to highest (one PG and one RDY rise, no RDY fall, in each sample; limit 1.22 V) | 1.084 to 1.174 V | 1.063 to 1.159 V | 1.087 to 1.193 V | extracted |
-| The same | VRES where PG rises, mean +- 3 sigma (limit 0.98 to 1.22 V) | 1.048 to 1.202 V | 1.028 to 1.192 V | 1.059 to 1.210 V | extracted |
-| The same, and its fall at 1 V/ms | hysteresis, mean +- 3 sigma (limit 100 to 250 mV) | 167 to 216 mV | 131 to 218 mV | 169 to 214 mV | extracted |
-| Rise at 1 V/s through 100 ohm and fall, RF off, 30 mismatch samples | VRES where PG rises, lowest to highest (one PG rise and one fall in each sample) | 1.061 to 1.175 V | 1.049 to 1.167 V | 1.084 to 1.191 V | extracted |
-| The same | hysteresis, lowest to highest (limit 100 mV, missed by one sample at ss_cold) | 153 to 181 mV | 98.9 to 193 mV | 155 to 182 mV | extracted |
+| The same | VRES where PG rises, mean +- 3 sigma (limit 0.98 to 1.22 V) | 1.047 to 1.203 V | 1.028 to 1.192 V | 1.059 to 1.210 V | extracted |
+| The same, and its fall at 1 V/ms | hysteresis, mean +- 3 sigma (limit 100 to 250 mV) | 167 to 216 mV | 142 to 211 mV | 170 to 213 mV | extracted |
+| Rise at 1 V/s through 100 ohm and fall, RF off, 30 mismatch samples | VRES where PG rises, lowest to highest (one PG rise and one fall in each sample) | 1.058 to 1.176 V | 1.048 to 1.167 V | 1.085 to 1.192 V | extracted |
+| The same | hysteresis, lowest to highest (limit 100 to 250 mV) | 150 to 180 mV | 107 to 196 mV | 156 to 181 mV | extracted |
 | Slow fall, 1 V/ms | VRES where RDY falls | 0.36 V | 0.33 V | 0.34 V | extracted |
-| Falls of 0.1 to 10 V/us | lowest VRES with PG high | 0.788 V | 0.745 V | 0.751 V | extracted |
-| RF interrupted 5.05 us after the switch has closed | VRES where PG falls | 1.010 V | 0.904 V | 1.074 V | extracted |
-| RF back once VRES is at 0.7 V | RF to PG high again (limit 2 us, missed at ss_cold) | 1.93 us | 2.32 us | 1.81 us | extracted |
+| Falls of 0.1 to 10 V/us | lowest VRES with PG high | 0.788 V | 0.744 V | 0.751 V | extracted |
+| RF interrupted 5.05 us after the switch has closed | VRES where PG falls | 1.010 V | 0.903 V | 1.074 V | extracted |
+| RF back once VRES is at 0.7 V | RF to PG high again (limit 2 us, missed at ss_cold) | 1.98 us | 2.39 us | 1.96 us | extracted |
 | PG falling at 0.73 V | PG to the switch open | 29 ns | 87 ns | 17 ns | schematic |
 | PG falling at 0.6 V | PG to the switch open | 59 ns | 420 ns | 25 ns | schematic |
 | VRES to 0 V, VOUT left on 10 pF | lowest switch gate | -5.6 mV | -17.5 mV | -7.7 mV | schematic |
 | RF back after VRES fell to 0 V | RDY rises | 1 | 1 | 1 | extracted |
 | The same | PG rises | 1 | 1 | 1 | extracted |
-| Dip to 0.4 V and back (limit 3%, missed) | VREF error while PG is high | 6.9% | 6.6% | 9.5% | extracted |
-| PD asserted during a 0 dBm start | highest VRES | 1.770 V | 1.879 V | 1.885 V | extracted |
+| Dip to 0.4 V and back (limit 3%, missed) | VREF error while PG is high | 6.5% | 6.7% | 9.3% | extracted |
+| PD asserted during a 0 dBm start | highest VRES | 1.770 V | 1.879 V | 1.888 V | extracted |
 
 RDY is released where its logic stops driving it, so a dip that leaves VRES above about 0.4 V takes
 PG down and leaves RDY, the tag's reset, alone. After a dip the reference comes back slowly, and PG
@@ -180,8 +180,8 @@ from 30 mismatch samples of the comparator, as many as the pg row uses.
 
 | Corner | 100 kohm: model / transistors (V) | Error (%) | 39 kohm: model / transistors (V) | Error (%) |
 |---|---|---|---|---|
-| tt | 1.7517 / 1.7575 | 0.33 | 1.0574 / 1.0517 | 0.54 |
-| ss_cold | 1.7354 / 1.7134 | 1.29 | 0.8554 / 0.8577 | 0.26 |
-| ff_hot | 1.7550 / 1.7603 | 0.30 | 1.1700 / 1.1764 | 0.54 |
+| tt | 1.7517 / 1.7576 | 0.34 | 1.0574 / 1.0517 | 0.54 |
+| ss_cold | 1.7354 / 1.7134 | 1.29 | 0.8554 / 0.8575 | 0.25 |
+| ff_hot | 1.7550 / 1.7604 | 0.31 | 1.1700 / 1.1764 | 0.54 |
 
 Model bench in the same CI run (`signoff run`, bench model).

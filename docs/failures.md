@@ -1310,6 +1310,11 @@ H34. **The headroom replica trips before the comparator on a 1 V/s fall (slow_pg
    the flip of item H32, now that the replica's trip lies on the level's. Not kept, as it loses a
    row that holds; a replica trip apart from the level's, or an RDY latch that holds through such a
    step, would let it be tried again.
+   The CI of commit 197fc0a (`bash .ci/run` on a clean clone, 8 cores, nothing else running):
+   51.7 minutes, exit 0; the macro SIGNOFF OPEN with 88 of 92 spec items passed and the four
+   misses listed (twin_gain, wake, rf_drop_pg_back, restart_dip_vref), slow_pg_hyst met (107.0 mV
+   at ss_cold at the lowest), the drawn core SIGNOFF PASS, the planted faults caught; its figures
+   are the `signoff sim` figures above.
 
 ## Notes moved out of the netlists
 

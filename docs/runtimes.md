@@ -2,9 +2,9 @@
 # Bench run times
 
 Longest ngspice run of each bench at each corner (seconds of wall time, one ngspice thread,
-runs sharing the machine's cores), from `make test` at commit 4b59fde.
+runs sharing the machine's cores), from `make test` at commit 197fc0a.
 
-The whole `bash .ci/run` on a clean clone took 52.8 minutes of wall time on this machine's 8 cores.
+The whole `bash .ci/run` on a clean clone took 51.7 minutes of wall time on this machine's 8 cores.
 
 A time marked * is read from the run folder's file times, where ngspice printed none (a deck
 run from its control section, or a command bench). The column 'all runs' adds up the wall
@@ -13,25 +13,25 @@ ngspice processes busy).
 
 | bench | tt | ss_cold | ff_hot | runs | all runs (s) |
 |---|---|---|---|---|---|
-| clamp | 211 | 172 | 218 | 3 | 601 |
-| iq | 15 | not run | not run | 1 | 15 |
-| limiter_loop | 156 * | 184 * | 172 * | 3 | 513 |
-| lockup | 200 | 204 | 184 | 3 | 589 |
-| model | 651 * | 658 * | 618 * | 3 | 1927 |
-| pce | 201 | 194 | 186 | 3 | 581 |
-| pd_start | 215 * | 175 * | 228 * | 3 | 618 |
-| pd_toggle | 64 | 56 | 61 | 3 | 181 |
-| pg | 17 * | 16 * | 18 * | 90 | 1182 |
-| ramp | 59 | 59 | 77 | 15 | 770 |
-| ramp_mc | 64 * | 67 * | 63 * | 90 | 4247 |
-| ramp_slow | 29 * | 27 * | 74 * | 90 | 2383 |
-| restart | 132 * | 134 * | 131 * | 3 | 398 |
-| sens | 494 | 430 | 483 | 3 | 1407 |
-| startup | 404 | 160 | 178 | 12 | 1896 |
-| switch | 77 * | 74 * | 67 * | 3 | 218 |
-| twin | 62 * | 64 * | 41 * | 3 | 166 |
-| vref | 6 * | 5 * | 6 * | 3 | 16 |
-| wake | 123 * | 398 * | 80 * | 3 | 601 |
-| wake_on | 920 * | 1041 * | 924 * | 3 | 2885 |
+| clamp | 149 | 157 | 158 | 3 | 464 |
+| iq | 12 | not run | not run | 1 | 12 |
+| limiter_loop | 122 * | 128 * | 143 * | 3 | 393 |
+| lockup | 205 | 161 | 190 | 3 | 556 |
+| model | 599 * | 629 * | 598 * | 3 | 1826 |
+| pce | 123 | 150 | 126 | 3 | 399 |
+| pd_start | 210 * | 170 * | 228 * | 3 | 608 |
+| pd_toggle | 73 | 73 | 69 | 3 | 215 |
+| pg | 14 * | 14 * | 14 * | 90 | 963 |
+| ramp | 53 | 51 | 63 | 15 | 747 |
+| ramp_mc | 64 * | 75 * | 63 * | 90 | 4626 |
+| ramp_slow | 33 * | 36 * | 79 * | 90 | 2651 |
+| restart | 124 * | 118 * | 120 * | 3 | 362 |
+| sens | 357 | 299 | 353 | 3 | 1009 |
+| startup | 364 | 199 | 226 | 12 | 2152 |
+| switch | 75 * | 78 * | 74 * | 3 | 227 |
+| twin | 44 * | 54 * | 38 * | 3 | 136 |
+| vref | 5 * | 4 * | 5 * | 3 | 14 |
+| wake | 127 * | 302 * | 69 * | 3 | 498 |
+| wake_on | 896 * | 1003 * | 913 * | 3 | 2812 |
 
-All benches: 21194 s of runs.
+All benches: 20671 s of runs.
