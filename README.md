@@ -204,7 +204,7 @@ Open, each listed in signoff/pending with its cause:
   with a time constant of about 10 us, and PG waits for the stack guard to let go. Every recorded
   attempt to shorten this broke another start or return case, or decided PG on a VREF further off.
 - restart_dip_vref: after a dip of VRES to 0.4 V and back, VREF is off its settled value by up
-  to 9.5% at ff_hot (6.9 / 6.6 / 9.5% at tt / ss_cold / ff_hot) while PG is high, against 3%. The
+  to 9.3% at ff_hot (6.5 / 6.7 / 9.3% at tt / ss_cold / ff_hot) while PG is high, against 3%. The
   return overdrives the core too little for the stack guard to act, and the stack runs up before
   PG rises.
 - rf_drop_pg_back, lost with the slow-ramp mend: RF back after an interruption, PG returns in
