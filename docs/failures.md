@@ -1267,8 +1267,8 @@ H33. **The core's start on a 1 V/ms rise at ff_hot: a start device on the core c
    commit 2e0ede7 and from this one): sample 5's PG rose at 0.9998 V before, just inside the
    row, and rises at 1.073 V now (hysteresis 102.1 mV before, 175.1 mV now). Sample 5 rerun with
    NB, NV and VREF saved: before, PG rose with VREF at 0.262 V and NB at 0.255 V, the core not
-   started, and NV came down through 0.2 V only at VRES = 1.055 V, after PG had risen, as NV's
-   pull-up (0.6 nA at ss_cold) left it between levels; with MSS, NV falls at VRES = 0.506 V and
+   started: NV stood at 0.319 V when PG rose, between levels and too low for MHC to hold HX, and
+   came down through 0.2 V only at VRES = 1.055 V; with MSS, NV falls at VRES = 0.506 V and
    VREF is 0.370 V at PG's rise. Sample 14's hysteresis moved from 99.8 to 98.9 mV (rise 1.0487 V,
    fall 0.9498 V, still by the headroom replica, item H26); the other 29 samples read 128 to 193
    mV.
