@@ -511,7 +511,8 @@ XXMSIN RSTS RSTSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 * ==== SETTLE TIMER ====
 * It outlasts the comparator's settling after a reset: about 0.5 us after an RF dip and 0.7 us
 * on a 1 V/s fall at ss_cold, where the comparator settles within 0.2 us once MEQN equalises it
-* (H35). PD, RDYB or HXB empties DLN at once; RST does not.
+* (H35). PD, RDYB or HXB empties DLN at once, and PDD (PD RELEASE HOLD, below) keeps it empty for
+* a while after PD; RST does not.
 * PDB = NOT PD
 XMI9P PDB PD VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI9N PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -619,6 +620,15 @@ XMSS4 SS3 NV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218
 * threshold, so O1 kept the last decision through the reset and the comparator read high for
 * 0.7 us after its release (H35). lvt, the gate at VRES while RSTS.
 XMEQN O1 RSTS D1C VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ==== PD RELEASE HOLD ====
+* After PD the comparator restarts from its cut tail, so DLN is held empty about 0.5 us more at
+* ff_hot (longer where I_U is lower): PDD is at VRES while PD and falls through one NB unit, into
+* CPD (about 10 fF), once PD is low. No static current either way.
+XMPDU PDD PDB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDS PDD PDB PDX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDQ PDX NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPD PDD VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XMDLD DLN PDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ==== WIRE LOADS ====
 * Estimated metal1 routing at 0.09 fF/um, until drawn
 * Bias lines, 150 um
@@ -698,4 +708,7 @@ CwHXP HXP VSS 0.9f
 CwHXN HXN VSS 0.9f
 * NV, 50 um: the core check by the logic, its start device MSS by the core
 CwNV NV VSS 4.5f
+* PD release hold, 10 um
+CwPDD PDD VSS 0.9f
+CwPDX PDX VSS 0.9f
 .ends sh_refpg
