@@ -284,7 +284,7 @@ XMO1 O1 PDB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 * which keeps the gate load on O1 small.
 XMS2A O2 O1 VRES VRES sky130_fd_pr__pfet_01v8_lvt w=1.75 l=4 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 * O1 is shorted to D1C while RSTS, so after a fall reset the comparator decides from
-* balance. MEQN (EQUALISER, below) is the switch's NMOS half.
+* balance.
 XMEQ O1 RSTSB D1C VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Second-stage sink, I_U/4
 XMK1 O2 NB K1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -509,10 +509,7 @@ XXMSIP RSTS RSTSB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 XXMSIN RSTS RSTSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ==== SETTLE TIMER ====
-* It outlasts the comparator's settling after a reset: about 0.5 us after an RF dip and 0.7 us
-* on a 1 V/s fall at ss_cold, where the comparator settles within 0.2 us once MEQN equalises it
-* (H35). PD, RDYB or HXB empties DLN at once, and PDD (PD RELEASE HOLD, below) keeps it empty for
-* a while after PD; RST does not.
+* About 2 us at I_U. PD, RDYB or HXB empties DLN at once; RST does not.
 * PDB = NOT PD
 XMI9P PDB PD VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI9N PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -524,8 +521,8 @@ XMDLS DLN PD DLS VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 XMDLR DLN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDLQ DLN RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDLH DLN HXB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Timing capacitor, about 6 fF, as much again in DLN's gate and junction loads
-XCDL DLN VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* Timing capacitor
+XCDL DLN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * DLB = NOT DLN, long gates
 XMIAP DLB DLN VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIAN DLB DLN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -615,20 +612,6 @@ XMSS1 PB NV SS1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 
 XMSS2 SS1 NV SS2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSS3 SS2 NV SS3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSS4 SS3 NV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ==== EQUALISER ====
-* NMOS half of MEQ. Near VRES = 0.93 V at ss_cold, O1 and D1C sit at 0.1 to 0.5 V, under MEQ's
-* threshold, so O1 kept the last decision through the reset and the comparator read high for
-* 0.7 us after its release (H35). lvt, the gate at VRES while RSTS.
-XMEQN O1 RSTS D1C VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ==== PD RELEASE HOLD ====
-* After PD the comparator restarts from its cut tail, so DLN is held empty about 0.5 us more at
-* ff_hot (longer where I_U is lower): PDD is at VRES while PD and falls through one NB unit, into
-* CPD (about 10 fF), once PD is low. No static current either way.
-XMPDU PDD PDB VRES VRES sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPDS PDD PDB PDX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPDQ PDX NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCPD PDD VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMDLD DLN PDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ==== WIRE LOADS ====
 * Estimated metal1 routing at 0.09 fF/um, until drawn
 * Bias lines, 150 um
@@ -708,7 +691,4 @@ CwHXP HXP VSS 0.9f
 CwHXN HXN VSS 0.9f
 * NV, 50 um: the core check by the logic, its start device MSS by the core
 CwNV NV VSS 4.5f
-* PD release hold, 10 um
-CwPDD PDD VSS 0.9f
-CwPDX PDX VSS 0.9f
 .ends sh_refpg

@@ -209,18 +209,20 @@ Open, each listed in signoff/pending with its cause:
   PG rises.
 - rf_drop_pg_back, lost with the slow-ramp mend: RF back after an interruption, PG returns in
   2.39 us at ss_cold against 2 us, with RF stopped 5.05 us after the switch has closed (2.15 us
-  with RF stopped at 6 us): the headroom replica takes 1.20 us to pass after the dip, and the
-  settle timer runs 1.03 us after it (docs/failures.md, H28 and H32).
+  with RF stopped at 6 us): the headroom replica passes 1.20 us after the dip, as VREF comes back
+  from the level's emptying, and the settle timer runs 1.03 us after it (docs/failures.md, H28,
+  H32 and H35). A timer a quarter as long met the row at every corner (1.83 us at ss_cold) but
+  lost lockup_recover, the model rows, limiter_pm and ramp_mc_rdy_held in CI, so it is not kept.
 - A slow rise from a weak source has no bench (weak_source_rise).
 - At the crossings run outside CI (doc/design_review.rst), PG stays high down to 0.704 V at ss,
   70 C, and RDY falls at 0.866 V at ff, 0 C on a slow fall. The limiter loop, run again there
   with the mended loop bench (docs/failures.md, H29), keeps 46.2 deg or more at three crossings;
   at ff, 0 C its 100 uA operating point settles off the clamp, so no margin is read there.
 - CI time: 51.7 minutes on 8 cores here for commit 197fc0a (spec check 2608 s, the planted
-  fault's rerun 415 s) and 110.5 minutes in the landing CI of commit f444830, over the 30 that CI
-  aims at; every bench ran about twice as fast here as in the CI of commit ce1e717 (123.2
-  minutes), those the change does not touch too, so the machine made most of that difference
-  (signoff/pending, docs/failures.md H30, H32 and H33).
+  fault's rerun 415 s), 110.5 minutes in the landing CI of commit f444830 and 59.5 minutes in
+  that of commit 507c800, over the 30 that CI aims at; every bench ran about twice as fast here
+  as in the CI of commit ce1e717 (123.2 minutes), those the change does not touch too, so the
+  machine made most of that difference (signoff/pending, docs/failures.md H30, H32 and H33).
 - A start of the sens bench from ngspice's fallback operating point at ss_cold settled at
   VRES = 0.781 V (sens_start_state): the released limiter's shunt holds VRES under the level's
   trip while the level, with RDY up, keeps VREF emptied (docs/failures.md, H31); an RF dip at
