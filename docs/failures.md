@@ -1316,72 +1316,75 @@ H34. **The headroom replica trips before the comparator on a 1 V/s fall (slow_pg
    at ss_cold at the lowest), the drawn core SIGNOFF PASS, the planted faults caught; its figures
    are the `signoff sim` figures above.
 
-H35. **RF back after an interruption: a settle timer as long as the comparator's slow recovery
-   from its reset (rf_drop_pg_back, ss_cold); attempts, none kept.** The wake_on run at ss_cold with the netlists of
-   commit 507c800, rerun from its run folder with the logic's nodes saved (times from RF's
-   return): VRES is back above 1.03 V within 0.05 us; VREF, emptied by the level during the dip,
-   reads 0.102 V at 0.05 us, 0.304 V at 0.6 us and 0.377 V at 1.2 us (0.385 V settled); HT is at
-   0.95 V from 0.2 us, while HX climbs from 0.03 V at 0.2 us to its trigger at 1.30 us, about
-   0.8 V/us; the comparator has decided by 1.40 us, and the settle timer, emptied until HXB fell,
-   runs to 2.39 us, when PG rises. So the replica's pass coincides with VREF's return, and the
-   timer's 1.03 us after it is what misses the row. Attempts, each on that deck (one change each):
-   - The timer not emptied by HXB (MDLH's gate at VSS): 1.465 us. But in the restart bench
-     (MDLH taken out) restart_dip_vref reads 15.2 / 14.5 / 5.8% at tt / ss_cold / ff_hot, against
-     6.5 / 6.7 / 9.3%: after the dip to 0.4 V the core's node GD has drooped (0.76 to 0.50 V at
-     tt, read with the nodes saved; MP3 conducts backwards into VRES while PB is near 0 V), I_U
-     comes back with it over some 10 us, and the timer's run is what keeps PG low while VREF is
-     6 to 15% low. Not kept. A what-if on the same bench, an ideal switch in MP3's drain open
-     while VRES < GD + 50 mV, holds GD (0.76 to 0.685 V at tt) and gives 6.1 / 8.3 / 6.0%, VREF
-     then running 6 to 8% high after the return at tt and ss_cold.
-   - HX's inverter with a lower threshold (0.81 V at VRES = 1.5 V, ss_cold, in a DC sweep): an
-     lvt NMOS w=1 l=0.15 and lvt PMOS w=0.42 l=1 (0.65 V) gave 2.330 us; w=2 and l=2 (0.58 V)
-     2.504 us, the larger gate on HX slowing the climb more than the threshold gains. Not kept.
-   - The replica's feed and sink doubled, MHL at w=6 um: the wake at ss_cold came to 1.72 us,
-     but after the dip HX stayed near 0.26 V and PG did not come back within the run. Not kept.
-   - The timing capacitor XCDL at w = l = 2.1 um: 1.993 us; at 1.5 um: 1.804 us, and 1.592 and
-     1.704 us at tt and ff_hot; restart_dip_vref 8.67 / 6.63 / 6.53%, the restart bench's edge
-     rows met; ramp_mc at ff_hot met. But ramp_slow at ss_cold (30 samples) gave two PG rises and
-     two falls in samples 10 and 14.
+H35. **RF back after an interruption: a settle timer as long as the comparator's slow recovery from
+   its reset (rf_drop_pg_back, ss_cold); attempts, none kept.** The wake_on run at ss_cold with the
+   netlists of commit 507c800, rerun from its run folder with the logic's nodes saved (times from
+   RF's return): VRES is back above 1.03 V within 0.05 us; VREF, emptied by the level during the
+   dip, reads 0.102 V at 0.05 us, 0.304 V at 0.6 us and 0.377 V at 1.2 us (0.385 V settled); HT is
+   at 0.95 V from 0.2 us, while HX climbs from 0.03 V at 0.2 us to its trigger at 1.30 us, about 0.8
+   V/us; the comparator has decided by 1.40 us, and the settle timer, emptied until HXB fell, runs
+   to 2.39 us, when PG rises. So the replica's pass coincides with VREF's return, and the timer's
+   1.03 us after it is what misses the row. Attempts, each on that deck (one change each):
+   - The timer not emptied by HXB (MDLH's gate at VSS): 1.465 us. But in the restart bench (MDLH
+     taken out) restart_dip_vref reads 15.2 / 14.5 / 5.8% at tt / ss_cold / ff_hot, against 6.5 /
+     6.7 / 9.3%: after the dip to 0.4 V the core's node GD has drooped (0.76 to 0.50 V at tt, read
+     with the nodes saved; MP3 conducts backwards into VRES while PB is near 0 V), I_U comes back
+     with it over some 10 us, and the timer's run is what keeps PG low while VREF is 6 to 15% low.
+     Not kept. A what-if on the same bench, an ideal switch in MP3's drain open while VRES < GD + 50
+     mV, holds GD (0.76 to 0.685 V at tt) and gives 6.1 / 8.3 / 6.0%, VREF then running 6 to 8% high
+     after the return at tt and ss_cold.
+   - HX's inverter with a lower threshold (0.81 V at VRES = 1.5 V, ss_cold, in a DC sweep): an lvt
+     NMOS w=1 l=0.15 and lvt PMOS w=0.42 l=1 (0.65 V) gave 2.330 us; w=2 and l=2 (0.58 V) 2.504 us,
+     the larger gate on HX slowing the climb more than the threshold gains. Not kept.
+   - The replica's feed and sink doubled, MHL at w=6 um: the wake at ss_cold came to 1.72 us, but
+     after the dip HX stayed near 0.26 V and PG did not come back within the run. Not kept.
+   - The timing capacitor XCDL at w = l = 2.1 um: 1.993 us; at 1.5 um: 1.804 us, and 1.592 and 1.704
+     us at tt and ff_hot; restart_dip_vref 8.67 / 6.63 / 6.53%, the restart bench's edge rows met;
+     ramp_mc at ff_hot met. But ramp_slow at ss_cold (30 samples) gave two PG rises and two falls in
+     samples 10 and 14.
    Sample 10 of that run, rerun with the comparator's nodes saved: on the 1 V/s fall the replica
-   trips at VRES = 0.926 V and its reset holds for 1.2 us; O1 stays at 0.09 to 0.23 V against D1C
-   at 0.46 to 0.50 V throughout, since the equaliser MEQ, a PMOS with its gate at 0 V and both
+   trips at VRES = 0.926 V and its reset holds for 1.2 us; O1 stays at 0.09 to 0.23 V against D1C at
+   0.46 to 0.50 V throughout, since the equaliser MEQ, a PMOS with its gate at 0 V and both
    terminals under 0.5 V, does not conduct there. After the release O2 reads high for 0.6 us while
-   IN (0.355 V) is under VREF (0.374 V); the timer ran out at 0.64 us, STATE was set and PG rose
-   for 0.1 us. With the earlier timer that reading lay inside its run (item H26 read the same O2).
+   IN (0.355 V) is under VREF (0.374 V); the timer ran out at 0.64 us, STATE was set and PG rose for
+   0.1 us. With the earlier timer that reading lay inside its run (item H26 read the same O2).
    Tried: MEQN, an lvt NMOS w=0.42 l=0.15 gated by RSTS, as MEQ's NMOS half, at the end of the cell
-   so that the other devices keep their mismatch draws; O1 then goes from 0.11 to 0.45 V (D1C
-   0.46 V) during the reset and O2 stays low after it. Samples 10 and 14 give one PG rise and one
-   fall (0.926 and 0.940 V). Committed with the timing capacitor at w = l = 1.5 um (c16b956).
+   so that the other devices keep their mismatch draws; O1 then goes from 0.11 to 0.45 V (D1C 0.46
+   V) during the reset and O2 stays low after it. Samples 10 and 14 give one PG rise and one fall
+   (0.926 and 0.940 V). Committed with the timing capacitor at w = l = 1.5 um (c16b956).
    The clean-clone CI of that commit (c16b956) then missed three rows. (1) pd_release_clean at
-   ff_hot: PG/VRES reached 1.019 within 0.5 us of PD's release, since the shorter timer, about
-   0.5 us there, was all that held PG while the comparator restarts from its cut tail. Tried: PDD, a
+   ff_hot: PG/VRES reached 1.019 within 0.5 us of PD's release, since the shorter timer, about 0.5
+   us there, was all that held PG while the comparator restarts from its cut tail. Tried: PDD, a
    node at VRES while PD and emptied through one NB unit into CPD (about 10 fF) once PD is low,
    keeps DLN empty about 0.5 us more at ff_hot, longer where I_U is lower; no static current in
-   either state (e81aec9). (2) ramp_slow at ff_hot, sample 24: two PG rises 1.2 mV apart at 1.19 V. Its deck,
-   rerun with the cells of that CI and a ten times smaller step limit, gives one rise (180.2 mV of
-   hysteresis), and the cells with either change alone give one rise: with the bench's step limit
-   (a thousandth of the run) one step went across the comparator's decision, and STATE was set and
-   cleared within it, as in item H23. (3) limiter_pm at tt: one of the six currents' operating
-   points settled off the clamp through ngspice's fallback, so no margin was printed (item H29);
-   with the cell of the next commit the same bench reads 49.7 deg at tt.
+   either state (e81aec9). (2) ramp_slow at ff_hot, sample 24: two PG rises 1.2 mV apart at 1.19 V.
+   Its deck, rerun with the cells of that CI and a ten times smaller step limit, gives one rise
+   (180.2 mV of hysteresis), and the cells with either change alone give one rise: with the bench's
+   step limit (a thousandth of the run) one step went across the comparator's decision, and STATE
+   was set and cleared within it, as in item H23. (3) limiter_pm at tt: one of the six currents'
+   operating points settled off the clamp through ngspice's fallback, so no margin was printed (item
+   H29); with the cell of the next commit the same bench reads 49.7 deg at tt.
    The clean-clone CI of commit e81aec9 (MEQN, the 1.5 um timing capacitor and PDD; 8 cores, the
-   spec check 2619 s): rf_drop_pg_back met, 1.641 / 1.831 / 1.739 us at tt / ss_cold / ff_hot;
-   wake 1.564 / 3.062 / 1.285 us; restart_dip_vref 8.19 / 6.43 / 6.67%; pd_release_clean met. But
-   84 of 92 spec items passed: lockup_recover at ss_cold read 0.780 V against at least 1 V (VRES
-   at 0.773 and 0.776 V at 1 and 2 us, near the held state of sens_start_state; that deck starts
-   from an operating point with VRES set to 1.75 V, and its other nodes were not read); the model
-   bench stopped at tt and ff_hot with "limiter ramp does not rise steadily over 0.9 to 2.0 V";
-   limiter_loop printed no margin at two corners, an operating point settling off the clamp as in
-   (3); and ramp_mc at ff_hot lost ramp_mc_rdy_held in samples 26 and 30 (not read; the step flip
-   of items H32 and H34 is the known way). The runs of the clean-clone CI of c16b956 had met
-   lockup_recover, the model rows and ramp_mc_rdy_held with MEQN and the shorter timer alone.
-   None of these three commits is kept: sh_refpg is back as in commit 507c800, and
-   rf_drop_pg_back stays listed. What stands from this item: the replica's pass after a dip
-   follows VREF's return from the level's emptying (about 1.2 us at ss_cold), so the return can
-   only be shortened in the timer's run; MEQ does not equalise below about VRES = 0.95 V at
-   ss_cold, which the timer's length hides; a timer shorter than about 0.5 us at ff_hot needs a
-   hold after PD; and a change of sh_refpg's nodes moved the operating points that lockup,
-   limiter_loop and the model bench start from.
+   spec check 2619 s): rf_drop_pg_back met, 1.641 / 1.831 / 1.739 us at tt / ss_cold / ff_hot; wake
+   1.564 / 3.062 / 1.285 us; restart_dip_vref 8.19 / 6.43 / 6.67%; pd_release_clean met. But 84 of
+   92 spec items passed: lockup_recover at ss_cold read 0.780 V against at least 1 V (VRES at 0.773
+   and 0.776 V at 1 and 2 us, near the held state of sens_start_state). That deck finds an operating
+   point with VRES set to 1.75 V: its log shows gmin and source stepping failed and ngspice's
+   transient fallback taking over, whose printed solution has VRES at 0.088 V, NB at 0.313 V and
+   VREF at -0.012 V, so the run did not start from the case it names; in the CI of c16b956 true gmin
+   stepping completed there. The model bench stopped at tt and ff_hot with "limiter ramp does not
+   rise steadily over 0.9 to 2.0 V"; limiter_loop printed no margin at two corners, an operating
+   point settling off the clamp as in (3); and ramp_mc at ff_hot lost ramp_mc_rdy_held in samples 26
+   and 30 (not read; the step flip of items H32 and H34 is the known way). The runs of the
+   clean-clone CI of c16b956 had met lockup_recover, the model rows and ramp_mc_rdy_held with MEQN
+   and the shorter timer alone.
+   Neither cell is kept: sh_refpg is back as in commit 507c800, and rf_drop_pg_back stays listed.
+   What stands from this item: the replica's pass after a dip follows VREF's return from the level's
+   emptying (about 1.2 us at ss_cold), so the return can be shortened mostly in the timer's run; MEQ
+   does not equalise at VRES = 0.93 V at ss_cold (sample 10), which the timer's length hides; a
+   timer shorter than about 0.5 us at ff_hot needs a hold after PD; and a change of sh_refpg's nodes
+   moved the operating points that lockup and limiter_loop start from (the model bench's stop was
+   not read).
 
 ## Notes moved out of the netlists
 
