@@ -219,8 +219,9 @@ Open, each listed in signoff/pending with its cause:
   with the mended loop bench (docs/failures.md, H29), keeps 46.2 deg or more at three crossings;
   at ff, 0 C its 100 uA operating point settles off the clamp, so no margin is read there.
 - CI time: 51.7 minutes on 8 cores here for commit 197fc0a (spec check 2608 s, the planted
-  fault's rerun 415 s), 110.5 minutes in the landing CI of commit f444830 and 59.5 minutes in
-  that of commit 507c800, over the 30 that CI aims at; every bench ran about twice as fast here
+  fault's rerun 415 s) and 73.1 minutes for commit 0d439da with the same netlists, 110.5 minutes
+  in the landing CI of commit f444830 and 59.5 minutes in that of commit 507c800, over the 30
+  that CI aims at; every bench ran about twice as fast here
   as in the CI of commit ce1e717 (123.2 minutes), those the change does not touch too, so the
   machine made most of that difference (signoff/pending, docs/failures.md H30, H32 and H33).
 - A start of the sens bench from ngspice's fallback operating point at ss_cold settled at
