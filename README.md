@@ -221,9 +221,11 @@ Open, each listed in signoff/pending with its cause:
 - CI time: 51.7 minutes on 8 cores here for commit 197fc0a (spec check 2608 s, the planted
   fault's rerun 415 s) and 73.1 minutes for commit 0d439da with the same netlists, 110.5 minutes
   in the landing CI of commit f444830 and 59.5 minutes in that of commit 507c800, over the 30
-  that CI aims at; every bench ran about twice as fast here
-  as in the CI of commit ce1e717 (123.2 minutes), those the change does not touch too, so the
-  machine made most of that difference (signoff/pending, docs/failures.md H30, H32 and H33).
+  that CI aims at; every bench ran about twice as fast here as in the CI of commit ce1e717 (123.2
+  minutes), those the change does not touch too, so the machine made most of that difference
+  (signoff/pending, docs/failures.md H30, H32 and H33).
+- The comparator's equaliser does not conduct near VRES = 0.93 V at ss_cold, a fault that the
+  settle timer's length hides (comparator_equaliser, docs/failures.md H35).
 - A start of the sens bench from ngspice's fallback operating point at ss_cold settled at
   VRES = 0.781 V (sens_start_state): the released limiter's shunt holds VRES under the level's
   trip while the level, with RDY up, keeps VREF emptied (docs/failures.md, H31); an RF dip at
